@@ -1,0 +1,35 @@
+from pathlib import Path
+
+import jinja2
+
+from . import PACKAGE_DIR, sizing as sizing_module
+
+
+def _environment():
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(PACKAGE_DIR / "templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    environment.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
+    environment.filters["um2"] = lambda value: f"{value:.6f}".rstrip("0").rstrip(".")
+    return environment
+
+
+def netlist(sizing, source="sizing.json"):
+    template = _environment().get_template("pulsegen.spice.j2")
+    return template.render(
+        source=source,
+        devices=sizing_module.devices(sizing),
+        stages=sizing["delay"]["stages"],
+        buffers=len(sizing["buffer"]),
+    )
+
+
+def render(sizing_path, out_dir):
+    sizing = sizing_module.load(sizing_path)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / "pulsegen.spice"
+    target.write_text(netlist(sizing, Path(sizing_path).as_posix()))
+    return target
