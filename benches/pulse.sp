@@ -19,7 +19,7 @@ set width0 = "$&width_lo"
 let peak_mv_lo = peak_lo * 1e3
 set peak0 = "$&peak_mv_lo"
 
-alter vcontrol dc = {vdd}
+alter vcontrol dc = 1.2
 tran 1p 4n 0 1p
 meas tran peak_hi max v(out) from=150p to=4n
 let half = peak_hi / 2
