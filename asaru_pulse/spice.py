@@ -1,0 +1,84 @@
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text, names, where):
+    """Values printed as 'name = number' for each of names; each must be printed once and be finite."""
+    if not text.strip():
+        raise SimulationError(f"{where}: empty log")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise SimulationError(f"{where}: unreadable value in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: non-finite value in {line.strip()!r}")
+        if name in found:
+            raise SimulationError(f"{where}: {name} printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{where}: no value for {', '.join(missing)}")
+    return found
+
+
+def corners(limits_path):
+    path = Path(limits_path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{path}: {error}") from error
+    rows = table.get("corner") or []
+    if not rows:
+        raise SimulationError(f"{path}: no corners")
+    return {row["name"]: row for row in rows}
+
+
+def corner_header(corner):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    return (f".lib {Path(pdk) / MODELS} {corner['process']}\n"
+            f".param vdd={corner['vdd']}\n.temp {corner['temp']}\n")
+
+
+def run_deck(deck_path, netlist_path, corner, folder, names):
+    """Runs a bench deck at one corner with the kit's models, as a designer's one-point check."""
+    deck_path = Path(deck_path)
+    lines = deck_path.read_text().splitlines()
+    body = "\n".join(lines[1:])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    run = folder / "run.sp"
+    run.write_text(f"{lines[0]}\n{corner_header(corner)}.include {Path(netlist_path).resolve()}\n{body}\n")
+    log = folder / "run.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{deck_path}: ngspice not found") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck_path}: ngspice timed out") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited {result.returncode}; see {log}")
+    errors = [line for line in log.read_text().splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise SimulationError(f"{deck_path}: {errors[0].strip()}; see {log}")
+    return figures(log.read_text(), names, deck_path)
