@@ -1,0 +1,48 @@
+# Hand sizing of the pulse generator
+
+The first cut of the pulse generator is sized by hand from equations (1) to (3) of "Ultra Wide Band transmitter design for a vital sign monitoring passive tag" (section II), with textbook device values, and then adjusted on the schematic over the 19 corners of the specification. The result is `data/pulsegen-hand.json`, which `make` copies to `build/pulsegen/sizing.json` until the optimiser writes that file.
+
+## Device values
+
+These are generic textbook values for a 4 nm oxide process, not taken from the kit. The tool replaces them with characterised values.
+
+| Quantity | Value |
+|---|---|
+| mobility ratio mu_n / mu_p | 2 |
+| nMOS switching resistance, W = L | 12.5 kohm |
+| pMOS switching resistance, W = L | 25 kohm |
+| gate capacitance | 8.5 fF/um2 |
+| diffusion capacitance | 1 fF per um of width |
+| nMOS mu Cox | 250 uA/V2 |
+
+## Ratio
+
+Equation (1) gives (W/L)n / (W/L)p = mu_p / mu_n = 1/2, so every inverter has Wp = 2 Wn at equal L. In the NAND the two nMOS devices are in series and the two pMOS devices in parallel, so both are drawn at twice the width of an inverter with Wn = 0.63 um, which gives 1.26 um for each.
+
+## Delay line
+
+The line has three stages, the fewest that give an odd number of inversions and a useful range, each with Wn = 0.42 um and Wp = 0.84 um. With A = 1, equation (3) reads 0.7 N (Rn + Rp)(Cout + Cin). At L = 0.38 um, Rn = Rp = 11.3 kohm, Cin = 4.1 fF (the next stage's gates) and Cout = 1.7 fF (both drains and the shunt's drain), so the sum of the rising and falling delays of three stages is 0.7 x 3 x 22.6 kohm x 5.8 fF = 273 ps, and one edge takes 137 ps. This is the width of the NAND's output pulse at Vctrl = 0 V.
+
+The capacitor of each stage is an nMOS gate of 2.5 um by 2.5 um (53 fF by the table above), behind a shunt of W = 0.42 um and L = 0.35 um. Equation (3) with the whole capacitor on each node would give ten times the delay at Vctrl = 1.2 V. The shunt passes the node only up to about Vctrl - Vth, and the capacitor is in inversion only above its threshold, so it loads a part of the swing through the shunt's resistance. The hand equations can't give the tuning ratio, and it was set by simulation.
+
+## Buffer and driver
+
+The driver must hold 100 mV across 50 ohm, so 2 mA. At ss_85_1v08 the follower's gate reaches 1.08 V with its source near 0.1 V, and with a threshold of about 0.55 V the overdrive is 0.43 V. The square law with the value above gives 0.5 x 250 uA/V2 x (40 / 0.35) x 0.43^2 = 2.6 mA, or 132 mV, for W = 40 um at L = 0.35 um.
+
+The buffer drives the driver's gate, 8.5 fF/um2 x 0.35 um x 40 um = 119 fF, from a first stage of 1.26 um and 2.52 um (11.2 fF). It needs an odd number of stages so that the NAND's negative pulse reaches the driver as a positive one. With N = 3, equation (2) gives A = (119 / 11.2)^(1/3) = 2.2, so the stages have 3.78 um, 8.4 um and 18.6 um of total width (Wn of 1.26 um, 2.8 um and 6.2 um). Applied stage by stage, equation (3) gives about 140 ps for the rising and falling delays of each stage.
+
+## Adjustment on the schematic
+
+The figures below are from `signoff sim signoff/pulsegen.toml pulse --schematic --samples 0` and the same for `energy` and `idle`, over the 19 corners, on the rendered netlist with the diffusion areas of the layout.
+
+With the delay line at L = 0.35 um, the NAND's output pulse is too short at the fast corners to switch the buffer fully, and the pulse at the load collapses (peak 7 mV at ff_85_1v08 with L = 0.40 um). L = 0.45 um gave a FWHM up to 674 ps at ss_85_1v08, too close to the 700 ps limit before extraction. L = 0.38 um with the wider NAND and first buffer stage gives the widths below. With the first buffer, a 1.5 um capacitor gave a tuning ratio of 1.51 at ss_85_1v32, and 2.5 um gave 1.74. A wider shunt raises the ratio too, but adds drain capacitance at Vctrl = 0 V.
+
+| Figure | Least | Greatest | Where |
+|---|---|---|---|
+| FWHM at Vctrl = 0 V | 217 ps | 570 ps | ff_m40_1v32, ss_85_1v08 |
+| tuning ratio | 1.77 | 3.81 | ss_85_1v32 at least |
+| peak | 127 mV | 269 mV | ss_85_1v08 at least |
+| energy per pulse | 3.2 pJ | 7.0 pJ | ff_85_1v32 at most |
+| idle current at tt_27_1v20 | 0.027 uA | | |
+
+The hand estimate of the line's edge delay, 137 ps, is well below the 300 ps to 400 ps that the schematic shows at tt_27_1v20. The textbook resistances suit a larger overdrive than the lvt devices have at 1.2 V, which is why the tool sizes from characterised devices.
