@@ -48,16 +48,20 @@ proc pulsegen::device_cell {kind size gate} {
         set contact pdiffc
         set channel pmoslvt
     }
+
+    # measure the generated cell instead of redoing its arithmetic; it rounds half-grid sizes its own way
     set name [magic::gencell_makecell $generator w $finger_width l $length nf $fingers \
         guard 0 topc $top botc [expr {!$top}] full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    units internal
 
     load $name
     set contacts [selection_bbox $contact]
     set gates [selection_bbox $channel]
     set pads [selection_bbox polycont]
+    set well_low 0
+    if {$kind eq "p"} {
+        set well_low [lindex [selection_bbox nwell] 1]
+    }
     load pulsegen
-    units internal
 
     set first [expr {[lindex $contacts 0] + [um 0.085]}]
     set span [expr {[lindex $contacts 2] - [lindex $contacts 0] - [um 0.17]}]
@@ -76,7 +80,7 @@ proc pulsegen::device_cell {kind size gate} {
     set cell [dict create name $name kind $kind gate $gate nf $fingers pitch $pitch first $first \
         low [lindex $gates 1] high [lindex $gates 3] \
         pad_low [expr {[lindex $pads 1] - [um 0.03]}] pad_high [expr {[lindex $pads 3] + [um 0.03]}] \
-        pad_half [expr {$pad_width / 2 + [um 0.06]}]]
+        pad_half [expr {$pad_width / 2 + [um 0.06]}] well_low $well_low]
     dict set cells $key $cell
     return $cell
 }
@@ -85,8 +89,12 @@ proc pulsegen::span {cell} {
     return [expr {[dict get $cell nf] * [dict get $cell pitch]}]
 }
 
+proc pulsegen::height {cell} {
+    return [expr {[dict get $cell high] - [dict get $cell low]}]
+}
+
 # nfets hang from the top of the n row, pfets stand on the bottom of the p row
-proc pulsegen::place {instance cell x_left flip} {
+proc pulsegen::place {instance cell x_left flip {edge {}}} {
     variable level
     set fingers [dict get $cell nf]
     set pitch [dict get $cell pitch]
@@ -96,15 +104,18 @@ proc pulsegen::place {instance cell x_left flip} {
         set orientation h
     } else {
         set origin_x [expr {$x_left - $first}]
-        set orientation 0
+        set orientation {}
+    }
+    if {$edge eq ""} {
+        set edge [dict get $level [expr {[dict get $cell kind] eq "n" ? "n_top" : "p_bottom"}]]
     }
     if {[dict get $cell kind] eq "n"} {
-        set origin_y [expr {[dict get $level n_top] - [dict get $cell high]}]
+        set origin_y [expr {$edge - [dict get $cell high]}]
     } else {
-        set origin_y [expr {[dict get $level p_bottom] - [dict get $cell low]}]
+        set origin_y [expr {$edge - [dict get $cell low]}]
     }
     box values 0 0 0 0
-    set placed [getcell [dict get $cell name] $orientation child 0 0 parent $origin_x $origin_y]
+    set placed [getcell [dict get $cell name] {*}$orientation child 0 0 parent $origin_x $origin_y]
     select cell $placed
     identify $instance
     select clear
@@ -144,8 +155,10 @@ proc pulsegen::right_contact {device} {
 
 # wiring
 
+# the generator's contact strips are narrower than a via1 landing, so each via1 brings its own metal1
 proc pulsegen::via1 {x y} {
     set half [um 0.13]
+    rect metal1 [expr {$x - $half}] [expr {$y - $half - [um 0.03]}] [expr {$x + $half}] [expr {$y + $half + [um 0.03]}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -214,6 +227,8 @@ proc pulsegen::inverter {name x_left n_cell p_cell} {
     variable level
     set width [expr {max([span $n_cell], [span $p_cell])}]
     set x_right [expr {$x_left + $width}]
+
+    # odd finger counts are mirrored so that the rightmost contact is a drain
     set n [place mn$name $n_cell [expr {$x_right - [span $n_cell]}] [expr {[dict get $n_cell nf] % 2}]]
     set p [place mp$name $p_cell [expr {$x_right - [span $p_cell]}] [expr {[dict get $p_cell nf] % 2}]]
 
@@ -240,37 +255,44 @@ proc pulsegen::link {x_strap x_joiner} {
 proc pulsegen::delay_stage {index x_left sizes} {
     variable level
     variable gap
-    set inverter [inverter d$index $x_left [device_cell n [dict get $sizes n] top] \
-        [device_cell p [dict get $sizes p] bottom]]
-    set n [dict get $inverter n]
-
-    set shunt_cell [device_cell n [dict get $sizes shunt] bottom]
-    set shunt [place msh$index $shunt_cell [expr {[dict get $inverter right] + $gap}] 0]
+    set n_cell [device_cell n [dict get $sizes n] top]
+    set shunt_cell [device_cell n [dict get $sizes shunt] top]
     set cap_cell [device_cell n [dict get $sizes cap] top]
-    set cap [place mcap$index $cap_cell [expr {[right_contact $shunt] + $gap}] 0]
+    set inverter [inverter d$index $x_left $n_cell [device_cell p [dict get $sizes p] bottom]]
+    set n [dict get $inverter n]
+    set shunt [place msh$index $shunt_cell [expr {[dict get $inverter right] + $gap}] 0]
 
-    # shunt drain joins the inverter's drain bar
-    drain_bar [list $n $shunt] [dict get $level n_drain]
+    # capacitor under the shunt, right of the inverter's last source strip
+    set cap_top [expr {[dict get $level n_top] - max([height $n_cell], [height $shunt_cell]) - [um 0.8]}]
+    set x_cap [expr {[lindex [contacts_of $n s] end] + [um 0.4]}]
+    set cap [place mcap$index $cap_cell $x_cap 0 $cap_top]
+    to_rail $cap all
 
-    # shunt source to capacitor gate
+    # shunt drain to the stage output
+    drain_bar [list $shunt] [dict get $level n_drain]
+    horizontal metal2 [dict get $inverter strap] [lindex [contacts_of $shunt d] 0] [dict get $level n_drain]
+
+    # shunt source down to the capacitor gate
     set sources [contacts_of $shunt s]
     foreach x $sources {
-        strip $shunt $x [dict get $cap pad_high]
+        strip $shunt $x [dict get $cap pad_low]
     }
-    rect metal1 [expr {[lindex $sources 0] - [um 0.115]}] [dict get $cap pad_low] \
-        [expr {[lindex [dict get $cap fingers] end] + [dict get $cap pad_half]}] [dict get $cap pad_high]
+    set fingers [dict get $cap fingers]
+    set half [dict get $cap pad_half]
+    rect metal1 [expr {min([lindex $fingers 0] - $half, [lindex $sources 0] - [um 0.115])}] [dict get $cap pad_low] \
+        [expr {max([lindex $fingers end] + $half, [lindex $sources end] + [um 0.115])}] [dict get $cap pad_high]
 
-    # shunt gate down to the vctrl track
-    set fingers [dict get $shunt fingers]
-    rect metal1 [expr {[lindex $fingers 0] - [dict get $shunt pad_half]}] [dict get $shunt pad_low] \
-        [expr {[lindex $fingers end] + [dict get $shunt pad_half]}] [dict get $shunt pad_high]
-    set tap [lindex $fingers 0]
-    vertical metal1 $tap [expr {[dict get $level bottom] - [um 0.16]}] [dict get $shunt pad_high]
-    via1 $tap [dict get $level bottom]
+    # shunt gate past its last contact and down to the vctrl line, where vctrl crosses no delay node
+    set x [expr {[right_contact $shunt] + [um 0.4]}]
+    set y [expr {[dict get $shunt pad_low] + [um 0.16]}]
+    rect metal1 [expr {[lindex [dict get $shunt fingers] 0] - [dict get $shunt pad_half]}] [dict get $shunt pad_low] \
+        [expr {$x + [um 0.13]}] [dict get $shunt pad_high]
+    via1 $x $y
+    via2 $x $y
+    rect metal3 [expr {$x - [um 0.165]}] [dict get $level vctrl_line] [expr {$x + [um 0.165]}] [expr {$y + [um 0.165]}]
 
-    to_rail $cap all
     return [dict create joiner [dict get $inverter joiner] strap [dict get $inverter strap] \
-        right [right_contact $cap] vctrl $tap]
+        right [expr {max([right_contact $cap], $x + [um 0.2])}] vctrl $x]
 }
 
 proc pulsegen::nand {x_left n_size p_size} {
@@ -332,13 +354,15 @@ proc pulsegen::driver {x_left size g_strap} {
     foreach x $drains {
         strip $device $x $block
     }
-    rect metal1 [expr {[lindex $drains 0] - [um 0.115]}] $block \
-        [expr {[lindex $drains end] + [um 0.115]}] [dict get $level vdd_bottom]
+    set supply [list [expr {[lindex $drains 0] - [um 0.115]}] $block \
+        [expr {[lindex $drains end] + [um 0.115]}] [dict get $level vdd_bottom]]
+    rect metal1 {*}$supply
 
     # sources through via columns into the out plate
     set sources [contacts_of $device s]
     set half [um 0.13]
     foreach x $sources {
+        rect metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
         rect via1 [expr {$x - $half}] [expr {$bottom + [um 0.03]}] [expr {$x + $half}] [expr {$top - [um 0.03]}]
     }
     set plate [list [expr {[lindex $sources 0] - [um 0.16]}] [expr {$bottom + [um 0.03]}] \
@@ -353,7 +377,7 @@ proc pulsegen::driver {x_left size g_strap} {
     via1 $x_gate $y
     vertical metal1 $x_gate [expr {$y - [um 0.16]}] [dict get $device pad_high]
     gate_bar $device $x_gate
-    return [dict create right [right_contact $device] plate $plate]
+    return [dict create right [right_contact $device] plate $plate supply $supply]
 }
 
 # rails with their taps
@@ -366,14 +390,22 @@ proc pulsegen::rail {kind x1 x2 y} {
         set diffusion nsd
         set contact nsc
     }
+    # the contact row ends 0.12 um inside the tap (licon.7)
     rect metal1 $x1 $y $x2 [expr {$y + [um 0.48]}]
-    rect $diffusion [expr {$x1 + [um 0.14]}] [expr {$y + [um 0.095]}] [expr {$x2 - [um 0.14]}] [expr {$y + [um 0.385]}]
-    rect locali [expr {$x1 + [um 0.12]}] [expr {$y + [um 0.155]}] [expr {$x2 - [um 0.12]}] [expr {$y + [um 0.325]}]
-    rect $contact [expr {$x1 + [um 0.2]}] [expr {$y + [um 0.155]}] [expr {$x2 - [um 0.2]}] [expr {$y + [um 0.325]}]
-    rect mcon [expr {$x1 + [um 0.2]}] [expr {$y + [um 0.155]}] [expr {$x2 - [um 0.2]}] [expr {$y + [um 0.325]}]
+    rect $diffusion [expr {$x1 + [um 0.2]}] [expr {$y + [um 0.095]}] [expr {$x2 - [um 0.2]}] [expr {$y + [um 0.385]}]
+    rect locali [expr {$x1 + [um 0.18]}] [expr {$y + [um 0.155]}] [expr {$x2 - [um 0.18]}] [expr {$y + [um 0.325]}]
+    rect $contact [expr {$x1 + [um 0.32]}] [expr {$y + [um 0.155]}] [expr {$x2 - [um 0.32]}] [expr {$y + [um 0.325]}]
+    rect mcon [expr {$x1 + [um 0.32]}] [expr {$y + [um 0.155]}] [expr {$x2 - [um 0.32]}] [expr {$y + [um 0.325]}]
 }
 
-proc pulsegen::port {name index layer x1 y1 x2 y2} {
+proc pulsegen::centre {area half} {
+    lassign $area x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+proc pulsegen::port_label {name index layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
@@ -390,13 +422,15 @@ proc pulsegen::build {sizing_path gds_path} {
     set driver_size [dict create w [dict get $sizing driver w] l [dict get $sizing driver l] \
         nf [dict get $sizing driver nf]]
 
+    # a stale GDS would pass the Makefile's size check
     file delete -force $gds_path
+    cellname create pulsegen
     load pulsegen
     units internal
     set gap [um 0.6]
 
     # row heights from the drawn devices
-    set n_cells [list [device_cell n [dict get $delay n] top] [device_cell n [dict get $delay shunt] bottom] \
+    set n_cells [list [device_cell n [dict get $delay n] top] [device_cell n [dict get $delay shunt] top] \
         [device_cell n [dict get $delay cap] top] [device_cell n [dict get $sizing nand n] top] \
         [device_cell n $driver_size bottom]]
     set p_cells [list [device_cell p [dict get $delay p] bottom] [device_cell p [dict get $sizing nand p] bottom]]
@@ -404,23 +438,30 @@ proc pulsegen::build {sizing_path gds_path} {
         lappend n_cells [device_cell n [dict get $stage n] top]
         lappend p_cells [device_cell p [dict get $stage p] bottom]
     }
-    set n_depth 0
+    set n_depth [expr {max([height [lindex $n_cells 0]], [height [lindex $n_cells 1]]) + [um 0.8] \
+        + [height [lindex $n_cells 2]]}]
     foreach cell $n_cells {
         set n_depth [expr {max($n_depth, [dict get $cell high] - min([dict get $cell low], [dict get $cell pad_low]))}]
     }
     set p_height 0
+    set well_depth [um 0.4]
     foreach cell $p_cells {
         set p_height [expr {max($p_height, [dict get $cell high] - [dict get $cell low])}]
+        set well_depth [expr {max($well_depth, [dict get $cell low] - [dict get $cell well_low])}]
     }
 
+    # the 1.2 um channel keeps the n and p gate contacts 0.21 um apart in poly, and its link track
+    # clears both drain bars and the shunt's vctrl via stack
     dict set level vss_top [um 0.48]
     dict set level bottom [expr {[dict get $level vss_top] + [um 0.30]}]
     dict set level n_top [expr {[dict get $level bottom] + [um 0.30] + $n_depth}]
     dict set level n_drain [expr {[dict get $level n_top] - [um 0.21]}]
-    dict set level channel [expr {[dict get $level n_top] + [um 0.55]}]
+    dict set level channel [expr {[dict get $level n_top] + [um 0.76]}]
     dict set level p_bottom [expr {[dict get $level n_top] + [um 1.2]}]
     dict set level p_drain [expr {[dict get $level p_bottom] + [um 0.21]}]
     dict set level vdd_bottom [expr {[dict get $level p_bottom] + $p_height + [um 0.25]}]
+    dict set level vctrl_line [um 0.075]
+    dict set level in_line [expr {[dict get $level vdd_bottom] + [um 0.075]}]
     set top [expr {[dict get $level vdd_bottom] + [um 0.58]}]
 
     # delay line
@@ -453,41 +494,45 @@ proc pulsegen::build {sizing_path gds_path} {
         set x [expr {[dict get $inverter right] + $gap}]
     }
 
-    set x [expr {$strap + [um 1.0]}]
-    set output [driver $x $driver_size $strap]
+    set x_driver [expr {$strap + [um 1.0]}]
+    set output [driver $x_driver $driver_size $strap]
     set right [expr {[dict get $output right] + [um 0.6]}]
 
-    # in on metal3 to the first stage and the nand
+    # in and vctrl run on metal3 over the rails, clear of the delay nodes
+    set half [um 0.165]
     set y [dict get $level channel]
+    set in_line [dict get $level in_line]
     foreach x_drop [list $x_in $x_nand] {
         via1 $x_drop $y
         via2 $x_drop $y
+        rect metal3 [expr {$x_drop - $half}] [expr {$y - $half}] [expr {$x_drop + $half}] [expr {$in_line + [um 0.33]}]
     }
-    rect metal3 0 [expr {$y - [um 0.165]}] [expr {$x_nand + [um 0.165]}] [expr {$y + [um 0.165]}]
-    horizontal metal2 0 $x_vctrl [dict get $level bottom]
+    rect metal3 0 $in_line [expr {$x_nand + $half}] [expr {$in_line + [um 0.33]}]
+    set vctrl_line [dict get $level vctrl_line]
+    rect metal3 0 $vctrl_line [expr {$x_vctrl + $half}] [expr {$vctrl_line + [um 0.33]}]
 
     # rails, taps and well
     rail n 0 $right 0
     rail p 0 $right [dict get $level vdd_bottom]
-    rect nwell 0 [expr {[dict get $level p_bottom] - [um 0.4]}] $right $top
+    rect nwell 0 [expr {[dict get $level p_bottom] - $well_depth}] $right $top
 
-    set half [um 0.13]
-    set y [dict get $level channel]
-    port in 1 metal3 0 [expr {$y - $half}] [um 0.3] [expr {$y + $half}]
-    set y [dict get $level bottom]
-    port vctrl 2 metal2 0 [expr {$y - $half}] [um 0.3] [expr {$y + $half}]
-    port out 3 metal2 {*}[dict get $output plate]
-    set y [dict get $level vdd_bottom]
-    port vdd 4 metal1 0 $y $right [expr {$y + [um 0.48]}]
-    port vss 5 metal1 0 0 $right [um 0.48]
+    # supply and output labels sit over the driver, where the extracted ports take their current
+    port_label in 1 metal3 0 [expr {$in_line + [um 0.035]}] [um 0.3] [expr {$in_line + [um 0.295]}]
+    port_label vctrl 2 metal3 0 [expr {$vctrl_line + [um 0.035]}] [um 0.3] [expr {$vctrl_line + [um 0.295]}]
+    port_label out 3 metal2 {*}[centre [dict get $output plate] [um 0.5]]
+    port_label vdd 4 metal1 {*}[centre [dict get $output supply] [um 0.5]]
+    port_label vss 5 metal1 [expr {$x_driver - [um 1.0]}] 0 $x_driver [um 0.48]
 
-    select top cell
-    puts "pulsegen: [magic::i2u $right] x [magic::i2u $top] um"
+    puts [format "pulsegen: %.2f x %.2f um" [magic::i2u $right] [magic::i2u $top]]
     gds write $gds_path
+    if {![file exists $gds_path]} {
+        error "no GDS written to $gds_path"
+    }
 }
 
 set sizing_path [expr {[info exists env(SIZING)] ? $env(SIZING) : "build/pulsegen/sizing.json"}]
 set gds_path [expr {[info exists env(GDS)] ? $env(GDS) : "build/gds/pulsegen.gds"}]
+# magic reports an error in its script file and still exits 0
 if {[catch {pulsegen::build $sizing_path $gds_path} message]} {
     puts stderr "pulsegen: $::errorInfo"
     exit 1
