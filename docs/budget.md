@@ -1,0 +1,14 @@
+# CI budget
+
+CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The figures below were measured on this project's build machine with every run held to two of its cores by `taskset -c 6,7` (`taskset -c 4,5` for the CI run), on the hand sizing of `data/pulsegen-hand.json`. A bench's cost is the whole `signoff sim signoff/pulsegen.toml BENCH` on the extracted netlist, over the 19 corners and, where a row asks for it, 30 mismatch samples.
+
+| Step | Runs | Wall time on 2 cores | CPU time |
+|---|---|---|---|
+| pulse bench | 19 corners and 30 samples, two 4 ns transients each | 93 s | 176 s |
+| energy bench | 19 corners, two 1 us transients each | 53 s | 96 s |
+| idle bench | 19 corners, four operating points each | 2 s | 2 s |
+| `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction and the three benches | 153 s | 294 s |
+| `signoff run signoff/edram.toml` | lock only, nothing built yet | under 1 s | |
+| `.ci/run` on a fresh clone, empty HOME | install, build, tests, both sign-off runs | 219 s | 353 s |
+
+No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over 4 ns, and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
