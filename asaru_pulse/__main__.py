@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 from . import SizingError, require_tree
@@ -12,6 +13,17 @@ def main(argv=None):
     render_parser.add_argument("sizing", help="sizing JSON, such as build/pulsegen/sizing.json")
     render_parser.add_argument("--out", default="build/pulsegen", help="output folder")
 
+    characterise_parser = commands.add_parser("characterise", help="characterise the devices, the driver and the "
+                                              "delay cell at the corners of a limits file")
+    characterise_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    characterise_parser.add_argument("--corners", nargs="+", metavar="NAME",
+                                     help="corners of the limits file to run (default: all)")
+    characterise_parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1),
+                                     help="ngspice runs at once")
+    characterise_parser.add_argument("--out", default="data/characterisation", help="folder of the tables")
+    characterise_parser.add_argument("--compare", metavar="FOLDER",
+                                     help="tables to hold the new ones against, row by row")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -19,6 +31,18 @@ def main(argv=None):
         if arguments.command == "render":
             from .render import render
             print(render(arguments.sizing, arguments.out))
+        elif arguments.command == "characterise":
+            from .characterise import CharacterisationError, characterise, command_line
+            given = sys.argv[1:] if argv is None else list(argv)
+            names = [name for word in arguments.corners or [] for name in word.split(",") if name]
+            try:
+                written = characterise(arguments.limits, names, arguments.workers, arguments.out, arguments.compare,
+                                       command=command_line(given[1:]))
+            except CharacterisationError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            for path in written:
+                print(path)
     except SizingError as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1
