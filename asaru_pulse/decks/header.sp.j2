@@ -1,0 +1,3 @@
+.lib {{ models }} {{ corner.process }}
+.temp {{ corner.temp }}
+.option gmin={{ gmin }} seed=1

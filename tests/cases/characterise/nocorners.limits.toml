@@ -1,0 +1,9 @@
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "fwhm"
+figure = "pulse.fwhm0_ps"
+min = 150
+max = 700
+unit = "ps"
