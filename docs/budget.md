@@ -10,8 +10,8 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction and the three benches | 153 s | 294 s |
 | `signoff run signoff/edram.toml` | lock only, nothing built yet | under 1 s | |
 | `make characterise-check WORKERS=2` | tt_27_1v20, 11 decks, compared with the committed tables | 39 s | 65 s |
-| `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 73 s | 70 s |
-| `.ci/run` on a fresh clone, empty HOME | install, build, tests, both sign-off runs | 164 s | 299 s |
+| `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 69 s | |
+| `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 258 s | 420 s |
 
 No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over 4 ns, and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
