@@ -24,6 +24,21 @@ def main(argv=None):
     characterise_parser.add_argument("--compare", metavar="FOLDER",
                                      help="tables to hold the new ones against, row by row")
 
+    size_parser = commands.add_parser("size", help="smallest-area sizing that holds every binding row")
+    size_parser.add_argument("limits", help="limits file, such as signoff/pulsegen.limits.toml")
+    size_parser.add_argument("--out", default="build/pulsegen/sizing.json", help="sizing JSON to write")
+    size_parser.add_argument("--margin", type=float, default=None,
+                             help="design margin on every bound, as a fraction (default 0.10)")
+    size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+
+    error_parser = commands.add_parser("fwhm-error", help="post script of the pulse bench: the model's FWHM "
+                                       "against the simulated one, at the corner of the run")
+    error_parser.add_argument("--sizing", default="build/pulsegen/sizing.json", help="the sizing that was built")
+    error_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    error_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    error_parser.add_argument("--log", help="log of the bench run (default: run.log in $SIGNOFF_DIR)")
+    error_parser.add_argument("--corner", help="corner of the run (default: $SIGNOFF_CORNER)")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -43,6 +58,25 @@ def main(argv=None):
                 return 1
             for path in written:
                 print(path)
+        elif arguments.command == "size":
+            from . import optimise
+            margin = optimise.MARGIN if arguments.margin is None else arguments.margin
+            result = optimise.size(arguments.limits, arguments.tables, margin)
+            print(optimise.table(result))
+            print(f"{result['evaluations']} model evaluations")
+            if result["failing"]:
+                print(f"asaru_pulse: no sizing holds {', '.join(result['failing'])} with a margin of {margin:g}; "
+                      "these rows bind", file=sys.stderr)
+                return 1
+            print(optimise.write(result, arguments.out))
+        elif arguments.command == "fwhm-error":
+            from .prediction import fwhm_error
+            try:
+                print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
+                                 arguments.corner))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
     except SizingError as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1

@@ -31,6 +31,7 @@ HVT = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTHS = (0.35, 0.5, 1.0)
 WIDTHS = (0.42, 0.7, 1.0, 2.0, 4.0, 6.0, 8.0)
 LOADS_FF_PER_UM = {"small": 5.0, "large": 20.0}
+SLOW_DRIVE_FF_PER_UM = 20.0
 PARTNER_RATIO = 2.0
 OFF_STEPS = 4
 VGS_STEPS = 12
@@ -169,21 +170,39 @@ def switching_run(corner, model):
         point["partner"] = geometry(partner_width(model, point["dut"]["w"]), point["dut"]["l"])
     falling = model == NFET
     text = deck("switching.sp.j2", corner, model=model, vdd=vdd, half=vdd / 2, points=plan,
-                loads=[{"name": name, "ff_per_um": value} for name, value in LOADS_FF_PER_UM.items()],
+                loads=[*({"name": name, "ff_per_um": value, "drive_ff_per_um": LOADS_FF_PER_UM["small"]}
+                         for name, value in LOADS_FF_PER_UM.items()),
+                       {"name": "slow", "ff_per_um": LOADS_FF_PER_UM["small"],
+                        "drive_ff_per_um": SLOW_DRIVE_FF_PER_UM}],
+                input_middle="110p",
                 n_model=NFET, p_model=PFET, n_key="dut" if falling else "partner",
                 p_key="partner" if falling else "dut", input_start=vdd if falling else 0,
                 input_end=0 if falling else vdd, input_edge="rise" if falling else "fall",
                 output_edge="fall" if falling else "rise", stop="12n", max_step="2p")
-    names = [f"t50_{name}_{point['index']}" for point in plan for name in LOADS_FF_PER_UM]
+    names = [f"{kind}_{name}_{point['index']}" for point in plan for name in (*LOADS_FF_PER_UM, "slow")
+             for kind in ("t50", "drive")]
     spread = (LOADS_FF_PER_UM["large"] - LOADS_FF_PER_UM["small"]) * 1e-15
 
     def collect(values):
         rows = []
         for point in plan:
             slope = values[f"t50_large_{point['index']}"] - values[f"t50_small_{point['index']}"]
+            conditions = {"partner_w_um": point["partner"]["w"], "load_small_ff_per_um": LOADS_FF_PER_UM["small"],
+                          "load_large_ff_per_um": LOADS_FF_PER_UM["large"]}
             rows.append(row(corner, model, point["dut"], "r_switch", slope / (DELAY_FACTOR * spread), "ohm um",
-                            partner_w_um=point["partner"]["w"], load_small_ff_per_um=LOADS_FF_PER_UM["small"],
-                            load_large_ff_per_um=LOADS_FF_PER_UM["large"]))
+                            **conditions))
+            # t50 extrapolated to no external load: the stage's own drains and the driving stage's slope
+            share = LOADS_FF_PER_UM["small"] / (LOADS_FF_PER_UM["large"] - LOADS_FF_PER_UM["small"])
+            intercept = values[f"t50_small_{point['index']}"] - slope * share
+            rows.append(row(corner, model, point["dut"], "t_zero", intercept, "s", **conditions))
+
+            # a slower driving edge, from a heavier load on the driving stage, delays this stage by a share of it
+            index = point["index"]
+            gain = ((values[f"t50_slow_{index}"] - values[f"t50_small_{index}"])
+                    / (values[f"drive_slow_{index}"] - values[f"drive_small_{index}"]))
+            rows.append(row(corner, model, point["dut"], "slope_gain", gain, "", **conditions))
+            rows.append(row(corner, model, point["dut"], "t_drive", values[f"drive_small_{index}"], "s",
+                            **conditions))
         return rows
 
     return Run("switching_resistance", corner, model, "r_switch", text, names, collect)
@@ -303,9 +322,10 @@ def delay_run(corner, hand):
     copies = [{"name": "cell", "ff": None}]
     copies += [{"name": f"plain{k}", "ff": value} for k, value in enumerate(REFERENCE_FF)]
     text = deck("delay.sp.j2", corner, cell=stage, copies=copies, vctrl=VCTRL, vdd=vdd, half=vdd / 2,
-                n_model=NFET, p_model=PFET, delay="100p", input_edge="50p", width="20n", period="40n",
+                n_model=NFET, p_model=PFET, delay="100p", input_middle="125p", input_edge="50p", width="20n", period="40n",
                 stop="8n", max_step="5p")
-    names = [f"{edge}_{copy['name']}_{k}" for k in range(len(VCTRL)) for edge in ("rise", "fall") for copy in copies]
+    names = [f"{edge}{part}_{copy['name']}_{k}" for k in range(len(VCTRL)) for edge in ("rise", "fall")
+             for copy in copies for part in ("", "_front")]
     conditions = {"shunt_w_um": stage["shunt"]["w"], "shunt_l_um": stage["shunt"]["l"],
                   "inverter_n_w_um": stage["n"]["w"], "inverter_p_w_um": stage["p"]["w"],
                   "inverter_l_um": stage["n"]["l"]}
@@ -319,6 +339,13 @@ def delay_run(corner, hand):
                                        f"{edge} edge at vctrl = {vctrl} V")
                 rows.append(row(corner, NFET, stage["cap"], "c_eff", load, "fF", **conditions, edge=edge,
                                 vctrl_v=vctrl))
+
+                # the stage's own t50 in the line and that of the stage before it, from which the model
+                # takes the load that its own equation needs, the trailing charge of the capacitor included
+                rows.append(row(corner, NFET, stage["cap"], "t_stage", values[f"{edge}_cell_{k}"], "s", **conditions,
+                                edge=edge, vctrl_v=vctrl))
+                rows.append(row(corner, NFET, stage["cap"], "t_front", values[f"{edge}_front_cell_{k}"], "s",
+                                **conditions, edge=edge, vctrl_v=vctrl))
         return rows
 
     return Run("delay_load", corner, NFET, "c_eff", text, names, collect)

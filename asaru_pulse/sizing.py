@@ -52,6 +52,9 @@ def check(sizing):
     for part in ("delay", "nand", "buffer", "driver"):
         if part not in sizing:
             raise SizingError(f"sizing: missing {part}")
+    for part in ("delay", "nand", "driver"):
+        if not isinstance(sizing[part], dict):
+            raise SizingError(f"{part}: expected a JSON object")
     delay = sizing["delay"]
     stages = delay.get("stages")
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:

@@ -334,7 +334,8 @@ def test_switching_resistance_against_the_average_of_vds_over_id(device, typical
     names = [f"id_{k}" for k in range(len(vds["values"]))]
     currents = simulate(text, names, tmp_path)
     average = np.mean([v / currents[name] for v, name in zip(vds["values"], names)]) * item["w"]
-    table_value = value("switching_resistance", corner=TYPICAL, device=device, w_um="1", l_um="0.35")
+    table_value = value("switching_resistance", corner=TYPICAL, device=device, w_um="1", l_um="0.35",
+                        quantity="r_switch")
     print(f"{device}: r_switch {table_value:.0f} ohm um, average vds/id {average:.0f} ohm um")
     assert within(table_value, average)
 
@@ -428,7 +429,8 @@ def test_delay_cell_load_against_shunt_resistance_and_capacitor_charge(typical, 
     # the stage's pull-up, saturated over the lower half of the swing, is a current that gives the
     # tabulated t50 into a plain load; it charges the stage's own node and, through the shunt, the capacitor
     lengths = (0.35, 0.5)
-    per_um = [value("switching_resistance", corner=TYPICAL, device=ch.PFET, w_um="1", l_um=ch.field(length))
+    per_um = [value("switching_resistance", corner=TYPICAL, device=ch.PFET, w_um="1", l_um=ch.field(length),
+                    quantity="r_switch")
               for length in lengths]
     current = half / (ch.DELAY_FACTOR * np.interp(stage["inverter_l_um"], lengths, per_um) / stage["inverter_p_w_um"])
     own = 1e-15 * sum(value("capacitance", corner=TYPICAL, device=device, w_um=nearest(stage[width]), l_um="0.35",
@@ -460,7 +462,7 @@ def test_delay_cell_load_against_shunt_resistance_and_capacitor_charge(typical, 
         pytest.fail(f"capacitor level did not settle: {reached} V and {level} V")
     hand = (current * t50 / half - own) * 1e15
 
-    table_value = value("delay_load", corner=TYPICAL, edge="rise", vctrl_v="1.2")
+    table_value = value("delay_load", corner=TYPICAL, edge="rise", vctrl_v="1.2", quantity="c_eff")
     print(f"delay cell at vctrl = 1.2 V: r_on {on / 1e3:.1f} kohm and c_mos {mos * 1e15:.1f} fF up to {reached:.3f} V, "
           f"c_eff {table_value:.2f} fF from the table, {hand:.2f} fF by hand")
     assert within(table_value, hand)

@@ -38,6 +38,8 @@ meas tran in_half when v(a_{{ copy.name }})={{ half | volts }} {{ "fall" if edge
 meas tran out_half when v(y_{{ copy.name }})={{ half | volts }} {{ edge }}=1
 let {{ edge }}_{{ copy.name }}_{{ outer.index0 }} = out_half - in_half
 print {{ edge }}_{{ copy.name }}_{{ outer.index0 }}
+let {{ edge }}_front_{{ copy.name }}_{{ outer.index0 }} = in_half - {{ input_middle }}
+print {{ edge }}_front_{{ copy.name }}_{{ outer.index0 }}
 {% endfor %}
 {% endfor %}
 {% endfor %}

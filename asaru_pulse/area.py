@@ -1,0 +1,74 @@
+from . import sizing as sizing_module
+
+# kit device cells
+CONTACT_TO_CONTACT = 0.29
+DRIVER_PAD = 0.39
+
+# placement in layout/pulsegen.tcl
+GAP = 0.6
+MARGIN = 0.6
+CAP_PAST_SOURCE = 0.4
+VCTRL_PAST_SHUNT = 0.6
+DRIVER_PAST_STRAP = 1.0
+CAP_DROP = 0.8
+
+# rows from the bottom: vss rail and track, n row, channel, p row, vdd rail
+BELOW_N_ROW = 0.48 + 0.30 + 0.30
+CHANNEL = 1.2
+ABOVE_P_ROW = 0.25 + 0.58
+
+# the gds writer grows the psd of the vss tap 0.125 um into psdm, 0.03 um below the rail
+IMPLANT_BELOW = 0.03
+
+
+# the kit draws a half-grid length or finger width 0.005 um longer; the estimate keeps the asked sizes,
+# which keeps it smooth and leaves it at most 0.005 um short a finger
+def pitch(device):
+    return device["l"] + CONTACT_TO_CONTACT
+
+
+def span(device):
+    return device["nf"] * pitch(device)
+
+
+def finger(device):
+    return device["w"] / device["nf"]
+
+
+def pair(stage):
+    return max(span(stage["n"]), span(stage["p"]))
+
+
+def width(sizing):
+    delay = sizing["delay"]
+
+    # delay stage: inverter, then the shunt and its vctrl drop or the capacitor, whichever ends later
+    tail = max(span(delay["cap"]) + CAP_PAST_SOURCE - pitch(delay["n"]),
+               GAP + span(delay["shunt"]) + VCTRL_PAST_SHUNT)
+    stage = pair(delay) + tail + GAP
+
+    nand = 2 * pair(sizing["nand"]) + GAP
+    buffers = sum(GAP + pair(buffer) for buffer in sizing["buffer"])
+    return MARGIN + delay["stages"] * stage + nand + buffers + DRIVER_PAST_STRAP + span(sizing["driver"]) + MARGIN
+
+
+def height(sizing):
+    delay = sizing["delay"]
+
+    # n row: the capacitor hangs below the inverter and shunt; the driver's gate pads sit below its fingers
+    n_depth = max(
+        max(finger(delay["n"]), finger(delay["shunt"])) + CAP_DROP + finger(delay["cap"]),
+        finger(sizing["nand"]["n"]),
+        finger(sizing["driver"]) + DRIVER_PAD,
+        *(finger(buffer["n"]) for buffer in sizing["buffer"]),
+    )
+    p_height = max(finger(delay["p"]), finger(sizing["nand"]["p"]),
+                   *(finger(buffer["p"]) for buffer in sizing["buffer"]))
+    return IMPLANT_BELOW + BELOW_N_ROW + n_depth + CHANNEL + p_height + ABOVE_P_ROW
+
+
+def bounding_box(sizing):
+    sizing_module.check(sizing)
+    width_um = width(sizing)
+    height_um = height(sizing)
+    return {"width_um": width_um, "height_um": height_um, "area_um2": width_um * height_um}

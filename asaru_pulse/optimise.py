@@ -1,0 +1,204 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from . import SizingError, area, devices, model, sizing as sizing_module
+from .spice import corners as read_corners
+
+MODELLED = {"pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv", "energy.energy_pj", "idle.idle_ua",
+            "pulsegen.area_um2"}
+SIGNOFF_ONLY = {"pulse.fwhm_error_pct": "the model's own error against ngspice",
+                "ook.bit_errors": "the OOK modulator bench",
+                "pulse.band_share": "the filtered spectrum"}
+DELAY_STAGES = (3, 5)
+BUFFER_STAGES = (1, 3)
+MAX_FINGER = 5.0
+SNAP = 0.01
+ITERATIONS = 400
+MARGIN = 0.10
+
+# delay nMOS, delay L, NAND nMOS, first buffer nMOS, driver; um
+BOUNDS = ((0.42, 4.0), (0.35, 0.6), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
+START = (0.6, 0.35, 1.26, 1.26, 40.0)
+
+
+class Infeasible(RuntimeError):
+    pass
+
+
+def read_rows(limits_path):
+    path = Path(limits_path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    binding, skipped = [], []
+    for row in table.get("spec", []):
+        figure = row.get("figure")
+        if figure in SIGNOFF_ONLY:
+            skipped.append((row["name"], f"judged by sign-off only: {SIGNOFF_ONLY[figure]}"))
+        elif row.get("stretch") or row.get("samples"):
+            skipped.append((row["name"], "judged by sign-off only: " + ("mismatch" if row.get("samples") else "stretch")))
+        elif figure in MODELLED:
+            binding.append(row)
+        else:
+            raise SizingError(f"{path}: row {row.get('name')} has figure {figure!r}, which the tool does not know")
+    return binding, skipped
+
+
+def fingers(width):
+    return max(1, math.ceil(width / MAX_FINGER - 1e-9))
+
+
+def device(width, length, snap=False):
+    count = fingers(width)
+    finger = width / count
+    if snap:
+        finger = math.ceil(finger / SNAP - 1e-6) * SNAP
+        length = math.ceil(length / SNAP - 1e-6) * SNAP
+    return {"w": round(finger * count, 4), "l": round(length, 4), "nf": count}
+
+
+def build(x, stages, buffers, typical, snap=False):
+    """A sizing from the free widths, with equation (1) for every pMOS and equation (2) for the buffer."""
+    delay_n, delay_l, nand_n, first_n, driver_w = x
+    ratio = model.mobility_ratio(typical, delay_l)
+    short_ratio = model.mobility_ratio(typical, sizing_module.L_MIN)
+    cell = typical.delay_cell
+
+    driver = {**device(driver_w, sizing_module.L_MIN, snap), "connection": "follower"}
+    first = {"n": device(first_n, sizing_module.L_MIN), "p": device(model.pmos_width(first_n, short_ratio, 1.0),
+                                                                     sizing_module.L_MIN)}
+    factor = model.taper(typical.gate_capacitance("n", driver), model._inverter_gate(typical, first), buffers)
+    buffer = []
+    for index in range(buffers):
+        width = first_n * factor ** index
+        buffer.append({"n": device(width, sizing_module.L_MIN, snap),
+                       "p": device(model.pmos_width(width, short_ratio, 1.0), sizing_module.L_MIN, snap)})
+    return {
+        "cell": "pulsegen",
+        "origin": "python3 -m asaru_pulse size",
+        "delay": {"stages": stages, "n": device(delay_n, delay_l, snap),
+                  "p": device(model.pmos_width(delay_n, ratio, 1.0), delay_l, snap),
+                  "shunt": device(cell["shunt"]["w"], cell["shunt"]["l"], snap),
+                  "cap": {"w": cell["cap"]["w"], "l": cell["cap"]["l"], "nf": cell["cap"]["nf"]}},
+        # the series pair of the NAND is twice as wide as the inverter it stands for; its pMOS are in parallel
+        "nand": {"n": device(nand_n, sizing_module.L_MIN, snap),
+                 "p": device(model.pmos_width(nand_n / 2, short_ratio, 1.0), sizing_module.L_MIN, snap)},
+        "buffer": buffer,
+        "driver": driver,
+    }
+
+
+def box_area(sizing):
+    # candidates between grid points are estimated unchecked; the snapped result is checked
+    return area.width(sizing) * area.height(sizing)
+
+
+def predict(sizing, corners):
+    drawn = box_area(sizing)
+    return {name: {**model.figures(sizing, corner), "pulsegen.area_um2": drawn} for name, corner in corners.items()}
+
+
+def slack(rows, predicted, margin):
+    """Relative slack of each row at each corner where it applies: positive is met with the margin."""
+    result = {}
+    for row in rows:
+        where = row.get("corners") or list(predicted)
+        for corner in where:
+            value = predicted[corner][row["figure"]]
+            if "min" in row:
+                result[(row["name"], "min", corner)] = value / (row["min"] * (1 + margin)) - 1
+            if "max" in row:
+                result[(row["name"], "max", corner)] = 1 - value / (row["max"] * (1 - margin))
+    return result
+
+
+def _widths(u):
+    """Free sizes from the optimiser's unit cube, logarithmic within each bound."""
+    return [low * (high / low) ** min(max(value, 0.0), 1.0) for value, (low, high) in zip(u, BOUNDS)]
+
+
+def _unit(x):
+    return np.array([math.log(value / low) / math.log(high / low) for value, (low, high) in zip(x, BOUNDS)])
+
+
+def size(limits_path, tables=devices.TABLE_DIR, margin=MARGIN, iterations=ITERATIONS, report=print,
+         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES):
+    rows, skipped = read_rows(limits_path)
+    corners = devices.load(read_corners(limits_path), tables)
+    typical = corners.get("tt_27_1v20") or next(iter(corners.values()))
+    area_rows = {row["name"] for row in rows if row["figure"] == "pulsegen.area_um2"}
+    evaluations = 0
+    best = None
+
+    for stages in delay_stages:
+        for buffers in buffer_stages:
+            cache = {}
+
+            def evaluate(u):
+                nonlocal evaluations
+                key = tuple(np.round(u, 9))
+                if key not in cache:
+                    evaluations += 1
+                    candidate = build(_widths(u), stages, buffers, typical)
+                    predicted = predict(candidate, corners)
+                    cache[key] = (box_area(candidate), slack(rows, predicted, margin))
+                return cache[key]
+
+            start = _unit(START)
+            # the area row is the objective itself, so it is judged on the result and not steered
+            keys = [key for key in evaluate(start)[1] if key[0] not in area_rows]
+            constraints = [{"type": "ineq", "fun": lambda u, key=key: evaluate(u)[1][key]} for key in keys]
+            constraints += [{"type": "ineq", "fun": lambda u, index=index: u[index]} for index in range(len(BOUNDS))]
+            constraints += [{"type": "ineq", "fun": lambda u, index=index: 1.0 - u[index]}
+                            for index in range(len(BOUNDS))]
+            result = minimize(lambda u: evaluate(u)[0] / 100.0, start, method="COBYLA", constraints=constraints,
+                              options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5})
+            x = _widths(result.x)
+            candidate = sizing_module.check(build(x, stages, buffers, typical, snap=True))
+            predicted = predict(candidate, corners)
+            margins = slack(rows, predicted, margin)
+            worst = min(margins.values())
+            box = area.bounding_box(candidate)["area_um2"]
+            report(f"stages {stages}, buffers {buffers}: area {box:.1f} um2, least slack {worst:+.3f}")
+            feasible = worst >= -1e-3
+            rank = (not feasible, box if feasible else -worst)
+            if best is None or rank < best[0]:
+                best = (rank, candidate, predicted, margins)
+
+    _, candidate, predicted, margins = best
+    failing = sorted({key[0] for key, value in margins.items() if value < -1e-3})
+    return {"sizing": candidate, "predicted": predicted, "margins": margins, "rows": rows, "skipped": skipped,
+            "evaluations": evaluations, "failing": failing, "margin": margin}
+
+
+def table(result):
+    lines = [f"{'row':<14} {'limit':<22} {'worst':>10}  corner"]
+    for row in result["rows"]:
+        values = {corner: figures[row["figure"]] for corner, figures in result["predicted"].items()
+                  if not row.get("corners") or corner in row["corners"]}
+        limit = " ".join(f"{bound} {row[bound]}" for bound in ("min", "max") if bound in row)
+        if "min" in row:
+            value, corner = model.least(values)
+            lines.append(f"{row['name']:<14} {limit:<22} {value:>10.4g}  {corner}")
+        if "max" in row:
+            value, corner = model.greatest(values)
+            lines.append(f"{row['name']:<14} {limit:<22} {value:>10.4g}  {corner}")
+    for name, why in result["skipped"]:
+        lines.append(f"{name:<14} not modelled, {why}")
+    return "\n".join(lines)
+
+
+def write(result, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    document = {**result["sizing"], "margin": result["margin"],
+                "predicted": {corner: {figure: round(value, 6) for figure, value in sorted(figures.items())}
+                              for corner, figures in sorted(result["predicted"].items())}}
+    out.write_text(json.dumps(document, indent=2) + "\n")
+    return out

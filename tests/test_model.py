@@ -1,0 +1,130 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from asaru_pulse import devices, model, render, sizing
+from asaru_pulse.spice import corners, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/pulsegen.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return devices.load({"tt_27_1v20": corners(LIMITS)["tt_27_1v20"]}, ROOT / "data/characterisation")["tt_27_1v20"]
+
+
+@pytest.fixture(scope="module")
+def hand():
+    return sizing.load(ROOT / "data/pulsegen-hand.json")
+
+
+def table_value(quantity, device, width, length):
+    for line in (ROOT / "data/characterisation/switching_resistance.csv").read_text().splitlines():
+        cells = line.split(",")
+        if cells[0] == "tt_27_1v20" and cells[1] == device and cells[5] == quantity \
+                and float(cells[2]) == width and float(cells[3]) == length:
+            return float(cells[9])
+    raise AssertionError(f"no {quantity} row for {device}")
+
+
+def test_mobility_ratio_from_the_table(typical):
+    n = table_value("r_switch", devices.NFET, 1.0, 0.35)
+    p = table_value("r_switch", devices.PFET, 1.0, 0.35)
+    assert model.mobility_ratio(typical, 0.35) == pytest.approx(p / n)
+    assert 1.5 < p / n < 2.5
+
+
+def test_equation_one_by_hand():
+    # mu_n / mu_p = 2 gives a pMOS twice as wide
+    assert model.pmos_width(0.6, 2.0, 1.0) == pytest.approx(1.2)
+    assert model.pmos_width(0.6, 1.0, 2.0) == pytest.approx(0.3)
+
+
+def test_equation_two_by_hand():
+    # 119 fF from 11.2 fF in three stages, as in the hand sizing
+    assert model.taper(119e-15, 11.2e-15, 3) == pytest.approx(2.198, rel=1e-3)
+
+
+def test_equation_three_by_hand():
+    # 0.7 x 3 x 22.6 kohm x 5.8 fF = 275 ps
+    assert model.chain_delay(3, 11.3e3, 11.3e3, 1.7e-15, 4.1e-15, 1.0) == pytest.approx(275.3e-12, rel=1e-3)
+    # a tapered chain as printed: 0.7 x 1 x 10 kohm x (1 fF + 2^1 x 2 fF)
+    assert model.chain_delay(1, 5e3, 5e3, 1e-15, 2e-15, 2.0) == pytest.approx(35e-12)
+
+
+def test_edge_delays_sum_to_equation_three():
+    fall, rise = model.edge_delays(10e3, 20e3, 5e-15)
+    assert fall == pytest.approx(35e-12)
+    assert rise == pytest.approx(70e-12)
+    assert fall + rise == pytest.approx(model.chain_delay(1, 10e3, 20e3, 5e-15, 0.0, 1.0))
+
+
+@pytest.mark.parametrize("values", [{"ff": 180.0, "ss": 420.0, "tt": 300.0}, {"ss": 420.0, "tt": 300.0, "ff": 180.0}])
+def test_least_and_greatest_fwhm_in_either_order(values):
+    assert model.least(values) == (180.0, "ff")
+    assert model.greatest(values) == (420.0, "ss")
+
+
+@pytest.mark.parametrize("values", [{"a": 7.8, "b": 7.9}, {"b": 7.9, "a": 7.8}])
+def test_worst_energy_in_either_order(values):
+    assert model.greatest(values) == (7.9, "b")
+
+
+def test_follower_balances_the_load(typical, hand):
+    out = model.follower_output(typical, hand["driver"], typical.vdd)
+    current = hand["driver"]["w"] * typical.driver_current(typical.vdd - out, typical.vdd - out, out)
+    assert out / model.LOAD_OHMS == pytest.approx(current, rel=1e-6)
+
+
+def test_wider_capacitor_setting_widens_the_pulse(typical, hand):
+    assert model.pulse(hand, typical, 1.2)["fwhm"] > 1.5 * model.pulse(hand, typical, 0.0)["fwhm"]
+
+
+def test_prediction_against_ngspice_on_the_schematic(typical, hand, tmp_path):
+    netlist = render.render(ROOT / "data/pulsegen-hand.json", tmp_path / "netlist")
+    simulated = run_deck(ROOT / "benches/pulse.sp", netlist, corners(LIMITS)["tt_27_1v20"], tmp_path / "run",
+                         ["fwhm0_ps", "fwhm1_ps", "peak_mv"])
+    predicted = model.figures(hand, typical)
+    print({key: (predicted[f"pulse.{key}"], simulated[key]) for key in simulated})
+    for key in ("fwhm0_ps", "fwhm1_ps"):
+        assert predicted[f"pulse.{key}"] == pytest.approx(simulated[key], rel=0.25)
+    assert predicted["pulse.peak_mv"] == pytest.approx(simulated["peak_mv"], rel=0.25)
+
+
+def test_idle_current_by_hand(typical, hand):
+    # in low: d1 and d3 high (nMOS off), d2 low (pMOS off), nd high, b1 low, b2 high, g low, driver off
+    delay = hand["delay"]
+    expected = (2 * typical.off_current("n", delay["n"], 1.2) + typical.off_current("p", delay["p"], 1.2)
+                + typical.off_current("n", hand["nand"]["n"], 1.2)
+                + typical.off_current("p", hand["buffer"][0]["p"], 1.2)
+                + typical.off_current("n", hand["buffer"][1]["n"], 1.2)
+                + typical.off_current("p", hand["buffer"][2]["p"], 1.2)
+                + typical.off_current("n", hand["driver"], 1.2))
+    assert model.rest_leakage(hand, typical, 0) == pytest.approx(expected)
+
+
+def test_delay_coefficient_fault_halves_the_prediction(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "asaru_pulse", copy / "asaru_pulse", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("data", "signoff"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/delay_coefficient.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    def predicted(folder):
+        script = ("from asaru_pulse import devices, model, sizing, spice\n"
+                  "table = spice.corners('signoff/pulsegen.limits.toml')\n"
+                  "corner = devices.load({'tt_27_1v20': table['tt_27_1v20']})['tt_27_1v20']\n"
+                  "print(model.figures(sizing.load('data/pulsegen-hand.json'), corner)['pulse.fwhm0_ps'])\n")
+        result = subprocess.run(["python3", "-c", script], cwd=folder, capture_output=True, text=True, check=True,
+                                env={"PATH": "/usr/bin:/bin", **{k: v for k, v in __import__("os").environ.items()
+                                                                  if k != "PYTHONPATH"}})
+        return float(result.stdout)
+
+    ratio = predicted(ROOT) / predicted(copy)
+    assert 1.7 < ratio < 2.3

@@ -8,8 +8,8 @@ The first block is an impulse-radio pulse generator. A rising edge at `in` reach
 
 On a machine with ngspice, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
 
-    python3 -m pip install jinja2 numpy && make signoff
-    python3 -m pip install jinja2 numpy pytest && make test
+    python3 -m pip install jinja2 numpy scipy && make signoff
+    python3 -m pip install jinja2 numpy scipy pytest && make test
 
 The first builds the netlist and layout of the default sizing and signs the pulse generator off. The second runs the tests. `bash .ci/run` does both and runs every configuration.
 

@@ -7,7 +7,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | pulse bench | 19 corners and 30 samples, two 4 ns transients each | 93 s | 176 s |
 | energy bench | 19 corners, two 1 us transients each | 53 s | 96 s |
 | idle bench | 19 corners, four operating points each | 2 s | 2 s |
-| `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction and the three benches | 153 s | 294 s |
+| `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction, the three benches and two faults | 230 s | 371 s |
 | `signoff run signoff/edram.toml` | lock only, nothing built yet | under 1 s | |
 | `make characterise-check WORKERS=2` | tt_27_1v20, 11 decks, compared with the committed tables | 39 s | 65 s |
 | `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 69 s | |
@@ -15,4 +15,4 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 
 No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over 4 ns, and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
-`make characterise WORKERS=4`, all 19 corners (209 decks), took 5 min 20 s on four cores. It is not part of CI.
+`make characterise WORKERS=5`, all 19 corners (209 decks), took 4 min 30 s on five cores. It is not part of CI.

@@ -9,10 +9,13 @@ Each deck is one corner, one device and one quantity, with the W and L sweep ins
 | Table | Quantity | Unit | Method |
 |---|---|---|---|
 | switching_resistance | switching resistance per um, nfet and pfet lvt | ohm um | t50 of a stage driven by an identical stage, at two loads, from the slope |
+| switching_resistance | t_zero, t50 extrapolated to no external load, and t_drive, the t50 of the driving stage | s | the same runs |
+| switching_resistance | slope_gain, the share of a slower driving edge that the stage adds to its own t50 | | a third copy whose driving stage carries four times the load |
 | capacitance | gate and drain capacitance per um | fF/um | charge over a 0 to vdd step, the drain with the gate off |
 | off_current | off-current against W, L and Vds | A | DC with the gate at the source |
 | driver_current | driver Id(Vgs, Vds, Vsb) of nfet_01v8_lvt at L = 0.35 um | A/um | DC grid |
 | delay_load | effective load of the delay cell against vctrl, rising and falling edge | fF | transient at the real edge rate, as the plain capacitor that gives the same t50 |
+| delay_load | t_stage and t_front, the t50 of a stage loaded by the cell and of the stage before it, both in a line of cells | s | the same transient |
 | hvt_leakage | off-current of pfet_01v8_hvt against Vds at W = 0.42 um and 4 um, split into a gmin junction term and a channel term per um | A | DC, gmin stated in the deck |
 | width_floor | least W of the model bins that cover L = 0.35 um | um | read from the kit's model files |
 
@@ -20,7 +23,7 @@ W runs over 0.42, 0.7, 1, 2, 4, 6 and 8 um (one width in each width bin of the k
 
 ## Values at three corners
 
-From `make characterise WORKERS=4` on the committed tables.
+From `make characterise WORKERS=5`, which wrote the committed tables.
 
 | Quantity | tt_27_1v20 | ss_85_1v08 | ff_m40_1v32 |
 |---|---|---|---|
@@ -35,6 +38,9 @@ From `make characterise WORKERS=4` on the committed tables.
 | driver current, Vgs = Vds = vdd, Vsb = 0 | 139 uA/um | 82.0 uA/um | 230 uA/um |
 | delay cell load, rising edge, vctrl 0 V and 1.2 V | 0.64 and 13.08 fF | 0.72 and 17.33 fF | 0.56 and 9.63 fF |
 | delay cell load, falling edge, vctrl 0 V and 1.2 V | 0.56 and 0.76 fF | 0.62 and 0.95 fF | 0.50 and 0.60 fF |
+| slope gain, nfet and pfet, W = 1 um, L = 0.35 um | 0.55 and 0.34 | 0.66 and 0.31 | 0.47 and 0.37 |
+| stage t50 in the line, rising edge, vctrl 0 V and 1.2 V | 96 and 320 ps | 148 and 685 ps | 62 and 161 ps |
+| stage t50 in the line, falling edge, vctrl 0 V and 1.2 V | 108 and 155 ps | 174 and 280 ps | 67 and 87 ps |
 | hvt off-current at 0.42 um and 4 um, Vds = vdd | 1.204 and 1.203 pA | 1.40 and 2.44 pA | 1.34 and 1.32 pA |
 | hvt junction term | 1.205 pA | 1.276 pA | 1.337 pA |
 

@@ -4,7 +4,7 @@ The design review of the plan lists thirteen findings, R1 to R13. The table give
 
 | Id | Finding | Covered by |
 |---|---|---|
-| R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. The test that applies `delay_coefficient` to a copy comes with the sizing model. |
+| R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. `tests/test_model.py` applies the `delay_coefficient` patch to a copy of the tree and checks that the predicted FWHM falls by about half; the pulse bench's post script runs `python3 -m asaru_pulse fwhm-error` from the project root. |
 | R2 | retention model has the wrong leakage form | `data/characterisation/hvt_leakage.csv` splits the off-current of pfet_01v8_hvt at 0.42 um and 4 um into a gmin junction term and a channel term per micron, with gmin stated in the deck; `tests/test_characterise.py` holds the junction term to gmin times the junction voltage. The hold leakage at the cell's own bias, gmin in the sign-off `[spice]` options and the retention model are planned with the gain cell. |
 | R3 | a zero cannot be written through the hvt write device | planned with the gain cell: stored levels characterised at every corner before sizing |
 | R4 | without an array layout the eDRAM rows cannot clear | planned: the cell and the 8x8 array are laid out in one step; `edram:spec:pattern` stays pending |
@@ -12,8 +12,8 @@ The design review of the plan lists thirteen findings, R1 to R13. The table give
 | R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. Costs are in the budget table. |
 | R7 | characterisation sits inside `make` | `make characterise` is its own target and no prerequisite of `all`; CI regenerates only tt_27_1v20 with `make characterise-check` and compares it with the committed tables within 1 % |
 | R8 | project tests repeat the sign-off benches at every corner | `tests/test_benches.py` runs each bench once, at tt_27_1v20, for its units; the corners are run by `signoff` only |
-| R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; the energy and idle model is planned with the sizing model |
+| R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; `asaru_pulse/model.py` models energy per pulse with leakage over the period, and idle current, from those tables; `tests/test_model.py` holds the idle current to a sum by hand |
 | R10 | FWHM model misses junction, slope and shielding effects | the rendered netlist and every characterisation deck carry the diffusion areas and perimeters that the kit's generator draws (`tests/test_render.py` checks one case by hand, `tests/test_characterise.py` checks the decks); switching resistance comes from a stage driven by an identical stage, and the delay cell's load from a transient at the real edge rate; the wiring estimate is planned |
-| R11 | optimiser rows with no model | the driver's Id(Vgs, Vds, Vsb) is in `data/characterisation/driver_current.csv`, held against a follower into 50 ohm; the row mapping is planned with the optimiser |
+| R11 | optimiser rows with no model | the driver's Id(Vgs, Vds, Vsb) is in `data/characterisation/driver_current.csv`, held against a follower into 50 ohm; `asaru_pulse/optimise.py` maps every row of the limits file to a model or to sign-off only and fails on an unknown figure (`tests/test_optimise.py`); the area row is the estimate of `asaru_pulse/area.py`, held to the drawn box in `tests/test_area.py` |
 | R12 | nfet_01v8_lvt width floor stated wrongly | `data/characterisation/width_floor.csv` reads 0.42 um for both lvt devices at L = 0.35 um from the kit's bins at every corner, and `tests/test_characterise.py` simulates 0.42 um and fails at 0.415 um; the sizing check uses the same floor, with cases at both widths in `tests/test_render.py` |
 | R13 | opening one shunt does not fail the tuning row | the layout draws each delay stage, with its shunt connection, in one procedure; the `shunt_open` fault is planned |
