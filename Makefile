@@ -1,21 +1,28 @@
 PYTHON ?= python3
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SIZING ?= data/pulsegen-hand.json
+SIZING ?=
+LIMITS := signoff/pulsegen.limits.toml
+TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
 SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/templates/*)
 WORKERS ?= 4
 
-.PHONY: all netlist layout test signoff clean characterise characterise-check
+.PHONY: all netlist layout test signoff clean characterise characterise-check wiring
 
 all: netlist layout
 
 netlist: build/pulsegen/pulsegen.spice
 layout: build/gds/pulsegen.gds
 
-build/pulsegen/sizing.json: $(SIZING)
+# the tool's sizing, or a given one with SIZING=file
+build/pulsegen/sizing.json: $(LIMITS) $(TABLES) data/wiring.json $(SOURCES) $(SIZING)
 	mkdir -p $(@D)
-	cp $< $@
+ifeq ($(SIZING),)
+	$(TOOL) size $(LIMITS) --out $@
+else
+	cp $(SIZING) $@
+endif
 
 build/pulsegen/pulsegen.spice: build/pulsegen/sizing.json $(SOURCES)
 	$(TOOL) render $< --out $(@D)
@@ -31,6 +38,11 @@ characterise:
 
 characterise-check:
 	$(TOOL) characterise --corners tt_27_1v20 --workers $(WORKERS) --out build/characterisation --compare data/characterisation
+
+# refreshes the model's wiring estimate from the layout just built
+wiring: all
+	signoff extract signoff/pulsegen.toml
+	$(TOOL) wiring build/extracted/pulsegen.spice --out data/wiring.json
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

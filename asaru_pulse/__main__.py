@@ -30,14 +30,25 @@ def main(argv=None):
     size_parser.add_argument("--margin", type=float, default=None,
                              help="design margin on every bound, as a fraction (default 0.10)")
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    size_parser.add_argument("--wiring", default="data/wiring.json",
+                             help="wiring capacitance per net from an extracted layout, or none")
 
-    error_parser = commands.add_parser("fwhm-error", help="post script of the pulse bench: the model's FWHM "
-                                       "against the simulated one, at the corner of the run")
+    error_parser = commands.add_parser("pulse-post", help="post script of the pulse bench: the model's FWHM "
+                                       "against the simulated one at the corner of the run, and the band share")
     error_parser.add_argument("--sizing", default="build/pulsegen/sizing.json", help="the sizing that was built")
     error_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
     error_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    error_parser.add_argument("--wiring", default="data/wiring.json",
+                              help="wiring capacitance per net from an extracted layout, or none")
     error_parser.add_argument("--log", help="log of the bench run (default: run.log in $SIGNOFF_DIR)")
     error_parser.add_argument("--corner", help="corner of the run (default: $SIGNOFF_CORNER)")
+    error_parser.add_argument("--waveform", help="v(out) at vctrl = 0 V as wrdata writes it "
+                              "(default: pulse_out.txt in $SIGNOFF_DIR)")
+
+    wiring_parser = commands.add_parser("wiring", help="wiring capacitance per net from the extracted layout, "
+                                        "for the model")
+    wiring_parser.add_argument("extracted", help="netlist of signoff extract, such as build/extracted/pulsegen.spice")
+    wiring_parser.add_argument("--out", default="data/wiring.json", help="table to write")
 
     arguments = parser.parse_args(argv)
     require_tree()
@@ -61,7 +72,9 @@ def main(argv=None):
         elif arguments.command == "size":
             from . import optimise
             margin = optimise.MARGIN if arguments.margin is None else arguments.margin
-            result = optimise.size(arguments.limits, arguments.tables, margin)
+            from .wiring import load as load_wiring
+            wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
+            result = optimise.size(arguments.limits, arguments.tables, margin, wiring=wiring)
             print(optimise.table(result))
             print(f"{result['evaluations']} model evaluations")
             if result["failing"]:
@@ -69,11 +82,21 @@ def main(argv=None):
                       "these rows bind", file=sys.stderr)
                 return 1
             print(optimise.write(result, arguments.out))
-        elif arguments.command == "fwhm-error":
-            from .prediction import fwhm_error
+        elif arguments.command == "wiring":
+            from . import wiring
+            given = sys.argv[1:] if argv is None else list(argv)
+            try:
+                print(wiring.write(arguments.extracted, arguments.out,
+                                   "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "pulse-post":
+            from .prediction import band_share_line, fwhm_error
             try:
                 print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
-                                 arguments.corner))
+                                 arguments.corner, arguments.wiring))
+                print(band_share_line(arguments.waveform))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1

@@ -6,6 +6,9 @@ LOAD_OHMS = 50.0
 PERIOD = 1e-6
 # a 50 ps edge at in, as the bench drives it, is the ramp of a stage whose delay is half of that
 INPUT_EDGE = 25e-12
+# a node's full swing, as a straight ramp with the 10 % to 90 % time of an RC edge (2.2 RC), is
+# 2.2 / 0.8 RC long, or this many times the step delay 0.7 RC
+RAMP = 2.2 / 0.8 / 0.7
 GAUSSIAN_AREA = math.sqrt(math.pi / (4 * math.log(2)))
 
 
@@ -122,6 +125,13 @@ def follower_gate(corner, driver, out):
     return _solve(balance, out, vdd)
 
 
+def _swing(width, start_step, end_step):
+    """Share of the supply that a node reaches in a pulse of the given width between its two ramps."""
+    if width <= 0:
+        return 0.0
+    return min(1.0, 0.5 + width / (RAMP * (start_step + end_step)))
+
+
 def pulse(sizing, corner, vctrl, wiring=None):
     """FWHM and peak across the load for one rising edge at in."""
     rows = nodes(sizing, corner, vctrl, wiring)
@@ -134,31 +144,32 @@ def pulse(sizing, corner, vctrl, wiring=None):
         line += _edge(row, output, driving)
         driving = row[output]
 
-    # nd falls on in and rises on the last line node; each buffer stage shifts both edges
+    # nd falls on in and rises on the last line node; each buffer stage shifts both edges, and a node
+    # whose pulse is shorter than its ramps turns back early and hands on a narrower pulse
+    vdd = corner.vdd
     nand = rows[stages]
-    start, end = _edge(nand, "fall", INPUT_EDGE), line + _edge(nand, "rise", driving)
+    width = line + _edge(nand, "rise", driving) - _edge(nand, "fall", INPUT_EDGE)
     start_step, end_step = nand["fall"], nand["rise"]
+    swing = _swing(width, start_step, end_step)
     falling = True
     for row in rows[stages + 1:]:
         start_output, end_output = ("rise", "fall") if falling else ("fall", "rise")
-        start += _edge(row, start_output, start_step)
-        end += _edge(row, end_output, end_step)
+        width = (width * min(1.0, max(0.0, 2 * swing - 1)) + _edge(row, end_output, end_step)
+                 - _edge(row, start_output, start_step))
         start_step, end_step = row[start_output], row[end_output]
+        swing = _swing(width, start_step, end_step)
         falling = not falling
-    width = end - start
 
-    # the driver's gate moves as a ramp over twice its own step delay; a pulse shorter than the
-    # ramps turns back below vdd
-    vdd = corner.vdd
+    # the driver's gate turns back below vdd when its pulse is shorter than its ramps
     gate = rows[-1]
-    ramp_rise, ramp_fall = 2 * gate["rise"], 2 * gate["fall"]
-    gate_peak = min(vdd, vdd * (0.5 + width / (ramp_rise + ramp_fall))) if width > 0 else 0.0
+    ramps = RAMP * (gate["rise"] + gate["fall"])
+    gate_peak = vdd * swing
     peak = follower_output(corner, sizing["driver"], gate_peak) if gate_peak > 0 else 0.0
     half_gate = follower_gate(corner, sizing["driver"], peak / 2) if peak > 0 else None
     if half_gate is None or half_gate >= gate_peak:
         fwhm = 0.0
     else:
-        fwhm = width - (half_gate / vdd - 0.5) * (ramp_rise + ramp_fall)
+        fwhm = width - (half_gate / vdd - 0.5) * ramps
     return {"fwhm": max(fwhm, 0.0), "peak": peak, "gate_width": width, "gate_peak": gate_peak, "line": line,
             "nodes": rows}
 

@@ -99,9 +99,10 @@ def box_area(sizing):
     return area.width(sizing) * area.height(sizing)
 
 
-def predict(sizing, corners):
+def predict(sizing, corners, wiring=None):
     drawn = box_area(sizing)
-    return {name: {**model.figures(sizing, corner), "pulsegen.area_um2": drawn} for name, corner in corners.items()}
+    return {name: {**model.figures(sizing, corner, wiring), "pulsegen.area_um2": drawn}
+            for name, corner in corners.items()}
 
 
 def slack(rows, predicted, margin):
@@ -128,7 +129,7 @@ def _unit(x):
 
 
 def size(limits_path, tables=devices.TABLE_DIR, margin=MARGIN, iterations=ITERATIONS, report=print,
-         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES):
+         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None):
     rows, skipped = read_rows(limits_path)
     corners = devices.load(read_corners(limits_path), tables)
     typical = corners.get("tt_27_1v20") or next(iter(corners.values()))
@@ -146,7 +147,7 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=MARGIN, iterations=ITERAT
                 if key not in cache:
                     evaluations += 1
                     candidate = build(_widths(u), stages, buffers, typical)
-                    predicted = predict(candidate, corners)
+                    predicted = predict(candidate, corners, wiring)
                     cache[key] = (box_area(candidate), slack(rows, predicted, margin))
                 return cache[key]
 
@@ -161,7 +162,7 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=MARGIN, iterations=ITERAT
                               options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5})
             x = _widths(result.x)
             candidate = sizing_module.check(build(x, stages, buffers, typical, snap=True))
-            predicted = predict(candidate, corners)
+            predicted = predict(candidate, corners, wiring)
             margins = slack(rows, predicted, margin)
             worst = min(margins.values())
             box = area.bounding_box(candidate)["area_um2"]

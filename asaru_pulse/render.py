@@ -26,10 +26,22 @@ def netlist(sizing, source="sizing.json"):
     )
 
 
+def schematic(sizing, source="sizing.json"):
+    template = _environment().get_template("pulsegen.sch.j2")
+    return template.render(
+        source=source,
+        device={row["name"]: row for row in sizing_module.devices(sizing)},
+        stages=sizing["delay"]["stages"],
+        buffers=len(sizing["buffer"]),
+    )
+
+
 def render(sizing_path, out_dir):
     sizing = sizing_module.load(sizing_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / "pulsegen.spice"
-    target.write_text(netlist(sizing, Path(sizing_path).as_posix()))
+    source = Path(sizing_path).as_posix()
+    target.write_text(netlist(sizing, source))
+    (out_dir / "pulsegen.sch").write_text(schematic(sizing, source))
     return target

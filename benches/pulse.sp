@@ -18,6 +18,7 @@ let width_lo = (fall_lo - rise_lo) * 1e12
 set width0 = "$&width_lo"
 let peak_mv_lo = peak_lo * 1e3
 set peak0 = "$&peak_mv_lo"
+wrdata pulse_out.txt v(out)
 
 alter vcontrol dc = 1.2
 tran 1p 4n 0 1p

@@ -48,7 +48,7 @@ def test_bad_input_fails(log, corner, message):
 
 def test_post_script_without_a_run_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run(["python3", "-m", "asaru_pulse", "fwhm-error"], cwd=ROOT, capture_output=True, text=True,
+    result = subprocess.run(["python3", "-m", "asaru_pulse", "pulse-post"], cwd=ROOT, capture_output=True, text=True,
                             env={**environment, "PYTHONPATH": "."})
     assert result.returncode == 1
     assert "no corner" in result.stderr

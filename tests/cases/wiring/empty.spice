@@ -1,0 +1,3 @@
+* extracted
+.subckt pulsegen in
+.ends

@@ -8,10 +8,10 @@ The first block is an impulse-radio pulse generator. A rising edge at `in` reach
 
 On a machine with ngspice, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
 
-    python3 -m pip install jinja2 numpy scipy && make signoff
-    python3 -m pip install jinja2 numpy scipy pytest && make test
+    python3 -m pip install jinja2 numpy scipy scikit-rf && make signoff
+    python3 -m pip install jinja2 numpy scipy scikit-rf pytest && make test
 
-The first builds the netlist and layout of the default sizing and signs the pulse generator off. The second runs the tests. `bash .ci/run` does both and runs every configuration.
+The first sizes the pulse generator for its default specification, builds its netlist and layout and signs it off. The second runs the tests. `bash .ci/run` does both and runs every configuration.
 
 The tool runs from the tree as `PYTHONPATH=. python3 -m asaru_pulse`, never from an installed copy, and it refuses to run when the package it imports lies outside the project root.
 
@@ -23,11 +23,14 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 
 | Step | Command | Writes |
 |---|---|---|
-| render | `python3 -m asaru_pulse render build/pulsegen/sizing.json` | `build/pulsegen/pulsegen.spice` |
+| characterise | `make characterise` (never part of `make`) | `data/characterisation/*.csv` |
+| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml` | `build/pulsegen/sizing.json` and a table on the terminal |
+| render | `python3 -m asaru_pulse render build/pulsegen/sizing.json` | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
+| wiring | `make wiring` | `data/wiring.json`, the model's wiring estimate from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 
-`make` copies the hand sizing, `data/pulsegen-hand.json`, to `build/pulsegen/sizing.json` and runs the render and layout steps. The hand sizing is derived in `docs/hand-sizing.md`.
+`make` runs size, render and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `docs/hand-sizing.md` instead. The model and the optimiser are described in `docs/model.md`, the characterisation in `docs/characterisation.md`.
 
 ## Pulse generator ports
 
@@ -43,7 +46,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 
 | Bench | Prints |
 |---|---|
-| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V |
+| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V; its post script prints fwhm_error_pct and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/spectrum.py`) |
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
 

@@ -4,7 +4,7 @@ The design review of the plan lists thirteen findings, R1 to R13. The table give
 
 | Id | Finding | Covered by |
 |---|---|---|
-| R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. `tests/test_model.py` applies the `delay_coefficient` patch to a copy of the tree and checks that the predicted FWHM falls by about half; the pulse bench's post script runs `python3 -m asaru_pulse fwhm-error` from the project root. |
+| R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. `tests/test_model.py` applies the `delay_coefficient` patch to a copy of the tree and checks that the predicted FWHM falls by about half; the pulse bench's post script runs `python3 -m asaru_pulse pulse-post` from the project root. |
 | R2 | retention model has the wrong leakage form | `data/characterisation/hvt_leakage.csv` splits the off-current of pfet_01v8_hvt at 0.42 um and 4 um into a gmin junction term and a channel term per micron, with gmin stated in the deck; `tests/test_characterise.py` holds the junction term to gmin times the junction voltage. The hold leakage at the cell's own bias, gmin in the sign-off `[spice]` options and the retention model are planned with the gain cell. |
 | R3 | a zero cannot be written through the hvt write device | planned with the gain cell: stored levels characterised at every corner before sizing |
 | R4 | without an array layout the eDRAM rows cannot clear | planned: the cell and the 8x8 array are laid out in one step; `edram:spec:pattern` stays pending |
