@@ -1,13 +1,12 @@
 import json
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 
 from . import SizingError, area, devices, model, sizing as sizing_module
-from .spice import corners as read_corners
+from .spice import corners as read_corners, read_limits
 
 MODELLED = {"pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv", "energy.energy_pj", "idle.idle_ua",
             "pulsegen.area_um2"}
@@ -32,10 +31,7 @@ class Infeasible(RuntimeError):
 
 def read_rows(limits_path):
     path = Path(limits_path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
+    table = read_limits(path, SizingError)
     binding, skipped = [], []
     for row in table.get("spec", []):
         figure = row.get("figure")

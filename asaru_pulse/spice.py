@@ -38,13 +38,17 @@ def figures(text, names, where):
     return found
 
 
-def corners(limits_path):
+def read_limits(limits_path, error=None):
     path = Path(limits_path)
     try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimulationError(f"{path}: {error}") from error
-    rows = table.get("corner") or []
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise (error or SimulationError)(f"{path}: {problem}") from problem
+
+
+def corners(limits_path):
+    path = Path(limits_path)
+    rows = read_limits(path).get("corner") or []
     if not rows:
         raise SimulationError(f"{path}: no corners")
     return {row["name"]: row for row in rows}
