@@ -1,6 +1,6 @@
 # CI budget
 
-CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The figures below were measured on this project's build machine with every run held to two of its cores by `taskset -c 6,7` (`taskset -c 4,5` for the CI run), on the hand sizing of `data/pulsegen-hand.json`. A bench's cost is the whole `signoff sim signoff/pulsegen.toml BENCH` on the extracted netlist, over the 19 corners and, where a row asks for it, 30 mismatch samples.
+CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The figures below were measured on this project's build machine with every run held to two of its cores by `taskset -c 6,7` (`taskset -c 4,5` for the CI run), on the hand sizing of `data/pulsegen-hand.json` for the three benches and the first `signoff run` row. The `make`, spec and faults, `make test` and `.ci/run` rows are from the CI run on the tool's sizing that `make` now builds. A bench's cost is the whole `signoff sim signoff/pulsegen.toml BENCH` on the extracted netlist, over the 19 corners and, where a row asks for it, 30 mismatch samples.
 
 | Step | Runs | Wall time on 2 cores | CPU time |
 |---|---|---|---|
@@ -8,10 +8,12 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | energy bench | 19 corners, two 1 us transients each | 53 s | 96 s |
 | idle bench | 19 corners, four operating points each | 2 s | 2 s |
 | `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction, the three benches and two faults | 230 s | 371 s |
+| `make` | size (291 model evaluations), render and lay out | about 21 s, of which size 20 s | |
+| spec and faults of `signoff run signoff/pulsegen.toml` | the three benches with the post script, and five faults | 246 s and 306 s | |
 | `signoff run signoff/edram.toml` | lock only, nothing built yet | under 1 s | |
 | `make characterise-check WORKERS=2` | tt_27_1v20, 11 decks, compared with the committed tables | 39 s | 65 s |
-| `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 69 s | |
-| `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 258 s | 420 s |
+| `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 81 s | |
+| `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 681 s | 1078 s |
 
 No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over 4 ns, and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
