@@ -1,4 +1,4 @@
-import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -124,9 +124,9 @@ def test_delay_coefficient_fault_halves_the_prediction(tmp_path):
                   "table = spice.corners('signoff/pulsegen.limits.toml')\n"
                   "corner = devices.load({'tt_27_1v20': table['tt_27_1v20']})['tt_27_1v20']\n"
                   "print(model.figures(sizing.load('data/pulsegen-hand.json'), corner)['pulse.fwhm0_ps'])\n")
+        environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
         result = subprocess.run(["python3", "-c", script], cwd=folder, capture_output=True, text=True, check=True,
-                                env={"PATH": "/usr/bin:/bin", **{k: v for k, v in __import__("os").environ.items()
-                                                                  if k != "PYTHONPATH"}})
+                                env=environment)
         return float(result.stdout)
 
     ratio = predicted(ROOT) / predicted(copy)

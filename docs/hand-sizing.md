@@ -1,6 +1,6 @@
 # Hand sizing of the pulse generator
 
-The first cut of the pulse generator is sized by hand from equations (1) to (3) of "Ultra Wide Band transmitter design for a vital sign monitoring passive tag" (section II), with textbook device values, and then adjusted on the schematic over the 19 corners of the specification. The result is `data/pulsegen-hand.json`, which `make` copies to `build/pulsegen/sizing.json` until the optimiser writes that file.
+The first cut of the pulse generator is sized by hand from equations (1) to (3) of "Ultra Wide Band transmitter design for a vital sign monitoring passive tag" (section II), with textbook device values, and then adjusted on the schematic over the 19 corners of the specification. The result is `data/pulsegen-hand.json`. `make` now builds the optimiser's sizing, and `make SIZING=data/pulsegen-hand.json` builds this one.
 
 ## Device values
 
