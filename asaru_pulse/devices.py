@@ -98,7 +98,6 @@ class Corner:
         keys = [names.index(column) for column in ("vgs_v", "vds_v", "vsb_v")]
         self.driver = _grid(rows, keys, f"driver_current {name}")
 
-
         names, rows = pick("delay_load", quantity="t_stage")
         first = dict(zip(names, next(iter(rows))))
         length = float(first["inverter_l_um"])

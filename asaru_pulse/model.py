@@ -46,11 +46,11 @@ def _stage(corner, n_device, p_device, load, series=1):
             "rise_gain": corner.slope_gain("p", p_device)}
 
 
-def _inverter_gate(corner, stage):
+def inverter_gate(corner, stage):
     return corner.gate_capacitance("n", stage["n"]) + corner.gate_capacitance("p", stage["p"])
 
 
-def _inverter_drain(corner, stage):
+def inverter_drain(corner, stage):
     return corner.drain_capacitance("n", stage["n"]) + corner.drain_capacitance("p", stage["p"])
 
 
@@ -63,23 +63,23 @@ def nodes(sizing, corner, vctrl, wiring=None):
 
     for index in range(1, stages + 1):
         edge = "fall" if index % 2 else "rise"
-        following = _inverter_gate(corner, delay) if index < stages else _inverter_gate(corner, nand)
+        following = inverter_gate(corner, delay) if index < stages else inverter_gate(corner, nand)
         name = f"d{index}"
-        load = _inverter_drain(corner, delay) + corner.cell_load(edge, vctrl) + following + wiring.get(name, 0.0)
+        load = inverter_drain(corner, delay) + corner.cell_load(edge, vctrl) + following + wiring.get(name, 0.0)
         energy_load = load - corner.cell_load(edge, vctrl) + corner.cell_load("rise", vctrl)
         rows.append({"name": name, "load": load, "energy_load": energy_load,
                      **_stage(corner, delay["n"], delay["p"], load)})
 
     # one nMOS drain on nd, the other on the stack's middle node; the series pair pulls down
     load = (corner.drain_capacitance("n", nand["n"]) + 2 * corner.drain_capacitance("p", nand["p"])
-            + _inverter_gate(corner, buffer[0]) + wiring.get("nd", 0.0))
+            + inverter_gate(corner, buffer[0]) + wiring.get("nd", 0.0))
     rows.append({"name": "nd", "load": load, "energy_load": load, **_stage(corner, nand["n"], nand["p"], load, 2)})
 
     for index, stage in enumerate(buffer, start=1):
         last = index == len(buffer)
         name = "g" if last else f"b{index}"
-        following = corner.gate_capacitance("n", driver) if last else _inverter_gate(corner, buffer[index])
-        load = _inverter_drain(corner, stage) + following + wiring.get(name, 0.0)
+        following = corner.gate_capacitance("n", driver) if last else inverter_gate(corner, buffer[index])
+        load = inverter_drain(corner, stage) + following + wiring.get(name, 0.0)
         rows.append({"name": name, "load": load, "energy_load": load, **_stage(corner, stage["n"], stage["p"], load)})
     return rows
 

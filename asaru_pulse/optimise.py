@@ -25,10 +25,6 @@ BOUNDS = ((0.42, 4.0), (0.35, 0.6), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
 START = (0.6, 0.35, 1.26, 1.26, 40.0)
 
 
-class Infeasible(RuntimeError):
-    pass
-
-
 def read_rows(limits_path):
     path = Path(limits_path)
     table = read_limits(path, SizingError)
@@ -69,7 +65,7 @@ def build(x, stages, buffers, typical, snap=False):
     driver = {**device(driver_w, sizing_module.L_MIN, snap), "connection": "follower"}
     first = {"n": device(first_n, sizing_module.L_MIN), "p": device(model.pmos_width(first_n, short_ratio, 1.0),
                                                                      sizing_module.L_MIN)}
-    factor = model.taper(typical.gate_capacitance("n", driver), model._inverter_gate(typical, first), buffers)
+    factor = model.taper(typical.gate_capacitance("n", driver), model.inverter_gate(typical, first), buffers)
     buffer = []
     for index in range(buffers):
         width = first_n * factor ** index
