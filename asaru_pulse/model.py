@@ -174,6 +174,41 @@ def pulse(sizing, corner, vctrl, wiring=None):
             "nodes": rows}
 
 
+def trace(sizing, corner, vctrl, wiring=None):
+    """Each node's edges for one rising edge at in: t50 from in's 50 % crossing and 20 % to 80 % slew."""
+    shape = pulse(sizing, corner, vctrl, wiring)
+    rows = shape["nodes"]
+    stages = sizing["delay"]["stages"]
+    edges = []
+
+    time, driving = 0.0, INPUT_EDGE
+    for index, row in enumerate(rows[:stages]):
+        output = "fall" if index % 2 == 0 else "rise"
+        time += _edge(row, output, driving)
+        driving = row[output]
+        edges.append({"node": row["name"], "edge": output, "t50": time, "slew": 0.6 * RAMP * row[output]})
+
+    nand = rows[stages]
+    lead = _edge(nand, "fall", INPUT_EDGE)
+    trail = time + _edge(nand, "rise", driving)
+    lead_step, trail_step = nand["fall"], nand["rise"]
+    edges.append({"node": "nd", "edge": "fall", "t50": lead, "slew": 0.6 * RAMP * lead_step})
+    edges.append({"node": "nd", "edge": "rise", "t50": trail, "slew": 0.6 * RAMP * trail_step})
+    falling = True
+    for row in rows[stages + 1:]:
+        lead_output, trail_output = ("rise", "fall") if falling else ("fall", "rise")
+        lead += _edge(row, lead_output, lead_step)
+        trail += _edge(row, trail_output, trail_step)
+        lead_step, trail_step = row[lead_output], row[trail_output]
+        edges.append({"node": row["name"], "edge": lead_output, "t50": lead, "slew": 0.6 * RAMP * lead_step})
+        edges.append({"node": row["name"], "edge": trail_output, "t50": trail, "slew": 0.6 * RAMP * trail_step})
+        falling = not falling
+
+    middle = 0.5 * (lead + trail)
+    out = {"rise": middle - shape["fwhm"] / 2, "fall": middle + shape["fwhm"] / 2}
+    return {"edges": edges, "out": out, "fwhm": shape["fwhm"], "peak": shape["peak"]}
+
+
 def rest_leakage(sizing, corner, level):
     """Supply current with in held at level (0 or 1) and no edge."""
     vdd = corner.vdd
