@@ -28,7 +28,10 @@ def main(argv=None):
     size_parser.add_argument("limits", help="limits file, such as signoff/pulsegen.limits.toml")
     size_parser.add_argument("--out", default="build/pulsegen/sizing.json", help="sizing JSON to write")
     size_parser.add_argument("--margin", type=float, default=None,
-                             help="design margin on every bound, as a fraction (default 0.10)")
+                             help="design margin on every bound, as a fraction (default 0.10); the FWHM rows "
+                             "take at least the model's recorded error, and a margin below it is refused")
+    size_parser.add_argument("--error", default="data/model_error.json",
+                             help="the model's FWHM error recorded by make validate, or none")
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     size_parser.add_argument("--wiring", default="data/wiring.json",
                              help="wiring capacitance per net from an extracted layout, or none")
@@ -71,10 +74,12 @@ def main(argv=None):
                 print(path)
         elif arguments.command == "size":
             from . import optimise
-            margin = optimise.MARGIN if arguments.margin is None else arguments.margin
             from .wiring import load as load_wiring
             wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
-            result = optimise.size(arguments.limits, arguments.tables, margin, wiring=wiring)
+            recorded = None if arguments.error == "none" else arguments.error
+            result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring,
+                                   recorded=recorded)
+            margin = result["margin"]
             print(optimise.table(result))
             print(f"{result['evaluations']} model evaluations")
             if result["failing"]:

@@ -31,14 +31,34 @@ HVT = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTHS = (0.35, 0.5, 1.0)
 WIDTHS = (0.42, 0.7, 1.0, 2.0, 4.0, 6.0, 8.0)
 LOADS_FF_PER_UM = {"small": 5.0, "large": 20.0}
-SLOW_DRIVE_FF_PER_UM = 20.0
 PARTNER_RATIO = 2.0
 OFF_STEPS = 4
 VGS_STEPS = 12
 VDS_STEPS = 6
-VSB = (0.0, 0.1, 0.2, 0.3, 0.4)
-VCTRL = tuple(round(0.1 * k, 1) for k in range(13))
-REFERENCE_FF = (0.0, 2.0, 5.0, 10.0, 20.0, 40.0, 80.0)
+VSB = (0.0, 0.1, 0.2, 0.3, 0.4, 0.6)
+CAP_SIDES = (1.0, 2.5, 5.0)
+
+# stage tables: input 20 % to 80 % slew over the stage's R C, and load beyond the stage's own drains
+STAGE_X = (0.1, 0.3, 1.0, 3.0, 8.0)
+DELAY_X = (0.1, 0.2, 0.4, 1.0, 2.5)
+STAGE_LOADS = (3.0, 12.0, 48.0)
+INVERTER_WIDTHS = (0.42, 1.0, 4.0)
+NAND_WIDTHS = (0.84, 2.0, 5.0)
+CELL_INVERTERS = (0.42, 1.0, 2.0)
+CELL_SHUNTS = (0.42, 1.0, 2.5)
+CELL_LOADS = (3.0, 12.0)
+LINE_LOADS = (0.3, 3.0, 15.0)
+LINE_INPUT_EDGE = 50e-12
+# the front stage of a line carries about the wiring of a delay node beyond the measured stage's gates
+LINE_FRONT_FF_PER_UM = 3.0
+CELL_VCTRL = (0.0, 1.2)
+# where a falling input stops, as a share of vdd
+STAGE_FLOORS = (0.0, 0.15, 0.3)
+SLEW_SHARE = 0.6
+STAGE_START = 100e-12
+MISMATCH_SAMPLES = 40
+MISMATCH_N_W = 1.0
+MISMATCH_LOAD_FF_PER_UM = 12.0
 HVT_WIDTHS = (0.42, 4.0)
 HVT_LENGTH = 0.35
 HVT_STEPS = 6
@@ -60,8 +80,9 @@ TABLES = {
     "off_current": ["corner", "device", "w_um", "l_um", "nf", "quantity", "vds_v", "value", "unit"],
     "driver_current": ["corner", "device", "w_um", "l_um", "nf", "quantity", "vgs_v", "vds_v", "vsb_v", "value",
                        "unit"],
-    "delay_load": ["corner", "device", "w_um", "l_um", "nf", "shunt_w_um", "shunt_l_um", "inverter_n_w_um",
-                   "inverter_p_w_um", "inverter_l_um", "quantity", "edge", "vctrl_v", "value", "unit"],
+    "stage_delay": ["corner", "stage", "edge", "vctrl_v", "n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um",
+                    "x", "floor", "quantity", "value", "unit"],
+    "mismatch": ["corner", "stage", "edge", "n_w_um", "l_um", "load_ff_per_um", "samples", "quantity", "value", "unit"],
     "hvt_leakage": ["corner", "device", "w_um", "l_um", "nf", "quantity", "vds_v", "gmin_s", "value", "unit"],
     "width_floor": ["corner", "device", "l_um", "quantity", "model_bin", "value", "unit"],
 }
@@ -170,17 +191,14 @@ def switching_run(corner, model):
         point["partner"] = geometry(partner_width(model, point["dut"]["w"]), point["dut"]["l"])
     falling = model == NFET
     text = deck("switching.sp.j2", corner, model=model, vdd=vdd, half=vdd / 2, points=plan,
-                loads=[*({"name": name, "ff_per_um": value, "drive_ff_per_um": LOADS_FF_PER_UM["small"]}
-                         for name, value in LOADS_FF_PER_UM.items()),
-                       {"name": "slow", "ff_per_um": LOADS_FF_PER_UM["small"],
-                        "drive_ff_per_um": SLOW_DRIVE_FF_PER_UM}],
+                loads=[{"name": name, "ff_per_um": value, "drive_ff_per_um": LOADS_FF_PER_UM["small"]}
+                       for name, value in LOADS_FF_PER_UM.items()],
                 input_middle="110p",
                 n_model=NFET, p_model=PFET, n_key="dut" if falling else "partner",
                 p_key="partner" if falling else "dut", input_start=vdd if falling else 0,
                 input_end=0 if falling else vdd, input_edge="rise" if falling else "fall",
                 output_edge="fall" if falling else "rise", stop="12n", max_step="2p")
-    names = [f"{kind}_{name}_{point['index']}" for point in plan for name in (*LOADS_FF_PER_UM, "slow")
-             for kind in ("t50", "drive")]
+    names = [f"t50_{name}_{point['index']}" for point in plan for name in LOADS_FF_PER_UM]
     spread = (LOADS_FF_PER_UM["large"] - LOADS_FF_PER_UM["small"]) * 1e-15
 
     def collect(values):
@@ -190,18 +208,6 @@ def switching_run(corner, model):
             conditions = {"partner_w_um": point["partner"]["w"], "load_small_ff_per_um": LOADS_FF_PER_UM["small"],
                           "load_large_ff_per_um": LOADS_FF_PER_UM["large"]}
             rows.append(row(corner, model, point["dut"], "r_switch", slope / (DELAY_FACTOR * spread), "ohm um",
-                            **conditions))
-            # t50 extrapolated to no external load: the stage's own drains and the driving stage's slope
-            share = LOADS_FF_PER_UM["small"] / (LOADS_FF_PER_UM["large"] - LOADS_FF_PER_UM["small"])
-            intercept = values[f"t50_small_{point['index']}"] - slope * share
-            rows.append(row(corner, model, point["dut"], "t_zero", intercept, "s", **conditions))
-
-            # a slower driving edge, from a heavier load on the driving stage, delays this stage by a share of it
-            index = point["index"]
-            gain = ((values[f"t50_slow_{index}"] - values[f"t50_small_{index}"])
-                    / (values[f"drive_slow_{index}"] - values[f"drive_small_{index}"]))
-            rows.append(row(corner, model, point["dut"], "slope_gain", gain, "", **conditions))
-            rows.append(row(corner, model, point["dut"], "t_drive", values[f"drive_small_{index}"], "s",
                             **conditions))
         return rows
 
@@ -228,6 +234,25 @@ def charge_run(corner, model, terminal):
         return rows
 
     return Run("capacitance", corner, model, quantity, text, names, collect)
+
+
+def capacitor_run(corner):
+    vdd = corner["vdd"]
+    plan = [{"index": index, "dut": geometry(side, side)} for index, side in enumerate(CAP_SIDES)]
+    text = deck("charge.sp.j2", corner, model=NFET, terminal="gate", rest=0, target=vdd, points=plan,
+                step_start=seconds(STEP_START), step_end=seconds(STEP_END), stop=seconds(CHARGE_STOP),
+                max_step="0.2p")
+    names = [f"{kind}_{point['index']}" for point in plan for kind in ("charge", "settled")]
+
+    def collect(values):
+        rows = []
+        for point in plan:
+            charge = step_charge(values[f"charge_{point['index']}"], values[f"settled_{point['index']}"])
+            area = point["dut"]["w"] * point["dut"]["l"]
+            rows.append(row(corner, NFET, point["dut"], "c_cap", charge / vdd / area * 1e15, "fF/um2"))
+        return rows
+
+    return Run("capacitance", corner, NFET, "c_cap", text, names, collect)
 
 
 def step_charge(charge, settled):
@@ -313,52 +338,144 @@ def driver_run(corner, hand):
     return Run("driver_current", corner, NFET, "i_d", text, names, collect)
 
 
-# delay cell load
+# stage delay tables
 
-def delay_run(corner, hand):
+def floored(stage, edge, vctrl):
+    """Whether the stage's input can stop short of ground: a delay stage's falling output with vctrl high
+    dwells above ground while the capacitor drains into it, and the last one drives the NAND."""
+    return stage == "nand" and edge == "rise"
+
+
+def stage_axes(stage, edge, vctrl):
+    """Axes of a stage table. A line stage is a delay stage driven by an identical one, so its input edge is
+    that stage's own and has no axis; its load is what lies beyond the gates of the next identical stage."""
+    axes = ["n_w_um", *(("shunt_w_um", "cap_side_um") if stage in ("delay", "line") else ()), "load_ff_per_um"]
+    axes += [] if stage == "line" else ["x"]
+    return axes + (["floor"] if floored(stage, edge, vctrl) else [])
+
+
+def stage_points(stage):
+    """Geometries of one stage table, each with its load beyond the stage's own drains (for a line stage,
+    beyond the next stage's gates)."""
+    if stage in ("delay", "line"):
+        loads = LINE_LOADS if stage == "line" else CELL_LOADS
+        grid = [(n, shunt, side, load) for n in CELL_INVERTERS for shunt in CELL_SHUNTS for side in CAP_SIDES
+                for load in loads]
+    else:
+        widths = NAND_WIDTHS if stage == "nand" else INVERTER_WIDTHS
+        grid = [(n, 0.0, 0.0, load) for n in widths for load in STAGE_LOADS]
+    return [{"n_w_um": n, "shunt_w_um": shunt, "cap_side_um": side, "load_ff_per_um": load}
+            for n, shunt, side, load in grid]
+
+
+def stage_devices(stage, point):
+    """The devices of a characterised stage: the pMOS at PARTNER_RATIO times the nMOS, as equation (1)
+    gives it, and a NAND's pMOS at half of that, since its series nMOS pair is twice an inverter's."""
+    n_width = point["n_w_um"]
+    share = 0.5 if stage == "nand" else 1.0
+    p_width = round(n_width * PARTNER_RATIO * share / sizing.GRID) * sizing.GRID
+    devices = {"n": geometry(n_width, sizing.L_MIN), "p": geometry(max(sizing.W_MIN, p_width), sizing.L_MIN)}
+    if stage in ("delay", "line"):
+        devices["shunt"] = geometry(point["shunt_w_um"], sizing.L_MIN)
+        devices["cap"] = geometry(point["cap_side_um"], point["cap_side_um"])
+    return devices
+
+
+def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
+    """t50 and output slew of a stage driven by straight ramps, normalised by the stage's own R C so that
+    the table holds for other sizes; a falling input ramps down to floor times vdd. A delay stage's falling
+    output also gives the level where it dwells. corners holds this corner's device tables from the first
+    phase."""
+    from . import model
+
     vdd = corner["vdd"]
-    delay = hand["delay"]
-    stage = {role: geometry(delay[role]["w"], delay[role]["l"], delay[role]["nf"]) for role in ("n", "p", "shunt", "cap")}
-    copies = [{"name": "cell", "ff": None}]
-    copies += [{"name": f"plain{k}", "ff": value} for k, value in enumerate(REFERENCE_FF)]
-    text = deck("delay.sp.j2", corner, cell=stage, copies=copies, vctrl=VCTRL, vdd=vdd, half=vdd / 2,
-                n_model=NFET, p_model=PFET, delay="100p", input_middle="125p", input_edge="50p", width="20n", period="40n",
-                stop="8n", max_step="5p")
-    names = [f"{edge}{part}_{copy['name']}_{k}" for k in range(len(VCTRL)) for edge in ("rise", "fall")
-             for copy in copies for part in ("", "_front")]
-    conditions = {"shunt_w_um": stage["shunt"]["w"], "shunt_l_um": stage["shunt"]["l"],
-                  "inverter_n_w_um": stage["n"]["w"], "inverter_p_w_um": stage["p"]["w"],
-                  "inverter_l_um": stage["n"]["l"]}
+    falling = edge == "fall"
+    line = stage == "line"
+    dwell = stage in ("delay", "line") and falling
+    copies = []
+    plan = []
+    for point in stage_points(stage):
+        parts = stage_devices(stage, point)
+        extra = point["load_ff_per_um"] * point["n_w_um"] * 1e-15
+        load = extra + (float(model.inverter_gate(corners, parts)[0]) if line else 0.0)
+        resistance, plain, total = (float(value[0]) for value in
+                                    model.stage_rc(corners, "delay" if line else stage, edge, vctrl, parts, load))
+        # a line stage's front is driven by the edge that the bench gives in
+        for x in ((0.0,) if line else DELAY_X if stage == "delay" else STAGE_X):
+            index = len(copies)
+            ramp = LINE_INPUT_EDGE if line else x * resistance * plain / SLEW_SHARE
+            front = LINE_FRONT_FF_PER_UM * point["n_w_um"]
+            copies.append({"name": f"k{index}", "index": index, "begin": seconds(STAGE_START),
+                           "end": seconds(STAGE_START + ramp), "load_ff": load * 1e15, "extra_ff": front, **parts})
+            plan.append({**point, "x": x, "rc": resistance * total, "ramp": ramp, "index": index})
+    stop = STAGE_START + max(item["ramp"] for item in plan) + (24 if line else 12) * max(item["rc"] for item in plan)
+    driven = "by an identical stage" if line else "by ramps"
+    rising_input = falling != line
+    text = deck("stage.sp.j2", corner, title=f"{stage} stage, {edge} output, vctrl {vctrl} V, driven {driven}",
+                kind=stage, vdd=vdd, vctrl=vctrl, copies=copies, ramp_on="bottom" if edge == "rise" else "top",
+                start=0 if rising_input else vdd, target=vdd if rising_input else floor * vdd,
+                n_model=NFET, p_model=PFET,
+                half=vdd / 2, edge=edge, dwell=dwell, step="1p", stop=seconds(stop), max_step="20p")
+    names = [f"{kind}_{item['index']}" for item in plan for kind in ("t50", "slew", *(("dwell",) if dwell else ()))]
 
     def collect(values):
         rows = []
-        for k, vctrl in enumerate(VCTRL):
-            for edge in ("rise", "fall"):
-                references = [values[f"{edge}_plain{index}_{k}"] for index in range(len(REFERENCE_FF))]
-                load = equivalent_load(values[f"{edge}_cell_{k}"], REFERENCE_FF, references,
-                                       f"{edge} edge at vctrl = {vctrl} V")
-                rows.append(row(corner, NFET, stage["cap"], "c_eff", load, "fF", **conditions, edge=edge,
-                                vctrl_v=vctrl))
-
-                # the stage's own t50 in the line and that of the stage before it, from which the model
-                # takes the load that its own equation needs, the trailing charge of the capacitor included
-                rows.append(row(corner, NFET, stage["cap"], "t_stage", values[f"{edge}_cell_{k}"], "s", **conditions,
-                                edge=edge, vctrl_v=vctrl))
-                rows.append(row(corner, NFET, stage["cap"], "t_front", values[f"{edge}_front_cell_{k}"], "s",
-                                **conditions, edge=edge, vctrl_v=vctrl))
+        for item in plan:
+            conditions = {"stage": stage, "edge": edge, "vctrl_v": vctrl, **{key: item[key] for key in
+                          ("n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x")}, "floor": floor}
+            excess = values[f"t50_{item['index']}"] / item["rc"] - DELAY_FACTOR
+            slew = values[f"slew_{item['index']}"] / item["rc"]
+            rows.append(stage_row(corner, "excess", excess, conditions))
+            rows.append(stage_row(corner, "slew", slew, conditions))
+            if dwell:
+                rows.append(stage_row(corner, "dwell", values[f"dwell_{item['index']}"] / vdd, conditions))
         return rows
 
-    return Run("delay_load", corner, NFET, "c_eff", text, names, collect)
+    return Run("stage_delay", corner, stage, f"{edge}-{number(vctrl)}-{number(floor)}", text, names, collect)
 
 
-def equivalent_load(delay, loads, delays, where):
-    """The plain load whose t50 matches, interpolated between the reference loads."""
-    if any(later <= earlier for earlier, later in zip(delays, delays[1:])):
-        raise CharacterisationError(f"{where}: t50 does not grow with the reference load: {delays}")
-    if not delays[0] <= delay <= delays[-1]:
-        raise CharacterisationError(f"{where}: t50 of {delay:.4g} s lies outside the reference loads "
-                                    f"({loads[0]:g} fF to {loads[-1]:g} fF)")
-    return float(np.interp(delay, delays, loads))
+def stage_row(corner, quantity, value, conditions):
+    return {"corner": corner["name"], **{key: field(word) for key, word in conditions.items()}, "quantity": quantity,
+            "value": f"{value:.6g}", "unit": ""}
+
+
+def mismatch_run(corner):
+    """Spread of the t50 of one inverter over samples of the kit's mismatch, each copy in the deck being a
+    sample; the sizing model scales it to other devices by the square root of the gate area."""
+    vdd = corner["vdd"]
+    n = geometry(MISMATCH_N_W, sizing.L_MIN)
+    p = geometry(MISMATCH_N_W * PARTNER_RATIO, sizing.L_MIN)
+    text = deck("mismatch.sp.j2", corner, mismatch=True, samples=MISMATCH_SAMPLES, vdd=vdd, half=vdd / 2, n=n, p=p,
+                n_model=NFET, p_model=PFET, load_ff=MISMATCH_LOAD_FF_PER_UM, begin="100p", end="150p",
+                back="1100p", back_end="1150p", stop="2n", max_step="2p")
+    names = [f"{edge}_{index}" for index in range(MISMATCH_SAMPLES) for edge in ("fall", "rise")]
+
+    def collect(values):
+        rows = []
+        for edge in ("fall", "rise"):
+            samples = np.array([values[f"{edge}_{index}"] for index in range(MISMATCH_SAMPLES)])
+            conditions = {"stage": "inverter", "edge": edge, "n_w_um": n["w"], "l_um": n["l"],
+                          "load_ff_per_um": MISMATCH_LOAD_FF_PER_UM, "samples": MISMATCH_SAMPLES}
+            rows.append({"corner": corner["name"], **{key: field(word) for key, word in conditions.items()},
+                         "quantity": "t50_mean", "value": f"{samples.mean():.6g}", "unit": "s"})
+            rows.append({"corner": corner["name"], **{key: field(word) for key, word in conditions.items()},
+                         "quantity": "t50_sigma", "value": f"{samples.std(ddof=1) / samples.mean():.6g}",
+                         "unit": "1"})
+        return rows
+
+    return Run("mismatch", corner, "inverter", "t50_sigma", text, names, collect)
+
+
+def stage_plan(corners_rows, device_corners):
+    runs = []
+    for corner in corners_rows:
+        one = device_corners[corner["name"]]
+        for stage, vctrl, edge in [(stage, vctrl, edge) for vctrl in CELL_VCTRL for stage, edge in
+                                   (("delay", "fall"), ("line", "rise"), ("line", "fall"))] + [
+                (stage, 0.0, edge) for stage in ("inverter", "nand") for edge in ("rise", "fall")]:
+            floors = STAGE_FLOORS if floored(stage, edge, vctrl) else (0.0,)
+            runs += [stage_run(corner, stage, edge, vctrl, one, floor) for floor in floors]
+    return runs
 
 
 # width floor from the model bins
@@ -538,11 +655,10 @@ def select(table, names):
 def plan(corners, hand):
     # the long decks go first, so that the pool ends on short ones
     kinds = [
-        lambda corner: [delay_run(corner, hand)],
         lambda corner: [switching_run(corner, model) for model in (NFET, PFET)],
         lambda corner: [charge_run(corner, model, terminal) for model in (NFET, PFET) for terminal in ("gate", "drain")],
         lambda corner: [off_current_run(corner, model) for model in (NFET, PFET)],
-        lambda corner: [driver_run(corner, hand), hvt_run(corner)],
+        lambda corner: [driver_run(corner, hand), hvt_run(corner), capacitor_run(corner), mismatch_run(corner)],
     ]
     return [run for kind in kinds for corner in corners for run in kind(corner)]
 
@@ -564,6 +680,12 @@ def write_tables(rows, corners, out, command):
             writer.writerows(selected)
         written.append(path)
     return written
+
+
+def keyed(items, table):
+    """Rows as read_table gives them: the key of every column but the value, to the value."""
+    columns = [column for column in TABLES[table] if column != "value"]
+    return {tuple(item[column] for column in columns): float(item["value"]) for item in items}
 
 
 def read_table(path, table):
@@ -618,6 +740,13 @@ def characterise(limits=LIMITS, corner_names=None, workers=2, out=OUT, reference
     chosen = select(table, corner_names)
     hand = sizing.load(HAND_SIZING)
     rows = execute(plan(chosen, hand), workers, runs, simulator, report)
+
+    # the stage tables are normalised by each stage's R C, taken from the device tables just made
+    from . import devices
+    held = {table: keyed((item for name, item in rows if name == table), table) for table in devices.DEVICE_TABLES
+            if table != "stage_delay"}
+    device_corners = {corner["name"]: devices.load_tables({corner["name"]: corner}, held) for corner in chosen}
+    rows += execute(stage_plan(chosen, device_corners), workers, runs, simulator, report)
     rows += [("width_floor", item) for item in floor_rows(chosen)]
     written = write_tables(rows, chosen, out, command)
     if reference is not None:

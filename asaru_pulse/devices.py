@@ -1,135 +1,172 @@
-import bisect
-import itertools
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 from . import sizing
-from .characterise import DELAY_FACTOR, TABLES, CharacterisationError, read_table
+from .characterise import DELAY_FACTOR, MISMATCH_N_W, PARTNER_RATIO, TABLES, CharacterisationError, read_table, stage_axes
 
 NFET = sizing.DEVICE_TYPES["n"]
 PFET = sizing.DEVICE_TYPES["p"]
 TABLE_DIR = Path("data/characterisation")
-# the delay cell's front stage is driven by a 50 ps edge, the ramp of a stage whose step delay is half of that
-INPUT_EDGE = 25e-12
+DEVICE_TABLES = ("switching_resistance", "capacitance", "off_current", "driver_current", "mismatch", "stage_delay")
+# gate areas of the devices whose mismatch the table holds, in um2
+MISMATCH_AREA = {"fall": MISMATCH_N_W * sizing.L_MIN, "rise": MISMATCH_N_W * PARTNER_RATIO * sizing.L_MIN}
+LOGARITHMIC = {"n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x"}
 
 
-class Grid:
-    """Values on a full grid of axes, interpolated linearly along each."""
+class Table:
+    """Values of every corner on one grid of axes, interpolated multilinearly and held flat beyond the ends.
+    With an offset, the reciprocal of value plus offset is interpolated instead, for a quantity that grows
+    as one over a drive current."""
 
-    def __init__(self, axes, values, where):
-        self.axes = [sorted(axis) for axis in axes]
+    def __init__(self, axes, values, logarithmic, where, offset=None):
+        self.axes = [np.log(axis) if log else np.asarray(axis, dtype=float) for axis, log in zip(axes, logarithmic)]
+        self.logarithmic = logarithmic
+        self.offset = offset
+        if offset is not None:
+            if np.any(values + offset <= 0):
+                raise CharacterisationError(f"{where}: a value at or below {-offset} has no reciprocal")
+            values = 1.0 / (values + offset)
         self.values = values
         self.where = where
-        for point in np.ndindex(*[len(axis) for axis in self.axes]):
-            key = tuple(axis[index] for axis, index in zip(self.axes, point))
-            if key not in values:
-                raise CharacterisationError(f"{where}: no row at {key}")
 
-    def __call__(self, *x):
-        # multilinear between the two neighbours on each axis, held flat beyond the ends
-        brackets = []
-        for axis, coordinate in zip(self.axes, x):
-            if coordinate <= axis[0] or len(axis) == 1:
-                brackets.append(((axis[0], 1.0),))
-            elif coordinate >= axis[-1]:
-                brackets.append(((axis[-1], 1.0),))
-            else:
-                index = bisect.bisect_right(axis, coordinate) - 1
-                fraction = (coordinate - axis[index]) / (axis[index + 1] - axis[index])
-                brackets.append(((axis[index], 1.0 - fraction), (axis[index + 1], fraction)))
-        total = 0.0
-        for corner in itertools.product(*brackets):
-            weight = 1.0
-            for _, part in corner:
-                weight *= part
-            total += weight * self.values[tuple(point for point, _ in corner)]
-        return total
+    def subset(self, picked):
+        copy = object.__new__(Table)
+        copy.__dict__.update(self.__dict__)
+        copy.values = self.values[picked]
+        return copy
+
+    def __call__(self, *coordinates):
+        count = self.values.shape[0]
+        indices, weights = [], []
+        for axis, log, coordinate in zip(self.axes, self.logarithmic, coordinates):
+            value = np.broadcast_to(np.asarray(coordinate, dtype=float), (count,))
+            if log:
+                value = np.log(np.maximum(value, 1e-30))
+            if len(axis) == 1:
+                indices.append(np.zeros(count, dtype=int))
+                weights.append(np.zeros(count))
+                continue
+            index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2)
+            fraction = np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+            indices.append(index)
+            weights.append(fraction)
+        rows = np.arange(count)
+        total = np.zeros(count)
+        for corner in range(1 << len(indices)):
+            weight = np.ones(count)
+            position = [rows]
+            for bit, (index, fraction) in enumerate(zip(indices, weights)):
+                if corner >> bit & 1:
+                    weight = weight * fraction
+                    position.append(np.minimum(index + 1, self.values.shape[bit + 1] - 1))
+                else:
+                    weight = weight * (1.0 - fraction)
+                    position.append(index)
+            total = total + weight * self.values[tuple(position)]
+        return total if self.offset is None else 1.0 / total - self.offset
 
 
-def _grid(rows, keys, where):
-    values = {}
-    axes = [set() for _ in keys]
+def table(rows, columns, names, match, axes, where, offset=None):
+    """A Table over the given columns for the corners in order, from rows that match; every corner
+    must hold the whole grid."""
+    keys = [column for column in columns if column != "value"]
+    chosen = {}
     for key, value in rows.items():
-        point = tuple(float(key[index]) for index in keys)
-        values[point] = value
-        for axis, coordinate in zip(axes, point):
-            axis.add(coordinate)
-    if not values:
-        raise CharacterisationError(f"{where}: no rows")
-    return Grid(axes, values, where)
+        item = dict(zip(keys, key))
+        if item["corner"] in names and all(item[column] == word for column, word in match.items()):
+            chosen[(item["corner"], *(float(item[column]) for column in axes))] = value
+    if not chosen:
+        raise CharacterisationError(f"{where}: no rows for {match}")
+    grid = [sorted({key[index + 1] for key in chosen}) for index in range(len(axes))]
+    values = np.empty((len(names), *(len(axis) for axis in grid)))
+    for position, name in enumerate(names):
+        for point in np.ndindex(*values.shape[1:]):
+            key = (name, *(axis[index] for axis, index in zip(grid, point)))
+            if key not in chosen:
+                raise CharacterisationError(f"{where}: no row at {key} for {match}")
+            values[(position, *point)] = chosen[key]
+    return Table(grid, values, [column in LOGARITHMIC for column in axes], where, offset)
 
 
-class Corner:
-    """Device figures of one corner from the characterisation tables."""
+class Corners:
+    """Device figures of a set of corners from the characterisation tables; each figure is an array
+    with one value per corner, in the order of names."""
 
-    def __init__(self, name, vdd, tables):
-        self.name = name
-        self.vdd = vdd
-        columns = {table: TABLES[table] for table in tables}
+    def __init__(self, rows, tables):
+        self.names = list(rows)
+        self.vdd = np.array([float(row["vdd"]) for row in rows.values()])
 
-        def pick(table, **match):
-            names = [column for column in columns[table] if column != "value"]
-            chosen = {}
-            for key, value in tables[table].items():
-                item = dict(zip(names, key))
-                if item["corner"] == name and all(item[column] == word for column, word in match.items()):
-                    chosen[key] = value
-            if not chosen:
-                raise CharacterisationError(f"{table}: no rows for {name} {match}")
-            return names, chosen
+        def make(name, match, axes, offset=None):
+            return table(tables[name], TABLES[name], self.names, match, axes, name, offset)
 
-        def device_grid(table, device, quantity, extra=()):
-            names, rows = pick(table, device=device, quantity=quantity)
-            keys = [names.index(column) for column in ("w_um", "l_um", *extra)]
-            return _grid(rows, keys, f"{table} {name} {device} {quantity}")
+        kinds = (("n", NFET), ("p", PFET))
+        self.resistance = {kind: make("switching_resistance", {"device": model, "quantity": "r_switch"},
+                                      ("w_um", "l_um")) for kind, model in kinds}
+        self.gate = {kind: make("capacitance", {"device": model, "quantity": "c_gate"}, ("w_um", "l_um"))
+                     for kind, model in kinds}
+        self.drain = {kind: make("capacitance", {"device": model, "quantity": "c_drain"}, ("w_um", "l_um"))
+                      for kind, model in kinds}
+        self.plate = make("capacitance", {"device": NFET, "quantity": "c_cap"}, ("w_um",))
+        self.leakage = {kind: make("off_current", {"device": model, "quantity": "i_off"}, ("w_um", "l_um", "vds_v"))
+                        for kind, model in kinds}
+        self.driver = make("driver_current", {"device": NFET, "quantity": "i_d"}, ("vgs_v", "vds_v", "vsb_v"))
+        self.spread = {edge: make("mismatch", {"edge": edge, "quantity": "t50_sigma"}, ()) for edge in ("rise", "fall")}
 
-        self.resistance = {kind: device_grid("switching_resistance", model, "r_switch")
-                           for kind, model in (("n", NFET), ("p", PFET))}
-        self.gain = {kind: device_grid("switching_resistance", model, "slope_gain")
-                     for kind, model in (("n", NFET), ("p", PFET))}
-        self.gate = {kind: device_grid("capacitance", model, "c_gate") for kind, model in (("n", NFET), ("p", PFET))}
-        self.drain = {kind: device_grid("capacitance", model, "c_drain") for kind, model in (("n", NFET), ("p", PFET))}
-        self.leakage = {kind: device_grid("off_current", model, "i_off", ("vds_v",))
-                        for kind, model in (("n", NFET), ("p", PFET))}
+        self.stages = {}
+        kinds = [("inverter", edge, "0") for edge in ("rise", "fall")] + [("nand", edge, "0") for edge in ("rise", "fall")]
+        kinds += [("delay", "fall", vctrl) for vctrl in ("0", "1.2")]
+        kinds += [("line", edge, vctrl) for edge in ("rise", "fall") for vctrl in ("0", "1.2")]
+        for stage, edge, vctrl in (kinds if "stage_delay" in tables else ()):
+            axes = stage_axes(stage, edge, float(vctrl))
+            quantities = ("excess", "slew", *(("dwell",) if stage != "nand" and stage != "inverter"
+                                               and edge == "fall" else ()))
+            for quantity in quantities:
+                # a floored input weakens the pMOS drive, and the delay grows as one over it
+                offset = {"excess": DELAY_FACTOR, "slew": 0.0}.get(quantity) if "floor" in axes else None
+                self.stages[stage, edge, float(vctrl), quantity] = make(
+                    "stage_delay", {"stage": stage, "edge": edge, "vctrl_v": vctrl, "quantity": quantity}, axes,
+                    offset)
 
-        names, rows = pick("driver_current", device=NFET, quantity="i_d")
-        keys = [names.index(column) for column in ("vgs_v", "vds_v", "vsb_v")]
-        self.driver = _grid(rows, keys, f"driver_current {name}")
+    def __len__(self):
+        return len(self.names)
 
-        names, rows = pick("delay_load", quantity="t_stage")
-        first = dict(zip(names, next(iter(rows))))
-        length = float(first["inverter_l_um"])
-        self.delay_cell = {"shunt": {"w": float(first["shunt_w_um"]), "l": float(first["shunt_l_um"]), "nf": 1},
-                           "cap": {"w": float(first["w_um"]), "l": float(first["l_um"]), "nf": int(first["nf"])},
-                           "n": {"w": float(first["inverter_n_w_um"]), "l": length, "nf": 1},
-                           "p": {"w": float(first["inverter_p_w_um"]), "l": length, "nf": 1}}
-        self.stage_delay, self.front_delay = {}, {}
-        for edge in ("rise", "fall"):
-            for quantity, target in (("t_stage", self.stage_delay), ("t_front", self.front_delay)):
-                _, edge_rows = pick("delay_load", quantity=quantity, edge=edge)
-                for key in edge_rows:
-                    item = dict(zip(names, key))
-                    if float(item["shunt_w_um"]) != self.delay_cell["shunt"]["w"] or float(
-                            item["w_um"]) != self.delay_cell["cap"]["w"]:
-                        raise CharacterisationError(f"delay_load {name}: more than one delay-cell geometry")
-                target[edge] = _grid(edge_rows, [names.index("vctrl_v")], f"delay_load {name} {quantity} {edge}")
+    def __getitem__(self, name):
+        return self.subset([name])
+
+    def subset(self, names):
+        """The same figures at some of the corners, in the order given."""
+        picked = [self.names.index(name) for name in names]
+        copy = object.__new__(Corners)
+        copy.names = list(names)
+        for attribute, value in self.__dict__.items():
+            if isinstance(value, Table):
+                value = value.subset(picked)
+            elif isinstance(value, dict):
+                value = {key: item.subset(picked) for key, item in value.items()}
+            elif attribute == "vdd":
+                value = value[picked]
+            elif attribute == "names":
+                continue
+            setattr(copy, attribute, value)
+        return copy
 
     def switching_resistance(self, kind, device):
         """Ohm, of a device of total width w in nf fingers."""
         finger = device["w"] / device["nf"]
         return self.resistance[kind](finger, device["l"]) / device["w"]
 
-    def slope_gain(self, kind, device):
-        """Share of the driving edge's delay that the stage adds to its own."""
-        return self.gain[kind](device["w"] / device["nf"], device["l"])
-
     def gate_capacitance(self, kind, device):
         return self.gate[kind](device["w"] / device["nf"], device["l"]) * device["w"] * 1e-15
 
     def drain_capacitance(self, kind, device):
         return self.drain[kind](device["w"] / device["nf"], device["l"]) * device["w"] * 1e-15
+
+    def capacitor(self, device):
+        """Gate capacitance of the square MOS capacitor of the delay cell, over a 0 to vdd step."""
+        area = device["w"] * device["l"]
+        return self.plate(area ** 0.5) * area * 1e-15
 
     def off_current(self, kind, device, vds):
         # the kit's bins make leakage per micron change from one width bin to the next,
@@ -139,30 +176,28 @@ class Corner:
     def driver_current(self, vgs, vds, vsb):
         return self.driver(vgs, vds, vsb)
 
-    def cell_load(self, edge, vctrl):
-        """Farad: the load that the delay cell adds to its node for the stage equation of the model.
+    def mismatch(self, edge, area):
+        """Sigma over mean of the t50 of an edge driven by a device of the given gate area in um2."""
+        return self.spread[edge]() * (MISMATCH_AREA[edge] / area) ** 0.5
 
-        It is taken from the characterised stage delay in a line of cells, so that it holds the capacitor's
-        charge trailing behind the node as well; the equation is the one the characterisation uses."""
-        kind = "n" if edge == "fall" else "p"
-        inverter = self.delay_cell[kind]
-        # the front stage's own step delay: its t50 less the share of the 50 ps input edge that it carries
-        front_kind = "p" if kind == "n" else "n"
-        front = self.front_delay[edge](vctrl) - self.slope_gain(front_kind, self.delay_cell[front_kind]) * INPUT_EDGE
-        drive = self.stage_delay[edge](vctrl) - self.slope_gain(kind, inverter) * front
-        plain = sum(self.drain_capacitance(role, self.delay_cell[role]) + self.gate_capacitance(role, self.delay_cell[role])
-                    for role in ("n", "p"))
-        return drive / (DELAY_FACTOR * self.switching_resistance(kind, inverter)) - plain
+    def stage(self, stage, edge, vctrl, quantity, *coordinates):
+        key = (stage, edge, float(vctrl), quantity)
+        if key not in self.stages:
+            raise CharacterisationError(f"stage_delay: no table for {stage} {edge} at vctrl = {vctrl} V")
+        return self.stages[key](*coordinates)
 
 
 @lru_cache(maxsize=4)
 def _tables(folder):
     folder = Path(folder)
-    return {table: read_table(folder / f"{table}.csv", table)
-            for table in ("switching_resistance", "capacitance", "off_current", "driver_current", "delay_load")}
+    return {name: read_table(folder / f"{name}.csv", name) for name in DEVICE_TABLES}
 
 
 def load(corners, folder=TABLE_DIR):
-    """Corner objects for each corner of the limits file, which must all be in the tables."""
-    tables = _tables(str(folder))
-    return {name: Corner(name, corner["vdd"], tables) for name, corner in corners.items()}
+    """Device figures at the given corners of a limits file (name to row), which must all be in the tables."""
+    return Corners(corners, _tables(str(folder)))
+
+
+def load_tables(corners, tables):
+    """The same from tables held in memory, as the characterisation has them before they are written."""
+    return Corners(corners, tables)

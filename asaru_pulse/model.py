@@ -1,21 +1,25 @@
 import math
 
+import numpy as np
+
+from .characterise import floored
+
 VCTRL = (0.0, 1.2)
 DELAY_COEFFICIENT = 0.7
 LOAD_OHMS = 50.0
 PERIOD = 1e-6
-# a 50 ps edge at in, as the bench drives it, is the ramp of a stage whose delay is half of that
-INPUT_EDGE = 25e-12
-# a node's full swing, as a straight ramp with the 10 % to 90 % time of an RC edge (2.2 RC), is
-# 2.2 / 0.8 RC long, or this many times the step delay 0.7 RC
-RAMP = 2.2 / 0.8 / 0.7
+# 20 % to 80 % of the 50 ps edge at in, as the bench drives it
+INPUT_SLEW = 0.6 * 50e-12
+# share of a full swing between 20 % and 80 % of a straight ramp
+SLEW_SHARE = 0.6
 GAUSSIAN_AREA = math.sqrt(math.pi / (4 * math.log(2)))
+BISECTIONS = 40
 
 
-def mobility_ratio(corner, length):
+def mobility_ratio(corners, length):
     """mu_n / mu_p from the characterised switching resistances at one L and a 1 um finger."""
     unit = {"w": 1.0, "l": length, "nf": 1}
-    return corner.switching_resistance("p", unit) / corner.switching_resistance("n", unit)
+    return corners.switching_resistance("p", unit) / corners.switching_resistance("n", unit)
 
 
 def pmos_width(nmos_width, mu_n, mu_p):
@@ -38,223 +42,274 @@ def edge_delays(r_n, r_p, load):
     return chain_delay(1, r_n, 0.0, load, 0.0, 1.0), chain_delay(1, 0.0, r_p, load, 0.0, 1.0)
 
 
-def _stage(corner, n_device, p_device, load, series=1):
-    """Step delays of a stage, and the shares of the driving edges that it adds to them."""
-    fall, rise = edge_delays(series * corner.switching_resistance("n", n_device),
-                             corner.switching_resistance("p", p_device), load)
-    return {"fall": fall, "rise": rise, "fall_gain": corner.slope_gain("n", n_device),
-            "rise_gain": corner.slope_gain("p", p_device)}
+def inverter_gate(corners, stage):
+    return corners.gate_capacitance("n", stage["n"]) + corners.gate_capacitance("p", stage["p"])
 
 
-def inverter_gate(corner, stage):
-    return corner.gate_capacitance("n", stage["n"]) + corner.gate_capacitance("p", stage["p"])
+def inverter_drain(corners, stage):
+    return corners.drain_capacitance("n", stage["n"]) + corners.drain_capacitance("p", stage["p"])
 
 
-def inverter_drain(corner, stage):
-    return corner.drain_capacitance("n", stage["n"]) + corner.drain_capacitance("p", stage["p"])
+def stage_rc(corners, stage, edge, vctrl, parts, load):
+    """Resistance of the device that drives the edge, and the node's plain and whole capacitance.
+
+    The plain capacitance holds the stage's own drains and the load beyond them. A delay stage adds its
+    shunt's drain, and with vctrl high the whole MOS capacitor, which the stage table then corrects for
+    the part that the shunt hides. The NAND's series pair pulls down through twice one device's resistance."""
+    nand = stage == "nand"
+    if edge == "fall":
+        resistance = corners.switching_resistance("n", parts["n"]) * (2 if nand else 1)
+    else:
+        resistance = corners.switching_resistance("p", parts["p"])
+    plain = (corners.drain_capacitance("n", parts["n"]) + (2 if nand else 1) * corners.drain_capacitance("p", parts["p"])
+             + load)
+    total = plain
+    if stage == "delay":
+        plain = plain + corners.drain_capacitance("n", parts["shunt"])
+        total = plain + (corners.capacitor(parts["cap"]) if vctrl > 0 else 0.0)
+    return resistance, plain, total
 
 
-def nodes(sizing, corner, vctrl, wiring=None):
-    """Switched nodes in order from in to g, with their loads and step delays."""
+def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0):
+    """Step term, its correction from the stage table, the output slew and, for a delay stage's falling
+    output, the share of vdd where it dwells, for one edge through one stage. floor is the share of vdd
+    where a falling input stops. A line stage is a delay stage driven by the one before it, whose edge its
+    table holds, so it takes no input slew; its table's load is what lies beyond that next stage's gates."""
+    line = stage == "line"
+    resistance, plain, total = stage_rc(corners, "delay" if line else stage, edge, vctrl, parts, load)
+    width = parts["n"]["w"]
+    coordinates = [parts["n"]["w"] / parts["n"]["nf"]]
+    if stage in ("delay", "line"):
+        coordinates += [parts["shunt"]["w"] / parts["shunt"]["nf"], math.sqrt(parts["cap"]["w"] * parts["cap"]["l"])]
+    if line:
+        coordinates.append((load - inverter_gate(corners, parts)) / width * 1e15)
+    else:
+        coordinates += [load / width * 1e15, slew_in / (resistance * plain)]
+    if floored(stage, edge, vctrl):
+        coordinates.append(floor)
+    # equation (3) with N = 1 for one edge of one stage
+    step = DELAY_COEFFICIENT * resistance * total
+    excess = corners.stage(stage, edge, vctrl, "excess", *coordinates) * resistance * total
+    slew = corners.stage(stage, edge, vctrl, "slew", *coordinates) * resistance * total
+    dwell = corners.stage(stage, edge, vctrl, "dwell", *coordinates) if stage in ("delay", "line") and edge == "fall" \
+        else 0.0
+    return step, excess, slew, dwell
+
+
+def _bisect(function, low, high):
+    """Root of a function that increases in its argument, per corner, by a fixed number of halvings."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    found = (function(low) <= 0) & (function(high) >= 0)
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        above = function(middle) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return np.where(found, 0.5 * (low + high), np.nan)
+
+
+def follower_output(corners, driver, gate):
+    """Source voltage of the follower with its gate at the given level, into the 50 ohm load."""
+    vdd = corners.vdd
+    gate = np.broadcast_to(np.asarray(gate, dtype=float), vdd.shape)
+
+    def balance(out):
+        return out / LOAD_OHMS - driver["w"] * corners.driver_current(gate - out, vdd - out, out)
+    out = _bisect(balance, np.zeros_like(vdd), np.maximum(gate, 0.0))
+    return np.nan_to_num(out)
+
+
+def follower_gate(corners, driver, out):
+    """Gate level that holds the follower's source at out, or nan where no level up to vdd does."""
+    vdd = corners.vdd
+    out = np.broadcast_to(np.asarray(out, dtype=float), vdd.shape)
+
+    def balance(gate):
+        return driver["w"] * corners.driver_current(gate - out, vdd - out, out) - out / LOAD_OHMS
+    return _bisect(balance, out, vdd)
+
+
+def _ramp(slew):
+    return slew / SLEW_SHARE
+
+
+def _reach(edge):
+    """Share of the supply that a node reaches between its leading and trailing ramps."""
+    width = edge["trail"] - edge["lead"]
+    return np.clip(0.5 + width / (_ramp(edge["lead_slew"]) + _ramp(edge["trail_slew"])), 0.0, 1.0)
+
+
+def _narrowed(edge):
+    """Input times that the next stage sees: a node that turns back below the supply hands on a pulse
+    narrowed about its middle, and one that stays below half the supply hands on none."""
+    reach = _reach(edge)
+    middle = 0.5 * (edge["lead"] + edge["trail"])
+    width = (edge["trail"] - edge["lead"]) * np.clip(2 * reach - 1, 0.0, 1.0)
+    return middle - width / 2, middle + width / 2
+
+
+def _cell(delay):
+    return {role: delay[role] for role in ("n", "p", "shunt", "cap")}
+
+
+def pulse(sizing, corners, vctrl, wiring=None):
+    """Every node's edges for one rising edge at in, then FWHM and peak across the load.
+
+    Times are from in's 50 % crossing. Each stage adds its step term, equation (3) for one edge, and the
+    correction that its stage table gives for the input slew and the load; step_ps sums the step terms
+    along the trailing path less those along the leading path, which is their share of the FWHM."""
     wiring = wiring or {}
     delay, nand, buffer, driver = sizing["delay"], sizing["nand"], sizing["buffer"], sizing["driver"]
     stages = delay["stages"]
-    rows = []
+    zero = np.zeros(len(corners))
+    nodes, arcs = [], []
 
+    def driven(parts, edge, delay, count=1):
+        device = parts["n"] if edge == "fall" else parts["p"]
+        arcs.append((delay, edge, device["w"] * device["l"] * count))
+
+    # delay line: in rises, so odd nodes fall
+    time, slew, steps, dwell = zero, zero + INPUT_SLEW, zero, zero
     for index in range(1, stages + 1):
-        edge = "fall" if index % 2 else "rise"
-        following = inverter_gate(corner, delay) if index < stages else inverter_gate(corner, nand)
         name = f"d{index}"
-        load = inverter_drain(corner, delay) + corner.cell_load(edge, vctrl) + following + wiring.get(name, 0.0)
-        energy_load = load - corner.cell_load(edge, vctrl) + corner.cell_load("rise", vctrl)
-        rows.append({"name": name, "load": load, "energy_load": energy_load,
-                     **_stage(corner, delay["n"], delay["p"], load)})
+        edge = "fall" if index % 2 else "rise"
+        following = inverter_gate(corners, delay if index < stages else nand)
+        load = following + wiring.get(name, 0.0)
+        kind = "delay" if index == 1 else "line"
+        step, excess, slew, dwell = arc(corners, kind, edge, vctrl, _cell(delay), load, slew, dwell)
+        time, steps = time + step + excess, steps + step
+        driven(delay, edge, step + excess)
+        nodes.append({"name": name, "edge": edge, "t50": time, "slew": slew, "load": stage_rc(
+            corners, "delay", edge, vctrl, _cell(delay), load)[2]})
 
-    # one nMOS drain on nd, the other on the stack's middle node; the series pair pulls down
-    load = (corner.drain_capacitance("n", nand["n"]) + 2 * corner.drain_capacitance("p", nand["p"])
-            + inverter_gate(corner, buffer[0]) + wiring.get("nd", 0.0))
-    rows.append({"name": "nd", "load": load, "energy_load": load, **_stage(corner, nand["n"], nand["p"], load, 2)})
+    # nd falls on in and rises on the last line node
+    parts = {"n": nand["n"], "p": nand["p"]}
+    load = inverter_gate(corners, buffer[0]) + wiring.get("nd", 0.0)
+    lead_step, lead_excess, lead_slew, _ = arc(corners, "nand", "fall", 0.0, parts, load, zero + INPUT_SLEW)
+    trail_step, trail_excess, trail_slew, _ = arc(corners, "nand", "rise", 0.0, parts, load, slew, dwell)
+    driven(parts, "fall", lead_step + lead_excess, 2)
+    driven(parts, "rise", trail_step + trail_excess)
+    edge = {"name": "nd", "lead": lead_step + lead_excess, "lead_slew": lead_slew, "lead_step": lead_step,
+            "trail": time + trail_step + trail_excess, "trail_slew": trail_slew, "trail_step": steps + trail_step,
+            "falling": True, "load": stage_rc(corners, "nand", "rise", 0.0, parts, load)[2]}
+    pairs = [edge]
 
+    # buffer: each stage moves both edges
     for index, stage in enumerate(buffer, start=1):
         last = index == len(buffer)
         name = "g" if last else f"b{index}"
-        following = corner.gate_capacitance("n", driver) if last else inverter_gate(corner, buffer[index])
-        load = inverter_drain(corner, stage) + following + wiring.get(name, 0.0)
-        rows.append({"name": name, "load": load, "energy_load": load, **_stage(corner, stage["n"], stage["p"], load)})
-    return rows
+        following = corners.gate_capacitance("n", driver) if last else inverter_gate(corners, buffer[index])
+        load = following + wiring.get(name, 0.0)
+        lead_in, trail_in = _narrowed(edge)
+        lead_output, trail_output = ("rise", "fall") if edge["falling"] else ("fall", "rise")
+        lead_step, lead_excess, lead_slew, _ = arc(corners, "inverter", lead_output, 0.0, stage, load,
+                                                   edge["lead_slew"])
+        trail_step, trail_excess, trail_slew, _ = arc(corners, "inverter", trail_output, 0.0, stage, load,
+                                                      edge["trail_slew"])
+        driven(stage, lead_output, lead_step + lead_excess)
+        driven(stage, trail_output, trail_step + trail_excess)
+        edge = {"name": name, "lead": lead_in + lead_step + lead_excess, "lead_slew": lead_slew,
+                "lead_step": edge["lead_step"] + lead_step, "trail": trail_in + trail_step + trail_excess,
+                "trail_slew": trail_slew, "trail_step": edge["trail_step"] + trail_step,
+                "falling": not edge["falling"], "load": stage_rc(corners, "inverter", "rise", 0.0, stage, load)[2]}
+        pairs.append(edge)
+
+    # the output follows the gate through the driver; its half-peak crossings lie where the gate's
+    # ramps pass the level that holds half the peak
+    vdd = corners.vdd
+    gate_peak = vdd * _reach(edge)
+    peak = follower_output(corners, driver, gate_peak)
+    half_gate = follower_gate(corners, driver, peak / 2)
+    above = np.nan_to_num(half_gate / vdd - 0.5, nan=0.0)
+    rise = edge["lead"] + above * _ramp(edge["lead_slew"])
+    fall = edge["trail"] - above * _ramp(edge["trail_slew"])
+    live = (peak > 0) & np.isfinite(half_gate) & (half_gate < gate_peak)
+    fwhm = np.where(live, np.maximum(fall - rise, 0.0), 0.0)
+    return {"fwhm": fwhm, "peak": peak, "rise": rise, "fall": fall, "gate_peak": gate_peak,
+            "step": edge["trail_step"] - edge["lead_step"], "line": time, "nodes": nodes, "pairs": pairs,
+            "arcs": arcs}
 
 
-def _edge(row, output, driving):
-    """Delay of the node's edge in the given direction, after an input edge whose own step delay is given.
-
-    The input's ramp follows from its own step delay, not from the slope it inherited, so the share
-    taken from the input does not pile up along the chain."""
-    return row[output] + row[f"{output}_gain"] * driving
+def _plain(value):
+    value = np.asarray(value, dtype=float)
+    return float(value[0]) if value.shape == (1,) else value
 
 
-def _solve(function, low, high, count=40):
-    """Root of an increasing function by bisection, a fixed number of halvings."""
-    if function(low) > 0 or function(high) < 0:
-        return None
-    for _ in range(count):
-        middle = 0.5 * (low + high)
-        if function(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+def trace(sizing, corners, vctrl, wiring=None):
+    """Each node's edges for one rising edge at in: t50 from in's 50 % crossing and 20 % to 80 % slew.
+    Values are floats for a single corner and arrays over the corners otherwise."""
+    shape = pulse(sizing, corners, vctrl, wiring)
+    edges = [{"node": node["name"], "edge": node["edge"], "t50": _plain(node["t50"]), "slew": _plain(node["slew"])}
+             for node in shape["nodes"]]
+    for pair in shape["pairs"]:
+        lead, trail = ("fall", "rise") if pair["falling"] else ("rise", "fall")
+        edges.append({"node": pair["name"], "edge": lead, "t50": _plain(pair["lead"]),
+                      "slew": _plain(pair["lead_slew"])})
+        edges.append({"node": pair["name"], "edge": trail, "t50": _plain(pair["trail"]),
+                      "slew": _plain(pair["trail_slew"])})
+    return {"edges": edges, "out": {"rise": _plain(shape["rise"]), "fall": _plain(shape["fall"])},
+            "fwhm": _plain(shape["fwhm"]), "peak": _plain(shape["peak"]), "step": _plain(shape["step"])}
 
 
-def follower_output(corner, driver, gate):
-    """Source voltage of the follower with its gate at the given level, into the 50 ohm load."""
-    vdd = corner.vdd
-    width = driver["w"]
-
-    def balance(out):
-        return out / LOAD_OHMS - width * corner.driver_current(gate - out, vdd - out, out)
-    return _solve(balance, 0.0, max(gate, 0.0)) or 0.0
-
-
-def follower_gate(corner, driver, out):
-    """Gate level that holds the follower's source at out."""
-    vdd = corner.vdd
-    width = driver["w"]
-
-    def balance(gate):
-        return width * corner.driver_current(gate - out, vdd - out, out) - out / LOAD_OHMS
-    return _solve(balance, out, vdd)
+def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0]):
+    """Sigma over mean of the FWHM from mismatch: each stage's edge varies with the gate area of the device
+    that drives it, as the characterised inverter does, and every edge varies alone."""
+    shape = pulse(sizing, corners, vctrl, wiring)
+    variance = sum((delay * corners.mismatch(edge, area)) ** 2 for delay, edge, area in shape["arcs"])
+    fwhm = shape["fwhm"]
+    return _plain(np.where(fwhm > 0, np.sqrt(variance) / np.where(fwhm > 0, fwhm, 1.0), 0.0))
 
 
-def _swing(width, start_step, end_step):
-    """Share of the supply that a node reaches in a pulse of the given width between its two ramps."""
-    if width <= 0:
-        return 0.0
-    return min(1.0, 0.5 + width / (RAMP * (start_step + end_step)))
-
-
-def pulse(sizing, corner, vctrl, wiring=None):
-    """FWHM and peak across the load for one rising edge at in."""
-    rows = nodes(sizing, corner, vctrl, wiring)
-    stages = sizing["delay"]["stages"]
-
-    # the line: in rises, so odd nodes fall
-    line, driving = 0.0, INPUT_EDGE
-    for index, row in enumerate(rows[:stages]):
-        output = "fall" if index % 2 == 0 else "rise"
-        line += _edge(row, output, driving)
-        driving = row[output]
-
-    # nd falls on in and rises on the last line node; each buffer stage shifts both edges, and a node
-    # whose pulse is shorter than its ramps turns back early and hands on a narrower pulse
-    vdd = corner.vdd
-    nand = rows[stages]
-    width = line + _edge(nand, "rise", driving) - _edge(nand, "fall", INPUT_EDGE)
-    start_step, end_step = nand["fall"], nand["rise"]
-    swing = _swing(width, start_step, end_step)
-    falling = True
-    for row in rows[stages + 1:]:
-        start_output, end_output = ("rise", "fall") if falling else ("fall", "rise")
-        width = (width * min(1.0, max(0.0, 2 * swing - 1)) + _edge(row, end_output, end_step)
-                 - _edge(row, start_output, start_step))
-        start_step, end_step = row[start_output], row[end_output]
-        swing = _swing(width, start_step, end_step)
-        falling = not falling
-
-    # the driver's gate turns back below vdd when its pulse is shorter than its ramps
-    gate = rows[-1]
-    ramps = RAMP * (gate["rise"] + gate["fall"])
-    gate_peak = vdd * swing
-    peak = follower_output(corner, sizing["driver"], gate_peak) if gate_peak > 0 else 0.0
-    half_gate = follower_gate(corner, sizing["driver"], peak / 2) if peak > 0 else None
-    if half_gate is None or half_gate >= gate_peak:
-        fwhm = 0.0
-    else:
-        fwhm = width - (half_gate / vdd - 0.5) * ramps
-    return {"fwhm": max(fwhm, 0.0), "peak": peak, "gate_width": width, "gate_peak": gate_peak, "line": line,
-            "nodes": rows}
-
-
-def trace(sizing, corner, vctrl, wiring=None):
-    """Each node's edges for one rising edge at in: t50 from in's 50 % crossing and 20 % to 80 % slew."""
-    shape = pulse(sizing, corner, vctrl, wiring)
-    rows = shape["nodes"]
-    stages = sizing["delay"]["stages"]
-    edges = []
-
-    time, driving = 0.0, INPUT_EDGE
-    for index, row in enumerate(rows[:stages]):
-        output = "fall" if index % 2 == 0 else "rise"
-        time += _edge(row, output, driving)
-        driving = row[output]
-        edges.append({"node": row["name"], "edge": output, "t50": time, "slew": 0.6 * RAMP * row[output]})
-
-    nand = rows[stages]
-    lead = _edge(nand, "fall", INPUT_EDGE)
-    trail = time + _edge(nand, "rise", driving)
-    lead_step, trail_step = nand["fall"], nand["rise"]
-    edges.append({"node": "nd", "edge": "fall", "t50": lead, "slew": 0.6 * RAMP * lead_step})
-    edges.append({"node": "nd", "edge": "rise", "t50": trail, "slew": 0.6 * RAMP * trail_step})
-    falling = True
-    for row in rows[stages + 1:]:
-        lead_output, trail_output = ("rise", "fall") if falling else ("fall", "rise")
-        lead += _edge(row, lead_output, lead_step)
-        trail += _edge(row, trail_output, trail_step)
-        lead_step, trail_step = row[lead_output], row[trail_output]
-        edges.append({"node": row["name"], "edge": lead_output, "t50": lead, "slew": 0.6 * RAMP * lead_step})
-        edges.append({"node": row["name"], "edge": trail_output, "t50": trail, "slew": 0.6 * RAMP * trail_step})
-        falling = not falling
-
-    middle = 0.5 * (lead + trail)
-    out = {"rise": middle - shape["fwhm"] / 2, "fall": middle + shape["fwhm"] / 2}
-    return {"edges": edges, "out": out, "fwhm": shape["fwhm"], "peak": shape["peak"]}
-
-
-def rest_leakage(sizing, corner, level):
+def rest_leakage(sizing, corners, level):
     """Supply current with in held at level (0 or 1) and no edge."""
-    vdd = corner.vdd
+    vdd = corners.vdd
     delay, nand, buffer, driver = sizing["delay"], sizing["nand"], sizing["buffer"], sizing["driver"]
-    current = 0.0
+    current = np.zeros(len(corners))
     state = level
     for _ in range(delay["stages"]):
         state = 1 - state
-        current += corner.off_current("n", delay["n"], vdd) if state else corner.off_current("p", delay["p"], vdd)
+        current = current + (corners.off_current("n", delay["n"], vdd) if state
+                             else corners.off_current("p", delay["p"], vdd))
     # nd rests high; the nMOS of the stack whose gate is low holds the whole supply
-    current += corner.off_current("n", nand["n"], vdd)
+    current = current + corners.off_current("n", nand["n"], vdd)
     state = 1
     for stage in buffer:
         state = 1 - state
-        current += corner.off_current("n", stage["n"], vdd) if state else corner.off_current("p", stage["p"], vdd)
-    current += corner.off_current("n", driver, vdd)
-    return current
+        current = current + (corners.off_current("n", stage["n"], vdd) if state
+                             else corners.off_current("p", stage["p"], vdd))
+    return current + corners.off_current("n", driver, vdd)
 
 
-def energy(sizing, corner, vctrl, wiring=None, shape=None):
+def energy(sizing, corners, vctrl, wiring=None, shape=None):
     """Supply energy over one period holding one pulse, with in high for half of it."""
-    vdd = corner.vdd
-    shape = shape or pulse(sizing, corner, vctrl, wiring)
-    switching = vdd ** 2 * sum(row["energy_load"] for row in shape["nodes"])
+    vdd = corners.vdd
+    shape = shape or pulse(sizing, corners, vctrl, wiring)
+    switched = sum(node["load"] for node in shape["nodes"]) + sum(pair["load"] for pair in shape["pairs"])
     drive = vdd * shape["peak"] / LOAD_OHMS * shape["fwhm"] * GAUSSIAN_AREA
-    leakage = 0.5 * (rest_leakage(sizing, corner, 0) + rest_leakage(sizing, corner, 1)) * vdd * PERIOD
-    return switching + drive + leakage
+    leakage = 0.5 * (rest_leakage(sizing, corners, 0) + rest_leakage(sizing, corners, 1)) * vdd * PERIOD
+    return vdd ** 2 * switched + drive + leakage
 
 
-def idle_current(sizing, corner):
-    return max(rest_leakage(sizing, corner, 0), rest_leakage(sizing, corner, 1))
+def idle_current(sizing, corners):
+    return np.maximum(rest_leakage(sizing, corners, 0), rest_leakage(sizing, corners, 1))
 
 
-def figures(sizing, corner, wiring=None):
-    """The figures of the limits file that the model predicts, in the units of its rows."""
-    low = pulse(sizing, corner, VCTRL[0], wiring)
-    high = pulse(sizing, corner, VCTRL[1], wiring)
-    return {
+def figures(sizing, corners, wiring=None):
+    """The figures of the limits file that the model predicts, in the units of its rows, as arrays over
+    the corners (floats for a single corner)."""
+    low = pulse(sizing, corners, VCTRL[0], wiring)
+    high = pulse(sizing, corners, VCTRL[1], wiring)
+    ratio = np.where(low["fwhm"] > 0, high["fwhm"] / np.where(low["fwhm"] > 0, low["fwhm"], 1.0), 0.0)
+    values = {
         "pulse.fwhm0_ps": low["fwhm"] * 1e12,
         "pulse.fwhm1_ps": high["fwhm"] * 1e12,
-        "pulse.tuning_ratio": high["fwhm"] / low["fwhm"] if low["fwhm"] > 0 else 0.0,
-        "pulse.peak_mv": min(low["peak"], high["peak"]) * 1e3,
-        "energy.energy_pj": max(energy(sizing, corner, VCTRL[0], wiring, low),
-                                energy(sizing, corner, VCTRL[1], wiring, high)) * 1e12,
-        "idle.idle_ua": idle_current(sizing, corner) * 1e6,
+        "pulse.tuning_ratio": ratio,
+        "pulse.peak_mv": np.minimum(low["peak"], high["peak"]) * 1e3,
+        "energy.energy_pj": np.maximum(energy(sizing, corners, VCTRL[0], wiring, low),
+                                       energy(sizing, corners, VCTRL[1], wiring, high)) * 1e12,
+        "idle.idle_ua": idle_current(sizing, corners) * 1e6,
     }
+    return {name: _plain(value) for name, value in values.items()}
 
 
 def least(values):

@@ -19,10 +19,14 @@ MAX_FINGER = 5.0
 SNAP = 0.01
 ITERATIONS = 400
 MARGIN = 0.10
+# every one of 30 mismatch samples must hold the FWHM limits
+MISMATCH_SIGMAS = 3.0
 
-# delay nMOS, delay L, NAND nMOS, first buffer nMOS, driver; um
-BOUNDS = ((0.42, 4.0), (0.35, 0.6), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
-START = (0.6, 0.35, 1.26, 1.26, 40.0)
+# delay nMOS, delay L, shunt, capacitor side, NAND nMOS, first buffer nMOS, driver; um
+BOUNDS = ((0.42, 2.0), (0.35, 0.6), (0.42, 2.5), (1.0, 5.0), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
+START = (0.6, 0.35, 0.84, 2.5, 1.26, 1.26, 40.0)
+# figures whose margin holds the model's recorded error and the spread that mismatch adds
+WIDTH_FIGURES = ("pulse.fwhm0_ps", "pulse.tuning_ratio")
 
 
 def read_rows(limits_path):
@@ -56,16 +60,16 @@ def device(width, length, snap=False):
 
 
 def build(x, stages, buffers, typical, snap=False):
-    """A sizing from the free widths, with equation (1) for every pMOS and equation (2) for the buffer."""
-    delay_n, delay_l, nand_n, first_n, driver_w = x
-    ratio = model.mobility_ratio(typical, delay_l)
-    short_ratio = model.mobility_ratio(typical, sizing_module.L_MIN)
-    cell = typical.delay_cell
+    """A sizing from the free sizes, with equation (1) for every pMOS and equation (2) for the buffer."""
+    delay_n, delay_l, shunt, side, nand_n, first_n, driver_w = x
+    ratio = float(model.mobility_ratio(typical, delay_l)[0])
+    short_ratio = float(model.mobility_ratio(typical, sizing_module.L_MIN)[0])
 
     driver = {**device(driver_w, sizing_module.L_MIN, snap), "connection": "follower"}
     first = {"n": device(first_n, sizing_module.L_MIN), "p": device(model.pmos_width(first_n, short_ratio, 1.0),
                                                                      sizing_module.L_MIN)}
-    factor = model.taper(typical.gate_capacitance("n", driver), model.inverter_gate(typical, first), buffers)
+    factor = float(model.taper(typical.gate_capacitance("n", driver), model.inverter_gate(typical, first),
+                               buffers)[0])
     buffer = []
     for index in range(buffers):
         width = first_n * factor ** index
@@ -76,8 +80,8 @@ def build(x, stages, buffers, typical, snap=False):
         "origin": "python3 -m asaru_pulse size",
         "delay": {"stages": stages, "n": device(delay_n, delay_l, snap),
                   "p": device(model.pmos_width(delay_n, ratio, 1.0), delay_l, snap),
-                  "shunt": device(cell["shunt"]["w"], cell["shunt"]["l"], snap),
-                  "cap": {"w": cell["cap"]["w"], "l": cell["cap"]["l"], "nf": cell["cap"]["nf"]}},
+                  "shunt": device(shunt, sizing_module.L_MIN, snap),
+                  "cap": device(side, side, snap)},
         # the series pair of the NAND is twice as wide as the inverter it stands for; its pMOS are in parallel
         "nand": {"n": device(nand_n, sizing_module.L_MIN, snap),
                  "p": device(model.pmos_width(nand_n / 2, short_ratio, 1.0), sizing_module.L_MIN, snap)},
@@ -92,22 +96,44 @@ def box_area(sizing):
 
 
 def predict(sizing, corners, wiring=None):
-    drawn = box_area(sizing)
-    return {name: {**model.figures(sizing, corner, wiring), "pulsegen.area_um2": drawn}
-            for name, corner in corners.items()}
+    """Every modelled figure as an array over the corners."""
+    values = model.figures(sizing, corners, wiring)
+    values = {name: np.broadcast_to(np.asarray(value, dtype=float), (len(corners),)) for name, value in values.items()}
+    values["pulsegen.area_um2"] = np.full(len(corners), box_area(sizing))
+    return values
 
 
-def slack(rows, predicted, margin):
-    """Relative slack of each row at each corner where it applies: positive is met with the margin."""
+def margins(rows, names, margin, recorded=None, spread=None):
+    """Margin of each bound of each row at each corner: the design margin, and on the FWHM rows at least the
+    model's recorded error there, plus the spread that mismatch adds."""
+    recorded = np.zeros(len(names)) if recorded is None else np.asarray(recorded, dtype=float)
+    spread = np.zeros(len(names)) if spread is None else np.asarray(spread, dtype=float)
+    table = {}
+    for row in rows:
+        if row["figure"] in WIDTH_FIGURES:
+            table[row["name"]] = np.maximum(margin, recorded) + spread
+        else:
+            table[row["name"]] = np.full(len(names), margin)
+    return table
+
+
+def slack(rows, predicted, names, margin_table):
+    """Relative slack of each row at each corner where it applies, keyed by row, bound and corner:
+    positive is met with the margin."""
     result = {}
     for row in rows:
-        where = row.get("corners") or list(predicted)
-        for corner in where:
-            value = predicted[corner][row["figure"]]
-            if "min" in row:
-                result[(row["name"], "min", corner)] = value / (row["min"] * (1 + margin)) - 1
-            if "max" in row:
-                result[(row["name"], "max", corner)] = 1 - value / (row["max"] * (1 - margin))
+        where = [index for index, name in enumerate(names) if not row.get("corners") or name in row["corners"]]
+        value = predicted[row["figure"]][where]
+        margin = margin_table[row["name"]][where]
+        for bound in ("min", "max"):
+            if bound not in row:
+                continue
+            if bound == "min":
+                values = value / (row["min"] * (1 + margin)) - 1
+            else:
+                values = 1 - value / (row["max"] * (1 - margin))
+            for index, number in zip(where, values):
+                result[(row["name"], bound, names[index])] = float(number)
     return result
 
 
@@ -120,14 +146,44 @@ def _unit(x):
     return np.array([math.log(value / low) / math.log(high / low) for value, (low, high) in zip(x, BOUNDS)])
 
 
-def size(limits_path, tables=devices.TABLE_DIR, margin=MARGIN, iterations=ITERATIONS, report=print,
-         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None):
+def recorded_error(path, names):
+    """The model's FWHM error recorded by validation at each corner, as a fraction; a corner that the
+    record does not name takes the worst that it holds."""
+    if path is None:
+        return np.zeros(len(names))
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+        values = {name: float(value) for name, value in document["fwhm_error_pct"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SizingError(f"{path}: no recorded model error ({error})") from error
+    if not values or not all(math.isfinite(value) and value >= 0 for value in values.values()):
+        raise SizingError(f"{path}: recorded model error must be finite and not negative")
+    worst = max(values.values())
+    return np.array([values.get(name, worst) for name in names]) / 100
+
+
+def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIONS, report=print,
+         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, recorded=None):
     rows, skipped = read_rows(limits_path)
     corners = devices.load(read_corners(limits_path), tables)
-    typical = corners.get("tt_27_1v20") or next(iter(corners.values()))
+    names = corners.names
+    typical = corners["tt_27_1v20"] if "tt_27_1v20" in names else corners[names[0]]
+    error = recorded_error(recorded, names)
+    if margin is None:
+        margin = MARGIN
+    elif margin < error.max() - 1e-12:
+        worst = names[int(error.argmax())]
+        raise SizingError(f"a margin of {margin:g} is below the model's recorded FWHM error of "
+                          f"{error.max():.3g} at {worst}; give at least that")
     area_rows = {row["name"] for row in rows if row["figure"] == "pulsegen.area_um2"}
     evaluations = 0
     best = None
+
+    def judge(candidate):
+        predicted = predict(candidate, corners, wiring)
+        spread = MISMATCH_SIGMAS * np.asarray(model.fwhm_spread(candidate, corners, wiring), dtype=float)
+        return predicted, slack(rows, predicted, names, margins(rows, names, margin, error, spread))
 
     for stages in delay_stages:
         for buffers in buffer_stages:
@@ -139,34 +195,32 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=MARGIN, iterations=ITERAT
                 if key not in cache:
                     evaluations += 1
                     candidate = build(_widths(u), stages, buffers, typical)
-                    predicted = predict(candidate, corners, wiring)
-                    cache[key] = (box_area(candidate), slack(rows, predicted, margin))
+                    cache[key] = (box_area(candidate), judge(candidate)[1])
                 return cache[key]
 
             start = _unit(START)
             # the area row is the objective itself, so it is judged on the result and not steered
             keys = [key for key in evaluate(start)[1] if key[0] not in area_rows]
-            constraints = [{"type": "ineq", "fun": lambda u, key=key: evaluate(u)[1][key]} for key in keys]
-            constraints += [{"type": "ineq", "fun": lambda u, index=index: u[index]} for index in range(len(BOUNDS))]
-            constraints += [{"type": "ineq", "fun": lambda u, index=index: 1.0 - u[index]}
-                            for index in range(len(BOUNDS))]
+            constraints = [{"type": "ineq", "fun": lambda u: np.array([evaluate(u)[1][key] for key in keys])},
+                           {"type": "ineq", "fun": lambda u: np.concatenate([u, 1.0 - u])}]
             result = minimize(lambda u: evaluate(u)[0] / 100.0, start, method="COBYLA", constraints=constraints,
                               options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5})
             x = _widths(result.x)
             candidate = sizing_module.check(build(x, stages, buffers, typical, snap=True))
-            predicted = predict(candidate, corners, wiring)
-            margins = slack(rows, predicted, margin)
-            worst = min(margins.values())
+            predicted, slacks = judge(candidate)
+            worst = min(slacks.values())
             box = area.bounding_box(candidate)["area_um2"]
             report(f"stages {stages}, buffers {buffers}: area {box:.1f} um2, least slack {worst:+.3f}")
             feasible = worst >= -1e-3
             rank = (not feasible, box if feasible else -worst)
             if best is None or rank < best[0]:
-                best = (rank, candidate, predicted, margins)
+                best = (rank, candidate, predicted, slacks)
 
-    _, candidate, predicted, margins = best
-    failing = sorted({key[0] for key, value in margins.items() if value < -1e-3})
-    return {"sizing": candidate, "predicted": predicted, "margins": margins, "rows": rows, "skipped": skipped,
+    _, candidate, predicted, slacks = best
+    failing = sorted({key[0] for key, value in slacks.items() if value < -1e-3})
+    by_corner = {name: {figure: float(values[index]) for figure, values in predicted.items()}
+                 for index, name in enumerate(names)}
+    return {"sizing": candidate, "predicted": by_corner, "margins": slacks, "rows": rows, "skipped": skipped,
             "evaluations": evaluations, "failing": failing, "margin": margin}
 
 

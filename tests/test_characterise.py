@@ -1,12 +1,13 @@
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from asaru_pulse import characterise as ch, sizing
+from asaru_pulse import characterise as ch, devices, model, sizing
 from asaru_pulse.spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -183,8 +184,9 @@ def test_pool_stops_on_a_failed_run(tmp_path):
     assert str(tmp_path / TYPICAL / "test-bad-device" / "deck.sp") in str(caught.value)
 
 
-def test_every_transient_states_its_maximum_step(typical):
-    for run in ch.plan([typical], sizing.load(ROOT / ch.HAND_SIZING)):
+def test_every_transient_states_its_maximum_step(typical, committed):
+    runs = ch.plan([typical], sizing.load(ROOT / ch.HAND_SIZING)) + ch.stage_plan([typical], {TYPICAL: committed})
+    for run in runs:
         for line in run.deck.splitlines():
             words = line.split()
             if words and words[0] == "tran":
@@ -302,21 +304,6 @@ def test_leakage_split_needs_two_widths():
         ch.split_leakage((1.0, 1.0), (1e-12, 2e-12))
 
 
-def test_equivalent_load_interpolates_between_references():
-    assert ch.equivalent_load(150e-12, (0, 10, 20), (100e-12, 200e-12, 250e-12), "here") == pytest.approx(5.0)
-    assert ch.equivalent_load(250e-12, (0, 10, 20), (100e-12, 200e-12, 250e-12), "here") == pytest.approx(20.0)
-
-
-@pytest.mark.parametrize("delay, delays, message", [
-    (260e-12, (100e-12, 200e-12, 250e-12), "outside the reference loads"),
-    (99e-12, (100e-12, 200e-12, 250e-12), "outside the reference loads"),
-    (150e-12, (100e-12, 250e-12, 200e-12), "does not grow"),
-])
-def test_equivalent_load_outside_or_disordered_fails(delay, delays, message):
-    with pytest.raises(ch.CharacterisationError, match=message):
-        ch.equivalent_load(delay, (0, 10, 20), delays, "here")
-
-
 def test_step_charge_removes_the_leakage():
     assert ch.step_charge(-1.0e-15, 0.0) == pytest.approx(1.0e-15)
     assert ch.step_charge(-1.0e-15, -1e-6) == pytest.approx(1.0e-15 - 1e-6 * 50e-12)
@@ -403,69 +390,76 @@ def test_driver_current_against_a_follower_into_50_ohm(typical, tmp_path):
     assert within(vout, simulated, 1.1)
 
 
-def nearest(width):
-    return ch.field(min(ch.WIDTHS, key=lambda item: abs(item - width)))
+@pytest.fixture(scope="module")
+def committed(typical):
+    return devices.load({TYPICAL: typical}, TABLES)
 
 
-def test_delay_cell_load_against_shunt_resistance_and_capacitor_charge(typical, tmp_path):
+@pytest.mark.parametrize("kind, edge, vctrl", [("inverter", "fall", 0.0), ("inverter", "rise", 0.0),
+                                               ("delay", "rise", 1.2), ("delay", "fall", 1.2)])
+def test_stage_table_against_a_stage_driven_by_an_identical_stage(kind, edge, vctrl, typical, committed, tmp_path):
+    # the table is made with straight ramps; here the input edge is a real stage's, as in the pulse generator
     vdd = typical["vdd"]
-    half = vdd / 2
-    columns = ch.TABLES["delay_load"]
-    key = next(key for key in table("delay_load") if key[0] == TYPICAL)
-    stage = {name: float(key[columns.index(name)]) for name in columns[2:10] if name != "nf"}
-    shunt = ch.geometry(stage["shunt_w_um"], stage["shunt_l_um"])
-    cap = ch.geometry(stage["w_um"], stage["l_um"], int(key[columns.index("nf")]))
-    levels = np.array([half * k / 12 for k in range(13)])
+    point = {"n_w_um": 0.6, "shunt_w_um": 0.84, "cap_side_um": 2.5, "load_ff_per_um": 8.0}
+    parts = ch.stage_devices(kind, point)
+    load = point["load_ff_per_um"] * point["n_w_um"]
+    falling = edge == "fall"
+    text = ch.deck("line.sp.j2", typical, TEMPLATES, kind=kind, edge=edge, vctrl=vctrl, vdd=vdd, parts=parts,
+                   start=vdd if falling else 0, target=0 if falling else vdd, front_load_ff=load, load_ff=load,
+                   half=vdd / 2, n_model=ch.NFET, p_model=ch.PFET)
+    simulated = simulate(text, ["t50"], tmp_path)["t50"]
+    front_edge = "rise" if falling else "fall"
+    front_load = model.inverter_gate(committed, parts) + load * 1e-15
+    _, _, slew, dwell = model.arc(committed, kind, front_edge, vctrl, parts, front_load, model.INPUT_SLEW)
+    step, excess, _, _ = model.arc(committed, kind, edge, vctrl, parts, load * 1e-15, slew, dwell)
+    predicted = float((step + excess)[0])
+    print(f"{kind} {edge} at vctrl {vctrl} V: t50 {predicted * 1e12:.1f} ps from the table, "
+          f"{simulated * 1e12:.1f} ps driven by a stage")
+    assert within(predicted, simulated, 1.2)
 
-    text = ch.deck("shunt.sp.j2", typical, TEMPLATES, model=ch.NFET, item=shunt, vctrl=1.2, offset=0.01,
-                   levels=levels)
-    values = simulate(text, [f"r_{k}" for k in range(len(levels))], tmp_path / "shunt")
-    resistances = np.array([values[f"r_{k}"] for k in range(len(levels))])
-    text = ch.deck("charge_curve.sp.j2", typical, TEMPLATES, model=ch.NFET, item=cap, ramp="1n", top=half,
-                   levels=levels[1:])
-    values = simulate(text, [f"q_{k}" for k in range(len(levels) - 1)], tmp_path / "cap")
-    charges = np.array([0.0] + [values[f"q_{k}"] for k in range(len(levels) - 1)])
 
-    # the stage's pull-up, saturated over the lower half of the swing, is a current that gives the
-    # tabulated t50 into a plain load; it charges the stage's own node and, through the shunt, the capacitor
-    lengths = (0.35, 0.5)
-    per_um = [value("switching_resistance", corner=TYPICAL, device=ch.PFET, w_um="1", l_um=ch.field(length),
-                    quantity="r_switch")
-              for length in lengths]
-    current = half / (ch.DELAY_FACTOR * np.interp(stage["inverter_l_um"], lengths, per_um) / stage["inverter_p_w_um"])
-    own = 1e-15 * sum(value("capacitance", corner=TYPICAL, device=device, w_um=nearest(stage[width]), l_um="0.35",
-                            quantity=quantity) * stage[width]
-                      for device, width in ((ch.NFET, "inverter_n_w_um"), (ch.PFET, "inverter_p_w_um"))
-                      for quantity in ("c_drain", "c_gate"))
+def test_capacitor_against_admittance_at_100_mhz(typical, tmp_path):
+    vdd = typical["vdd"]
+    item = ch.geometry(2.5, 2.5)
+    biases = [vdd * k / 12 for k in range(13)]
+    text = ch.deck("admittance.sp.j2", typical, TEMPLATES, model=ch.NFET, item=item, terminal="gate", rest=0,
+                   biases=biases)
+    names = [f"c_{k}" for k in range(len(biases))]
+    values = simulate(text, names, tmp_path)
+    samples = np.array([values[name] for name in names])
+    capacitance = np.mean((samples[1:] + samples[:-1]) / 2) / (item["w"] * item["l"]) * 1e15
+    table_value = value("capacitance", corner=TYPICAL, device=ch.NFET, w_um="2.5", l_um="2.5", quantity="c_cap")
+    print(f"capacitor 2.5 um x 2.5 um: charge {table_value:.3f} fF/um2, admittance {capacitance:.3f} fF/um2")
+    assert within(table_value, capacitance, 1.1)
 
-    def edge(on, mos):
-        tau = on * own * mos / (own + mos)
-        lag = current * tau / own
-        node = lambda t: (current * t + mos * lag * (1 - math.exp(-t / tau))) / (own + mos)
-        low, high = 0.0, 1e-6
-        for _ in range(100):
-            middle = (low + high) / 2
-            low, high = (middle, high) if node(middle) < half else (low, middle)
-        return low, node(low) - lag * (1 - math.exp(-low / tau))
 
-    # shunt conductance and capacitor charge over the range the capacitor node reaches by t50
-    reached = half
-    for _ in range(50):
-        span = np.linspace(0, reached, 101)
-        on = 1 / np.mean(1 / np.interp(span, levels, resistances))
-        mos = np.interp(reached, levels, charges) / reached
-        t50, level = edge(on, mos)
-        if abs(level - reached) < 1e-5:
-            break
-        reached = level
-    else:
-        pytest.fail(f"capacitor level did not settle: {reached} V and {level} V")
-    hand = (current * t50 / half - own) * 1e15
+def test_mismatch_against_the_threshold_sensitivity_and_the_kits_sigma(typical, tmp_path):
+    # sigma of vth from the kit's mismatch coefficient over the square root of the gate area, times the
+    # t50 change that a gate offset of the same size gives
+    vdd = typical["vdd"]
+    n = ch.geometry(ch.MISMATCH_N_W, sizing.L_MIN)
+    p = ch.geometry(ch.MISMATCH_N_W * ch.PARTNER_RATIO, sizing.L_MIN)
+    globals_file = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    text = globals_file.read_text()
 
-    table_value = value("delay_load", corner=TYPICAL, edge="rise", vctrl_v="1.2", quantity="c_eff")
-    print(f"delay cell at vctrl = 1.2 V: r_on {on / 1e3:.1f} kohm and c_mos {mos * 1e15:.1f} fF up to {reached:.3f} V, "
-          f"c_eff {table_value:.2f} fF from the table, {hand:.2f} fF by hand")
-    assert within(table_value, hand)
+    def coefficient(model_name):
+        found = re.search(rf"sw_mm_vth0_{model_name}\s*=\s*([0-9.eE+-]+)", text)
+        assert found, model_name
+        return float(found.group(1))
+
+    sigma_n = coefficient(ch.NFET) / math.sqrt(n["w"] * n["l"])
+    sigma_p = coefficient(ch.PFET) / math.sqrt(p["w"] * p["l"])
+    offset = 0.01
+    deck = ch.deck("offset.sp.j2", typical, TEMPLATES, n=n, p=p, vdd=vdd, half=vdd / 2,
+                   load_ff=ch.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
+    values = simulate(deck, ["fall_0", "fall_n", "fall_p", "rise_0", "rise_n", "rise_p"], tmp_path)
+    for edge in ("fall", "rise"):
+        slope_n = (values[f"{edge}_n"] - values[f"{edge}_0"]) / offset
+        slope_p = (values[f"{edge}_p"] - values[f"{edge}_0"]) / offset
+        hand = math.hypot(slope_n * sigma_n, slope_p * sigma_p) / values[f"{edge}_0"]
+        table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="t50_sigma")
+        print(f"{edge}: t50 sigma over mean {table_value:.4f} from {ch.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
+        assert within(table_value, hand, 1.5)
 
 
 def test_hvt_leakage_is_gmin_times_the_junction_voltage():

@@ -14,7 +14,7 @@ LIMITS = ROOT / "signoff/pulsegen.limits.toml"
 
 @pytest.fixture(scope="module")
 def typical():
-    return devices.load({"tt_27_1v20": corners(LIMITS)["tt_27_1v20"]}, ROOT / "data/characterisation")["tt_27_1v20"]
+    return devices.load({"tt_27_1v20": corners(LIMITS)["tt_27_1v20"]}, ROOT / "data/characterisation")
 
 
 @pytest.fixture(scope="module")
@@ -110,7 +110,7 @@ def test_idle_current_by_hand(typical, hand):
     assert model.rest_leakage(hand, typical, 0) == pytest.approx(expected)
 
 
-def test_delay_coefficient_fault_halves_the_prediction(tmp_path):
+def test_delay_coefficient_fault_halves_the_step_term(tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "asaru_pulse", copy / "asaru_pulse", ignore=shutil.ignore_patterns("__pycache__"))
     for folder in ("data", "signoff"):
@@ -122,12 +122,16 @@ def test_delay_coefficient_fault_halves_the_prediction(tmp_path):
     def predicted(folder):
         script = ("from asaru_pulse import devices, model, sizing, spice\n"
                   "table = spice.corners('signoff/pulsegen.limits.toml')\n"
-                  "corner = devices.load({'tt_27_1v20': table['tt_27_1v20']})['tt_27_1v20']\n"
-                  "print(model.figures(sizing.load('data/pulsegen-hand.json'), corner)['pulse.fwhm0_ps'])\n")
+                  "corner = devices.load({'tt_27_1v20': table['tt_27_1v20']})\n"
+                  "shape = model.trace(sizing.load('data/pulsegen-hand.json'), corner, 0.0)\n"
+                  "print(shape['step'], shape['fwhm'])\n")
         environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
         result = subprocess.run(["python3", "-c", script], cwd=folder, capture_output=True, text=True, check=True,
                                 env=environment)
-        return float(result.stdout)
+        return [float(word) for word in result.stdout.split()]
 
-    ratio = predicted(ROOT) / predicted(copy)
-    assert 1.7 < ratio < 2.3
+    step, fwhm = predicted(ROOT)
+    patched_step, patched_fwhm = predicted(copy)
+    assert patched_step == pytest.approx(step / 2, rel=1e-9)
+    assert patched_fwhm == pytest.approx(fwhm - step / 2, rel=0.02)
+    assert step > 0.3 * fwhm

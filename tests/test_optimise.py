@@ -4,6 +4,7 @@ import subprocess
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from asaru_pulse import SizingError, optimise, sizing
@@ -85,3 +86,75 @@ def test_output_is_deterministic(smallest, tmp_path):
     again = optimise.write(run(limits(tmp_path, "again")), tmp_path / "again.json").read_text()
     assert first == again
     assert json.loads(first)["predicted"]["tt_27_1v20"]["pulsegen.area_um2"] > 0
+
+
+# margins
+
+NAMES = ["tt_27_1v20", "ss_85_1v08", "ff_m40_1v32"]
+ROWS = [{"name": "fwhm", "figure": "pulse.fwhm0_ps", "min": 150, "max": 700},
+        {"name": "peak", "figure": "pulse.peak_mv", "min": 100},
+        {"name": "idle_current", "figure": "idle.idle_ua", "max": 2, "corners": ["tt_27_1v20"]}]
+
+
+def record(tmp_path, values, name="error.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps({"written_by": "test", "fwhm_error_pct": values}))
+    return path
+
+
+@pytest.mark.parametrize("values", [{"tt_27_1v20": 4.0, "ss_85_1v08": 12.0}, {"ss_85_1v08": 12.0, "tt_27_1v20": 4.0}])
+def test_recorded_error_of_an_unnamed_corner_is_the_worst_in_either_order(tmp_path, values):
+    error = optimise.recorded_error(record(tmp_path, values), NAMES)
+    assert list(error) == pytest.approx([0.04, 0.12, 0.12])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "no recorded model error"),
+    ('{"written_by": "test"}', "no recorded model error"),
+    ('{"fwhm_error_pct": {"tt_27_1v20": "x"}}', "no recorded model error"),
+    ('{"fwhm_error_pct": {"tt_27_1v20": -1}}', "not negative"),
+    ('{"fwhm_error_pct": {}}', "not negative"),
+])
+def test_garbled_recorded_error_fails(tmp_path, text, message):
+    path = tmp_path / "error.json"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        optimise.recorded_error(path, NAMES)
+
+
+def test_missing_recorded_error_fails(tmp_path):
+    with pytest.raises(SizingError, match="no recorded model error"):
+        optimise.recorded_error(tmp_path / "absent.json", NAMES)
+
+
+def test_width_rows_take_the_recorded_error_and_the_spread():
+    table = optimise.margins(ROWS, NAMES, 0.10, [0.04, 0.15, 0.10], [0.02, 0.03, 0.0])
+    assert list(table["fwhm"]) == pytest.approx([0.12, 0.18, 0.10])
+    assert list(table["peak"]) == pytest.approx([0.10, 0.10, 0.10])
+
+
+@pytest.mark.parametrize("value, sign", [(165.0, 0), (164.9, -1), (165.1, 1)])
+def test_slack_just_past_a_lower_bound(value, sign):
+    predicted = {"pulse.fwhm0_ps": np.array([value, 400.0, 400.0]), "pulse.peak_mv": np.full(3, 200.0),
+                 "idle.idle_ua": np.full(3, 0.1)}
+    result = optimise.slack(ROWS, predicted, NAMES, optimise.margins(ROWS, NAMES, 0.10))
+    assert np.sign(round(result[("fwhm", "min", "tt_27_1v20")], 9)) == sign
+    assert ("idle_current", "max", "ss_85_1v08") not in result
+
+
+@pytest.mark.parametrize("value, sign", [(630.0, 0), (630.1, -1), (629.9, 1)])
+def test_slack_just_past_an_upper_bound(value, sign):
+    predicted = {"pulse.fwhm0_ps": np.array([400.0, value, 400.0]), "pulse.peak_mv": np.full(3, 200.0),
+                 "idle.idle_ua": np.full(3, 0.1)}
+    result = optimise.slack(ROWS, predicted, NAMES, optimise.margins(ROWS, NAMES, 0.10))
+    assert np.sign(round(result[("fwhm", "max", "ss_85_1v08")], 9)) == sign
+
+
+def test_margin_below_the_recorded_error_is_refused(tmp_path):
+    path = limits(tmp_path, "refused")
+    error = record(tmp_path, {"ss_85_1v08": 12.0})
+    with pytest.raises(SizingError, match="below the model's recorded FWHM error of 0.12 at ss_85_1v08"):
+        optimise.size(path, ROOT / "data/characterisation", margin=0.119, recorded=error, report=lambda line: None,
+                      delay_stages=(3,), buffer_stages=(1,), iterations=1)
+    optimise.size(path, ROOT / "data/characterisation", margin=0.12, recorded=error, report=lambda line: None,
+                  delay_stages=(3,), buffer_stages=(1,), iterations=1)
