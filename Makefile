@@ -8,7 +8,7 @@ TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
 SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/templates/*)
 WORKERS ?= 4
 
-.PHONY: all netlist layout test signoff clean characterise characterise-check wiring
+.PHONY: all netlist layout test signoff clean characterise characterise-check wiring validate validate-short
 
 all: netlist layout
 
@@ -43,6 +43,15 @@ characterise-check:
 wiring: all
 	signoff extract signoff/pulsegen.toml
 	$(TOOL) wiring build/extracted/pulsegen.spice --out data/wiring.json
+
+# the model against ngspice on the extracted layout of each sizing of the validation set; writes data/model_error.json
+validate: netlist
+	$(TOOL) validate --workers $(WORKERS)
+
+# two sizings at two corners, for CI
+validate-short: netlist
+	$(TOOL) validate --sizings default three_one_small_driver --corners tt_27_1v20 ss_85_1v08 \
+		--workers $(WORKERS) --out build/validate-short
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

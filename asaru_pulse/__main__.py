@@ -50,6 +50,17 @@ def main(argv=None):
     wiring_parser.add_argument("extracted", help="netlist of signoff extract, such as build/extracted/pulsegen.spice")
     wiring_parser.add_argument("--out", default="data/wiring.json", help="table to write")
 
+    validate_parser = commands.add_parser("validate", help="the model's edges and figures against ngspice on the "
+                                          "extracted layout of each sizing of the validation set")
+    validate_parser.add_argument("--sizings", nargs="+", metavar="NAME", help="sizings of the set to run (default: all)")
+    validate_parser.add_argument("--corners", nargs="+", metavar="NAME",
+                                 help="validation corners to run (default: all five)")
+    validate_parser.add_argument("--workers", type=int, default=min(3, os.cpu_count() or 1),
+                                 help="layouts and ngspice runs at once")
+    validate_parser.add_argument("--out", default="build/validate", help="folder of the runs and reports")
+    validate_parser.add_argument("--record", default="data/model_error.json",
+                                 help="model error per corner, written after a run of the whole set")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -100,10 +111,47 @@ def main(argv=None):
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
+        elif arguments.command == "validate":
+            return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
     except SizingError as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def validate_command(arguments, given):
+    from . import validate
+    from .spice import SimulationError
+    names = [name for word in arguments.sizings or [] for name in word.split(",") if name]
+    corners = [name for word in arguments.corners or [] for name in word.split(",") if name]
+    command_text = validate.command_line(given[1:])
+    try:
+        result = validate.validate(names, corners, arguments.workers, arguments.out, record=arguments.record,
+                                   command_text=command_text)
+    except (validate.ValidationError, SimulationError) as error:
+        print(f"asaru_pulse: {error}", file=sys.stderr)
+        return 1
+
+    print(validate.terminal_table(result["figure_rows"], result["node_rows"]))
+    print()
+    print(validate.markdown(result["summaries"], result["sizings"], command_text), end="")
+    out = result["out"]
+    print(f"\n{out / 'report.md'}\n{out / 'nodes.csv'}\n{out / 'figures.csv'}")
+    if result["record"]:
+        print(result["record"])
+    else:
+        print(f"{arguments.record} not written: only a run of the whole set at every validation corner records it")
+    for name in result["missed"]:
+        listed = result["listed"][name]
+        print(f"listed miss: {name}, {abs(result['worst'][name]):.1f} % now, {listed['fwhm_error_pct']:g} % listed "
+              f"({listed['reason']})")
+    for name in result["passing"]:
+        print(f"listed miss now within {validate.LIMIT_PCT:g} %: {name} at {abs(result['worst'][name]):.1f} %; "
+              "narrow tests/cases/validation/misses.toml")
+    for name in result["failed"]:
+        print(f"asaru_pulse: {name} misses {validate.LIMIT_PCT:g} %: FWHM error {abs(result['worst'][name]):.1f} %",
+              file=sys.stderr)
+    return 1 if result["failed"] else 0
 
 
 if __name__ == "__main__":
