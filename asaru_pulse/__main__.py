@@ -146,8 +146,8 @@ def validate_command(arguments, given):
         print(f"listed miss: {name}, {abs(result['worst'][name]):.1f} % now, {listed['fwhm_error_pct']:g} % listed "
               f"({listed['reason']})")
     for name in result["passing"]:
-        print(f"listed miss now within {validate.LIMIT_PCT:g} %: {name} at {abs(result['worst'][name]):.1f} %; "
-              "narrow tests/cases/validation/misses.toml")
+        print(f"listed miss within {validate.LIMIT_PCT:g} % at the corners run: {name} at "
+              f"{abs(result['worst'][name]):.1f} %; after a run at every corner, narrow {validate.MISSES}")
     for name in result["failed"]:
         print(f"asaru_pulse: {name} misses {validate.LIMIT_PCT:g} %: FWHM error {abs(result['worst'][name]):.1f} %",
               file=sys.stderr)

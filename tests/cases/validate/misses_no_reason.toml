@@ -1,0 +1,3 @@
+[[miss]]
+name = "hand"
+fwhm_error_pct = 41.3

@@ -1,0 +1,277 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from asaru_pulse import devices, model, sizing, validate, wiring
+from asaru_pulse.spice import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/validate"
+SET = ROOT / "tests/cases/validation"
+LIMITS = ROOT / "signoff/pulsegen.limits.toml"
+
+
+def one_buffer():
+    return sizing.load(SET / "three_one_small_driver.json")
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# log parser
+
+def test_good_log_gives_times_from_in():
+    names = validate.names_of(one_buffer())
+    values = validate.read_log(read("good.log"), names, CASES / "good.log")
+    result = validate.measured(values, one_buffer(), "good.log")
+    assert [(edge["node"], edge["edge"]) for edge in result["edges"]] == [
+        ("d1", "fall"), ("d2", "rise"), ("d3", "fall"), ("nd", "fall"), ("nd", "rise"), ("g", "rise"), ("g", "fall")]
+    assert result["edges"][0]["t50"] == pytest.approx(65e-12)
+    assert result["edges"][1]["slew"] == pytest.approx(82e-12)
+    assert result["out"] == pytest.approx({"rise": 270e-12, "fall": 480e-12})
+    assert result["fwhm"] == pytest.approx(210e-12)
+    assert result["peak"] == pytest.approx(0.03112)
+
+
+@pytest.mark.parametrize("name, message", [("garbled.log", "unreadable value"),
+                                           ("missing.log", "no value for out_fall, g_fall_t50")])
+def test_bad_log_fails_with_its_path(name, message):
+    with pytest.raises(validate.ValidationError, match=message) as caught:
+        validate.read_log(read(name), validate.names_of(one_buffer()), CASES / name)
+    assert name in str(caught.value)
+
+
+def test_empty_log_fails():
+    with pytest.raises(validate.ValidationError, match="empty log"):
+        validate.read_log("", validate.names_of(one_buffer()), "run.sp")
+
+
+def test_reversed_half_peak_crossings_are_no_pulse():
+    values = validate.read_log(read("good.log"), validate.names_of(one_buffer()), "good.log")
+    values["out_fall"], values["out_rise"] = values["out_rise"], values["out_fall"]
+    with pytest.raises(validate.ValidationError, match="no pulse at out"):
+        validate.measured(values, one_buffer(), "good.log")
+
+
+def test_window_end_tells_a_pulse_that_ran_past():
+    assert validate.ran_past(read("short_window.log"), one_buffer(), 1.2)
+    assert not validate.ran_past(read("good.log"), one_buffer(), 1.2)
+    assert not validate.ran_past(read("missing.log").replace("d1_end", "d1_gone"), one_buffer(), 1.2)
+
+
+@pytest.mark.parametrize("simulator, message", [(("false",), "exited 1"), (("true",), "empty log"),
+                                                (("no-such-simulator",), "not found")])
+def test_failed_run_stops_with_the_deck(tmp_path, simulator, message):
+    job = {"folder": tmp_path / "run", "sizing": one_buffer(), "names": validate.names_of(one_buffer()),
+           "window": 1e-9, "vdd": 1.2, "deck": lambda stop: "title\n.end\n"}
+    with pytest.raises(validate.ValidationError, match=message) as caught:
+        validate.simulate(job, ROOT, simulator)
+    assert str(tmp_path / "run" / "run.sp") in str(caught.value)
+
+
+# deck and window
+
+def test_deck_probes_every_node_of_the_trace(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    corner = corners(LIMITS)["ss_85_1v08"]
+    text = validate.deck("validation run", "x/pulsegen.spice", sizing.load(SET / "five_three_large_driver.json"),
+                         corner, 1.2, 3.2e-9)
+    lines = text.splitlines()
+    assert lines[0] == "validation run, 3.2 ns window"
+    assert ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss" in lines
+    assert ".temp 85" in lines and ".param vdd=1.08" in lines and "vcontrol vctrl 0 1.2" in lines
+    assert "tran 1p 3200p 0 1p" in lines
+    for node in ("d1", "d5", "nd", "b1", "b2", "g"):
+        assert f"v(xdut.{node})" in text
+    assert "meas tran s_d2_rise trig v(xdut.d2) val=0.216 rise=1 targ v(xdut.d2) val=0.864 rise=1" in lines
+    assert "meas tran m_in when v(in)=0.54 rise=1" in lines
+
+
+def test_probes_follow_the_model_trace():
+    table = corners(LIMITS)
+    corner = validate.device_corner(table, "tt_27_1v20", ROOT / "data/characterisation")
+    case = sizing.load(SET / "five_three_large_driver.json")
+    result = validate.predict(case, corner, 1.2, wiring.load(ROOT / "data/wiring.json"))
+    assert [(edge["node"], edge["edge"]) for edge in result["edges"]] == validate.probes(case)
+    assert validate.probes(case)[5:] == [("nd", "fall"), ("nd", "rise"), ("b1", "rise"), ("b1", "fall"),
+                                         ("b2", "fall"), ("b2", "rise"), ("g", "rise"), ("g", "fall")]
+
+
+@pytest.mark.parametrize("falls", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_window_holds_the_latest_predicted_fall(falls):
+    # 225 ps + 2 x 3 ns + 2 ns = 8.225 ns, up to the next 0.1 ns
+    assert validate.window([{"out": {"fall": value}} for value in falls]) == pytest.approx(8.3e-9)
+
+
+def test_window_without_a_fall_fails():
+    with pytest.raises(validate.ValidationError, match="no window"):
+        validate.window([{"out": {"fall": 0.0}}])
+
+
+def test_extraction_config_keeps_the_signoff_cell(tmp_path):
+    path = validate.extraction_config(tmp_path, "build/validate/x/pulsegen.gds", "build/validate/x/pulsegen.spice",
+                                      ROOT / "signoff/pulsegen.toml")
+    config = tomllib.loads(path.read_text())
+    cell = config["cell"][0]
+    assert config["include"] == "signoff/pulsegen.limits.toml"
+    assert cell["parasitics"] == "rc" and cell["name"] == "pulsegen"
+    assert cell["layout"] == "build/validate/x/pulsegen.gds"
+    assert cell["schematic"] == "build/validate/x/pulsegen.spice"
+
+
+# errors and worst picks
+
+def test_error_just_past_the_limit_fails():
+    # 299.9 ps against 400 ps is 25.025 % low
+    error = validate.error_pct(299.9e-12, 400e-12)
+    assert error == pytest.approx(-25.025)
+    assert validate.judge({"case": error}, {}) == (["case"], [], [])
+    assert validate.judge({"case": validate.error_pct(300e-12, 400e-12)}, {}) == ([], [], [])
+    assert validate.judge({"case": validate.error_pct(500.1e-12, 400e-12)}, {}) == (["case"], [], [])
+
+
+def test_error_of_no_simulated_value_fails():
+    with pytest.raises(validate.ValidationError):
+        validate.error_pct(1e-10, 0.0)
+
+
+@pytest.mark.parametrize("errors", [{"a": -30.0, "b": 20.0}, {"b": 20.0, "a": -30.0}])
+def test_worst_error_in_either_order(errors):
+    assert validate.worst(errors) == (-30.0, "a")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(validate.ValidationError):
+        validate.worst({})
+
+
+def figure_rows(order):
+    rows = [{"sizing": "case", "corner": corner, "vctrl_v": vctrl, "fwhm_error_pct": fwhm, "peak_error_pct": peak}
+            for corner, vctrl, fwhm, peak in [("tt_27_1v20", 0.0, -12.0, -4.0), ("ss_85_1v08", 0.0, -18.0, -9.0),
+                                              ("tt_27_1v20", 1.2, 22.0, -3.0), ("ss_85_1v08", 1.2, -27.0, 2.0)]]
+    return rows if order else rows[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_summary_picks_each_worst_in_either_order(order):
+    entry = validate.summary(figure_rows(order))["case"]
+    assert entry[0.0] == (-18.0, "ss_85_1v08")
+    assert entry[1.2] == (-27.0, "ss_85_1v08")
+    assert entry["fwhm"] == (-27.0, ("ss_85_1v08", 1.2))
+    assert entry["peak"] == (-9.0, ("ss_85_1v08", 0.0))
+    assert validate.corner_errors(figure_rows(order)) == {"tt_27_1v20": 22.0, "ss_85_1v08": 27.0}
+
+
+def test_record_names_its_command(tmp_path):
+    path = validate.write_record(tmp_path / "model_error.json", {"tt_27_1v20": 31.234}, ["default"], "make validate")
+    document = json.loads(path.read_text())
+    assert document["written_by"] == "make validate"
+    assert document["fwhm_error_pct"] == {"tt_27_1v20": 31.23}
+
+
+# listed misses
+
+def test_listed_misses():
+    listed = validate.read_misses(CASES / "misses.toml")
+    assert listed == {"hand": {"fwhm_error_pct": 41.3, "reason": "the model's ramps narrow this pulse too far"}}
+    assert validate.judge({"hand": -41.0, "default": -26.0, "other": 10.0}, listed) == (["default"], ["hand"], [])
+    assert validate.judge({"hand": 24.0, "default": -26.0}, listed) == (["default"], [], ["hand"])
+
+
+@pytest.mark.parametrize("name, message", [("misses_no_reason.toml", "expected name, fwhm_error_pct and reason"),
+                                           ("misses_twice.toml", "listed twice"),
+                                           ("misses_text_figure.toml", "not the measured figure"),
+                                           ("misses_garbled.toml", "misses_garbled.toml"),
+                                           ("absent.toml", "absent.toml")])
+def test_bad_miss_list_fails(name, message):
+    with pytest.raises(validate.ValidationError, match=message):
+        validate.read_misses(CASES / name)
+
+
+def test_committed_miss_list_reads_and_names_sizings_of_the_set():
+    listed = validate.read_misses(SET / "misses.toml")
+    assert set(listed) <= set(validate.validation_set(SET))
+
+
+# the set
+
+def members():
+    return {name: sizing.load(ROOT / path) for name, path in validate.validation_set(SET).items() if name != "default"}
+
+
+def test_set_holds_the_built_sizings_and_at_least_six_cases():
+    found = validate.validation_set(SET)
+    assert found["default"] == Path("build/pulsegen/sizing.json")
+    assert found["hand"] == Path("data/pulsegen-hand.json")
+    assert len(found) - len(validate.BUILT) >= 6
+
+
+def test_set_clash_with_a_built_name_fails(tmp_path):
+    (tmp_path / "hand.json").write_text("{}")
+    with pytest.raises(validate.ValidationError, match="hand"):
+        validate.validation_set(tmp_path)
+
+
+def test_unknown_sizing_fails():
+    with pytest.raises(validate.ValidationError, match="nokit_case"):
+        validate.choose(validate.validation_set(SET), ["nokit_case"], "sizing")
+
+
+def test_set_spans_the_optimiser_space():
+    cases = members()
+    assert {case["delay"]["stages"] for case in cases.values()} == {3, 5}
+    assert {len(case["buffer"]) for case in cases.values()} == {1, 3}
+    drivers = [case["driver"] for case in cases.values()]
+    assert min(driver["w"] for driver in drivers) == pytest.approx(4.0, rel=0.05)
+    assert max(driver["w"] for driver in drivers) == pytest.approx(150.0, rel=0.05)
+    assert all(driver["w"] / driver["nf"] <= 5.0 + 1e-9 for driver in drivers)
+    cells = {(case["delay"]["shunt"]["w"], case["delay"]["cap"]["w"], case["delay"]["cap"]["l"])
+             for case in cases.values()}
+    assert (0.42, 1.0, 1.0) in cells and (2.5, 5.0, 5.0) in cells
+    lengths = [case["delay"]["n"]["l"] for case in cases.values()]
+    assert lengths.count(0.6) == 1
+
+
+def test_set_follows_equations_one_and_two():
+    typical = devices.load({"tt_27_1v20": corners(LIMITS)["tt_27_1v20"]},
+                           ROOT / "data/characterisation")["tt_27_1v20"]
+    for name, case in members().items():
+        if name == "hand":
+            continue
+        delay, nand = case["delay"], case["nand"]
+        assert delay["p"]["w"] / delay["n"]["w"] == pytest.approx(model.mobility_ratio(typical, delay["n"]["l"]),
+                                                                  rel=0.03), name
+        assert nand["p"]["w"] / (nand["n"]["w"] / 2) == pytest.approx(1.92, rel=0.03), name
+        for stage in case["buffer"]:
+            assert stage["p"]["w"] / stage["n"]["w"] == pytest.approx(1.92, rel=0.03), name
+        if len(case["buffer"]) == 3:
+            factor = model.taper(typical.gate_capacitance("n", case["driver"]),
+                                 model.inverter_gate(typical, case["buffer"][0]), 3)
+            for index, stage in enumerate(case["buffer"]):
+                assert stage["n"]["w"] == pytest.approx(case["buffer"][0]["n"]["w"] * factor ** index, rel=0.02), name
+        for device in [delay["n"], delay["p"], nand["n"], nand["p"], case["driver"],
+                       *[stage[role] for stage in case["buffer"] for role in ("n", "p")]]:
+            assert device["l"] in (0.35, 0.6), name
+
+
+def test_every_case_passes_the_sizing_check():
+    for path in sorted(SET.glob("*.json")):
+        assert sizing.check(json.loads(path.read_text())), path.name
+
+
+def test_command_with_an_unknown_sizing_fails(capsys, monkeypatch):
+    from asaru_pulse.__main__ import main
+    monkeypatch.chdir(ROOT)
+    assert main(["validate", "--sizings", "nokit_case", "--out", "build/validate-test"]) == 1
+    assert "nokit_case is not in the validation set" in capsys.readouterr().err
+
+
+def test_command_with_a_corner_outside_the_five_fails(capsys, monkeypatch):
+    from asaru_pulse.__main__ import main
+    monkeypatch.chdir(ROOT)
+    assert main(["validate", "--corners", "tt_85_1v20", "--out", "build/validate-test"]) == 1
+    assert "tt_85_1v20 is not a validation corner" in capsys.readouterr().err

@@ -29,8 +29,9 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
 | wiring | `make wiring` | `data/wiring.json`, the model's wiring estimate from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
+| validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
 
-`make` runs size, render and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `docs/hand-sizing.md` instead. The model and the optimiser are described in `docs/model.md`, the characterisation in `docs/characterisation.md`.
+`make` runs size, render and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `docs/hand-sizing.md` instead. The model and the optimiser are described in `docs/model.md`, the characterisation in `docs/characterisation.md`, and the model's validation against ngspice in `docs/validation.md`.
 
 ## Pulse generator ports
 

@@ -1,0 +1,97 @@
+# Model validation
+
+The sizing model (the document "Sizing model and optimiser") is held against ngspice on a fixed set of sizings that spans the optimiser's space. Each sizing is rendered, laid out, extracted with rc parasitics and simulated at tt_27_1v20, ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, with vctrl at 0 V and at 1.2 V. The model's trace is compared with the simulation node by node, so that an error shows at the stage where it arises. The FWHM must be predicted within 25 % at every corner and both settings on every sizing of the set. `make validate` runs the whole set, and `make validate-short` runs two sizings at two corners for CI.
+
+## Validation set
+
+The set is every sizing in `tests/cases/validation/`, the tool's sizing of the default specification (`build/pulsegen/sizing.json`, which `make validate` builds first with `make netlist`) and the hand sizing `data/pulsegen-hand.json`.
+
+| Sizing | Delay stages | Delay inverter nMOS | Delay cell shunt and capacitor | Buffer stages, first nMOS | Driver |
+|---|---|---|---|---|---|
+| default, as sized for the run below | 3 | 0.52 um, L = 0.36 um | 0.84 um, 2.5 um x 2.5 um | 3, 1.07 um | 41.58 um in 9 fingers |
+| hand | 3 | 0.6 um | 0.84 um, 2.5 um x 2.5 um | 3, 1.26 um | 40 um in 8 fingers |
+| three_one_small_driver | 3 | 0.42 um | 0.42 um, 1 um x 1 um | 1, 0.84 um | 4 um |
+| three_three_small_driver | 3 | 0.42 um | 0.42 um, 1 um x 1 um | 3, 0.42 um | 4 um |
+| three_three_large_driver | 3 | 0.42 um | 2.5 um, 5 um x 5 um | 3, 2 um | 150 um in 30 fingers |
+| five_one_large_cell | 5 | 0.6 um | 2.5 um, 5 um x 5 um | 1, 3 um | 20 um in 4 fingers |
+| five_three_large_driver | 5 | 0.6 um | 0.42 um, 1 um x 1 um | 3, 1 um | 150 um in 30 fingers |
+| five_three_long_delay | 5 | 0.6 um, L = 0.6 um | 0.84 um, 2.5 um x 2.5 um | 3, 1 um | 40 um in 8 fingers |
+
+Every device is at L = 0.35 um unless the table gives another L, and the capacitor is an nfet_01v8_lvt with W = L. The six cases were built by the optimiser's own sizing rule from the free sizes given in their `origin` field, with the delay cell then set. Every pMOS follows equation (1) at its L (1.92 times the nMOS at L = 0.35 um and 2.30 times at L = 0.6 um, from the tt_27_1v20 tables). The NAND's series nMOS are twice the width of the inverter it stands for and its pMOS equal that inverter's pMOS. Three buffer stages are tapered by equation (2) towards the driver's gate. `tests/test_validate.py` checks each of these rules, the `sizing.check` of every case and the span of the set.
+
+Every case gives a full swing at every probed node and a pulse at out at both settings and all five corners, since a run stops otherwise. The first version of three_three_large_driver, with a 0.6 um delay nMOS and a 1 um first buffer nMOS, left b2 above 20 % of vdd at ff_85_1v32 with vctrl at 0 V. Its delay line was made slower and its buffer stronger to give the present case.
+
+## Runs
+
+Each sizing is built in its own folder `build/validate/NAME/` as the project's own build makes it. The netlist is rendered by `asaru_pulse.render`, and the layout is drawn by Magic with the command line of the Makefile's layout rule. A configuration `build/validate/NAME/pulsegen.toml` copies the `[[cell]]` entry and the include of `signoff/pulsegen.toml`, with the layout and schematic pointed at the folder, and `signoff extract` writes the extracted netlist into `build/validate/NAME/extracted/`. The sign-off configuration is not changed.
+
+Each corner and vctrl setting is one ngspice run in its own folder, `build/validate/NAME/runs/CORNER_vctrl_0v0/` or `..._vctrl_1v2/`, with one thread. A pool runs the builds and then the runs, with `--workers` of them at once. The deck has the following parts.
+
+| Part | Setting |
+|---|---|
+| models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at the corner's process, `.temp`, `.param vdd=` and `.option seed=1` |
+| `.spiceinit` | `set num_threads=1`, `set ng_nomodcheck`, `set norefvalue`, `set numdgt=10`, `set ngbehavior=hsa` and the `sourcepath` line, as `signoff sim` writes them |
+| load and supplies | 50 ohm from out to ground, vdd from `{vdd}`, vctrl held at 0 V or 1.2 V |
+| stimulus | in rises from 0 to vdd at 200 ps in 50 ps and stays high |
+| transient | maximum step 1 ps over the window |
+
+The window is 225 ps plus twice the latest half-peak fall at out that the model predicts at vctrl = 1.2 V over the run's corners, plus 2 ns, rounded up to 0.1 ns. Note that the pulse bench lowers in again at 5.25 ns, which would cut the widest pulses of the set, so these decks keep it high.
+
+A run is repeated with the window doubled, at most three times, when some probed node has not reached its final level within 20 % of the rails by the end of the window. Any other failed measure, any ngspice error and any missing, repeated or unreadable value stops validation with the deck's path. In the full run four runs needed one doubling, all at the two ss corners with vctrl at 1.2 V on the two sizings with the largest delay cell, where the model reads about 80 % low.
+
+## Measurements
+
+Every time is taken from in's 50 % crossing, 225 ps into the run.
+
+| Figure | Definition |
+|---|---|
+| t50 | time of the 50 % of vdd crossing of `v(xdut.NODE)`, one edge on each delay node (d1 falls, d2 rises, ...), both edges on nd and on each buffer node (b1, b2, g) |
+| slew | 20 % to 80 % of vdd of the same edge, in either direction |
+| peak | greatest `v(out)` after 200 ps |
+| out rise and fall | the half-peak crossings of `v(out)` |
+| FWHM | out fall less out rise |
+
+The model's figures come from `model.trace` at the same corner and vctrl, with the wiring estimate of `data/wiring.json`. The t50 and slew differences are the model less ngspice, in ps. The FWHM and peak errors are the model less ngspice over ngspice, in %, so a negative error is a model that reads low. A sizing's FWHM error is the one of greatest magnitude over its corners and both settings.
+
+## Outputs
+
+| File | Contents |
+|---|---|
+| `build/validate/report.md` | one row per sizing: worst FWHM error at each vctrl setting with its corner, and worst peak error |
+| `build/validate/nodes.csv` | every node and edge of every run, model and ngspice t50 and slew, and out's two crossings |
+| `build/validate/figures.csv` | FWHM and peak of every run, model and ngspice, with the run's window |
+| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, the model error that the optimiser's margin must cover (design review R18), written only by a run of the whole set at all five corners |
+
+`tests/cases/validation/misses.toml` lists the sizings that miss 25 %, each with `name`, the measured `fwhm_error_pct` and a `reason`. Validation exits non-zero when a sizing misses 25 % and is not listed. It prints each listed miss with its figure now, and each listed miss that came within 25 %, so that the list can be narrowed after a run at every corner.
+
+## Results
+
+`make validate WORKERS=3` ran 80 ngspice runs and gave the following table (`build/validate/report.md`). The model is the adapter over the first model described in "Sizing model and optimiser", which was known to read 25 % to 45 % low.
+
+| Sizing | Delay stages | Buffer stages | Driver | FWHM error at 0 V | Corner | FWHM error at 1.2 V | Corner | Peak error | Corner |
+|---|---|---|---|---|---|---|---|---|---|
+| default | 3 | 3 | 41.58 um | -32.9 % | ss_m40_1v08 | -39.3 % | ff_m40_1v32 | -12.6 % | ss_m40_1v08, 1.2 V |
+| hand | 3 | 3 | 40 um | -68.4 % | ff_85_1v32 | -47.0 % | ff_m40_1v32 | -51.4 % | ff_85_1v32, 0 V |
+| five_one_large_cell | 5 | 1 | 20 um | -44.9 % | ss_m40_1v08 | -79.2 % | tt_27_1v20 | -9.8 % | ss_m40_1v08, 0 V |
+| five_three_large_driver | 5 | 3 | 150 um | -31.6 % | ff_m40_1v32 | +91.5 % | ss_m40_1v08 | -9.6 % | ss_m40_1v08, 1.2 V |
+| five_three_long_delay | 5 | 3 | 40 um | -24.5 % | ff_m40_1v32 | -38.5 % | ff_m40_1v32 | -12.8 % | ss_m40_1v08, 0 V |
+| three_one_small_driver | 3 | 1 | 4 um | -53.4 % | ff_m40_1v32 | +59.3 % | ss_m40_1v08 | -14.5 % | ff_m40_1v32, 0 V |
+| three_three_large_driver | 3 | 3 | 150 um | -57.9 % | ff_85_1v32 | -82.0 % | ss_m40_1v08 | -15.9 % | ff_85_1v32, 0 V |
+| three_three_small_driver | 3 | 3 | 4 um | -37.0 % | ss_m40_1v08 | +65.5 % | ss_m40_1v08 | -16.1 % | ss_m40_1v08, 1.2 V |
+
+Every sizing misses 25 % and is a listed miss. The recorded model error is 81.5 % at tt_27_1v20, 91.5 % at ss_m40_1v08, 81.0 % at ss_85_1v08, 81.1 % at ff_m40_1v32 and 79.3 % at ff_85_1v32, each set by a sizing whose delay cell the model does not know. On the default sizing at ss_85_1v08 these decks gave 675.26 ps and 2282.8 ps, the figures of `signoff sim signoff/pulsegen.toml pulse --corner ss_85_1v08 --samples 0` on the same layout.
+
+The node comparison shows three sources of error.
+
+- The model takes the delay cell's load from the characterised cell (shunt 0.84 um, capacitor 2.5 um x 2.5 um) whatever the sizing holds. At vctrl = 1.2 V it therefore reads high on the smallest cell (d2 at 1187 ps against 580 ps at ss_m40_1v08) and low on the largest (d2 at 1187 ps against 5821 ps).
+- On the sizings with the characterised cell, each buffer stage's edges arrive later in ngspice than in the model, and the lag grows along the chain (on the default sizing at ff_m40_1v32 with vctrl at 1.2 V, 48 ps at b1's leading edge and 322 ps at g's trailing edge).
+- A falling delay node at vctrl = 1.2 V stalls above 20 % of vdd while the capacitor discharges into it through the shunt, so its simulated slew is long (640 ps on d1 of the default sizing at tt_27_1v20, 4.2 ns with the largest cell at ss_m40_1v08). The model's straight ramp has no such tail, and its slews of the delay nodes at vctrl = 0 V are two to three times the simulated ones.
+
+## Cost
+
+| Command | Runs | Wall time | CPU time |
+|---|---|---|---|
+| `make validate WORKERS=3` | 8 builds and 80 runs, with the sizing step of `make netlist` | 18 min 58 s | 52 min |
+| `make validate-short WORKERS=2` | default and three_one_small_driver at tt_27_1v20 and ss_85_1v08, 8 runs | 76 s | 139 s |
+
+Both were measured with other work on the machine's remaining cores. A run of either 150 um driver took 50 s to 90 s, because the extracted driver has 30 fingers, and the doubled windows of three_three_large_driver took up to 180 s.
