@@ -36,6 +36,8 @@ LIMIT_PCT = 25.0
 # stimulus of the pulse bench
 EDGE_START = 200e-12
 EDGE_TIME = 50e-12
+
+# transient window
 STEP = 1e-12
 MARGIN_TIME = 2e-9
 WINDOW_GRID = 1e-10
