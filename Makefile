@@ -7,12 +7,14 @@ TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
 SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/templates/*)
 WORKERS ?= 4
+WIRING_CASES := tests/cases/area/five_stages.json tests/cases/area/wide_driver.json tests/cases/wide_cell.json
+MODEL_ERROR := $(wildcard data/model_error.json)
 
-.PHONY: all netlist layout test signoff clean characterise characterise-check wiring
+.PHONY: all netlist layout test signoff clean characterise characterise-check wiring wiring-cases
 
 all: netlist layout
 
-netlist: build/pulsegen/pulsegen.spice
+netlist: build/pulsegen/pulsegen.spice build/pulsegen/pulse_window.spice
 layout: build/gds/pulsegen.gds
 
 # the tool's sizing, or a given one with SIZING=file
@@ -26,6 +28,10 @@ endif
 
 build/pulsegen/pulsegen.spice: build/pulsegen/sizing.json $(SOURCES)
 	$(TOOL) render $< --out $(@D)
+
+# the pulse bench's window, from the widest predicted pulse of this sizing
+build/pulsegen/pulse_window.spice: build/pulsegen/sizing.json $(LIMITS) $(TABLES) data/wiring.json $(MODEL_ERROR) $(SOURCES)
+	$(TOOL) window $< --limits $(LIMITS) --out $@
 
 build/gds/pulsegen.gds: build/pulsegen/sizing.json layout/pulsegen.tcl
 	mkdir -p $(@D) build/magic
@@ -42,7 +48,18 @@ characterise-check:
 # refreshes the model's wiring estimate from the layout just built
 wiring: all
 	signoff extract signoff/pulsegen.toml
-	$(TOOL) wiring build/extracted/pulsegen.spice --out data/wiring.json
+	$(TOOL) wiring build/extracted/pulsegen.spice --sizing build/pulsegen/sizing.json --out data/wiring.json
+
+# per-net wiring of other sizings, each laid out and extracted in its own copy of the project
+wiring-cases:
+	for sizing in $(WIRING_CASES); do \
+		name=$$(basename $$sizing .json); copy=build/wiring/$$name; \
+		rm -rf $$copy && mkdir -p $$copy && cp -r Makefile asaru_pulse benches data layout signoff $$copy/ && \
+		$(MAKE) -C $$copy SIZING=$(CURDIR)/$$sizing all && \
+		(cd $$copy && signoff extract signoff/pulsegen.toml) && \
+		$(TOOL) wiring $$copy/build/extracted/pulsegen.spice --sizing $$sizing --totals \
+			--out tests/cases/wiring/$$name.json || exit 1; \
+	done
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

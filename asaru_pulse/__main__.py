@@ -31,7 +31,7 @@ def main(argv=None):
                              help="design margin on every bound, as a fraction (default 0.10)")
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     size_parser.add_argument("--wiring", default="data/wiring.json",
-                             help="wiring capacitance per net from an extracted layout, or none")
+                             help="wiring coefficients of each kind of node from an extracted layout, or none")
 
     error_parser = commands.add_parser("pulse-post", help="post script of the pulse bench: the model's FWHM "
                                        "against the simulated one at the corner of the run, and the band share")
@@ -39,16 +39,32 @@ def main(argv=None):
     error_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
     error_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     error_parser.add_argument("--wiring", default="data/wiring.json",
-                              help="wiring capacitance per net from an extracted layout, or none")
+                              help="wiring coefficients of each kind of node, added on a run of the extracted layout")
     error_parser.add_argument("--log", help="log of the bench run (default: run.log in $SIGNOFF_DIR)")
+    error_parser.add_argument("--cells", help="the cells that the run simulated (default: cells.spice in $SIGNOFF_DIR)")
+    error_parser.add_argument("--schematic", default="build/pulsegen/pulsegen.spice",
+                              help="the rendered netlist, which a schematic run simulates")
     error_parser.add_argument("--corner", help="corner of the run (default: $SIGNOFF_CORNER)")
     error_parser.add_argument("--waveform", help="v(out) at vctrl = 0 V as wrdata writes it "
                               "(default: pulse_out.txt in $SIGNOFF_DIR)")
 
-    wiring_parser = commands.add_parser("wiring", help="wiring capacitance per net from the extracted layout, "
-                                        "for the model")
+    wiring_parser = commands.add_parser("wiring", help="capacitance per micron of route of each kind of node, "
+                                        "from the extracted layout of a sizing, for the model")
     wiring_parser.add_argument("extracted", help="netlist of signoff extract, such as build/extracted/pulsegen.spice")
+    wiring_parser.add_argument("--sizing", default="build/pulsegen/sizing.json", help="the sizing that was laid out")
     wiring_parser.add_argument("--out", default="data/wiring.json", help="table to write")
+    wiring_parser.add_argument("--totals", action="store_true",
+                               help="write the wiring of each net instead, to hold the estimate against")
+
+    window_parser = commands.add_parser("window", help="transient window of the pulse bench for a sizing, from the "
+                                        "widest predicted pulse at vctrl = 1.2 V")
+    window_parser.add_argument("sizing", help="sizing JSON, such as build/pulsegen/sizing.json")
+    window_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    window_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    window_parser.add_argument("--wiring", default="data/wiring.json", help="wiring coefficients")
+    window_parser.add_argument("--model-error", default="data/model_error.json",
+                               help="the model's recorded FWHM error per corner, used when the file exists")
+    window_parser.add_argument("--out", default="build/pulsegen/pulse_window.spice", help="file for the deck")
 
     arguments = parser.parse_args(argv)
     require_tree()
@@ -73,7 +89,11 @@ def main(argv=None):
             from . import optimise
             margin = optimise.MARGIN if arguments.margin is None else arguments.margin
             from .wiring import load as load_wiring
-            wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
+            try:
+                wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
             result = optimise.size(arguments.limits, arguments.tables, margin, wiring=wiring)
             print(optimise.table(result))
             print(f"{result['evaluations']} model evaluations")
@@ -85,8 +105,19 @@ def main(argv=None):
         elif arguments.command == "wiring":
             from . import wiring
             given = sys.argv[1:] if argv is None else list(argv)
+            writer = wiring.write_totals if arguments.totals else wiring.write
             try:
-                print(wiring.write(arguments.extracted, arguments.out,
+                print(writer(arguments.extracted, arguments.sizing, arguments.out,
+                             "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "window":
+            from . import window
+            given = sys.argv[1:] if argv is None else list(argv)
+            try:
+                print(window.write(arguments.sizing, arguments.limits, arguments.tables, arguments.wiring,
+                                   arguments.model_error, arguments.out,
                                    "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
@@ -95,7 +126,7 @@ def main(argv=None):
             from .prediction import band_share_line, fwhm_error
             try:
                 print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
-                                 arguments.corner, arguments.wiring))
+                                 arguments.corner, arguments.wiring, arguments.cells, arguments.schematic))
                 print(band_share_line(arguments.waveform))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)

@@ -39,32 +39,43 @@ def pair(stage):
     return max(span(stage["n"]), span(stage["p"]))
 
 
+def tail(delay):
+    # the shunt and its vctrl drop or the capacitor, whichever ends later
+    return max(span(delay["cap"]) + CAP_PAST_SOURCE - pitch(delay["n"]),
+               GAP + span(delay["shunt"]) + VCTRL_PAST_SHUNT)
+
+
+def stage_pitch(delay):
+    return pair(delay) + tail(delay) + GAP
+
+
 def width(sizing):
     delay = sizing["delay"]
-
-    # delay stage: inverter, then the shunt and its vctrl drop or the capacitor, whichever ends later
-    tail = max(span(delay["cap"]) + CAP_PAST_SOURCE - pitch(delay["n"]),
-               GAP + span(delay["shunt"]) + VCTRL_PAST_SHUNT)
-    stage = pair(delay) + tail + GAP
-
     nand = 2 * pair(sizing["nand"]) + GAP
     buffers = sum(GAP + pair(buffer) for buffer in sizing["buffer"])
-    return MARGIN + delay["stages"] * stage + nand + buffers + DRIVER_PAST_STRAP + span(sizing["driver"]) + MARGIN
+    return (MARGIN + delay["stages"] * stage_pitch(delay) + nand + buffers + DRIVER_PAST_STRAP
+            + span(sizing["driver"]) + MARGIN)
 
 
-def height(sizing):
+# the capacitor hangs below the inverter and shunt; the driver's gate pads sit below its fingers
+def n_depth(sizing):
     delay = sizing["delay"]
-
-    # n row: the capacitor hangs below the inverter and shunt; the driver's gate pads sit below its fingers
-    n_depth = max(
+    return max(
         max(finger(delay["n"]), finger(delay["shunt"])) + CAP_DROP + finger(delay["cap"]),
         finger(sizing["nand"]["n"]),
         finger(sizing["driver"]) + DRIVER_PAD,
         *(finger(buffer["n"]) for buffer in sizing["buffer"]),
     )
-    p_height = max(finger(delay["p"]), finger(sizing["nand"]["p"]),
-                   *(finger(buffer["p"]) for buffer in sizing["buffer"]))
-    return IMPLANT_BELOW + BELOW_N_ROW + n_depth + CHANNEL + p_height + ABOVE_P_ROW
+
+
+def p_height(sizing):
+    delay = sizing["delay"]
+    return max(finger(delay["p"]), finger(sizing["nand"]["p"]),
+               *(finger(buffer["p"]) for buffer in sizing["buffer"]))
+
+
+def height(sizing):
+    return IMPLANT_BELOW + BELOW_N_ROW + n_depth(sizing) + CHANNEL + p_height(sizing) + ABOVE_P_ROW
 
 
 def bounding_box(sizing):

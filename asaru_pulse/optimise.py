@@ -7,6 +7,7 @@ from scipy.optimize import minimize
 
 from . import SizingError, area, devices, model, sizing as sizing_module
 from .spice import corners as read_corners, read_limits
+from .wiring import estimate as wiring_estimate
 
 MODELLED = {"pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv", "energy.energy_pj", "idle.idle_ua",
             "pulsegen.area_um2"}
@@ -93,7 +94,8 @@ def box_area(sizing):
 
 def predict(sizing, corners, wiring=None):
     drawn = box_area(sizing)
-    return {name: {**model.figures(sizing, corner, wiring), "pulsegen.area_um2": drawn}
+    nodes = None if wiring is None else wiring_estimate(wiring, sizing)
+    return {name: {**model.figures(sizing, corner, nodes), "pulsegen.area_um2": drawn}
             for name, corner in corners.items()}
 
 

@@ -3,7 +3,9 @@ from pathlib import Path
 
 from . import devices, model, sizing as sizing_module
 from .spice import SimulationError, corners as read_corners, figures
-from .wiring import load as load_wiring
+from .wiring import estimate as estimate_wiring, load as load_wiring
+
+SCHEMATIC = "build/pulsegen/pulsegen.spice"
 
 
 def error_pct(predicted, simulated):
@@ -16,15 +18,58 @@ def error_pct(predicted, simulated):
     return worst
 
 
-def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_path="none"):
+def _elements(text, cell, where):
+    """Element lines of one subcircuit, lower case with single spaces."""
+    lines, inside, found = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, found = True, True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("+"):
+            raise SimulationError(f"{where}: continued line in {cell}, which the comparison does not read")
+        elif inside:
+            lines.append(" ".join(words).lower())
+    if not found or inside:
+        raise SimulationError(f"{where}: no complete subcircuit {cell}")
+    return sorted(lines)
+
+
+def simulated_netlist(cells_path, schematic_path=SCHEMATIC, cell="pulsegen"):
+    """'schematic' or 'extracted': which netlist of the cell the run simulated, from the cells that signoff
+    wrote into the run folder."""
+    texts = {}
+    for path in (Path(cells_path), Path(schematic_path)):
+        try:
+            texts[path] = path.read_text()
+        except OSError as error:
+            raise SimulationError(f"{path}: {error.strerror}") from error
+    simulated = _elements(texts[Path(cells_path)], cell, cells_path)
+    schematic = _elements(texts[Path(schematic_path)], cell, schematic_path)
+    capacitors = [line for line in simulated if line.startswith("c")]
+    if simulated == schematic:
+        return "schematic"
+    if capacitors and not set(simulated) & set(schematic):
+        return "extracted"
+    raise SimulationError(f"{cells_path}: {cell} is neither the schematic {schematic_path} nor an extracted "
+                          "netlist with wiring capacitors, so the wiring cannot be chosen")
+
+
+def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_path="none", cells=None,
+               schematic=SCHEMATIC):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("no corner: give --corner or run under signoff, which sets SIGNOFF_CORNER")
-    if log is None:
-        folder = os.environ.get("SIGNOFF_DIR")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if log is None or cells is None:
         if not folder:
-            raise SimulationError("no log: give --log or run under signoff, which sets SIGNOFF_DIR")
-        log = Path(folder) / "run.log"
+            raise SimulationError("no log: give --log and --cells or run under signoff, which sets SIGNOFF_DIR")
+        log = Path(folder) / "run.log" if log is None else log
+        cells = Path(folder) / "cells.spice" if cells is None else cells
     log = Path(log)
     try:
         text = log.read_text()
@@ -36,10 +81,20 @@ def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_p
     if corner not in table:
         raise SimulationError(f"corner {corner} is not in {limits_path}")
     device_corner = devices.load({corner: table[corner]}, tables)[corner]
-    wiring = None if wiring_path in (None, "none") else load_wiring(wiring_path)
-    predicted = {key.split(".")[1]: value for key, value in
-                 model.figures(sizing_module.load(sizing_path), device_corner, wiring).items()}
-    lines = [f"predicted_fwhm0_ps = {predicted['fwhm0_ps']:.6g}", f"predicted_fwhm1_ps = {predicted['fwhm1_ps']:.6g}",
+    sizing = sizing_module.load(sizing_path)
+
+    # the wiring estimate stands for the extracted layout's wiring, so a schematic run is predicted without it
+    netlist = simulated_netlist(cells, schematic)
+    if netlist == "extracted":
+        if wiring_path in (None, "none"):
+            raise SimulationError("the run simulated the extracted layout, and no wiring coefficients were given")
+        wiring = estimate_wiring(load_wiring(wiring_path), sizing)
+    else:
+        wiring = None
+    predicted = {key.split(".")[1]: value for key, value in model.figures(sizing, device_corner, wiring).items()}
+    # signoff keeps numbers only, so the wiring added is printed as a figure, 0 on a schematic run
+    lines = [f"wiring_ff = {sum(wiring.values()) * 1e15 if wiring else 0:.6g}",
+             f"predicted_fwhm0_ps = {predicted['fwhm0_ps']:.6g}", f"predicted_fwhm1_ps = {predicted['fwhm1_ps']:.6g}",
              f"fwhm_error_pct = {error_pct(predicted, simulated):.6g}"]
     return "\n".join(lines)
 

@@ -62,12 +62,19 @@ def corner_header(corner):
             f".param vdd={corner['vdd']}\n.temp {corner['temp']}\n")
 
 
-def run_deck(deck_path, netlist_path, corner, folder, names):
-    """Runs a bench deck at one corner with the kit's models, as a designer's one-point check."""
+def run_deck(deck_path, netlist_path, corner, folder, names, root=None):
+    """Runs a bench deck at one corner with the kit's models, as a designer's one-point check.
+
+    $ROOT in the deck stands for root (default: the working folder, the project's root), as under signoff."""
     deck_path = Path(deck_path)
     lines = deck_path.read_text().splitlines()
-    body = "\n".join(lines[1:])
+    root = Path(root or Path.cwd()).resolve()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
     folder = Path(folder)
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not (folder / words[1]).is_file():
+            raise SimulationError(f"{deck_path}: .include of {words[1]}, which does not exist")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     run = folder / "run.sp"

@@ -5,12 +5,16 @@ rload out 0 50
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcontrol vctrl 0 0
-vin in 0 pulse(0 {vdd} 200p 50p 50p 5n 10n)
+vin in 0 pulse(0 {vdd} 200p 50p 50p 1u 2u)
+
+* the window follows the sizing: python3 -m asaru_pulse window writes pulse_stop beside the netlist, and a
+* missing file stops the run instead of falling back to a fixed window
+.include $ROOT/build/pulsegen/pulse_window.spice
 
 .control
-* the pulse lies inside 4 ns at every corner, so a 1 ps maximum step over 4 ns is the whole cost
-tran 1p 4n 0 1p
-meas tran peak_lo max v(out) from=150p to=4n
+* a 1 ps maximum step over the whole window, which holds one pulse
+tran 1p $&pulse_stop 0 1p
+meas tran peak_lo max v(out) from=150p
 let half = peak_lo / 2
 meas tran rise_lo when v(out)=half rise=1
 meas tran fall_lo when v(out)=half fall=1
@@ -21,13 +25,15 @@ set peak0 = "$&peak_mv_lo"
 wrdata pulse_out.txt v(out)
 
 alter vcontrol dc = 1.2
-tran 1p 4n 0 1p
-meas tran peak_hi max v(out) from=150p to=4n
+tran 1p $&pulse_stop 0 1p
+meas tran peak_hi max v(out) from=150p
 let half = peak_hi / 2
 meas tran rise_hi when v(out)=half rise=1
 meas tran fall_hi when v(out)=half fall=1
+let rest_hi = v(out)[length(v(out)) - 1]
 let width_hi = (fall_hi - rise_hi) * 1e12
 let peak_mv_hi = peak_hi * 1e3
+let rest1_mv = rest_hi * 1e3
 
 let fwhm0_ps = $width0
 let tuning_ratio = width_hi / fwhm0_ps
@@ -36,5 +42,6 @@ echo "fwhm0_ps = $&fwhm0_ps"
 echo "fwhm1_ps = $&width_hi"
 echo "tuning_ratio = $&tuning_ratio"
 echo "peak_mv = $&peak_mv"
+echo "rest1_mv = $&rest1_mv"
 .endc
 .end

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import render
+from asaru_pulse import render, window
 from asaru_pulse.spice import corners, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,14 +18,21 @@ FIGURES = {
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    return render.render(ROOT / "tests/cases/valid.json", tmp_path_factory.mktemp("netlist"))
+def built(tmp_path_factory):
+    """The rendered netlist and the pulse bench's window, under a root of their own."""
+    root = tmp_path_factory.mktemp("root")
+    case = ROOT / "tests/cases/valid.json"
+    netlist = render.render(case, root / "build/pulsegen")
+    window.write(case, ROOT / "signoff/pulsegen.limits.toml", ROOT / "data/characterisation", ROOT / "data/wiring.json",
+                 root / "data/model_error.json", root / "build/pulsegen/pulse_window.spice", "test")
+    return root, netlist
 
 
 @pytest.mark.parametrize("bench", sorted(FIGURES))
-def test_bench_prints_figures_in_their_units(bench, netlist, tmp_path):
+def test_bench_prints_figures_in_their_units(bench, built, tmp_path):
+    root, netlist = built
     corner = corners(ROOT / "signoff/pulsegen.limits.toml")["tt_27_1v20"]
-    values = run_deck(BENCHES / f"{bench}.sp", netlist, corner, tmp_path, list(FIGURES[bench]))
+    values = run_deck(BENCHES / f"{bench}.sp", netlist, corner, tmp_path, list(FIGURES[bench]), root=root)
     for name, (low, high) in FIGURES[bench].items():
         assert low <= values[name] <= high, f"{bench}.{name} = {values[name]}"
 
