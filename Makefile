@@ -7,7 +7,8 @@ TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
 SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/templates/*)
 WORKERS ?= 4
-WIRING_CASES := tests/cases/area/five_stages.json tests/cases/area/wide_driver.json tests/cases/wide_cell.json
+WIRING_CASES := $(addprefix tests/cases/area/,five_stages.json wide_driver.json floor.json long_devices.json \
+	large_capacitor.json) tests/cases/wide_cell.json
 MODEL_ERROR := $(wildcard data/model_error.json)
 
 .PHONY: all netlist layout test signoff clean characterise characterise-check wiring wiring-cases
@@ -60,6 +61,7 @@ wiring-cases:
 		$(TOOL) wiring $$copy/build/extracted/pulsegen.spice --sizing $$sizing --totals \
 			--out tests/cases/wiring/$$name.json || exit 1; \
 	done
+	-$(TOOL) wiring-check $(addprefix tests/cases/wiring/,$(notdir $(WIRING_CASES)))
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

@@ -56,6 +56,12 @@ def main(argv=None):
     wiring_parser.add_argument("--totals", action="store_true",
                                help="write the wiring of each net instead, to hold the estimate against")
 
+    check_parser = commands.add_parser("wiring-check", help="the wiring estimate against the per-net wiring of "
+                                       "other extracted sizings")
+    check_parser.add_argument("fixtures", nargs="+", help="per-net wiring of make wiring-cases, such as "
+                              "tests/cases/wiring/five_stages.json")
+    check_parser.add_argument("--wiring", default="data/wiring.json", help="wiring coefficients")
+
     window_parser = commands.add_parser("window", help="transient window of the pulse bench for a sizing, from the "
                                         "widest predicted pulse at vctrl = 1.2 V")
     window_parser.add_argument("sizing", help="sizing JSON, such as build/pulsegen/sizing.json")
@@ -111,6 +117,22 @@ def main(argv=None):
                              "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "wiring-check":
+            from . import wiring
+            try:
+                coefficients = wiring.load(arguments.wiring)
+                results = [wiring.check(coefficients, fixture) for fixture in arguments.fixtures]
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            print(f"{'case':<18} {'worst node':<10} {'ratio':>6} {'all nodes':>9}")
+            for row in results:
+                print(f"{row['case']:<18} {row['node']:<10} {row['ratio']:>6.2f} {row['total']:>9.2f}"
+                      f"{'' if row['holds'] else '  outside'}")
+            if not all(row["holds"] for row in results):
+                print(f"asaru_pulse: the estimate is outside {wiring.NODE_LIMIT:g} at a node or "
+                      f"{wiring.TOTAL_LIMIT:g} over all nodes", file=sys.stderr)
                 return 1
         elif arguments.command == "window":
             from . import window

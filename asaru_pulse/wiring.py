@@ -15,6 +15,10 @@ NUMBERED = {"d": "delay", "c": "capacitor", "b": "buffer"}
 # a kind that the built layout lacks takes the coefficient of the kind routed the same way
 STAND_IN = {"buffer": "nd"}
 
+# against another sizing's extraction: the factor allowed at any node, and over all of them
+NODE_LIMIT = 1.5
+TOTAL_LIMIT = 1.15
+
 # wire pieces of layout/pulsegen.tcl, um
 END = 0.16
 STRAP = 1.88
@@ -287,3 +291,25 @@ def worst(node_ratios):
     """The node whose estimate is farthest from its extracted wiring, either way, and its ratio."""
     node = max(node_ratios, key=lambda name: (abs(math.log(node_ratios[name])), name))
     return node, node_ratios[node]
+
+
+def within(ratio, limit):
+    return abs(math.log(ratio)) <= math.log(limit)
+
+
+def check(coefficients, fixture_path, root="."):
+    """The estimate against one fixture of make wiring-cases: its worst node and ratio, the ratio over all
+    nodes, and whether both hold."""
+    fixture_path = Path(fixture_path)
+    try:
+        fixture = json.loads(fixture_path.read_text())
+        sizing_path, totals = Path(root) / fixture["sizing"], fixture["wiring_f"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SimulationError(f"{fixture_path}: no per-net wiring ({error})") from error
+    from . import sizing as sizing_module
+    case = sizing_module.load(sizing_path)
+    node, ratio = worst(ratios(coefficients, case, totals))
+    estimated = estimate(coefficients, case)
+    total = sum(estimated.values()) / sum(totals[name] for name in estimated)
+    return {"case": fixture_path.stem, "node": node, "ratio": ratio, "total": total,
+            "holds": within(ratio, NODE_LIMIT) and within(total, TOTAL_LIMIT)}

@@ -1,5 +1,6 @@
 import json
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -159,3 +160,9 @@ def test_wide_cell_pulse_lies_inside_its_window(tmp_path):
     stop, values = long_pulse(CASES / "wide_cell.json", tmp_path)
     assert stop > 4e-9
     assert values["fall_hi"] < stop and values["rest1_mv"] < 0.01 * values["peak_mv"]
+
+
+def test_netlist_target_remakes_the_window():
+    result = subprocess.run(["make", "-n", "-B", "netlist"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "asaru_pulse window build/pulsegen/sizing.json" in result.stdout

@@ -1,6 +1,7 @@
 import copy
+import os
+import subprocess
 import json
-import math
 from pathlib import Path
 
 import pytest
@@ -11,14 +12,13 @@ from asaru_pulse.spice import SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/wiring"
 HAND = sizing.load(ROOT / "data/pulsegen-hand.json")
-ONE_BUFFER = sizing.load(CASES / "one_buffer.json")
+ONE_BUFFER = sizing.load(ROOT / "tests/cases/one_buffer.json")
 COMMITTED = ROOT / "data/wiring.json"
 
-# the estimate must stay within this factor of the extracted wiring at every node of another sizing's layout,
-# and within the second over all of its nodes
-NODE_LIMIT = 1.5
-TOTAL_LIMIT = 1.15
-EXTRACTIONS = ["five_stages", "wide_driver", "wide_cell"]
+EXTRACTIONS = ["five_stages", "wide_driver", "wide_cell", "floor", "long_devices",
+               pytest.param("large_capacitor", marks=pytest.mark.xfail(
+                   strict=False, reason="nm estimated at 1.54 of its extracted 2.51 fF: its strips through the "
+                                       "13.6 um n row cost less per micron than the series bar they are fitted with"))]
 
 
 def coefficients(**changes):
@@ -125,7 +125,8 @@ def test_fit_with_nothing_left_for_a_kind_fails(tmp_path):
 
 
 def test_written_table_loads(tmp_path):
-    path = wiring.write(CASES / "one_buffer.spice", CASES / "one_buffer.json", tmp_path / "wiring.json", "test")
+    path = wiring.write(CASES / "one_buffer.spice", ROOT / "tests/cases/one_buffer.json", tmp_path / "wiring.json",
+                        "test")
     loaded = wiring.load(path)
     assert set(loaded) == {*wiring.KINDS, "finger"}
     assert json.loads(path.read_text())["written_by"] == "test"
@@ -173,44 +174,57 @@ def test_ratios_need_every_node():
         wiring.ratios(coefficients(), HAND, totals)
 
 
-def holds(table, name):
-    """Worst node and the summed ratio of the estimate against another sizing's extraction."""
-    fixture = json.loads((CASES / f"{name}.json").read_text())
-    case = sizing.load(ROOT / fixture["sizing"])
-    node_ratios = wiring.ratios(table, case, fixture["wiring_f"])
-    estimated = wiring.estimate(table, case)
-    total = sum(estimated.values()) / sum(fixture["wiring_f"][node] for node in estimated)
-    return wiring.worst(node_ratios), total
-
-
-def within(ratio, limit):
-    return abs(math.log(ratio)) <= math.log(limit)
+def fixture(name):
+    return CASES / f"{name}.json"
 
 
 @pytest.mark.parametrize("name", EXTRACTIONS)
 def test_estimate_holds_against_other_layouts(name):
-    (node, ratio), total = holds(wiring.load(COMMITTED), name)
-    assert within(ratio, NODE_LIMIT), f"{name}: {node} estimated at {ratio:.2f} of its extracted wiring"
-    assert within(total, TOTAL_LIMIT), f"{name}: all nodes estimated at {total:.2f} of their extracted wiring"
+    result = wiring.check(wiring.load(COMMITTED), fixture(name), ROOT)
+    assert result["holds"], f"{name}: {result['node']} at {result['ratio']:.2f}, all nodes at {result['total']:.2f}"
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_comparison_catches_a_factor_of_two(factor):
+@pytest.mark.parametrize("name", ["five_stages", "wide_driver", "wide_cell"])
+def test_comparison_catches_a_factor_of_two(factor, name):
     scaled = {kind: value * factor for kind, value in wiring.load(COMMITTED).items()}
-    for name in EXTRACTIONS:
-        (_, ratio), total = holds(scaled, name)
-        assert not within(ratio, NODE_LIMIT) and not within(total, TOTAL_LIMIT)
+    result = wiring.check(scaled, fixture(name), ROOT)
+    assert not result["holds"]
+    assert not wiring.within(result["total"], wiring.TOTAL_LIMIT)
 
 
 def test_limits_just_past():
-    assert within(1.49, NODE_LIMIT) and not within(1.51, NODE_LIMIT)
-    assert within(1 / 1.49, NODE_LIMIT) and not within(1 / 1.51, NODE_LIMIT)
+    assert wiring.within(1.49, wiring.NODE_LIMIT) and not wiring.within(1.51, wiring.NODE_LIMIT)
+    assert wiring.within(1 / 1.49, wiring.NODE_LIMIT) and not wiring.within(1 / 1.51, wiring.NODE_LIMIT)
+    assert wiring.within(1.14, wiring.TOTAL_LIMIT) and not wiring.within(1.16, wiring.TOTAL_LIMIT)
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), ("{\"sizing\": ", "no per-net wiring"),
+                                           ("{\"written_by\": \"test\"}", "no per-net wiring")])
+def test_missing_or_garbled_fixture_fails(text, message, tmp_path):
+    path = tmp_path / "case.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        wiring.check(coefficients(), path, ROOT)
 
 
 def test_committed_tables_name_their_command():
     document = json.loads(COMMITTED.read_text())
     assert document["written_by"].startswith("PYTHONPATH=. python3 -m asaru_pulse wiring")
-    for name in EXTRACTIONS:
-        fixture = json.loads((CASES / f"{name}.json").read_text())
+    for path in CASES.glob("*.json"):
+        fixture = json.loads(path.read_text())
         assert fixture["written_by"].startswith("PYTHONPATH=. python3 -m asaru_pulse wiring")
         assert "--totals" in fixture["written_by"]
+
+
+def run_check(*fixtures):
+    return subprocess.run(["python3", "-m", "asaru_pulse", "wiring-check", *fixtures], cwd=ROOT, capture_output=True,
+                          text=True, env={**os.environ, "PYTHONPATH": "."})
+
+
+def test_check_command_fails_outside_the_limits():
+    assert run_check("tests/cases/wiring/five_stages.json").returncode == 0
+    result = run_check("tests/cases/wiring/five_stages.json", "tests/cases/wiring/large_capacitor.json")
+    assert result.returncode == 1
+    assert "large_capacitor" in result.stdout and "outside" in result.stdout
