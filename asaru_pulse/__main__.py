@@ -126,10 +126,11 @@ def main(argv=None):
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
-            print(f"{'case':<18} {'worst node':<10} {'ratio':>6} {'all nodes':>9}")
+            print(f"{'case':<16}" + "".join(f"{kind:>10}" for kind in wiring.KINDS) + f"{'all nodes':>10}")
             for row in results:
-                print(f"{row['case']:<18} {row['node']:<10} {row['ratio']:>6.2f} {row['total']:>9.2f}"
-                      f"{'' if row['holds'] else '  outside'}")
+                cells = "".join(f"{row['kinds'][kind]:>10.2f}" if kind in row["kinds"] else f"{'':>10}"
+                                for kind in wiring.KINDS)
+                print(f"{row['case']:<16}{cells}{row['total']:>10.2f}{'' if row['holds'] else '  outside'}")
             if not all(row["holds"] for row in results):
                 print(f"asaru_pulse: the estimate is outside {wiring.NODE_LIMIT:g} at a node or "
                       f"{wiring.TOTAL_LIMIT:g} over all nodes", file=sys.stderr)

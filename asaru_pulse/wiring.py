@@ -308,8 +308,14 @@ def check(coefficients, fixture_path, root="."):
         raise SimulationError(f"{fixture_path}: no per-net wiring ({error})") from error
     from . import sizing as sizing_module
     case = sizing_module.load(sizing_path)
-    node, ratio = worst(ratios(coefficients, case, totals))
+    node_ratios = ratios(coefficients, case, totals)
+    node, ratio = worst(node_ratios)
+    kinds = {}
+    for kind in KINDS:
+        members = {name: value for name, value in node_ratios.items() if kind_of(name) == kind}
+        if members:
+            kinds[kind] = worst(members)[1]
     estimated = estimate(coefficients, case)
     total = sum(estimated.values()) / sum(totals[name] for name in estimated)
-    return {"case": fixture_path.stem, "node": node, "ratio": ratio, "total": total,
+    return {"case": fixture_path.stem, "node": node, "ratio": ratio, "kinds": kinds, "total": total,
             "holds": within(ratio, NODE_LIMIT) and within(total, TOTAL_LIMIT)}

@@ -1,7 +1,7 @@
 import copy
+import json
 import os
 import subprocess
-import json
 from pathlib import Path
 
 import pytest

@@ -26,11 +26,12 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | characterise | `make characterise` (never part of `make`) | `data/characterisation/*.csv` |
 | size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml` | `build/pulsegen/sizing.json` and a table on the terminal |
 | render | `python3 -m asaru_pulse render build/pulsegen/sizing.json` | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` |
+| window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
-| wiring | `make wiring` | `data/wiring.json`, the model's wiring estimate from the layout just built |
+| wiring | `make wiring` | `data/wiring.json`, the capacitance per micron of route of each kind of node, from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 
-`make` runs size, render and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `docs/hand-sizing.md` instead. The model and the optimiser are described in `docs/model.md`, the characterisation in `docs/characterisation.md`.
+`make` runs size, render, window and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `docs/hand-sizing.md` instead. The model and the optimiser are described in `docs/model.md`, the characterisation in `docs/characterisation.md`.
 
 ## Pulse generator ports
 
@@ -46,8 +47,8 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 
 | Bench | Prints |
 |---|---|
-| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V; its post script prints fwhm_error_pct and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/spectrum.py`) |
+| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V, and rest1_mv, the output at the end of the window; its post script prints fwhm_error_pct, wiring_ff (the wiring it added, 0 on a schematic run) and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/spectrum.py`) |
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
 
-The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply.
+The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply. The pulse bench's window follows the sizing and is described in `docs/model.md`.

@@ -15,6 +15,6 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 81 s | |
 | `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 681 s | 1078 s |
 
-No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over 4 ns, and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
+No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over its window, which was 4 ns when the costs above were measured and now follows the sizing (4.68 ns for the tool sizing that `make` builds, whose cost has not been measured again), and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
 `make characterise WORKERS=5`, all 19 corners (209 decks), took 4 min 30 s on five cores. It is not part of CI.

@@ -1,6 +1,6 @@
 # Design-review findings
 
-The design review of the plan lists thirteen findings, R1 to R13. The table gives, for each, the test or run that covers it now, or the step of the plan where it will be covered. A finding with a planned step is not covered yet.
+The design review of the plan lists thirteen findings, R1 to R13, and the review of the revised plan five more, of which R14 is in the table. The table gives, for each, the test or run that covers it now, or the step of the plan where it will be covered. A finding with a planned step is not covered yet.
 
 | Id | Finding | Covered by |
 |---|---|---|
@@ -13,7 +13,8 @@ The design review of the plan lists thirteen findings, R1 to R13. The table give
 | R7 | characterisation sits inside `make` | `make characterise` is its own target and no prerequisite of `all`; CI regenerates only tt_27_1v20 with `make characterise-check` and compares it with the committed tables within 1 % |
 | R8 | project tests repeat the sign-off benches at every corner | `tests/test_benches.py` runs each bench once, at tt_27_1v20, for its units; the corners are run by `signoff` only |
 | R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; `asaru_pulse/model.py` models energy per pulse with leakage over the period, and idle current, from those tables; `tests/test_model.py` holds the idle current to a sum by hand |
-| R10 | FWHM model misses junction, slope and shielding effects | the rendered netlist and every characterisation deck carry the diffusion areas and perimeters that the kit's generator draws (`tests/test_render.py` checks one case by hand, `tests/test_characterise.py` checks the decks); switching resistance comes from a stage driven by an identical stage, and the delay cell's load from a transient at the real edge rate; `make wiring` keeps the wiring capacitance of each node from `signoff extract` in `data/wiring.json`, which the model adds (`tests/test_wiring.py`) |
+| R10 | FWHM model misses junction, slope and shielding effects | the rendered netlist and every characterisation deck carry the diffusion areas and perimeters that the kit's generator draws (`tests/test_render.py` checks one case by hand, `tests/test_characterise.py` checks the decks); switching resistance comes from a stage driven by an identical stage, and the delay cell's load from a transient at the real edge rate; `make wiring` fits a capacitance per micron of route of each kind of node to `signoff extract` of the built layout, and the model adds the estimate for its own sizing; `tests/test_wiring.py` holds it against the extracted wiring of six other sizings, and `pulse-post` adds it only on a run of the extracted layout |
 | R11 | optimiser rows with no model | the driver's Id(Vgs, Vds, Vsb) is in `data/characterisation/driver_current.csv`, held against a follower into 50 ohm; `asaru_pulse/optimise.py` maps every row of the limits file to a model or to sign-off only and fails on an unknown figure (`tests/test_optimise.py`); the area row is the estimate of `asaru_pulse/area.py`, held to the drawn box in `tests/test_area.py` |
 | R12 | nfet_01v8_lvt width floor stated wrongly | `data/characterisation/width_floor.csv` reads 0.42 um for both lvt devices at L = 0.35 um from the kit's bins at every corner, and `tests/test_characterise.py` simulates 0.42 um and fails at 0.415 um; the sizing check uses the same floor, with cases at both widths in `tests/test_render.py` |
 | R13 | opening one shunt does not fail the tuning row | the layout draws each delay stage, with its shunt connection, in one procedure, and the `shunt_open` fault opens that connection there; `signoff run` catches it in `spec:tuning_ratio` (1.24 at ss_m40_1v32 in the run that checked the patch) |
+| R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's error bound and a 15 % mismatch spread (`asaru_pulse/window.py`, `tests/test_window.py`, with a listed miss for a delay cell that the model does not know). Planned: the mismatch row at the four extreme corners, validation at ss_m40_1v08 and ff_85_1v32, and the optimiser's mismatch term. |
