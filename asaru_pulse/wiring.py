@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from . import SizingError, area
+from . import SizingError, area, sizing as sizing_module
 from .area import GAP, MARGIN, finger, pair, pitch, span
 from .spice import SimulationError
 
@@ -191,21 +191,26 @@ def gate_widths(sizing):
     return widths
 
 
+def matching(extracted, sizing):
+    """Per-net wiring of an extracted netlist whose nets are exactly those of the sizing."""
+    totals = per_net(extracted)
+    nodes = set(routes(sizing))
+    nets = set(totals) - set(SUPPLIES)
+    if nets != nodes:
+        raise SimulationError(f"{extracted}: nets do not match the sizing (missing {sorted(nodes - nets)}, "
+                              f"extra {sorted(nets - nodes)}); is it the layout of this sizing?")
+    return totals
+
+
 def fit(extracted, sizing):
     """Coefficients from one extracted layout and its sizing.
 
     The driver's gate-to-source coupling, which no wire of g reaches, gives the coupling of a gate finger
     to one side's contact strip; both sides are counted. Each kind's capacitance per micron of route
     carries the rest."""
-    totals = per_net(extracted)
+    totals = matching(extracted, sizing)
     lengths = routes(sizing)
     widths = gate_widths(sizing)
-    nets = set(totals) - set(SUPPLIES)
-    if nets != set(lengths):
-        missing = sorted(set(lengths) - nets)
-        extra = sorted(nets - set(lengths))
-        raise SimulationError(f"{extracted}: nets do not match the sizing (missing {missing}, extra {extra}); "
-                              "is it the layout of this sizing?")
 
     finger_f = 2 * coupling(extracted, "g", "out") / sizing["driver"]["w"]
     if finger_f <= 0:
@@ -229,7 +234,6 @@ def fit(extracted, sizing):
 
 
 def write(extracted, sizing_path, out, command):
-    from . import sizing as sizing_module
     document = {"written_by": command, "extracted": Path(extracted).as_posix(),
                 "sizing": Path(sizing_path).as_posix(), **fit(extracted, sizing_module.load(sizing_path))}
     Path(out).write_text(json.dumps(document, indent=2) + "\n")
@@ -238,7 +242,7 @@ def write(extracted, sizing_path, out, command):
 
 def write_totals(extracted, sizing_path, out, command):
     """Per-net wiring of an extracted layout, for holding the estimate against it."""
-    totals = per_net(extracted)
+    totals = matching(extracted, sizing_module.load(sizing_path))
     document = {"written_by": command, "sizing": Path(sizing_path).as_posix(),
                 "wiring_f": {net: float(f"{value:.4g}") for net, value in sorted(totals.items())}}
     Path(out).write_text(json.dumps(document, indent=2) + "\n")
@@ -306,7 +310,6 @@ def check(coefficients, fixture_path, root="."):
         sizing_path, totals = Path(root) / fixture["sizing"], fixture["wiring_f"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SimulationError(f"{fixture_path}: no per-net wiring ({error})") from error
-    from . import sizing as sizing_module
     case = sizing_module.load(sizing_path)
     node_ratios = ratios(coefficients, case, totals)
     node, ratio = worst(node_ratios)

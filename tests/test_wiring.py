@@ -228,3 +228,9 @@ def test_check_command_fails_outside_the_limits():
     result = run_check("tests/cases/wiring/five_stages.json", "tests/cases/wiring/large_capacitor.json")
     assert result.returncode == 1
     assert "large_capacitor" in result.stdout and "outside" in result.stdout
+
+
+def test_totals_of_another_sizing_fail(tmp_path):
+    with pytest.raises(SimulationError, match="do not match the sizing"):
+        wiring.write_totals(CASES / "one_buffer.spice", ROOT / "data/pulsegen-hand.json", tmp_path / "case.json", "test")
+    assert not (tmp_path / "case.json").exists()
