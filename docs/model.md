@@ -49,7 +49,7 @@ On the default specification with the former per-net wiring table, `python3 -m a
 
 The FWHM of 675 ps at ss_85_1v08 is within 4 % of its limit, where the model predicted 495 ps, so the design margin of 0.10 was consumed by the model's error. A first version of the model, without the runt narrowing, sized three delay stages and one buffer stage whose pulse collapsed at the hot ff corners (peak 55 mV at ff_85_1v08, against 132 mV predicted), because its first buffer stage was too small to complete the NAND's pulse.
 
-With the per-kind wiring estimate and the committed coefficients, the same command took 36 s with 300 model evaluations and returned three delay stages and one buffer stage in 255.6 um2, with a predicted FWHM of 212 ps at ff_m40_1v32 to 519 ps at ss_85_1v08 and a peak of at least 110 mV. On its extracted layout (`signoff sim signoff/pulsegen.toml pulse --samples 0`) the FWHM reached 930 ps at ss_85_1v08 and passed 700 ps at five corners, because the model read 40 % to 54 % low on that sizing. The choice between one and three buffer stages turns on a slack of a few thousandths, and refitting the coefficients to each new layout with `make wiring` moved the result between three delay stages with one or three buffer stages and five delay stages with one, without settling.
+With the per-kind wiring estimate and the committed coefficients, the same command took 36 s with 300 model evaluations and returned three delay stages and one buffer stage in 255.6 um2, with a predicted FWHM of 212 ps at ff_m40_1v32 to 519 ps at ss_85_1v08 and a peak of at least 110 mV. On its extracted layout (`signoff run signoff/pulsegen.toml -j 3`) the FWHM reached 930 ps at ss_85_1v08 and passed 700 ps at five corners, because the model read 40 % to 54 % low on that sizing, so the run ended in SIGNOFF FAIL. The tuning ratio (2.01 at ss_85_1v32), peak (112 mV at ss_85_1v08), energy (7.9 pJ) and idle current (0.022 uA) rows were met. The choice between one and three buffer stages turns on a slack of a few thousandths, and refitting the coefficients to each new layout with `make wiring` moved the result between three delay stages with one or three buffer stages and five delay stages with one, without settling.
 
 ## Prediction against ngspice
 
@@ -93,7 +93,7 @@ The terms of the route were written from the layout generator and then compared 
 
 ## Pulse bench window
 
-The pulse bench runs each transient to a stop time that `python3 -m asaru_pulse window` writes for the built sizing to `build/pulsegen/pulse_window.spice`, as `.csparam pulse_stop`, and the deck reads it through `.include $ROOT/build/pulsegen/pulse_window.spice` (R14). `make netlist` remakes the file whenever the sizing, the limits file, the tables, the wiring coefficients, the recorded model error or the tool changes, so every fault build that remakes the netlist remakes the window too. signoff inlines the included file into each run's deck and stops with an error when the file is missing, in `signoff run` and `signoff sim` alike and with or without `--schematic`. `asaru_pulse.spice.run_deck` reads `$ROOT` as its `root` argument and refuses a missing include in the same way, and a file without `pulse_stop` makes ngspice fail the run. The deck keeps a 1 ps maximum step over the whole window.
+The pulse bench runs each transient to a stop time that `python3 -m asaru_pulse window` writes for the built sizing to `build/pulsegen/pulse_window.spice`, as `.csparam pulse_stop`, and the deck reads it through `.include $ROOT/build/pulsegen/pulse_window.spice` (R14). `make netlist` remakes the file whenever the sizing, the limits file, the tables, the wiring coefficients, the recorded model error or the tool changes, so every fault build that remakes the netlist remakes the window too. signoff inlines the included file into each run's deck, which was seen in `signoff run` and in `signoff sim` with and without `--schematic`, and `signoff sim --schematic` stopped with an error when the file was missing. `asaru_pulse.spice.run_deck` reads `$ROOT` as its `root` argument and refuses a missing include in the same way, and a file without `pulse_stop` makes ngspice fail the run. The deck keeps a 1 ps maximum step over the whole window.
 
 The stop time is in's 50 % crossing (225 ps) plus the latest predicted fall of out at vctrl = 1.2 V over the corners of the limits file, from `model.trace` with the wiring estimate, plus a 0.5 ns tail for out's fall from half its peak to rest. Each corner's fall is first widened by the model's error bound at that corner and by a mismatch spread of 15 % (three sigma at a sigma over mean of 0.05, `MISMATCH_SPREAD`). The error bound is taken from `data/model_error.json` when that file exists, as `{"written_by": ..., "fwhm_error_pct": {corner: percent}}`, with the worst recorded error at any corner that it does not list. While no such file exists the bound is the fwhm_prediction row's 25 %. The stop time is rounded up to 10 ps. in stays high for 1 us, so that in's falling edge never ends a long pulse inside the window.
 
@@ -101,7 +101,7 @@ The deck also prints `rest1_mv`, the output at the end of the vctrl = 1.2 V tran
 
 | Sizing | Window | Simulated fall of out at 1.2 V | Run |
 |---|---|---|---|
-| tool sizing (three delay stages, one buffer stage) | 4.68 ns | 4.05 ns at ss_85_1v08, the latest of 19 corners, rest1_mv within 0.23 mV of 0 | `signoff sim signoff/pulsegen.toml pulse --samples 0`, extracted |
+| tool sizing (three delay stages, one buffer stage) | 4.68 ns | 4.05 ns at ss_85_1v08, the latest of 19 corners, and rest1_mv within 0.23 mV of 0 in all 49 runs with the 30 samples | `signoff run signoff/pulsegen.toml -j 3`, extracted |
 | `tests/cases/slow_line.json` | 13.2 ns | 8.49 ns, fwhm1 7416 ps, rest1_mv 0 | `tests/test_window.py`, rendered netlist at ss_m40_1v08 |
 | `tests/cases/wide_cell.json` | 5.88 ns | 10.68 ns, fwhm1 9611 ps | `run_deck` of `benches/pulse.sp` with a 20 ns window, rendered netlist at ss_m40_1v08 |
 
