@@ -34,7 +34,7 @@ def main(argv=None):
                              help="the model's FWHM error recorded by make validate, or none")
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     size_parser.add_argument("--wiring", default="data/wiring.json",
-                             help="wiring capacitance per net from an extracted layout, or none")
+                             help="wiring coefficients of each kind of node from an extracted layout, or none")
 
     error_parser = commands.add_parser("pulse-post", help="post script of the pulse bench: the model's FWHM "
                                        "against the simulated one at the corner of the run, and the band share")
@@ -42,16 +42,38 @@ def main(argv=None):
     error_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
     error_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     error_parser.add_argument("--wiring", default="data/wiring.json",
-                              help="wiring capacitance per net from an extracted layout, or none")
+                              help="wiring coefficients of each kind of node, added on a run of the extracted layout")
     error_parser.add_argument("--log", help="log of the bench run (default: run.log in $SIGNOFF_DIR)")
+    error_parser.add_argument("--cells", help="the cells that the run simulated (default: cells.spice in $SIGNOFF_DIR)")
+    error_parser.add_argument("--schematic", default="build/pulsegen/pulsegen.spice",
+                              help="the rendered netlist, which a schematic run simulates")
     error_parser.add_argument("--corner", help="corner of the run (default: $SIGNOFF_CORNER)")
     error_parser.add_argument("--waveform", help="v(out) at vctrl = 0 V as wrdata writes it "
                               "(default: pulse_out.txt in $SIGNOFF_DIR)")
 
-    wiring_parser = commands.add_parser("wiring", help="wiring capacitance per net from the extracted layout, "
-                                        "for the model")
+    wiring_parser = commands.add_parser("wiring", help="capacitance per micron of route of each kind of node, "
+                                        "from the extracted layout of a sizing, for the model")
     wiring_parser.add_argument("extracted", help="netlist of signoff extract, such as build/extracted/pulsegen.spice")
+    wiring_parser.add_argument("--sizing", default="build/pulsegen/sizing.json", help="the sizing that was laid out")
     wiring_parser.add_argument("--out", default="data/wiring.json", help="table to write")
+    wiring_parser.add_argument("--totals", action="store_true",
+                               help="write the wiring of each net instead, to hold the estimate against")
+
+    check_parser = commands.add_parser("wiring-check", help="the wiring estimate against the per-net wiring of "
+                                       "other extracted sizings")
+    check_parser.add_argument("fixtures", nargs="+", help="per-net wiring of make wiring-cases, such as "
+                              "tests/cases/wiring/five_stages.json")
+    check_parser.add_argument("--wiring", default="data/wiring.json", help="wiring coefficients")
+
+    window_parser = commands.add_parser("window", help="transient window of the pulse bench for a sizing, from the "
+                                        "widest predicted pulse at vctrl = 1.2 V")
+    window_parser.add_argument("sizing", help="sizing JSON, such as build/pulsegen/sizing.json")
+    window_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    window_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    window_parser.add_argument("--wiring", default="data/wiring.json", help="wiring coefficients")
+    window_parser.add_argument("--model-error", default="data/model_error.json",
+                               help="the model's recorded FWHM error per corner, used when the file exists")
+    window_parser.add_argument("--out", default="build/pulsegen/pulse_window.spice", help="file for the deck")
 
     validate_parser = commands.add_parser("validate", help="the model's edges and figures against ngspice on the "
                                           "extracted layout of each sizing of the validation set")
@@ -86,7 +108,11 @@ def main(argv=None):
         elif arguments.command == "size":
             from . import optimise
             from .wiring import load as load_wiring
-            wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
+            try:
+                wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
             recorded = None if arguments.error == "none" else arguments.error
             result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring,
                                    recorded=recorded)
@@ -101,8 +127,36 @@ def main(argv=None):
         elif arguments.command == "wiring":
             from . import wiring
             given = sys.argv[1:] if argv is None else list(argv)
+            writer = wiring.write_totals if arguments.totals else wiring.write
             try:
-                print(wiring.write(arguments.extracted, arguments.out,
+                print(writer(arguments.extracted, arguments.sizing, arguments.out,
+                             "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "wiring-check":
+            from . import wiring
+            try:
+                coefficients = wiring.load(arguments.wiring)
+                results = [wiring.check(coefficients, fixture) for fixture in arguments.fixtures]
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            print(f"{'case':<16}" + "".join(f"{kind:>10}" for kind in wiring.KINDS) + f"{'all nodes':>10}")
+            for row in results:
+                cells = "".join(f"{row['kinds'][kind]:>10.2f}" if kind in row["kinds"] else f"{'':>10}"
+                                for kind in wiring.KINDS)
+                print(f"{row['case']:<16}{cells}{row['total']:>10.2f}{'' if row['holds'] else '  outside'}")
+            if not all(row["holds"] for row in results):
+                print(f"asaru_pulse: the estimate is outside {wiring.NODE_LIMIT:g} at a node or "
+                      f"{wiring.TOTAL_LIMIT:g} over all nodes", file=sys.stderr)
+                return 1
+        elif arguments.command == "window":
+            from . import window
+            given = sys.argv[1:] if argv is None else list(argv)
+            try:
+                print(window.write(arguments.sizing, arguments.limits, arguments.tables, arguments.wiring,
+                                   arguments.model_error, arguments.out,
                                    "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
@@ -111,7 +165,7 @@ def main(argv=None):
             from .prediction import band_share_line, fwhm_error
             try:
                 print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
-                                 arguments.corner, arguments.wiring))
+                                 arguments.corner, arguments.wiring, arguments.cells, arguments.schematic))
                 print(band_share_line(arguments.waveform))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)

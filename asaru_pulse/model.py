@@ -14,12 +14,14 @@ INPUT_SLEW = 0.6 * 50e-12
 SLEW_SHARE = 0.6
 GAUSSIAN_AREA = math.sqrt(math.pi / (4 * math.log(2)))
 BISECTIONS = 40
+# every one of 30 mismatch samples must hold the FWHM limits
+MISMATCH_SIGMAS = 3.0
 
 
 def mobility_ratio(corners, length):
     """mu_n / mu_p from the characterised switching resistances at one L and a 1 um finger."""
     unit = {"w": 1.0, "l": length, "nf": 1}
-    return corners.switching_resistance("p", unit) / corners.switching_resistance("n", unit)
+    return _plain(corners.switching_resistance("p", unit) / corners.switching_resistance("n", unit))
 
 
 def pmos_width(nmos_width, mu_n, mu_p):

@@ -7,6 +7,7 @@ from scipy.optimize import minimize
 
 from . import SizingError, area, devices, model, sizing as sizing_module
 from .spice import corners as read_corners, read_limits
+from .wiring import estimate as wiring_estimate
 
 MODELLED = {"pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv", "energy.energy_pj", "idle.idle_ua",
             "pulsegen.area_um2"}
@@ -19,8 +20,6 @@ MAX_FINGER = 5.0
 SNAP = 0.01
 ITERATIONS = 400
 MARGIN = 0.10
-# every one of 30 mismatch samples must hold the FWHM limits
-MISMATCH_SIGMAS = 3.0
 
 # delay nMOS, delay L, shunt, capacitor side, NAND nMOS, first buffer nMOS, driver; um
 BOUNDS = ((0.42, 2.0), (0.35, 0.6), (0.42, 2.5), (1.0, 5.0), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
@@ -62,8 +61,8 @@ def device(width, length, snap=False):
 def build(x, stages, buffers, typical, snap=False):
     """A sizing from the free sizes, with equation (1) for every pMOS and equation (2) for the buffer."""
     delay_n, delay_l, shunt, side, nand_n, first_n, driver_w = x
-    ratio = float(model.mobility_ratio(typical, delay_l)[0])
-    short_ratio = float(model.mobility_ratio(typical, sizing_module.L_MIN)[0])
+    ratio = model.mobility_ratio(typical, delay_l)
+    short_ratio = model.mobility_ratio(typical, sizing_module.L_MIN)
 
     driver = {**device(driver_w, sizing_module.L_MIN, snap), "connection": "follower"}
     first = {"n": device(first_n, sizing_module.L_MIN), "p": device(model.pmos_width(first_n, short_ratio, 1.0),
@@ -96,11 +95,12 @@ def box_area(sizing):
 
 
 def predict(sizing, corners, wiring=None):
-    """Every modelled figure as an array over the corners."""
-    values = model.figures(sizing, corners, wiring)
+    """Every modelled figure as an array over the corners, and the FWHM's sigma over mean from mismatch."""
+    nodes = None if wiring is None else wiring_estimate(wiring, sizing)
+    values = model.figures(sizing, corners, nodes)
     values = {name: np.broadcast_to(np.asarray(value, dtype=float), (len(corners),)) for name, value in values.items()}
     values["pulsegen.area_um2"] = np.full(len(corners), box_area(sizing))
-    return values
+    return values, np.broadcast_to(np.asarray(model.fwhm_spread(sizing, corners, nodes), dtype=float), (len(corners),))
 
 
 def margins(rows, names, margin, recorded=None, spread=None):
@@ -181,9 +181,8 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
     best = None
 
     def judge(candidate):
-        predicted = predict(candidate, corners, wiring)
-        spread = MISMATCH_SIGMAS * np.asarray(model.fwhm_spread(candidate, corners, wiring), dtype=float)
-        return predicted, slack(rows, predicted, names, margins(rows, names, margin, error, spread))
+        predicted, spread = predict(candidate, corners, wiring)
+        return predicted, slack(rows, predicted, names, margins(rows, names, margin, error, model.MISMATCH_SIGMAS * spread))
 
     for stages in delay_stages:
         for buffers in buffer_stages:

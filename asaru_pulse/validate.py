@@ -99,7 +99,7 @@ def device_corner(table, name, tables=TABLES):
 
 
 def predict(sizing, corner, vctrl, wiring):
-    result = model.trace(sizing, corner, vctrl, wiring)
+    result = model.trace(sizing, corner, vctrl, wiring_module.estimate(wiring, sizing))
     order = [(edge["node"], edge["edge"]) for edge in result["edges"]]
     if order != probes(sizing):
         raise ValidationError(f"model.trace gave the edges {order}, not {probes(sizing)}")
