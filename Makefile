@@ -20,7 +20,7 @@ netlist: build/pulsegen/pulsegen.spice build/pulsegen/pulse_window.spice
 layout: build/gds/pulsegen.gds
 
 # the tool's sizing, or a given one with SIZING=file
-build/pulsegen/sizing.json: $(LIMITS) $(TABLES) data/wiring.json $(SOURCES) $(SIZING)
+build/pulsegen/sizing.json: $(LIMITS) $(TABLES) data/wiring.json $(MODEL_ERROR) $(SOURCES) $(SIZING)
 	mkdir -p $(@D)
 ifeq ($(SIZING),)
 	$(TOOL) size $(LIMITS) --out $@

@@ -694,20 +694,23 @@ def read_table(path, table):
         lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     except OSError as error:
         raise CharacterisationError(f"{path}: {error.strerror}") from error
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != TABLES[table]:
-        raise CharacterisationError(f"{path}: columns {reader.fieldnames} are not those of {table}")
+    reader = csv.reader(lines)
+    columns = TABLES[table]
+    fieldnames = next(reader, None)
+    if fieldnames != columns:
+        raise CharacterisationError(f"{path}: columns {fieldnames} are not those of {table}")
+    where = columns.index("value")
     rows = {}
-    for line, item in enumerate(reader, start=2):
-        if None in item or None in item.values():
-            raise CharacterisationError(f"{path}: row {line} does not have {len(TABLES[table])} cells")
+    for line, cells in enumerate(reader, start=2):
+        if len(cells) != len(columns):
+            raise CharacterisationError(f"{path}: row {line} does not have {len(columns)} cells")
         try:
-            value = float(item["value"])
+            value = float(cells[where])
         except ValueError:
-            raise CharacterisationError(f"{path}: row {line} has an unreadable value {item['value']!r}") from None
+            raise CharacterisationError(f"{path}: row {line} has an unreadable value {cells[where]!r}") from None
         if not math.isfinite(value):
             raise CharacterisationError(f"{path}: row {line} has a non-finite value")
-        key = tuple(item[column] for column in TABLES[table] if column != "value")
+        key = tuple(cells[:where] + cells[where + 1:])
         if key in rows:
             raise CharacterisationError(f"{path}: row {line} repeats {' '.join(key)}")
         rows[key] = value

@@ -12,6 +12,7 @@ TABLE_DIR = Path("data/characterisation")
 DEVICE_TABLES = ("switching_resistance", "capacitance", "off_current", "driver_current", "mismatch", "stage_delay")
 # gate areas of the devices whose mismatch the table holds, in um2
 MISMATCH_AREA = {"fall": MISMATCH_N_W * sizing.L_MIN, "rise": MISMATCH_N_W * PARTNER_RATIO * sizing.L_MIN}
+SHARES = {"vds_v", "vgs_v"}
 LOGARITHMIC = {"n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x"}
 
 
@@ -29,54 +30,84 @@ class Table:
                 raise CharacterisationError(f"{where}: a value at or below {-offset} has no reciprocal")
             values = 1.0 / (values + offset)
         self.values = values
+        self.rows = np.arange(values.shape[0])
         self.where = where
 
     def subset(self, picked):
         copy = object.__new__(Table)
         copy.__dict__.update(self.__dict__)
         copy.values = self.values[picked]
+        copy.rows = np.arange(len(picked))
+        copy.memo = {}
         return copy
 
     def __call__(self, *coordinates):
+        # sizes repeat from stage to stage and from one setting to the other, so lookups at one point are kept
+        if all(isinstance(coordinate, (int, float)) for coordinate in coordinates):
+            memo = self.__dict__.setdefault("memo", {})
+            if coordinates not in memo:
+                memo[coordinates] = self.lookup(*coordinates)
+            return memo[coordinates]
+        return self.lookup(*coordinates)
+
+    def lookup(self, *coordinates):
         count = self.values.shape[0]
-        indices, weights = [], []
-        for axis, log, coordinate in zip(self.axes, self.logarithmic, coordinates):
-            value = np.broadcast_to(np.asarray(coordinate, dtype=float), (count,))
+        flat = self.values.reshape(count, -1)
+        stride = flat.shape[1]
+        base = np.zeros(count, dtype=int)
+        offsets = np.zeros(1, dtype=int)
+        weights = np.ones((count, 1))
+        for axis, log, coordinate, size in zip(self.axes, self.logarithmic, coordinates, self.values.shape[1:]):
+            stride //= size
+            if size == 1:
+                continue
+            value = np.asarray(coordinate, dtype=float)
             if log:
                 value = np.log(np.maximum(value, 1e-30))
-            if len(axis) == 1:
-                indices.append(np.zeros(count, dtype=int))
-                weights.append(np.zeros(count))
-                continue
-            index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2)
-            fraction = np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
-            indices.append(index)
-            weights.append(fraction)
-        rows = np.arange(count)
-        total = np.zeros(count)
-        for corner in range(1 << len(indices)):
-            weight = np.ones(count)
-            position = [rows]
-            for bit, (index, fraction) in enumerate(zip(indices, weights)):
-                if corner >> bit & 1:
-                    weight = weight * fraction
-                    position.append(np.minimum(index + 1, self.values.shape[bit + 1] - 1))
-                else:
-                    weight = weight * (1.0 - fraction)
-                    position.append(index)
-            total = total + weight * self.values[tuple(position)]
+            index = np.minimum(np.maximum(np.searchsorted(axis, value, side="right") - 1, 0), size - 2)
+            fraction = np.minimum(np.maximum((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0), 1.0)
+            fraction = fraction.reshape(-1, 1)
+            base = base + index * stride
+
+            # each axis doubles the points of the cell: the lower ones, then the upper ones a stride on
+            weights = np.concatenate([weights * (1.0 - fraction), weights * fraction], axis=1)
+            offsets = np.concatenate([offsets, offsets + stride])
+        positions = base.reshape(-1, 1) + offsets
+        if positions.shape[0] == 1:
+            positions = np.repeat(positions, count, axis=0)
+        total = np.sum(weights * flat[self.rows[:, None], positions], axis=1)
         return total if self.offset is None else 1.0 / total - self.offset
 
 
-def table(rows, columns, names, match, axes, where, offset=None):
+_GROUPS = {}
+
+
+def _grouped(rows, keys, fields):
+    """Rows as (item, value) grouped by their words in the given columns, made once for each table."""
+    place = (id(rows), fields)
+    if place not in _GROUPS or _GROUPS[place][0] is not rows:
+        groups = {}
+        for key, value in rows.items():
+            item = dict(zip(keys, key))
+            groups.setdefault(tuple(item[field] for field in fields), []).append((item, value))
+        _GROUPS[place] = (rows, groups)
+    return _GROUPS[place][1]
+
+
+def table(rows, columns, names, match, axes, where, offset=None, supplies=None):
     """A Table over the given columns for the corners in order, from rows that match; every corner
-    must hold the whole grid."""
+    must hold the whole grid. Voltage axes swept in steps of the corner's supply are given with
+    supplies (corner to vdd) and held as shares of it, so that every corner has the same grid."""
     keys = [column for column in columns if column != "value"]
+    fields = tuple(sorted(match))
     chosen = {}
-    for key, value in rows.items():
-        item = dict(zip(keys, key))
-        if item["corner"] in names and all(item[column] == word for column, word in match.items()):
-            chosen[(item["corner"], *(float(item[column]) for column in axes))] = value
+    for item, value in _grouped(rows, keys, fields).get(tuple(match[field] for field in fields), ()):
+        if item["corner"] in names:
+            point = [float(item[column]) for column in axes]
+            if supplies is not None:
+                point = [round(number / supplies[item["corner"]], 6) if column in SHARES else number
+                         for column, number in zip(axes, point)]
+            chosen[(item["corner"], *point)] = value
     if not chosen:
         raise CharacterisationError(f"{where}: no rows for {match}")
     grid = [sorted({key[index + 1] for key in chosen}) for index in range(len(axes))]
@@ -87,7 +118,9 @@ def table(rows, columns, names, match, axes, where, offset=None):
             if key not in chosen:
                 raise CharacterisationError(f"{where}: no row at {key} for {match}")
             values[(position, *point)] = chosen[key]
-    return Table(grid, values, [column in LOGARITHMIC for column in axes], where, offset)
+    result = Table(grid, values, [column in LOGARITHMIC for column in axes], where, offset)
+    result.names = list(axes)
+    return result
 
 
 class Corners:
@@ -98,8 +131,11 @@ class Corners:
         self.names = list(rows)
         self.vdd = np.array([float(row["vdd"]) for row in rows.values()])
 
+        supplies = {name: float(row["vdd"]) for name, row in rows.items()}
+
         def make(name, match, axes, offset=None):
-            return table(tables[name], TABLES[name], self.names, match, axes, name, offset)
+            shared = supplies if SHARES & set(axes) else None
+            return table(tables[name], TABLES[name], self.names, match, axes, name, offset, shared)
 
         kinds = (("n", NFET), ("p", PFET))
         self.resistance = {kind: make("switching_resistance", {"device": model, "quantity": "r_switch"},
@@ -132,6 +168,9 @@ class Corners:
     def __len__(self):
         return len(self.names)
 
+    def __iter__(self):
+        return iter(self.names)
+
     def __getitem__(self, name):
         return self.subset([name])
 
@@ -147,7 +186,7 @@ class Corners:
                 value = {key: item.subset(picked) for key, item in value.items()}
             elif attribute == "vdd":
                 value = value[picked]
-            elif attribute == "names":
+            elif attribute in ("names", "solutions"):
                 continue
             setattr(copy, attribute, value)
         return copy
@@ -171,14 +210,27 @@ class Corners:
     def off_current(self, kind, device, vds):
         # the kit's bins make leakage per micron change from one width bin to the next,
         # so the table is read at the finger width and multiplied by the finger count
-        return self.leakage[kind](device["w"] / device["nf"], device["l"], vds) * device["nf"]
+        share = np.asarray(vds / self.vdd, dtype=float)
+        if share.size and np.all(share == share.flat[0]):
+            share = float(share.flat[0])
+        return self.leakage[kind](device["w"] / device["nf"], device["l"], share) * device["nf"]
 
     def driver_current(self, vgs, vds, vsb):
-        return self.driver(vgs, vds, vsb)
+        return self.driver(vgs / self.vdd, vds / self.vdd, vsb)
 
     def mismatch(self, edge, area):
         """Sigma over mean of the t50 of an edge driven by a device of the given gate area in um2."""
         return self.spread[edge]() * (MISMATCH_AREA[edge] / area) ** 0.5
+
+    def beyond(self, stage, edge, vctrl, *coordinates):
+        """How far the load and the input slew of an edge lie past the ends of its stage table, as the
+        logarithm of their ratio to the last characterised value; zero or less is inside."""
+        table = self.stages[(stage, edge, float(vctrl), "excess")]
+        result = np.full(len(self), -np.inf)
+        for name, axis, coordinate in zip(table.names, table.axes, coordinates):
+            if name in ("load_ff_per_um", "x"):
+                result = np.maximum(result, np.log(np.maximum(np.asarray(coordinate, dtype=float), 1e-30)) - axis[-1])
+        return result
 
     def stage(self, stage, edge, vctrl, quantity, *coordinates):
         key = (stage, edge, float(vctrl), quantity)

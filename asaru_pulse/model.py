@@ -13,7 +13,7 @@ INPUT_SLEW = 0.6 * 50e-12
 # share of a full swing between 20 % and 80 % of a straight ramp
 SLEW_SHARE = 0.6
 GAUSSIAN_AREA = math.sqrt(math.pi / (4 * math.log(2)))
-BISECTIONS = 40
+BISECTIONS = 12
 # every one of 30 mismatch samples must hold the FWHM limits
 MISMATCH_SIGMAS = 3.0
 
@@ -72,7 +72,7 @@ def stage_rc(corners, stage, edge, vctrl, parts, load):
     return resistance, plain, total
 
 
-def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0):
+def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0, ranges=None):
     """Step term, its correction from the stage table, the output slew and, for a delay stage's falling
     output, the share of vdd where it dwells, for one edge through one stage. floor is the share of vdd
     where a falling input stops. A line stage is a delay stage driven by the one before it, whose edge its
@@ -89,6 +89,9 @@ def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0):
         coordinates += [load / width * 1e15, slew_in / (resistance * plain)]
     if floored(stage, edge, vctrl):
         coordinates.append(floor)
+    if ranges is not None:
+        ranges.append(corners.beyond(stage, edge, vctrl, *coordinates))
+
     # equation (3) with N = 1 for one edge of one stage
     step = DELAY_COEFFICIENT * resistance * total
     excess = corners.stage(stage, edge, vctrl, "excess", *coordinates) * resistance * total
@@ -99,21 +102,44 @@ def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0):
 
 
 def _bisect(function, low, high):
-    """Root of a function that increases in its argument, per corner, by a fixed number of halvings."""
+    """Root of a function that increases in its argument, per corner, by a fixed number of false-position
+    steps that keep the root bracketed (the Illinois form, which halves a stale end's value), or nan where
+    the bracket holds no root."""
     low, high = np.array(low, dtype=float), np.array(high, dtype=float)
-    found = (function(low) <= 0) & (function(high) >= 0)
+    at_low, at_high = function(low), function(high)
+    found = (at_low <= 0) & (at_high >= 0)
+    side = np.zeros(low.shape)
     for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        above = function(middle) > 0
-        high = np.where(above, middle, high)
-        low = np.where(above, low, middle)
-    return np.where(found, 0.5 * (low + high), np.nan)
+        span = at_high - at_low
+        middle = np.where(span > 0, low - at_low * (high - low) / np.where(span > 0, span, 1.0), 0.5 * (low + high))
+        value = function(middle)
+        above = value > 0
+        high, at_high = np.where(above, middle, high), np.where(above, value, at_high)
+        low, at_low = np.where(above, low, middle), np.where(above, at_low, value)
+        at_low = np.where(above & (side > 0), 0.5 * at_low, at_low)
+        at_high = np.where(~above & (side < 0), 0.5 * at_high, at_high)
+        side = np.where(above, 1.0, -1.0)
+    return np.where(found, np.where(np.abs(at_low) < np.abs(at_high), low, high), np.nan)
+
+
+def _kept(corners, name, width, level, solve):
+    # the two vctrl settings mostly bring the driver's gate to the same level, so each solution is kept
+    memo = corners.__dict__.setdefault("solutions", {})
+    key = (name, width, level.tobytes())
+    if key not in memo:
+        memo[key] = solve()
+    return memo[key]
 
 
 def follower_output(corners, driver, gate):
     """Source voltage of the follower with its gate at the given level, into the 50 ohm load."""
     vdd = corners.vdd
-    gate = np.broadcast_to(np.asarray(gate, dtype=float), vdd.shape)
+    gate = np.ascontiguousarray(np.broadcast_to(np.asarray(gate, dtype=float), vdd.shape))
+    return _kept(corners, "follower_output", driver["w"], gate, lambda: _follower_output(corners, driver, gate))
+
+
+def _follower_output(corners, driver, gate):
+    vdd = corners.vdd
 
     def balance(out):
         return out / LOAD_OHMS - driver["w"] * corners.driver_current(gate - out, vdd - out, out)
@@ -124,7 +150,12 @@ def follower_output(corners, driver, gate):
 def follower_gate(corners, driver, out):
     """Gate level that holds the follower's source at out, or nan where no level up to vdd does."""
     vdd = corners.vdd
-    out = np.broadcast_to(np.asarray(out, dtype=float), vdd.shape)
+    out = np.ascontiguousarray(np.broadcast_to(np.asarray(out, dtype=float), vdd.shape))
+    return _kept(corners, "follower_gate", driver["w"], out, lambda: _follower_gate(corners, driver, out))
+
+
+def _follower_gate(corners, driver, out):
+    vdd = corners.vdd
 
     def balance(gate):
         return driver["w"] * corners.driver_current(gate - out, vdd - out, out) - out / LOAD_OHMS
@@ -136,9 +167,15 @@ def _ramp(slew):
 
 
 def _reach(edge):
-    """Share of the supply that a node reaches between its leading and trailing ramps."""
-    width = edge["trail"] - edge["lead"]
-    return np.clip(0.5 + width / (_ramp(edge["lead_slew"]) + _ramp(edge["trail_slew"])), 0.0, 1.0)
+    """Share of the supply that a node reaches before its trailing edge turns it back.
+
+    A heavily loaded node approaches the rail as an RC edge does, slower near the top than a straight ramp,
+    so the leading edge is taken as an exponential with the tabulated 20 % to 80 % time (ln 4 time constants)
+    through its t50, and the trailing edge as starting ln 2 of its own time constants before its t50."""
+    lead, trail = edge["lead_slew"] / math.log(4), edge["trail_slew"] / math.log(4)
+    start = edge["trail"] - trail * math.log(2) - (edge["lead"] - lead * math.log(2))
+    reach = 1.0 - np.exp(-np.maximum(start, 0.0) / lead)
+    return np.where(edge["trail"] > edge["lead"], reach, 0.0)
 
 
 def _narrowed(edge):
@@ -164,7 +201,7 @@ def pulse(sizing, corners, vctrl, wiring=None):
     delay, nand, buffer, driver = sizing["delay"], sizing["nand"], sizing["buffer"], sizing["driver"]
     stages = delay["stages"]
     zero = np.zeros(len(corners))
-    nodes, arcs = [], []
+    nodes, arcs, ranges = [], [], []
 
     def driven(parts, edge, delay, count=1):
         device = parts["n"] if edge == "fall" else parts["p"]
@@ -178,7 +215,7 @@ def pulse(sizing, corners, vctrl, wiring=None):
         following = inverter_gate(corners, delay if index < stages else nand)
         load = following + wiring.get(name, 0.0)
         kind = "delay" if index == 1 else "line"
-        step, excess, slew, dwell = arc(corners, kind, edge, vctrl, _cell(delay), load, slew, dwell)
+        step, excess, slew, dwell = arc(corners, kind, edge, vctrl, _cell(delay), load, slew, dwell, ranges)
         time, steps = time + step + excess, steps + step
         driven(delay, edge, step + excess)
         nodes.append({"name": name, "edge": edge, "t50": time, "slew": slew, "load": stage_rc(
@@ -187,8 +224,9 @@ def pulse(sizing, corners, vctrl, wiring=None):
     # nd falls on in and rises on the last line node
     parts = {"n": nand["n"], "p": nand["p"]}
     load = inverter_gate(corners, buffer[0]) + wiring.get("nd", 0.0)
-    lead_step, lead_excess, lead_slew, _ = arc(corners, "nand", "fall", 0.0, parts, load, zero + INPUT_SLEW)
-    trail_step, trail_excess, trail_slew, _ = arc(corners, "nand", "rise", 0.0, parts, load, slew, dwell)
+    lead_step, lead_excess, lead_slew, _ = arc(corners, "nand", "fall", 0.0, parts, load, zero + INPUT_SLEW,
+                                               ranges=ranges)
+    trail_step, trail_excess, trail_slew, _ = arc(corners, "nand", "rise", 0.0, parts, load, slew, dwell, ranges)
     driven(parts, "fall", lead_step + lead_excess, 2)
     driven(parts, "rise", trail_step + trail_excess)
     edge = {"name": "nd", "lead": lead_step + lead_excess, "lead_slew": lead_slew, "lead_step": lead_step,
@@ -205,9 +243,9 @@ def pulse(sizing, corners, vctrl, wiring=None):
         lead_in, trail_in = _narrowed(edge)
         lead_output, trail_output = ("rise", "fall") if edge["falling"] else ("fall", "rise")
         lead_step, lead_excess, lead_slew, _ = arc(corners, "inverter", lead_output, 0.0, stage, load,
-                                                   edge["lead_slew"])
+                                                   edge["lead_slew"], ranges=ranges)
         trail_step, trail_excess, trail_slew, _ = arc(corners, "inverter", trail_output, 0.0, stage, load,
-                                                      edge["trail_slew"])
+                                                      edge["trail_slew"], ranges=ranges)
         driven(stage, lead_output, lead_step + lead_excess)
         driven(stage, trail_output, trail_step + trail_excess)
         edge = {"name": name, "lead": lead_in + lead_step + lead_excess, "lead_slew": lead_slew,
@@ -229,7 +267,7 @@ def pulse(sizing, corners, vctrl, wiring=None):
     fwhm = np.where(live, np.maximum(fall - rise, 0.0), 0.0)
     return {"fwhm": fwhm, "peak": peak, "rise": rise, "fall": fall, "gate_peak": gate_peak,
             "step": edge["trail_step"] - edge["lead_step"], "line": time, "nodes": nodes, "pairs": pairs,
-            "arcs": arcs}
+            "arcs": arcs, "beyond": np.max(ranges, axis=0)}
 
 
 def _plain(value):
@@ -253,10 +291,10 @@ def trace(sizing, corners, vctrl, wiring=None):
             "fwhm": _plain(shape["fwhm"]), "peak": _plain(shape["peak"]), "step": _plain(shape["step"])}
 
 
-def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0]):
+def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0], shape=None):
     """Sigma over mean of the FWHM from mismatch: each stage's edge varies with the gate area of the device
     that drives it, as the characterised inverter does, and every edge varies alone."""
-    shape = pulse(sizing, corners, vctrl, wiring)
+    shape = shape or pulse(sizing, corners, vctrl, wiring)
     variance = sum((delay * corners.mismatch(edge, area)) ** 2 for delay, edge, area in shape["arcs"])
     fwhm = shape["fwhm"]
     return _plain(np.where(fwhm > 0, np.sqrt(variance) / np.where(fwhm > 0, fwhm, 1.0), 0.0))
@@ -296,11 +334,10 @@ def idle_current(sizing, corners):
     return np.maximum(rest_leakage(sizing, corners, 0), rest_leakage(sizing, corners, 1))
 
 
-def figures(sizing, corners, wiring=None):
+def figures(sizing, corners, wiring=None, shapes=None):
     """The figures of the limits file that the model predicts, in the units of its rows, as arrays over
     the corners (floats for a single corner)."""
-    low = pulse(sizing, corners, VCTRL[0], wiring)
-    high = pulse(sizing, corners, VCTRL[1], wiring)
+    low, high = shapes or (pulse(sizing, corners, VCTRL[0], wiring), pulse(sizing, corners, VCTRL[1], wiring))
     ratio = np.where(low["fwhm"] > 0, high["fwhm"] / np.where(low["fwhm"] > 0, low["fwhm"], 1.0), 0.0)
     values = {
         "pulse.fwhm0_ps": low["fwhm"] * 1e12,

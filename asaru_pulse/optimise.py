@@ -1,5 +1,6 @@
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +21,20 @@ MAX_FINGER = 5.0
 SNAP = 0.01
 ITERATIONS = 400
 MARGIN = 0.10
+# the search keeps this much slack, so that sizes rounded up to the grid still hold every row
+SNAP_GUARD = 0.01
 
-# delay nMOS, delay L, shunt, capacitor side, NAND nMOS, first buffer nMOS, driver; um
-BOUNDS = ((0.42, 2.0), (0.35, 0.6), (0.42, 2.5), (1.0, 5.0), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
-START = (0.6, 0.35, 0.84, 2.5, 1.26, 1.26, 40.0)
+# delay nMOS, shunt, capacitor side, NAND nMOS, first buffer nMOS, driver; um. Every L is the floor, at which the
+# stage tables are characterised.
+BOUNDS = ((0.42, 2.0), (0.42, 2.5), (1.0, 5.0), (0.84, 6.0), (0.42, 6.0), (4.0, 200.0))
+START = (0.6, 0.84, 2.5, 1.26, 1.26, 40.0)
+# the pseudo-row that keeps every stage's load and input slew inside its characterised table
+TABLE_RANGE = "table_range"
+# the pseudo-row that keeps the delay cell's capacitor area per micron of shunt at least that of the smallest
+# validated cell (1 um x 1 um behind 0.42 um): the NAND's table holds a falling input at its dwell level for
+# the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen
+CELL_RATIO = "cell_ratio"
+CELL_RATIO_MIN = 1.0 / 0.42
 # figures whose margin holds the model's recorded error and the spread that mismatch adds
 WIDTH_FIGURES = ("pulse.fwhm0_ps", "pulse.tuning_ratio")
 
@@ -53,14 +64,17 @@ def device(width, length, snap=False):
     count = fingers(width)
     finger = width / count
     if snap:
-        finger = math.ceil(finger / SNAP - 1e-6) * SNAP
-        length = math.ceil(length / SNAP - 1e-6) * SNAP
+        # the nearest 10 nm, or with snap "up" the next 10 nm of width, never below the floors, which lie on the grid
+        widen = math.ceil if snap == "up" else round
+        finger = max(widen(finger / SNAP - 1e-6) * SNAP, sizing_module.W_MIN)
+        length = max(round(length / SNAP) * SNAP, sizing_module.L_MIN)
     return {"w": round(finger * count, 4), "l": round(length, 4), "nf": count}
 
 
 def build(x, stages, buffers, typical, snap=False):
     """A sizing from the free sizes, with equation (1) for every pMOS and equation (2) for the buffer."""
-    delay_n, delay_l, shunt, side, nand_n, first_n, driver_w = x
+    delay_n, shunt, side, nand_n, first_n, driver_w = x
+    delay_l = sizing_module.L_MIN
     ratio = model.mobility_ratio(typical, delay_l)
     short_ratio = model.mobility_ratio(typical, sizing_module.L_MIN)
 
@@ -97,21 +111,28 @@ def box_area(sizing):
 def predict(sizing, corners, wiring=None):
     """Every modelled figure as an array over the corners, and the FWHM's sigma over mean from mismatch."""
     nodes = None if wiring is None else wiring_estimate(wiring, sizing)
-    values = model.figures(sizing, corners, nodes)
+    shapes = [model.pulse(sizing, corners, vctrl, nodes) for vctrl in model.VCTRL]
+    values = model.figures(sizing, corners, nodes, shapes)
     values = {name: np.broadcast_to(np.asarray(value, dtype=float), (len(corners),)) for name, value in values.items()}
     values["pulsegen.area_um2"] = np.full(len(corners), box_area(sizing))
-    return values, np.broadcast_to(np.asarray(model.fwhm_spread(sizing, corners, nodes), dtype=float), (len(corners),))
+    values[TABLE_RANGE] = np.maximum(shapes[0]["beyond"], shapes[1]["beyond"])
+    spread = model.fwhm_spread(sizing, corners, nodes, shape=shapes[0])
+    return values, np.broadcast_to(np.asarray(spread, dtype=float), (len(corners),))
 
 
-def margins(rows, names, margin, recorded=None, spread=None):
-    """Margin of each bound of each row at each corner: the design margin, and on the FWHM rows at least the
-    model's recorded error there, plus the spread that mismatch adds."""
+def margins(rows, names, margin, recorded=None, spread=None, peak=None):
+    """Margin of each bound of each row at each corner: the design margin, on the FWHM rows at least the
+    model's recorded error there, plus the spread that mismatch adds, and on the peak row at least the share
+    by which the model was recorded reading the peak high."""
     recorded = np.zeros(len(names)) if recorded is None else np.asarray(recorded, dtype=float)
     spread = np.zeros(len(names)) if spread is None else np.asarray(spread, dtype=float)
+    peak = np.zeros(len(names)) if peak is None else np.asarray(peak, dtype=float)
     table = {}
     for row in rows:
         if row["figure"] in WIDTH_FIGURES:
             table[row["name"]] = np.maximum(margin, recorded) + spread
+        elif row["figure"] == "pulse.peak_mv":
+            table[row["name"]] = np.maximum(margin, peak)
         else:
             table[row["name"]] = np.full(len(names), margin)
     return table
@@ -146,15 +167,22 @@ def _unit(x):
     return np.array([math.log(value / low) / math.log(high / low) for value, (low, high) in zip(x, BOUNDS)])
 
 
-def recorded_error(path, names):
-    """The model's FWHM error recorded by validation at each corner, as a fraction; a corner that the
-    record does not name takes the worst that it holds."""
+def recorded_error(path, names, key="fwhm_error_pct", required=True):
+    """The model's FWHM error recorded by validation at each corner, as a fraction (with key
+    "peak_high_pct", the share by which it reads the peak high); a corner that the record does not name
+    takes the worst that it holds."""
     if path is None:
         return np.zeros(len(names))
     path = Path(path)
+    if not path.exists():
+        print(f"asaru_pulse: {path} does not exist, so no model error is recorded and the FWHM rows take the design "
+              "margin and the mismatch term alone; make validate records it", file=sys.stderr)
+        return np.zeros(len(names))
     try:
         document = json.loads(path.read_text())
-        values = {name: float(value) for name, value in document["fwhm_error_pct"].items()}
+        if not required and isinstance(document, dict) and key not in document:
+            return np.zeros(len(names))
+        values = {name: float(value) for name, value in document[key].items()}
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise SizingError(f"{path}: no recorded model error ({error})") from error
     if not values or not all(math.isfinite(value) and value >= 0 for value in values.values()):
@@ -170,6 +198,8 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
     names = corners.names
     typical = corners["tt_27_1v20"] if "tt_27_1v20" in names else corners[names[0]]
     error = recorded_error(recorded, names)
+    peak = recorded_error(recorded, names, "peak_high_pct", required=False) if recorded is not None and \
+        Path(recorded).exists() else np.zeros(len(names))
     if margin is None:
         margin = MARGIN
     elif margin < error.max() - 1e-12:
@@ -182,7 +212,17 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
 
     def judge(candidate):
         predicted, spread = predict(candidate, corners, wiring)
-        return predicted, slack(rows, predicted, names, margins(rows, names, margin, error, model.MISMATCH_SIGMAS * spread))
+        slacks = slack(rows, predicted, names, margins(rows, names, margin, error, model.MISMATCH_SIGMAS * spread,
+                                                              peak))
+        # the model holds only inside its tables, so a stage's load or input slew past the last
+        # characterised value counts as a row that fails
+        beyond = predicted.pop(TABLE_RANGE)
+        for index, name in enumerate(names):
+            slacks[(TABLE_RANGE, "max", name)] = -float(beyond[index])
+        cell = candidate["delay"]
+        ratio = cell["cap"]["w"] * cell["cap"]["l"] / cell["shunt"]["w"]
+        slacks[(CELL_RATIO, "min", "all")] = ratio / CELL_RATIO_MIN - 1
+        return predicted, slacks
 
     for stages in delay_stages:
         for buffers in buffer_stages:
@@ -200,14 +240,19 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
             start = _unit(START)
             # the area row is the objective itself, so it is judged on the result and not steered
             keys = [key for key in evaluate(start)[1] if key[0] not in area_rows]
-            constraints = [{"type": "ineq", "fun": lambda u: np.array([evaluate(u)[1][key] for key in keys])},
+            constraints = [{"type": "ineq", "fun": lambda u: np.array([evaluate(u)[1][key] for key in keys]) - SNAP_GUARD},
                            {"type": "ineq", "fun": lambda u: np.concatenate([u, 1.0 - u])}]
-            result = minimize(lambda u: evaluate(u)[0] / 100.0, start, method="COBYLA", constraints=constraints,
-                              options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5})
-            x = _widths(result.x)
-            candidate = sizing_module.check(build(x, stages, buffers, typical, snap=True))
-            predicted, slacks = judge(candidate)
-            worst = min(slacks.values())
+            point = minimize(lambda u: evaluate(u)[0] / 100.0, start, method="COBYLA", constraints=constraints,
+                             options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5}).x
+            x = _widths(point)
+
+            # snapping to the grid can undo a little of the kept slack; widths rounded up are tried next
+            for snap in (True, "up"):
+                candidate = sizing_module.check(build(x, stages, buffers, typical, snap=snap))
+                predicted, slacks = judge(candidate)
+                worst = min(slacks.values())
+                if worst >= -1e-3:
+                    break
             box = area.bounding_box(candidate)["area_um2"]
             report(f"stages {stages}, buffers {buffers}: area {box:.1f} um2, least slack {worst:+.3f}")
             feasible = worst >= -1e-3

@@ -136,13 +136,22 @@ def deck(title, netlist, sizing, corner, vctrl, stop):
     stop_ps = f"{stop * 1e12:.0f}p"
 
     measures, echoes = [f"meas tran m_in when v(in)={half} rise=1"], ['echo "in_t50 = $&m_in"']
+    # the slew is twice the time between 50 % and the 20 % or 80 % level on the side of the rail that the node
+    # leaves (leading edge) or goes to (trailing edge), because a runt pulse on a buffer node turns back before
+    # its far level; a straight ramp gives the same as its 20 % to 80 % time
+    seen = set()
     for node, edge in probes(sizing):
         probe = f"v(xdut.{node})"
-        start, end = (low, high) if edge == "rise" else (high, low)
+        near = low if edge == "rise" else high
+        far = high if edge == "rise" else low
+        trailing = node in seen
+        seen.add(node)
         label = f"{node}_{edge}"
+        first, second = (half, far) if trailing else (near, half)
         measures += [f"meas tran m_{label} when {probe}={half} {edge}=1",
-                     f"meas tran s_{label} trig {probe} val={start} {edge}=1 targ {probe} val={end} {edge}=1"]
-        echoes += [f'echo "{label}_t50 = $&m_{label}"', f'echo "{label}_slew = $&s_{label}"']
+                     f"meas tran s_{label} trig {probe} val={first} {edge}=1 targ {probe} val={second} {edge}=1",
+                     f"let d_{label} = 2 * s_{label}"]
+        echoes += [f'echo "{label}_t50 = $&m_{label}"', f'echo "{label}_slew = $&d_{label}"']
     measures += [f"meas tran m_out_peak max v(out) from={EDGE_START * 1e12:.0f}p to={stop_ps}",
                  "let out_half = m_out_peak / 2",
                  "meas tran m_out_rise when v(out)=out_half rise=1",
@@ -418,6 +427,12 @@ def corner_errors(figure_rows):
     return result
 
 
+def recorded_rows(figure_rows, names, listed):
+    """The sizings whose error enters the record, and their rows: all but listed misses marked outside."""
+    inside = [name for name in names if not listed.get(name, {}).get("outside")]
+    return inside, [row for row in figure_rows if row["sizing"] in inside]
+
+
 # listed misses
 
 def read_misses(path):
@@ -432,8 +447,12 @@ def read_misses(path):
     misses = {}
     for index, entry in enumerate(document.get("miss", [])):
         where = f"{path}: miss {index + 1}"
-        if set(entry) != {"name", "fwhm_error_pct", "reason"}:
-            raise ValidationError(f"{where}: expected name, fwhm_error_pct and reason, got {sorted(entry)}")
+        if not {"name", "fwhm_error_pct", "reason"} <= set(entry) <= {"name", "fwhm_error_pct", "reason", "outside"}:
+            raise ValidationError(f"{where}: expected name, fwhm_error_pct, reason and perhaps outside, "
+                                  f"got {sorted(entry)}")
+        outside = entry.get("outside", False)
+        if not isinstance(outside, bool):
+            raise ValidationError(f"{where}: outside must be true or false, got {outside!r}")
         name, figure, reason = entry["name"], entry["fwhm_error_pct"], entry["reason"]
         if not isinstance(name, str) or not name:
             raise ValidationError(f"{where}: no name")
@@ -443,7 +462,7 @@ def read_misses(path):
             raise ValidationError(f"{where}: no reason")
         if name in misses:
             raise ValidationError(f"{where}: {name} is listed twice")
-        misses[name] = {"fwhm_error_pct": float(figure), "reason": reason.strip()}
+        misses[name] = {"fwhm_error_pct": float(figure), "reason": reason.strip(), "outside": outside}
     return misses
 
 
@@ -515,9 +534,20 @@ def write_csv(path, columns, rows):
             writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
 
 
-def write_record(path, errors, names, command_text):
+def peak_errors(figure_rows):
+    """Largest share by which the model reads the peak high at each corner, in percent, or 0 where it never
+    does: a peak read high is what makes the peak row's lower bound unsafe."""
+    result = {}
+    for row in figure_rows:
+        result[row["corner"]] = max(result.get(row["corner"], 0.0), row["peak_error_pct"])
+    return result
+
+
+def write_record(path, errors, names, command_text, peaks=None):
     document = {"written_by": command_text, "limit_pct": LIMIT_PCT, "sizings": list(names),
                 "fwhm_error_pct": {corner: round(value, 2) for corner, value in errors.items()}}
+    if peaks is not None:
+        document["peak_high_pct"] = {corner: round(value, 2) for corner, value in peaks.items()}
     Path(path).write_text(json.dumps(document, indent=2) + "\n")
     return Path(path)
 
@@ -597,9 +627,12 @@ def validate(names=None, corner_names=None, workers=2, out=OUT, limits=LIMITS, t
     summaries = summary(figure_rows)
     (out / "report.md").write_text(markdown(summaries, sizings, command_text))
 
+    # a listed miss that lies outside the optimiser's space is run and reported, but the optimiser can never
+    # return it, so its error does not enter the margin
     written = None
     if set(chosen) == set(everything) and len(corner_list) == len(CORNERS):
-        written = write_record(record, corner_errors(figure_rows), chosen, command_text)
+        inside, rows = recorded_rows(figure_rows, chosen, listed)
+        written = write_record(record, corner_errors(rows), inside, command_text, peak_errors(rows))
 
     worst_errors = {name: entry["fwhm"][0] for name, entry in summaries.items()}
     failed, missed, passing = judge(worst_errors, listed)

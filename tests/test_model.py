@@ -84,9 +84,9 @@ def test_wider_capacitor_setting_widens_the_pulse(typical, hand):
     assert model.pulse(hand, typical, 1.2)["fwhm"] > 1.5 * model.pulse(hand, typical, 0.0)["fwhm"]
 
 
-# listed miss: with the runt narrowing of the buffer, the model predicts 128 ps and 502 ps against
-# 257 ps and 749 ps for the hand sizing at tt_27_1v20; the model's error is open in signoff/pending
-@pytest.mark.xfail(reason="the model is low by more than 25 % at tt_27_1v20 on the hand sizing", strict=False)
+# listed miss: on the rendered netlist, which has no wiring, the model gives 332 ps against 257 ps for the hand
+# sizing at tt_27_1v20 with vctrl at 0 V; make validate holds the same sizing within 25 % after extraction
+@pytest.mark.xfail(reason="the model reads 29 % high at tt_27_1v20 on the hand sizing's rendered netlist", strict=True)
 def test_prediction_against_ngspice_on_the_schematic(typical, hand, tmp_path):
     netlist = render.render(ROOT / "data/pulsegen-hand.json", tmp_path / "netlist")
     simulated = run_deck(ROOT / "benches/pulse.sp", netlist, corners(LIMITS)["tt_27_1v20"], tmp_path / "run",

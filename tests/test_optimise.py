@@ -122,9 +122,9 @@ def test_garbled_recorded_error_fails(tmp_path, text, message):
         optimise.recorded_error(path, NAMES)
 
 
-def test_missing_recorded_error_fails(tmp_path):
-    with pytest.raises(SizingError, match="no recorded model error"):
-        optimise.recorded_error(tmp_path / "absent.json", NAMES)
+def test_missing_record_leaves_the_design_margin_and_says_so(tmp_path, capsys):
+    assert list(optimise.recorded_error(tmp_path / "absent.json", NAMES)) == [0.0, 0.0, 0.0]
+    assert "no model error is recorded" in capsys.readouterr().err
 
 
 def test_width_rows_take_the_recorded_error_and_the_spread():
@@ -153,8 +153,20 @@ def test_slack_just_past_an_upper_bound(value, sign):
 def test_margin_below_the_recorded_error_is_refused(tmp_path):
     path = limits(tmp_path, "refused")
     error = record(tmp_path, {"ss_85_1v08": 12.0})
-    with pytest.raises(SizingError, match="below the model's recorded FWHM error of 0.12 at ss_85_1v08"):
+    with pytest.raises(SizingError, match="below the model.s recorded FWHM error of 0.12 at"):
         optimise.size(path, ROOT / "data/characterisation", margin=0.119, recorded=error, report=lambda line: None,
                       delay_stages=(3,), buffer_stages=(1,), iterations=1)
     optimise.size(path, ROOT / "data/characterisation", margin=0.12, recorded=error, report=lambda line: None,
                   delay_stages=(3,), buffer_stages=(1,), iterations=1)
+
+
+def test_peak_row_takes_the_recorded_share_read_high():
+    table = optimise.margins(ROWS, NAMES, 0.10, peak=[0.05, 0.30, 0.0])
+    assert list(table["peak"]) == pytest.approx([0.10, 0.30, 0.10])
+
+
+def test_record_without_a_peak_leaves_the_peak_margin(tmp_path):
+    path = record(tmp_path, {"tt_27_1v20": 4.0})
+    assert list(optimise.recorded_error(path, NAMES, "peak_high_pct", required=False)) == [0.0, 0.0, 0.0]
+    with pytest.raises(SizingError, match="no recorded model error"):
+        optimise.recorded_error(path, NAMES, "peak_high_pct")

@@ -87,7 +87,8 @@ def test_deck_probes_every_node_of_the_trace(monkeypatch):
     assert "tran 1p 3200p 0 1p" in lines
     for node in ("d1", "d5", "nd", "b1", "b2", "g"):
         assert f"v(xdut.{node})" in text
-    assert "meas tran s_d2_rise trig v(xdut.d2) val=0.216 rise=1 targ v(xdut.d2) val=0.864 rise=1" in lines
+    assert "meas tran s_d2_rise trig v(xdut.d2) val=0.216 rise=1 targ v(xdut.d2) val=0.54 rise=1" in lines
+    assert "let d_d2_rise = 2 * s_d2_rise" in lines
     assert "meas tran m_in when v(in)=0.54 rise=1" in lines
 
 
@@ -177,19 +178,32 @@ def test_record_names_its_command(tmp_path):
 
 def test_listed_misses():
     listed = validate.read_misses(CASES / "misses.toml")
-    assert listed == {"hand": {"fwhm_error_pct": 41.3, "reason": "the model's ramps narrow this pulse too far"}}
+    assert listed == {"hand": {"fwhm_error_pct": 41.3, "reason": "the model's ramps narrow this pulse too far",
+                               "outside": False}}
     assert validate.judge({"hand": -41.0, "default": -26.0, "other": 10.0}, listed) == (["default"], ["hand"], [])
     assert validate.judge({"hand": 24.0, "default": -26.0}, listed) == (["default"], [], ["hand"])
 
 
-@pytest.mark.parametrize("name, message", [("misses_no_reason.toml", "expected name, fwhm_error_pct and reason"),
+@pytest.mark.parametrize("name, message", [("misses_no_reason.toml", "expected name, fwhm_error_pct, reason"),
                                            ("misses_twice.toml", "listed twice"),
                                            ("misses_text_figure.toml", "not the measured figure"),
                                            ("misses_garbled.toml", "misses_garbled.toml"),
+                                           ("misses_outside_word.toml", "outside must be true or false"),
                                            ("absent.toml", "absent.toml")])
 def test_bad_miss_list_fails(name, message):
     with pytest.raises(validate.ValidationError, match=message):
         validate.read_misses(CASES / name)
+
+
+def test_a_miss_outside_the_space_stays_out_of_the_record():
+    rows = [{"sizing": "long", "corner": "tt_27_1v20", "vctrl_v": 1.2, "fwhm_error_pct": -40.0},
+            {"sizing": "default", "corner": "tt_27_1v20", "vctrl_v": 0.0, "fwhm_error_pct": 12.0}]
+    listed = {"long": {"fwhm_error_pct": 40.0, "reason": "L = 0.6 um", "outside": True}}
+    inside, kept = validate.recorded_rows(rows, ["default", "long"], listed)
+    assert inside == ["default"]
+    assert validate.corner_errors(kept) == {"tt_27_1v20": 12.0}
+    listed["long"]["outside"] = False
+    assert validate.corner_errors(validate.recorded_rows(rows, ["default", "long"], listed)[1]) == {"tt_27_1v20": 40.0}
 
 
 def test_committed_miss_list_reads_and_names_sizings_of_the_set():

@@ -156,11 +156,9 @@ def test_slow_line_pulse_lies_inside_its_window(tmp_path):
     assert values["rest1_mv"] < 0.01 * values["peak_mv"]
 
 
-@pytest.mark.xfail(raises=SimulationError, reason="window 5.88 ns against a 1.2 V pulse that falls at 10.7 ns at ss_m40_1v08: the model "
-                          "reads the characterised delay cell (0.84 um shunt, 2.5 um capacitor) for every sizing, "
-                          "so it predicts the fall at 3.58 ns for this 2.5 um shunt and 5 um capacitor")
 def test_wide_cell_pulse_lies_inside_its_window(tmp_path):
     stop, values = long_pulse(CASES / "wide_cell.json", tmp_path)
+    print(f"window {stop * 1e9:.2f} ns, fall at vctrl = 1.2 V {values['fall_hi'] * 1e9:.2f} ns")
     assert stop > 4e-9
     assert values["fall_hi"] < stop and values["rest1_mv"] < 0.01 * values["peak_mv"]
 

@@ -1,4 +1,4 @@
-{{ kind }} stage driven by an identical stage, output {{ edge }}, vctrl {{ vctrl }} V
+line of {{ stages + 1 }} {{ kind }} stages driven by in's edge, vctrl {{ vctrl }} V
 {% include "header.sp.j2" %}
 {% macro fet(name, drain, gate, source, bulk, model, geometry) -%}
 X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ geometry.w | um }} l={{ geometry.l | um }} nf={{ geometry.nf }} ad={{ geometry.ad | um2 }} as={{ geometry.as | um2 }} pd={{ geometry.pd | um }} ps={{ geometry.ps | um }}
@@ -6,23 +6,24 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ geom
 
 vsupply vdd 0 {{ vdd | volts }}
 vcontrol vctrl 0 {{ vctrl | volts }}
-vin in 0 pwl(0 {{ start | volts }} 100p {{ start | volts }} 150p {{ target | volts }})
-{% for stage, input, output in (("front", "in", "a"), ("dut", "a", "y")) %}
-{{ fet(stage ~ "_n", output, input, "0", "0", n_model, parts.n) }}
-{{ fet(stage ~ "_p", output, input, "vdd", "vdd", p_model, parts.p) }}
+vin n0 0 pwl(0 0 100p 0 150p {{ vdd | volts }})
+{% for index in range(stages + 1) %}
+{% set input = "n" ~ index %}
+{% set output = "n" ~ (index + 1) %}
+{{ fet("n" ~ index, output, input, "0", "0", n_model, parts.n) }}
+{{ fet("p" ~ index, output, input, "vdd", "vdd", p_model, parts.p) }}
 {% if kind == "delay" %}
-{{ fet(stage ~ "_shunt", output, "vctrl", "c" ~ output, "0", n_model, parts.shunt) }}
-{{ fet(stage ~ "_cap", "0", "c" ~ output, "0", "0", n_model, parts.cap) }}
+{{ fet("shunt" ~ index, output, "vctrl", "c" ~ index, "0", n_model, parts.shunt) }}
+{{ fet("cap" ~ index, "0", "c" ~ index, "0", "0", n_model, parts.cap) }}
 {% endif %}
+c{{ index }} {{ output }} 0 {{ (load_ff if index == stages else extra_ff) | um }}f
 {% endfor %}
-cfront a 0 {{ front_load_ff | um }}f
-cload y 0 {{ load_ff | um }}f
 
 .control
-tran 1p 20n 0 5p
-meas tran a_half when v(a)={{ half | volts }} cross=1
-meas tran y_half when v(y)={{ half | volts }} cross=1
-let t50 = y_half - a_half
+tran 1p 30n 0 5p
+meas tran t_in when v(n{{ stages }})={{ half | volts }} cross=1
+meas tran t_out when v(n{{ stages + 1 }})={{ half | volts }} cross=1
+let t50 = t_out - t_in
 print t50
 .endc
 .end

@@ -32,7 +32,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 | validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
 
-`make` runs size, render, window and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `docs/hand-sizing.md` instead. The model and the optimiser are described in `docs/model.md`, the characterisation in `docs/characterisation.md`, and the model's validation against ngspice in `docs/validation.md`.
+`make` runs size, render, window and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, and the model's validation against ngspice in `doc/validation.md`.
 
 ## Pulse generator ports
 
@@ -52,4 +52,4 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
 
-The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply. The pulse bench's window follows the sizing and is described in `docs/model.md`.
+The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply. The pulse bench's window follows the sizing and is described in `doc/model.md`.

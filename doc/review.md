@@ -1,10 +1,10 @@
 # Design-review findings
 
-The design review of the plan lists thirteen findings, R1 to R13, and the review of the revised plan five more, of which R14 is in the table. The table gives, for each, the test or run that covers it now, or the step of the plan where it will be covered. A finding with a planned step is not covered yet.
+The design review of the plan lists thirteen findings, R1 to R13, and the review of the revised plan five more, R14 to R18. The table gives, for each, the test or run that covers it now, or the step of the plan where it will be covered. A finding with a planned step is not covered yet.
 
 | Id | Finding | Covered by |
 |---|---|---|
-| R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. `tests/test_model.py` applies the `delay_coefficient` patch to a copy of the tree and checks that the predicted FWHM falls by about half; the pulse bench's post script runs `python3 -m asaru_pulse pulse-post` from the project root. |
+| R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. `tests/test_model.py` applies the `delay_coefficient` patch to a copy of the tree and checks that the step term of the predicted FWHM halves; the pulse bench's post script runs `python3 -m asaru_pulse pulse-post` from the project root. |
 | R2 | retention model has the wrong leakage form | `data/characterisation/hvt_leakage.csv` splits the off-current of pfet_01v8_hvt at 0.42 um and 4 um into a gmin junction term and a channel term per micron, with gmin stated in the deck; `tests/test_characterise.py` holds the junction term to gmin times the junction voltage. The hold leakage at the cell's own bias, gmin in the sign-off `[spice]` options and the retention model are planned with the gain cell. |
 | R3 | a zero cannot be written through the hvt write device | planned with the gain cell: stored levels characterised at every corner before sizing |
 | R4 | without an array layout the eDRAM rows cannot clear | planned: the cell and the 8x8 array are laid out in one step; `edram:spec:pattern` stays pending |
@@ -17,4 +17,8 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R11 | optimiser rows with no model | the driver's Id(Vgs, Vds, Vsb) is in `data/characterisation/driver_current.csv`, held against a follower into 50 ohm; `asaru_pulse/optimise.py` maps every row of the limits file to a model or to sign-off only and fails on an unknown figure (`tests/test_optimise.py`); the area row is the estimate of `asaru_pulse/area.py`, held to the drawn box in `tests/test_area.py` |
 | R12 | nfet_01v8_lvt width floor stated wrongly | `data/characterisation/width_floor.csv` reads 0.42 um for both lvt devices at L = 0.35 um from the kit's bins at every corner, and `tests/test_characterise.py` simulates 0.42 um and fails at 0.415 um; the sizing check uses the same floor, with cases at both widths in `tests/test_render.py` |
 | R13 | opening one shunt does not fail the tuning row | the layout draws each delay stage, with its shunt connection, in one procedure, and the `shunt_open` fault opens that connection there; `signoff run` catches it in `spec:tuning_ratio` (1.24 at ss_m40_1v32 in the run that checked the patch) |
-| R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's error bound and a 15 % mismatch spread (`asaru_pulse/window.py`, `tests/test_window.py`, with a listed miss for a delay cell that the model does not know). Planned: the mismatch row at the four extreme corners, validation at ss_m40_1v08 and ff_85_1v32, and the optimiser's mismatch term. |
+| R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's recorded error and three times the model's own mismatch term (`asaru_pulse/window.py`, `tests/test_window.py`, with the wide-cell case whose pulse ends at 10.7 ns at ss_m40_1v08 inside a 15.9 ns window); `make validate` runs ss_m40_1v08 and ff_85_1v32 beside ss_85_1v08, ff_m40_1v32 and tt_27_1v20; the optimiser's margin holds the mismatch term at every corner; the fwhm_mismatch row of `signoff/pulsegen.toml` runs 30 samples at the four extreme corners |
+| R15 | the delay-coefficient fault is undone by the optimiser | the `delay_coefficient` fault has no build, so the sizing and window that were built stay and the patched model predicts the block that is simulated; the stage tables hold their correction as characterisation output that never reads the model's coefficient; `tests/test_model.py` applies the patch to a copy and checks that the step term of the predicted FWHM halves and that the FWHM falls by that much |
+| R16 | a stored one never reaches the trip at the cold corners | planned with the gain cell (retention model and bench) |
+| R17 | the write_lvt fault voids the pattern runs | planned with the 8x8 array (pattern bench on the array's ports); the sign-off pulse bench probes only its ports |
+| R18 | the FWHM margin covers mismatch but not the accepted model error | `make validate` records the worst FWHM error of the set at each of its corners in `data/model_error.json`; the optimiser's margin on the fwhm and tuning_ratio rows is at least that error plus three times the model's mismatch term, and it refuses a `--margin` below the recorded error (`tests/test_optimise.py`) |

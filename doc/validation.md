@@ -46,7 +46,7 @@ Every time is taken from in's 50 % crossing, 225 ps into the run.
 | Figure | Definition |
 |---|---|
 | t50 | time of the 50 % of vdd crossing of `v(xdut.NODE)`, one edge on each delay node (d1 falls, d2 rises, ...), both edges on nd and on each buffer node (b1, b2, g) |
-| slew | 20 % to 80 % of vdd of the same edge, in either direction |
+| slew | twice the time between 50 % of vdd and the 20 % or 80 % level on the side of the rail that the node leaves (leading edge) or goes to (trailing edge), which a straight ramp gives as its 20 % to 80 % time and which a runt pulse on a buffer node still has |
 | peak | greatest `v(out)` after 200 ps |
 | out rise and fall | the half-peak crossings of `v(out)` |
 | FWHM | out fall less out rise |

@@ -1,0 +1,110 @@
+# Sizing model and optimiser
+
+The sizing model predicts the pulse generator's figures at each corner from the characterisation tables (`doc/characterisation.md`) and the equations of "Ultra Wide Band transmitter design for a vital sign monitoring passive tag", section II. Its fitted quantities are device parameters from those tables only. No parameter is fitted to a simulation of the pulse generator. The optimiser, `python3 -m asaru_pulse size LIMITS`, searches the sizes that hold every binding row of a limits file at every corner with the smallest layout bounding box.
+
+## Equations
+
+Every pMOS is sized by equation (1), (W/L)n / (W/L)p = mu_p / mu_n, with mu_n / mu_p taken as the ratio of the characterised switching resistances per micron of the two lvt devices at the device's L (1.92 at L = 0.35 um and tt_27_1v20). In the NAND, the series nMOS pair is twice as wide as the inverter it stands for. The buffer follows equation (2), A = (Cload / Cin1)^(1/N), from the first buffer stage's input capacitance to the driver's gate capacitance.
+
+Equation (3), Delay = 0.7 N (Rn1 + Rp1)(Cout1 + A^N Cin1), is the sum of the rising and falling delays of a chain of equal stages. The model applies it stage by stage with N = 1 and splits it by edge, so the step term of a falling output is 0.7 Rn C and that of a rising one 0.7 Rp C. R is the characterised switching resistance at the device's finger width and L, twice that of one device for the NAND's series pair. C is the node's whole capacitance: the stage's own drains, the gates that it drives, the wiring estimate and, on a delay node, the shunt's drain and, with vctrl high, the whole MOS capacitor.
+
+Each stage's t50 is the step term plus a correction, and its output slew (20 % to 80 %) is a second figure, both read from per-corner stage tables in the manner of a cell library's delay tables (`doc/characterisation.md`). The tables hold the correction and the slew in units of the stage's own R C, against the input slew over the R C of the stage's plain capacitance (without the MOS capacitor) and against the load per micron of nMOS width, so that one table serves every width. The step term carries the coefficient 0.7 of equation (3) and the correction is characterisation output that never reads it, so a changed coefficient moves every prediction by its share.
+
+| Stage | Table | Input edge |
+|---|---|---|
+| first delay stage | delay stage driven by a ramp, against the delay inverter, shunt and capacitor sizes | in, a 50 ps edge from the bench |
+| later delay stages | delay stage driven by an identical delay stage at the same vctrl | the previous delay node |
+| NAND, falling output | NAND driven by a ramp on its upper nMOS | in |
+| NAND, rising output | NAND driven by a ramp on its lower nMOS and its pMOS that stops short of ground | the last delay node |
+| buffer stages | inverter driven by a ramp | nd or the previous buffer node |
+
+With vctrl at 1.2 V the MOS capacitor of a delay stage charges to about vctrl less a threshold, and when the node falls the capacitor drains back into it through the shunt. The falling node therefore dwells at 10 % to 35 % of vdd for as long as the capacitor holds charge, and the next stage's pMOS is held at a reduced drive. A ramp from the rail cannot stand for such an edge, so the later delay stages are characterised in a line, driven by an identical stage, and the tables give the level where a falling delay node dwells. The NAND's rising output is characterised with inputs that ramp down to 0 %, 15 % and 30 % of vdd and stay there. Its correction and slew are interpolated as their reciprocals along that axis, because the pMOS drive falls about linearly with the input's floor while the delay grows as one over it.
+
+The output follows the driver's gate through the characterised Id(Vgs, Vds, Vsb), solved against the 50 ohm load. The gate's edges are straight ramps through their t50 with their tabulated slews, so the half-peak crossings of out lie where the ramps pass the gate level that holds half the peak. The level that a node of the NAND or the buffer reaches before its trailing edge turns it back is taken from an exponential leading edge, with ln 4 time constants in its tabulated 20 % to 80 % time, because a heavily loaded node such as the driver's gate approaches the rail far slower than a straight ramp. The trailing edge starts ln 2 of its own time constants before its t50. A node that turns back below the supply hands the next stage its pulse narrowed about its middle in proportion to the share of the swing that it missed, so a runt pulse narrows from stage to stage. The peak is the output at the gate's highest level.
+
+Each node also carries the wiring capacitance that the estimate below gives for its sizing (R10). The capacitor nodes' wiring is not read, because it is small beside the MOS capacitor.
+
+The FWHM's spread from mismatch is its own term. The characterisation gives the sigma over mean of an inverter's t50 over 40 samples of the kit's mismatch at each corner. Each edge of each stage varies with the gate area of the device that drives it, by the square root of the area ratio, and every edge varies alone, so the FWHM's variance is the sum of those of its edges.
+
+Energy per pulse is C vdd^2 over every switched node, plus vdd times the load current integrated over a Gaussian pulse of the predicted peak and FWHM, plus the leakage of both rest states times vdd over the 1 us period (R9). The idle current is the greater of the summed off-currents of the two rest states, taken from the table at each device's finger width, W, L and Vds.
+
+The model is written over arrays of corners with NumPy, so one evaluation predicts every corner of the limits file at once.
+
+## Optimiser
+
+The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
+
+| Size | Bound |
+|---|---|
+| delay inverter nMOS | 0.42 um to 2 um |
+| shunt | 0.42 um to 2.5 um |
+| capacitor side | 1 um to 5 um |
+| NAND nMOS | 0.84 um to 6 um |
+| first buffer nMOS | 0.42 um to 6 um |
+| driver | 4 um to 200 um |
+
+Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. A further constraint at every corner keeps each stage's load and input slew within its stage table, since the model is not held outside it. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins, and a specification that no pair holds names its failing rows and exits with 1.
+
+The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %.
+
+| Row | Figure | Judged by |
+|---|---|---|
+| fwhm, tuning_ratio, peak | pulse bench | the pulse model |
+| energy | energy bench | the energy model |
+| idle_current | idle bench | the leakage model at tt_27_1v20 |
+| area | layout bounding box | the area estimate |
+| fwhm_prediction | the model against ngspice | sign-off only |
+| ook | OOK bench | sign-off only |
+| fwhm_spread, band_share | stretch rows | sign-off only |
+| fwhm_mismatch | the project's own row, 30 samples at the four extreme corners | sign-off only, held by the mismatch term of the margin |
+
+RESULTS
+
+## Wiring estimate
+
+The wiring of a node is its routed length times a capacitance per micron of its kind, plus the coupling of the gate fingers that it drives to their contact strips. `asaru_pulse/wiring.py` computes the routed length of every node from the placement arithmetic of `asaru_pulse/area.py`, which repeats that of `layout/pulsegen.tcl`. It counts the contact strips of the node's drains, the drain bars, the strap across the channel, the link to the next stage and the gate bars and joiner of the stage that the node drives. The lines of in and vctrl on metal3, with their drops to each gate, and the route from the last buffer down the strap and along the bottom track to the driver's gate bar are counted in the same way. The model reads the sum as the node's grounded load, with every coupling capacitor counted in full on both of its nets.
+
+| Kind | Nodes | fF per um of route |
+|---|---|---|
+| delay | d1 to dN | 0.136 |
+| capacitor | c1 to cN | 0.399 |
+| nd | nd | 0.199 |
+| nm | nm | 0.145 |
+| buffer | b1 to b(k-1) | 0.169 |
+| g | g | 0.175 |
+| out | out | 0.344 |
+| in | in | 0.121 |
+| vctrl | vctrl | 0.119 |
+| gate finger, every kind | micron of gate width driven | 0.0945 |
+
+`make wiring` runs `signoff extract` on the layout just built and `python3 -m asaru_pulse wiring`, which fits these coefficients and writes them to `data/wiring.json` with the command, the sizing, and each node's route, gate width and extracted wiring. The gate-finger coefficient is twice the coupling between g and out per micron of driver width, because no wire of g runs near out and each finger has a contact strip on both sides. Each kind's coefficient is its nodes' extracted wiring, less the finger term, over their routed length. A kind that the layout lacks takes the coefficient of the kind routed in the same way, and the table names it (a layout with one buffer stage has no b nodes and gives buffer the coefficient of nd). A netlist whose nets are not those of the sizing is refused. The committed table was fitted to the layout of a three-stage, three-buffer tool sizing.
+
+`make wiring-cases` lays out and extracts other sizings, each in its own copy of the project, writes the wiring of each net to `tests/cases/wiring/`, and prints the table below with `python3 -m asaru_pulse wiring-check`. Each entry is the estimate over the extracted wiring at the node of its kind farthest from 1, and the last column is the ratio summed over all nodes. `tests/test_wiring.py` requires every node within a factor of 1.5 and the sum within 1.15, and checks that doubling or halving the coefficients fails it.
+
+| Sizing | delay | capacitor | nd | nm | buffer | g | out | in | vctrl | all nodes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| five_stages | 1.03 | 1.04 | 1.02 | 1.17 | 0.98 | 1.01 | 0.95 | 1.06 | 1.08 | 1.02 |
+| wide_driver (240 um) | 1.03 | 1.06 | 1.02 | 1.41 | 0.98 | 1.18 | 0.92 | 1.03 | 1.17 | 1.03 |
+| wide_cell (2.5 um shunt, 5 um capacitor) | 1.03 | 0.92 | 1.02 | 1.32 | 0.98 | 1.05 | 0.95 | 1.10 | 1.02 | 1.00 |
+| floor (one buffer stage) | 0.91 | 0.93 | 1.03 | 0.94 | | 1.24 | 1.35 | 0.85 | 0.92 | 0.95 |
+| long_devices (L = 1 um) | 0.92 | 1.03 | 1.02 | 1.43 | 0.82 | 0.79 | 1.08 | 0.94 | 0.90 | 0.92 |
+| large_capacitor (24 um x 8 um) | 1.28 | 0.75 | 1.02 | 1.54 | 0.98 | 1.12 | 0.95 | 1.14 | 0.86 | 0.96 |
+
+The terms of the route were written from the layout generator and then compared with these extractions, so the table is not an independent test of them. Two terms were added after the comparison: the gate-finger coupling, without which g of the 240 um driver read 0.56, and the strips of nm down to the bottom track, which grow with the depth of the n row. nm is the worst node of most sizings, because its strips cost about half as much per micron as the series bar that dominates its fit. The model does not read nm. large_capacitor stays in the test as a listed miss at nm. Its capacitor nodes read low because the vctrl drops run over the 16 um capacitor, and its delay nodes read high because their link across the capacitor's 16 um tail costs less per micron than the rest of the node. long_devices reads low on the buffer nodes and g, most likely because the gate poly beyond each finger grows with L and is not counted. The capacitor and long-L sizings lie outside the optimiser's space, which keeps the characterised delay cell and L of at most 0.6 um.
+
+## Pulse bench window
+
+The pulse bench runs each transient to a stop time that `python3 -m asaru_pulse window` writes for the built sizing to `build/pulsegen/pulse_window.spice`, as `.csparam pulse_stop`, and the deck reads it through `.include $ROOT/build/pulsegen/pulse_window.spice` (R14). `make netlist` remakes the file whenever the sizing, the limits file, the tables, the wiring coefficients, the recorded model error or the tool changes, so every fault build that remakes the netlist remakes the window too. signoff inlines the included file into each run's deck, which was seen in `signoff run` and in `signoff sim` with and without `--schematic`, and `signoff sim --schematic` stopped with an error when the file was missing. `asaru_pulse.spice.run_deck` reads `$ROOT` as its `root` argument and refuses a missing include in the same way, and a file without `pulse_stop` makes ngspice fail the run. The deck keeps a 1 ps maximum step over the whole window.
+
+The stop time is in's 50 % crossing (225 ps) plus the latest predicted fall of out at vctrl = 1.2 V over the corners of the limits file, from `model.trace` with the wiring estimate, plus a 0.5 ns tail for out's fall from half its peak to rest. Each corner's fall is first widened by the model's error bound at that corner and by three times the FWHM's sigma over mean from the model's mismatch term at vctrl = 1.2 V. The error bound is taken from `data/model_error.json` when that file exists, as `{"written_by": ..., "fwhm_error_pct": {corner: percent}}`, with the worst recorded error at any corner that it does not list. While no such file exists the bound is the fwhm_prediction row's 25 %. The stop time is rounded up to 10 ps. in stays high for 1 us, so that in's falling edge never ends a long pulse inside the window.
+
+The deck also prints `rest1_mv`, the output at the end of the vctrl = 1.2 V transient, which shows that the pulse has ended inside the window.
+
+| Sizing | Window | Simulated fall of out at 1.2 V | Run |
+|---|---|---|---|
+| tool sizing (three delay stages, one buffer stage) | 4.68 ns | 4.05 ns at ss_85_1v08, the latest of 19 corners, and rest1_mv within 0.23 mV of 0 in all 49 runs with the 30 samples | `signoff run signoff/pulsegen.toml -j 3`, extracted |
+| `tests/cases/slow_line.json` | 13.2 ns | 8.49 ns, fwhm1 7416 ps, rest1_mv 0 | `tests/test_window.py`, rendered netlist at ss_m40_1v08 |
+| `tests/cases/wide_cell.json` | 15.91 ns | 10.68 ns | `tests/test_window.py`, rendered netlist at ss_m40_1v08 |
+
+The tool sizing's pulse ran past the former fixed 4 ns window at ss_85_1v08. Before the delay cell was characterised over its sizes, the model read the one characterised cell for every sizing, gave wide_cell a 5.88 ns window and cut its pulse; with the cell's tables its window is 15.91 ns. The window is only as long as the model and its recorded error make it.
+
