@@ -267,7 +267,7 @@ def pulse(sizing, corners, vctrl, wiring=None):
     fwhm = np.where(live, np.maximum(fall - rise, 0.0), 0.0)
     return {"fwhm": fwhm, "peak": peak, "rise": rise, "fall": fall, "gate_peak": gate_peak,
             "step": edge["trail_step"] - edge["lead_step"], "line": time, "nodes": nodes, "pairs": pairs,
-            "arcs": arcs, "beyond": np.max(ranges, axis=0)}
+            "arcs": arcs, "beyond": np.max(ranges, axis=0), "reach": np.min([_reach(pair) for pair in pairs], axis=0)}
 
 
 def _plain(value):

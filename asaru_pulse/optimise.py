@@ -35,6 +35,11 @@ TABLE_RANGE = "table_range"
 # the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen
 CELL_RATIO = "cell_ratio"
 CELL_RATIO_MIN = 1.0 / 0.42
+# the pseudo-row that keeps every node of the NAND and the buffer within 3 % of the supply at its peak: the
+# model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV where it read
+# 130 mV), and every sizing that validation holds within its bounds reaches 97 %
+REACH = "reach"
+REACH_MIN = 0.97
 # figures whose margin holds the model's recorded error and the spread that mismatch adds
 WIDTH_FIGURES = ("pulse.fwhm0_ps", "pulse.tuning_ratio")
 
@@ -116,6 +121,7 @@ def predict(sizing, corners, wiring=None):
     values = {name: np.broadcast_to(np.asarray(value, dtype=float), (len(corners),)) for name, value in values.items()}
     values["pulsegen.area_um2"] = np.full(len(corners), box_area(sizing))
     values[TABLE_RANGE] = np.maximum(shapes[0]["beyond"], shapes[1]["beyond"])
+    values[REACH] = np.minimum(shapes[0]["reach"], shapes[1]["reach"])
     spread = model.fwhm_spread(sizing, corners, nodes, shape=shapes[0])
     return values, np.broadcast_to(np.asarray(spread, dtype=float), (len(corners),))
 
@@ -217,8 +223,10 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
         # the model holds only inside its tables, so a stage's load or input slew past the last
         # characterised value counts as a row that fails
         beyond = predicted.pop(TABLE_RANGE)
+        reach = predicted.pop(REACH)
         for index, name in enumerate(names):
             slacks[(TABLE_RANGE, "max", name)] = -float(beyond[index])
+            slacks[(REACH, "min", name)] = float(reach[index]) / REACH_MIN - 1
         cell = candidate["delay"]
         ratio = cell["cap"]["w"] * cell["cap"]["l"] / cell["shunt"]["w"]
         slacks[(CELL_RATIO, "min", "all")] = ratio / CELL_RATIO_MIN - 1

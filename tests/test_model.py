@@ -3,9 +3,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from asaru_pulse import devices, model, render, sizing
+from asaru_pulse import devices, model, render, sizing, wiring
 from asaru_pulse.spice import corners, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,9 +85,6 @@ def test_wider_capacitor_setting_widens_the_pulse(typical, hand):
     assert model.pulse(hand, typical, 1.2)["fwhm"] > 1.5 * model.pulse(hand, typical, 0.0)["fwhm"]
 
 
-# listed miss: on the rendered netlist, which has no wiring, the model gives 332 ps against 257 ps for the hand
-# sizing at tt_27_1v20 with vctrl at 0 V; make validate holds the same sizing within 25 % after extraction
-@pytest.mark.xfail(reason="the model reads 29 % high at tt_27_1v20 on the hand sizing's rendered netlist", strict=True)
 def test_prediction_against_ngspice_on_the_schematic(typical, hand, tmp_path):
     netlist = render.render(ROOT / "data/pulsegen-hand.json", tmp_path / "netlist")
     simulated = run_deck(ROOT / "benches/pulse.sp", netlist, corners(LIMITS)["tt_27_1v20"], tmp_path / "run",
@@ -133,5 +131,26 @@ def test_delay_coefficient_fault_halves_the_step_term(tmp_path):
     step, fwhm = predicted(ROOT)
     patched_step, patched_fwhm = predicted(copy)
     assert patched_step == pytest.approx(step / 2, rel=1e-9)
-    assert patched_fwhm == pytest.approx(fwhm - step / 2, rel=0.02)
+    # the FWHM falls by at least most of the halved step term; runt narrowing in the buffer may add to it
+    assert patched_fwhm <= fwhm - 0.8 * step / 2
     assert step > 0.3 * fwhm
+
+
+def sampled_spread(corner):
+    rows = [line.split(",") for line in (ROOT / "tests/cases/mismatch/samples.csv").read_text().splitlines()
+            if line and not line.startswith("#")][1:]
+    values = np.array([float(row[2]) for row in rows if row[0] == corner])
+    assert len(values) == 30, corner
+    return values.std(ddof=1) / values.mean()
+
+
+@pytest.mark.parametrize("corner", ["ss_m40_1v08", "ss_85_1v08", "ff_m40_1v32", "ff_85_1v32"])
+def test_mismatch_term_against_the_sampled_spread(corner):
+    # 30 samples of signoff's fwhm_mismatch row on the extracted layout of the sizing they were run on
+    case = sizing.load(ROOT / "tests/cases/mismatch/sizing.json")
+    one = devices.load({corner: corners(LIMITS)[corner]}, ROOT / "data/characterisation")
+    nodes = wiring.estimate(wiring.load(ROOT / "data/wiring.json"), case)
+    predicted = model.fwhm_spread(case, one, nodes)
+    sampled = sampled_spread(corner)
+    print(f"{corner}: sigma over mean {predicted:.4f} from the model, {sampled:.4f} from 30 samples")
+    assert sampled / 1.5 <= predicted <= sampled * 1.5

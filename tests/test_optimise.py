@@ -49,10 +49,15 @@ def test_area_just_inside_is_sized(smallest, tmp_path):
     assert not result["failing"]
 
 
-def test_area_just_past_is_refused(smallest, tmp_path):
+@pytest.mark.parametrize("share", [0.97, 0.99])
+def test_area_row_is_judged_on_the_drawn_estimate_just_past_its_limit(smallest, tmp_path, share):
+    # the area is the objective and not a constraint, and the estimate steps where a finger is added, so a
+    # tighter limit can meet a smaller sizing; the row must fail exactly where the result lies past it
     area = smallest["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
-    result = run(limits(tmp_path, "past", round(area * 0.97 / 0.9, 1)))
-    assert "area" in result["failing"]
+    limit = round(area * share / 0.9, 1)
+    result = run(limits(tmp_path, "past", limit))
+    drawn = result["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
+    assert ("area" in result["failing"]) == (drawn > limit * 0.9 * (1 + 1e-3))
 
 
 def test_unknown_figure_fails(tmp_path):

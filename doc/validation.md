@@ -66,26 +66,24 @@ The model's figures come from `model.trace` at the same corner and vctrl, with t
 
 ## Results
 
-`make validate WORKERS=3` ran 80 ngspice runs and gave the following table (`build/validate/report.md`). The model is the adapter over the first model described in "Sizing model and optimiser", which was known to read 25 % to 45 % low.
+`make validate WORKERS=5` on commit 5a67213 with the changes that follow it in the same working tree (the runt bound of the optimiser and the peak record), ran 80 ngspice runs and gave the table below (`build/validate/report.md`). The default sizing is the tool's sizing of the default specification as `make netlist` built it for that run, three delay stages and three buffer stages in 366.5 um2.
 
 | Sizing | Delay stages | Buffer stages | Driver | FWHM error at 0 V | Corner | FWHM error at 1.2 V | Corner | Peak error | Corner |
 |---|---|---|---|---|---|---|---|---|---|
-| default | 3 | 3 | 41.58 um | -32.9 % | ss_m40_1v08 | -39.3 % | ff_m40_1v32 | -12.6 % | ss_m40_1v08, 1.2 V |
-| hand | 3 | 3 | 40 um | -68.4 % | ff_85_1v32 | -47.0 % | ff_m40_1v32 | -51.4 % | ff_85_1v32, 0 V |
-| five_one_large_cell | 5 | 1 | 20 um | -44.9 % | ss_m40_1v08 | -79.2 % | tt_27_1v20 | -9.8 % | ss_m40_1v08, 0 V |
-| five_three_large_driver | 5 | 3 | 150 um | -31.6 % | ff_m40_1v32 | +91.5 % | ss_m40_1v08 | -9.6 % | ss_m40_1v08, 1.2 V |
-| five_three_long_delay | 5 | 3 | 40 um | -24.5 % | ff_m40_1v32 | -38.5 % | ff_m40_1v32 | -12.8 % | ss_m40_1v08, 0 V |
-| three_one_small_driver | 3 | 1 | 4 um | -53.4 % | ff_m40_1v32 | +59.3 % | ss_m40_1v08 | -14.5 % | ff_m40_1v32, 0 V |
-| three_three_large_driver | 3 | 3 | 150 um | -57.9 % | ff_85_1v32 | -82.0 % | ss_m40_1v08 | -15.9 % | ff_85_1v32, 0 V |
-| three_three_small_driver | 3 | 3 | 4 um | -37.0 % | ss_m40_1v08 | +65.5 % | ss_m40_1v08 | -16.1 % | ss_m40_1v08, 1.2 V |
+| default | 3 | 3 | 54.96 um | +7.2 % | ss_85_1v08 | -3.5 % | ss_85_1v08 | -12.5 % | ss_m40_1v08, 1.2 V |
+| hand | 3 | 3 | 40 um | +6.9 % | ss_85_1v08 | -6.9 % | ff_m40_1v32 | -13.8 % | ss_m40_1v08, 1.2 V |
+| five_one_large_cell | 5 | 1 | 20 um | -7.3 % | ff_85_1v32 | -12.2 % | ff_m40_1v32 | -9.9 % | ss_m40_1v08, 0 V |
+| five_three_large_driver | 5 | 3 | 150 um | -7.2 % | ss_m40_1v08 | -12.8 % | ff_m40_1v32 | -11.0 % | ss_m40_1v08, 0 V |
+| five_three_long_delay | 5 | 3 | 40 um | -6.3 % | ff_m40_1v32 | -33.4 % | ff_m40_1v32 | -12.8 % | ss_m40_1v08, 0 V |
+| three_one_small_driver | 3 | 1 | 4 um | -8.5 % | ff_85_1v32 | +14.0 % | ss_m40_1v08 | -9.3 % | ss_m40_1v08, 1.2 V |
+| three_three_large_driver | 3 | 3 | 150 um | -6.9 % | ss_m40_1v08 | -18.7 % | ss_m40_1v08 | -12.7 % | ss_m40_1v08, 0 V |
+| three_three_small_driver | 3 | 3 | 4 um | -2.2 % | ff_m40_1v32 | +7.4 % | ss_m40_1v08 | -16.2 % | ss_m40_1v08, 1.2 V |
 
-Every sizing misses 25 % and is a listed miss. The recorded model error is 81.5 % at tt_27_1v20, 91.5 % at ss_m40_1v08, 81.0 % at ss_85_1v08, 81.1 % at ff_m40_1v32 and 79.3 % at ff_85_1v32, each set by a sizing whose delay cell the model does not know. On the default sizing at ss_85_1v08 these decks gave 675.26 ps and 2282.8 ps, the figures of `signoff sim signoff/pulsegen.toml pulse --corner ss_85_1v08 --samples 0` on the same layout.
+Every sizing within the optimiser's space is within 25 % at its five corners and both settings. five_three_long_delay stays in the set as a listed miss at 33.4 %. Its delay inverters are at L = 0.6 um, while the stage tables are characterised at L = 0.35 um and the optimiser now holds every L there, so it lies outside the space and its error is kept out of the record. The recorded model error is 11.0 % at tt_27_1v20, 18.7 % at ss_m40_1v08, 12.2 % at ss_85_1v08, 12.8 % at ff_m40_1v32 and 11.0 % at ff_85_1v32, and the model read the peak high by at most 4.1 % (ff_85_1v32).
 
-The node comparison shows three sources of error.
+Earlier runs of the same day show why the optimiser is bounded as it is. Sizings with one buffer stage behind a 42 um to 54 um driver, which the optimiser returned before the runt bound, left the driver's gate at 80 % to 89 % of the supply at vctrl = 0 V, where the model read 95 % to 97 %, and the peak 27 % to 127 % high. A sizing with a 1.94 um shunt behind a 1.8 um capacitor read 37 % high at ss_m40_1v08 with vctrl at 1.2 V, because its last delay node's dwell ended long before the NAND had risen, while the NAND's table holds the dwell for the whole edge. Before the delay cell was characterised over its sizes, every sizing of the set missed 25 %, by 33 % to 92 %.
 
-- The model takes the delay cell's load from the characterised cell (shunt 0.84 um, capacitor 2.5 um x 2.5 um) whatever the sizing holds. At vctrl = 1.2 V it therefore reads high on the smallest cell (d2 at 1187 ps against 580 ps at ss_m40_1v08) and low on the largest (d2 at 1187 ps against 5821 ps).
-- On the sizings with the characterised cell, each buffer stage's edges arrive later in ngspice than in the model, and the lag grows along the chain (on the default sizing at ff_m40_1v32 with vctrl at 1.2 V, 48 ps at b1's leading edge and 322 ps at g's trailing edge).
-- A falling delay node at vctrl = 1.2 V stalls above 20 % of vdd while the capacitor discharges into it through the shunt, so its simulated slew is long (640 ps on d1 of the default sizing at tt_27_1v20, 4.2 ns with the largest cell at ss_m40_1v08). The model's straight ramp has no such tail, and its slews of the delay nodes at vctrl = 0 V are two to three times the simulated ones.
+On the default sizing the largest difference of any node's t50 is 27 ps on d1 at ss_85_1v08 with vctrl at 1.2 V, which is 20 % of that node's arrival time, and the largest in picoseconds is 208 ps, on the fall of g at 2.82 ns in the same run.
 
 ## Cost
 
