@@ -58,7 +58,39 @@ The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Ove
 | fwhm_spread, band_share | stretch rows | sign-off only |
 | fwhm_mismatch | the project's own row, 30 samples at the four extreme corners | sign-off only, held by the mismatch term of the margin |
 
-RESULTS
+## Results on the default specification
+
+`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients and recorded error returned three delay stages and three buffer stages in 322.3 um2. The delay inverters are 0.84 um and 1.61 um, the shunt 1.58 um and the capacitor 1.97 um square, the NAND's nMOS 2.1 um, the buffer's nMOS 0.95 um, 2.46 um and 6.34 um, and the driver 43.56 um. The model predicted a FWHM of 211 ps at ff_m40_1v32 to 539 ps at ss_85_1v08, a tuning ratio of at least 1.89 and a peak of at least 111 mV.
+
+`signoff run signoff/pulsegen.toml -j 5` on its layout gave these figures after extraction, beside those of the former tool sizing (three delay stages and three buffer stages in 328.6 um2, with the characterised delay cell) from the run that closed the previous model.
+
+| Row | Tool sizing | Former tool sizing | Limit |
+|---|---|---|---|
+| fwhm | 231 ps (ff_m40_1v32) to 538 ps | 259 ps to 675 ps (ss_85_1v08) | 150 ps to 700 ps |
+| tuning_ratio | 1.96 (tt_85_1v32) | 2.11 (ss_85_1v32) | at least 1.5 |
+| peak | 120 mV (ss_85_1v08) | 122 mV (ss_85_1v08) | at least 100 mV |
+| energy | 8.16 pJ (ff_85_1v32) | 8.6 pJ (ff_85_1v32) | at most 20 pJ |
+| idle_current | 0.032 uA | 0.027 uA | at most 2 uA |
+| area | 322.3 um2 | 328.6 um2 | at most 6000 um2 |
+| fwhm_prediction | 4.2 % to 12.0 % (ss_m40_1v08) | 26 % to 43 % (ss_m40_1v32) | at most 25 % |
+| fwhm_mismatch, 30 samples at each of the four extreme corners | 223 ps (ff_m40_1v32) to 597 ps | not run | 150 ps to 700 ps on every sample |
+| fwhm_spread | 0.029 | 0.038 | at most 0.10 (stretch) |
+| band_share | 0.33 to 0.84 | 0.44 to 0.88 | stretch |
+
+The widest FWHM now lies 23 % inside its limit, where the former sizing's lay 4 % inside it. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at 37 % to 71 % at every corner.
+
+The mismatch term gives this sizing a sigma over mean of 0.041, 0.030, 0.022 and 0.020 at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, against 0.044, 0.034, 0.024 and 0.025 from the 30 samples of the same run's fwhm_mismatch row (`tests/test_model.py`, with the samples in `tests/cases/mismatch/`).
+
+## Sizing run
+
+`python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, held to one core with `taskset -c 7` while other work ran on the machine's other cores:
+
+| Version | Model evaluations | Wall time on one core |
+|---|---|---|
+| before the stage tables (commit 8a15f9d), a loop over the corners | 291 | 33.4 s |
+| now, NumPy over the corners | 399 | 19.7 s |
+
+An evaluation fell from 115 ms to 44 ms, but the new model reads five dimensional tables and the search has one more free size, so the run is not yet under 10 s. Reading and arranging the tables takes about 2.3 s of it.
 
 ## Wiring estimate
 
@@ -102,7 +134,7 @@ The deck also prints `rest1_mv`, the output at the end of the vctrl = 1.2 V tran
 
 | Sizing | Window | Simulated fall of out at 1.2 V | Run |
 |---|---|---|---|
-| tool sizing (three delay stages, one buffer stage) | 4.68 ns | 4.05 ns at ss_85_1v08, the latest of 19 corners, and rest1_mv within 0.23 mV of 0 in all 49 runs with the 30 samples | `signoff run signoff/pulsegen.toml -j 3`, extracted |
+| tool sizing (three delay stages, three buffer stages, 322.3 um2) | 3.77 ns | 2.90 ns, the latest of 169 runs (19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners), and rest1_mv within 0.2 mV of 0 in every run | `signoff run signoff/pulsegen.toml -j 5`, extracted |
 | `tests/cases/slow_line.json` | 13.2 ns | 8.49 ns, fwhm1 7416 ps, rest1_mv 0 | `tests/test_window.py`, rendered netlist at ss_m40_1v08 |
 | `tests/cases/wide_cell.json` | 15.91 ns | 10.68 ns | `tests/test_window.py`, rendered netlist at ss_m40_1v08 |
 
