@@ -12,8 +12,9 @@ vin in 0 pulse(0 {vdd} 200p 50p 50p 1u 2u)
 .include $ROOT/build/pulsegen/pulse_window.spice
 
 .control
-* a 1 ps maximum step over the whole window, which holds one pulse
-tran 1p $&pulse_stop 0 1p
+* a 5 ps maximum step over the whole window, which holds one pulse; at ss_85_1v08 on the extracted
+* tool sizing it gave the FWHM, peak and band share of a 1 ps step within 0.3 % at a quarter of the cost
+tran 1p $&pulse_stop 0 5p
 meas tran peak_lo max v(out) from=150p
 let half = peak_lo / 2
 meas tran rise_lo when v(out)=half rise=1
@@ -25,7 +26,7 @@ set peak0 = "$&peak_mv_lo"
 wrdata pulse_out.txt v(out)
 
 alter vcontrol dc = 1.2
-tran 1p $&pulse_stop 0 1p
+tran 1p $&pulse_stop 0 5p
 meas tran peak_hi max v(out) from=150p
 let half = peak_hi / 2
 meas tran rise_hi when v(out)=half rise=1

@@ -1,23 +1,16 @@
 # CI budget
 
-CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The figures below were measured on this project's build machine with every run held to two of its cores by `taskset -c 6,7` (`taskset -c 4,5` for the CI run), on the hand sizing of `data/pulsegen-hand.json` for the three benches and the first `signoff run` row. The `make`, spec and faults, `make test` and `.ci/run` rows are from the CI run on the tool's sizing that `make` now builds. A bench's cost is the whole `signoff sim signoff/pulsegen.toml BENCH` on the extracted netlist, over the 19 corners and, where a row asks for it, 30 mismatch samples.
+CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The rows below were measured with every run held to two of the build machine's cores by `taskset -c 6,7`, while other work ran on its other cores. A bench's cost is its part of `signoff run signoff/pulsegen.toml` on the extracted netlist, over the 19 corners and, where a row asks for it, the mismatch samples.
 
 | Step | Runs | Wall time on 2 cores | CPU time |
 |---|---|---|---|
-| pulse bench | 19 corners and 30 samples, two 4 ns transients each | 93 s | 176 s |
-| energy bench | 19 corners, two 1 us transients each | 53 s | 96 s |
-| idle bench | 19 corners, four operating points each | 2 s | 2 s |
-| `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction, the three benches and two faults | 230 s | 371 s |
-| `make` | size (291 model evaluations), render and lay out | about 21 s, of which size 20 s | |
-| spec and faults of `signoff run signoff/pulsegen.toml` | the three benches with the post script, and five faults | 246 s and 306 s | |
-| `signoff run signoff/edram.toml` | lock only, nothing built yet | under 1 s | |
-| `make characterise-check WORKERS=2` | tt_27_1v20, 11 decks, compared with the committed tables | 39 s | 65 s |
-| `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 81 s | |
-| `make validate-short WORKERS=2` | the default sizing and three_one_small_driver laid out, extracted and run at tt_27_1v20 and ss_85_1v08, 8 runs | 76 s | 139 s |
-| `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 681 s | 1078 s |
+| `.ci/run` on a fresh clone of 35020bb with an empty HOME | install, build, typical characterisation, tests, short validation, both sign-off runs | 2827 s | |
+| spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 1 ps maximum step), the energy and idle benches | 1610 s | |
+| faults of the same run | five faults, each with its own build and the rows it names | 558 s | |
+| `make test` in that run | pytest, with the second methods of the characterisation at tt_27_1v20 | 316 s | |
+| `make characterise-check WORKERS=2` | tt_27_1v20, 24 decks in two phases, compared with the committed tables | 207 s | 397 s |
+| `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
 
-No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over its window, which was 4 ns when the costs above were measured and now follows the sizing (4.68 ns for the tool sizing that `make` builds, whose cost has not been measured again), and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
+The pulse bench held a 1 ps maximum step in that run. It now holds 5 ps, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. That has not been measured in a whole run yet. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
-`make characterise WORKERS=5`, all 19 corners (209 decks), took 4 min 30 s on five cores. It is not part of CI.
-
-The `make validate-short` row was measured with two workers and without `taskset`, and the `.ci/run` row predates it. `make validate WORKERS=3`, eight sizings at five corners (80 runs), took 18 min 58 s and 52 min of CPU time. It is not part of CI.
+Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes.

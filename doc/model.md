@@ -43,7 +43,7 @@ The free sizes are the delay-line nMOS width, the shunt width, the side of the s
 | first buffer nMOS | 0.42 um to 6 um |
 | driver | 4 um to 200 um |
 
-Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. A further constraint at every corner keeps each stage's load and input slew within its stage table, since the model is not held outside it. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins, and a specification that no pair holds names its failing rows and exits with 1.
+Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. The peak row's margin is at least the share by which validation recorded the model reading the peak high at that corner. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins, and a specification that no pair holds names its failing rows and exits with 1.
 
 The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %.
 
@@ -126,7 +126,7 @@ The terms of the route were written from the layout generator and then compared 
 
 ## Pulse bench window
 
-The pulse bench runs each transient to a stop time that `python3 -m asaru_pulse window` writes for the built sizing to `build/pulsegen/pulse_window.spice`, as `.csparam pulse_stop`, and the deck reads it through `.include $ROOT/build/pulsegen/pulse_window.spice` (R14). `make netlist` remakes the file whenever the sizing, the limits file, the tables, the wiring coefficients, the recorded model error or the tool changes, so every fault build that remakes the netlist remakes the window too. signoff inlines the included file into each run's deck, which was seen in `signoff run` and in `signoff sim` with and without `--schematic`, and `signoff sim --schematic` stopped with an error when the file was missing. `asaru_pulse.spice.run_deck` reads `$ROOT` as its `root` argument and refuses a missing include in the same way, and a file without `pulse_stop` makes ngspice fail the run. The deck keeps a 1 ps maximum step over the whole window.
+The pulse bench runs each transient to a stop time that `python3 -m asaru_pulse window` writes for the built sizing to `build/pulsegen/pulse_window.spice`, as `.csparam pulse_stop`, and the deck reads it through `.include $ROOT/build/pulsegen/pulse_window.spice` (R14). `make netlist` remakes the file whenever the sizing, the limits file, the tables, the wiring coefficients, the recorded model error or the tool changes, so every fault build that remakes the netlist remakes the window too. signoff inlines the included file into each run's deck, which was seen in `signoff run` and in `signoff sim` with and without `--schematic`, and `signoff sim --schematic` stopped with an error when the file was missing. `asaru_pulse.spice.run_deck` reads `$ROOT` as its `root` argument and refuses a missing include in the same way, and a file without `pulse_stop` makes ngspice fail the run. The deck holds a 5 ps maximum step over the whole window.
 
 The stop time is in's 50 % crossing (225 ps) plus the latest predicted fall of out at vctrl = 1.2 V over the corners of the limits file, from `model.trace` with the wiring estimate, plus a 0.5 ns tail for out's fall from half its peak to rest. Each corner's fall is first widened by the model's error bound at that corner and by three times the FWHM's sigma over mean from the model's mismatch term at vctrl = 1.2 V. The error bound is taken from `data/model_error.json` when that file exists, as `{"written_by": ..., "fwhm_error_pct": {corner: percent}}`, with the worst recorded error at any corner that it does not list. While no such file exists the bound is the fwhm_prediction row's 25 %. The stop time is rounded up to 10 ps. in stays high for 1 us, so that in's falling edge never ends a long pulse inside the window.
 
