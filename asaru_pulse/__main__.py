@@ -13,8 +13,9 @@ def main(argv=None):
     render_parser.add_argument("sizing", help="sizing JSON, such as build/pulsegen/sizing.json")
     render_parser.add_argument("--out", default="build/pulsegen", help="output folder")
 
-    characterise_parser = commands.add_parser("characterise", help="characterise the devices, the driver and the "
-                                              "delay cell at the corners of a limits file")
+    characterise_parser = commands.add_parser("characterise", help="characterise the devices of the block that a "
+                                              "limits file specifies (the pulse generator's devices, driver and delay "
+                                              "cell, or the gain cell) at its corners")
     characterise_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
     characterise_parser.add_argument("--corners", nargs="+", metavar="NAME",
                                      help="corners of the limits file to run (default: all)")
@@ -26,10 +27,12 @@ def main(argv=None):
 
     size_parser = commands.add_parser("size", help="smallest-area sizing that holds every binding row")
     size_parser.add_argument("limits", help="limits file, such as signoff/pulsegen.limits.toml")
-    size_parser.add_argument("--out", default="build/pulsegen/sizing.json", help="sizing JSON to write")
+    size_parser.add_argument("--out", help="sizing JSON to write (default build/pulsegen/sizing.json, or "
+                             "build/gaincell/sizing.json for a gain-cell limits file)")
     size_parser.add_argument("--margin", type=float, default=None,
-                             help="design margin on every bound, as a fraction (default 0.10); the FWHM rows "
-                             "take at least the model's recorded error, and a margin below it is refused")
+                             help="design margin on every bound, as a fraction (default 0.10, and 0.25 on the gain "
+                             "cell's retention); the FWHM rows take at least the model's recorded error, and a margin "
+                             "below it is refused")
     size_parser.add_argument("--error", default="data/model_error.json",
                              help="the model's FWHM error recorded by make validate, or none")
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
@@ -94,9 +97,12 @@ def main(argv=None):
             from .render import render
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "characterise":
+            from .blocks import block
             from .characterise import CharacterisationError, characterise, command_line
             given = sys.argv[1:] if argv is None else list(argv)
             names = [name for word in arguments.corners or [] for name in word.split(",") if name]
+            if block(arguments.limits) == "gaincell":
+                from .gaincell.characterise import characterise
             try:
                 written = characterise(arguments.limits, names, arguments.workers, arguments.out, arguments.compare,
                                        command=command_line(given[1:]))
@@ -106,6 +112,9 @@ def main(argv=None):
             for path in written:
                 print(path)
         elif arguments.command == "size":
+            from .blocks import block
+            if block(arguments.limits) == "gaincell":
+                return size_gaincell(arguments)
             from . import optimise
             from .wiring import load as load_wiring
             try:
@@ -123,7 +132,7 @@ def main(argv=None):
                 print(f"asaru_pulse: no sizing holds {', '.join(result['failing'])} with a margin of {margin:g}; "
                       "these rows bind", file=sys.stderr)
                 return 1
-            print(optimise.write(result, arguments.out))
+            print(optimise.write(result, arguments.out or "build/pulsegen/sizing.json"))
         elif arguments.command == "wiring":
             from . import wiring
             given = sys.argv[1:] if argv is None else list(argv)
@@ -175,6 +184,23 @@ def main(argv=None):
     except SizingError as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def size_gaincell(arguments):
+    from .characterise import CharacterisationError
+    from .gaincell import optimise
+    try:
+        result = optimise.size(arguments.limits, arguments.tables, arguments.margin)
+    except CharacterisationError as error:
+        print(f"asaru_pulse: {error}", file=sys.stderr)
+        return 1
+    print(optimise.table(result))
+    if result["failing"]:
+        print(f"asaru_pulse: no gain cell holds {', '.join(result['failing'])} with a margin of "
+              f"{result['margin']:g}; these rows bind", file=sys.stderr)
+        return 1
+    print(optimise.write(result, arguments.out or "build/gaincell/sizing.json"))
     return 0
 
 

@@ -665,12 +665,12 @@ def plan(corners, hand):
 
 # tables
 
-def write_tables(rows, corners, out, command):
+def write_tables(rows, corners, out, command, tables=TABLES):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     order = {corner["name"]: index for index, corner in enumerate(corners)}
     written = []
-    for table, columns in TABLES.items():
+    for table, columns in tables.items():
         selected = sorted((item for name, item in rows if name == table), key=lambda item: order[item["corner"]])
         path = out / f"{table}.csv"
         with path.open("w", newline="") as handle:
@@ -688,14 +688,14 @@ def keyed(items, table):
     return {tuple(item[column] for column in columns): float(item["value"]) for item in items}
 
 
-def read_table(path, table):
+def read_table(path, table, tables=TABLES):
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     except OSError as error:
         raise CharacterisationError(f"{path}: {error.strerror}") from error
     reader = csv.reader(lines)
-    columns = TABLES[table]
+    columns = tables[table]
     fieldnames = next(reader, None)
     if fieldnames != columns:
         raise CharacterisationError(f"{path}: columns {fieldnames} are not those of {table}")
@@ -717,12 +717,12 @@ def read_table(path, table):
     return rows
 
 
-def compare(out, reference, corner_names, tolerance=TOLERANCE):
+def compare(out, reference, corner_names, tolerance=TOLERANCE, tables=TABLES):
     """Rows at the given corners that one side lacks or that differ by more than the tolerance."""
     problems = []
-    for table in TABLES:
-        new = read_table(Path(out) / f"{table}.csv", table)
-        old = {key: value for key, value in read_table(Path(reference) / f"{table}.csv", table).items()
+    for table in tables:
+        new = read_table(Path(out) / f"{table}.csv", table, tables)
+        old = {key: value for key, value in read_table(Path(reference) / f"{table}.csv", table, tables).items()
                if key[0] in corner_names}
         for key in sorted(old.keys() - new.keys()):
             problems.append(f"{table}: missing from the new table: {' '.join(key)}")
