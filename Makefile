@@ -3,6 +3,8 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING ?=
 LIMITS := signoff/pulsegen.limits.toml
+GAINCELL_LIMITS := signoff/edram.limits.toml
+GAINCELL_TABLES := $(wildcard data/characterisation/gaincell_*.csv)
 TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
 SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/templates/*)
@@ -12,7 +14,7 @@ WIRING_CASES := $(addprefix tests/cases/area/,five_stages.json wide_driver.json 
 MODEL_ERROR := $(wildcard data/model_error.json)
 
 .PHONY: all netlist layout test signoff clean characterise characterise-check wiring wiring-cases validate \
-	validate-short
+	validate-short characterise-gaincell characterise-gaincell-check gaincell
 
 all: netlist layout
 
@@ -46,6 +48,20 @@ characterise:
 
 characterise-check:
 	$(TOOL) characterise --corners tt_27_1v20 --workers $(WORKERS) --out build/characterisation --compare data/characterisation
+
+# the gain cell's tables, at every corner of its limits file
+characterise-gaincell:
+	$(TOOL) characterise --limits $(GAINCELL_LIMITS) --workers $(WORKERS)
+
+characterise-gaincell-check:
+	$(TOOL) characterise --limits $(GAINCELL_LIMITS) --corners tt_27_1v20 --workers $(WORKERS) \
+		--out build/characterisation-gaincell --compare data/characterisation
+
+gaincell: build/gaincell/sizing.json
+
+build/gaincell/sizing.json: $(GAINCELL_LIMITS) $(GAINCELL_TABLES) $(SOURCES) $(wildcard asaru_pulse/gaincell/*.py)
+	mkdir -p $(@D)
+	$(TOOL) size $(GAINCELL_LIMITS) --out $@
 
 # refreshes the model's wiring estimate from the layout just built
 wiring: all

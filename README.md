@@ -2,7 +2,7 @@
 
 asaru-pulse sizes the front end of a battery-free UWB vital-sign tag on SKY130. It takes a pulse specification and returns the smallest-area sizing on nfet_01v8_lvt and pfet_01v8_lvt at the 1.2 V rail of the tag's LDO. The sizing drives a rendered SPICE netlist and a Magic layout, and each block is signed off against its locked limits file in `signoff/`.
 
-The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block, a gain-cell eDRAM frame buffer, is not built yet.
+The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block is a gain-cell eDRAM frame buffer. Its 2T cell is characterised and sized by the tool, as `doc/gaincell.md` describes, and its array is not built yet.
 
 ## Set-up
 
@@ -31,6 +31,8 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | wiring | `make wiring` | `data/wiring.json`, the capacitance per micron of route of each kind of node, from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 | validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
+| characterise the gain cell | `make characterise-gaincell` (never part of `make`) | `data/characterisation/gaincell_*.csv` |
+| size the gain cell | `python3 -m asaru_pulse size signoff/edram.limits.toml`, or `make gaincell` | `build/gaincell/sizing.json` and a table on the terminal |
 
 `make` runs size, render, window and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, and the model's validation against ngspice in `doc/validation.md`.
 

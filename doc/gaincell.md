@@ -1,0 +1,221 @@
+# Gain cell
+
+The cell stores a bit on the gate of its read device, an nfet_01v8_lvt, at the storage node sn. Its write device, a pfet_01v8_hvt in an n-well at vdd, connects sn to the write bit line wbl while the write word line wwl is low. The read device's source is the read word line rwl, which rests at vdd and falls to read, so the read bit line rbl, precharged to vdd, falls only when sn holds a one. An nfet_01v8_lvt MOS capacitor from sn to vss keeps the one that the rising wwl pushes above vdd within 50 mV of it.
+
+The cell is driven below ground on wwl during a write and pulled only down to a raised level on rwl during a read. The first brings a written zero below the read device's threshold, and the second keeps that zero off while the row is read.
+
+The sizes and every figure below come from `python3 -m asaru_pulse size signoff/edram.limits.toml`, which writes `build/gaincell/sizing.json` from the committed tables of `make characterise-gaincell`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| wwl | input | write word line: vdd in hold, vwl during a write |
+| wbl | input | write bit line: the value to write, 0 V or vdd |
+| rwl | input | read word line: vdd in hold, vrl during a read |
+| rbl | output | read bit line, precharged to vdd by the array and pulled down by a stored one |
+| vdd | supply | 1.2 V, and the write device's n-well |
+| vss | supply | ground, the body of the read device and the capacitor's source, drain and body |
+| vwl | supply | -0.5 V, the write word line's low level, driven onto wwl by the row driver |
+| vrl | supply | 0.3 V, the read word line's low level, driven onto rwl by the row driver |
+
+vwl and vrl are ports of the array. They reach the cell through wwl and rwl, so the cell itself has no terminal for them.
+
+## Sizes
+
+| Device | Model | W | L |
+|---|---|---|---|
+| write | sky130_fd_pr__pfet_01v8_hvt | 0.42 um | 0.35 um |
+| read | sky130_fd_pr__nfet_01v8_lvt | 0.84 um | 0.35 um |
+| storage capacitor | sky130_fd_pr__nfet_01v8_lvt, gate on sn | 1.25 um | 1.25 um |
+
+The estimated bounding box is 5.59 um by 3.17 um, 17.72 um2.
+
+## Levels and timing
+
+| Quantity | Value |
+|---|---|
+| wwl low level, vwl | -0.5 V |
+| rwl low level, vrl | 0.3 V |
+| write time, wwl at vwl | 100 ns |
+| earliest time after rwl falls at which q is valid | 50 ns |
+| latest time after rwl falls at which q is valid | 8 us |
+| sense inverter trip | between 0.55 vdd and 0.70 vdd |
+| highest stored one | vdd + 50 mV |
+| gate-to-well voltage of the write device, at vdd = 1.32 V | 1.82 V |
+| rating of the write device's gate and drain voltages | 1.95 V |
+
+The rating is that of the SkyWater SKY130 PDK documentation, "Device Details", section "1.8V high-VT PMOS FET", under "Operating Voltages where SPICE models are valid": VDS and VGS from 0 V to -1.95 V, and VBS from -0.1 V to 1.95 V. The documentation search of the `docs` corpus did not return that page, and the section was found by its heading in the kit's documentation sources.
+
+`asaru_pulse.gaincell.scheme.gate_to_well` holds vdd less vwl at the corner of highest vdd within the rating. The characterisation and the sizing call it and stop when it fails. Its tests cover a case at the rating, one 1 mV past it, the corners in both orders, and a missing or unreadable vdd or level.
+
+## Write and hold
+
+With wwl at 0 V a written zero stays between 0.82 V and 0.99 V over the corners (design review, R3), because |Vth| of pfet_01v8_hvt is near 1 V. Driving wwl to vwl = -0.5 V for 100 ns brings it to 0.25 V to 0.55 V. A lower vwl would lower the zero further, but vwl = -0.63 V already puts 1.95 V from gate to well at vdd = 1.32 V, and -0.5 V keeps 0.13 V of that rating in hand.
+
+The rising wwl pushes a stored one above vdd through the write device's gate overlap. With both devices at 0.42 um by 0.35 um and no capacitor, the one reaches 1.54 V at tt_27_1v20 and 1.66 V at ff_m40_1v32, beyond the 0.1 V that the models allow the source above the well. The next write of a zero then puts that level less vwl (2.2 V) from gate to source, and the falling rwl of a read pulls the one down by 0.4 V to 0.5 V through the read device's gate. The sizing therefore holds every stored one within vdd + 50 mV and within vwl + 1.95 V, and the capacitor is sized for that. Retention alone would need no capacitor, since the same cell without one holds a zero for 197 us at ff_85_1v32.
+
+In hold, wwl is at vdd and wbl may rest at either level. A stored zero then sees wbl at vdd and a stored one sees wbl at 0 V, the worse case for each.
+
+Stored levels of the sized cell, in hold 50 ns after wwl has risen and the bit line has turned to the opposite level, and during a read 50 ns after rwl has fallen to vrl (rbl held at vdd):
+
+| Corner | Zero, hold | Zero, read | One, hold | One, read |
+|---|---|---|---|---|
+| tt_27_1v20 | 0.408 V | 0.387 V | 1.240 V | 1.186 V |
+| tt_m40_1v08 | 0.512 V | 0.495 V | 1.112 V | 1.074 V |
+| tt_m40_1v20 | 0.531 V | 0.513 V | 1.236 V | 1.186 V |
+| tt_m40_1v32 | 0.550 V | 0.530 V | 1.360 V | 1.299 V |
+| tt_85_1v08 | 0.292 V | 0.270 V | 1.120 V | 1.073 V |
+| tt_85_1v20 | 0.312 V | 0.288 V | 1.244 V | 1.185 V |
+| tt_85_1v32 | 0.331 V | 0.305 V | 1.369 V | 1.298 V |
+| ss_m40_1v08 | 0.514 V | 0.497 V | 1.110 V | 1.075 V |
+| ss_m40_1v20 | 0.532 V | 0.514 V | 1.235 V | 1.188 V |
+| ss_m40_1v32 | 0.550 V | 0.529 V | 1.359 V | 1.301 V |
+| ss_85_1v08 | 0.315 V | 0.294 V | 1.118 V | 1.074 V |
+| ss_85_1v20 | 0.334 V | 0.310 V | 1.243 V | 1.187 V |
+| ss_85_1v32 | 0.352 V | 0.326 V | 1.367 V | 1.300 V |
+| ff_m40_1v08 | 0.474 V | 0.457 V | 1.113 V | 1.072 V |
+| ff_m40_1v20 | 0.493 V | 0.474 V | 1.237 V | 1.184 V |
+| ff_m40_1v32 | 0.512 V | 0.491 V | 1.362 V | 1.297 V |
+| ff_85_1v08 | 0.246 V | 0.223 V | 1.121 V | 1.071 V |
+| ff_85_1v20 | 0.266 V | 0.240 V | 1.245 V | 1.184 V |
+| ff_85_1v32 | 0.285 V | 0.257 V | 1.370 V | 1.296 V |
+
+At ss_m40_1v08 the pattern bench is to print a zero of 0.514 V, a one of 1.110 V and the write time of 100 ns.
+
+## Read
+
+A read pulls rwl from vdd to vrl = 0.3 V. A stored zero then holds its read device's gate between 0.08 V below and 0.23 V above its source, and the zero's read current is 1.1 pA to 4.3 pA over the corners, mostly the conduction of the drain junction. With rwl pulled to 0 V, the same zeros would draw 1.1 nA to 40 nA (the current table at a gate 0.3 V higher), which takes a bit line of about 13 fF below 0.70 vdd within 0.12 us to 3.8 us, inside the read window at every corner. A write word line below ground alone is therefore not enough. The two together leave a margin at every corner, so the cell needs no read-select device.
+
+The raised level costs the one some of its drive. The one's read current at its read level is 5 uA at ss_m40_1v08 and 55 uA at ff_85_1v32, and a fresh one takes its bit line below the sense band within 0.9 ns.
+
+### Sense trip against the all-ones column
+
+The column is taken as eight read devices of the sized cell on a bit line of 8 fF beyond their own drains (wiring, precharge device and sense inverter). When every cell of a column holds a one, the unselected read devices, whose sources rest at vdd, turn on as the bit line falls and clamp it (second review of the plan, case 1). The column is characterised with its unselected ones at vdd + 50 mV, the highest that a sized cell holds, so the clamp below is the highest that the array can see.
+
+The sense inverter's trip must lie at each corner between the band's low edge, 0.55 vdd, and its high edge, 0.70 vdd. The low edge is above the clamp by at least 85 mV (at ff_85_1v32). The trips of the table below are the stored levels at which a read fails with a sense trip at the band's edges and q sampled at the read window's edges: a one below its trip leaves the bit line above 0.55 vdd 50 ns after rwl falls, with the other seven cells holding ones, and a zero above its trip takes the bit line below 0.70 vdd within 8 us, with the other seven holding zeros. The trips are given in hold terms, raised by the difference between the hold and read levels of the table above.
+
+| Corner | Band low edge | All-ones clamp | Band high edge | Fresh one below the low edge | One's trip | Zero's trip |
+|---|---|---|---|---|---|---|
+| tt_27_1v20 | 0.660 V | 0.528 V | 0.840 V | 0.40 ns | 0.989 V | 0.634 V |
+| tt_m40_1v08 | 0.594 V | 0.434 V | 0.756 V | 0.62 ns | 0.925 V | 0.724 V |
+| tt_m40_1v20 | 0.660 V | 0.497 V | 0.840 V | 0.38 ns | 0.963 V | 0.727 V |
+| tt_m40_1v32 | 0.726 V | 0.567 V | 0.924 V | 0.30 ns | 1.029 V | 0.730 V |
+| tt_85_1v08 | 0.594 V | 0.485 V | 0.756 V | 0.59 ns | 0.946 V | 0.549 V |
+| tt_85_1v20 | 0.660 V | 0.551 V | 0.840 V | 0.41 ns | 1.018 V | 0.554 V |
+| tt_85_1v32 | 0.726 V | 0.622 V | 0.924 V | 0.34 ns | 1.104 V | 0.558 V |
+| ss_m40_1v08 | 0.594 V | 0.419 V | 0.756 V | 0.89 ns | 0.952 V | 0.758 V |
+| ss_m40_1v20 | 0.660 V | 0.479 V | 0.840 V | 0.43 ns | 0.969 V | 0.762 V |
+| ss_m40_1v32 | 0.726 V | 0.548 V | 0.924 V | 0.33 ns | 1.019 V | 0.766 V |
+| ss_85_1v08 | 0.594 V | 0.470 V | 0.756 V | 0.69 ns | 0.937 V | 0.584 V |
+| ss_85_1v20 | 0.660 V | 0.534 V | 0.840 V | 0.47 ns | 1.003 V | 0.589 V |
+| ss_85_1v32 | 0.726 V | 0.604 V | 0.924 V | 0.38 ns | 1.079 V | 0.594 V |
+| ff_m40_1v08 | 0.594 V | 0.449 V | 0.756 V | 0.49 ns | 0.904 V | 0.692 V |
+| ff_m40_1v20 | 0.660 V | 0.514 V | 0.840 V | 0.33 ns | 0.970 V | 0.696 V |
+| ff_m40_1v32 | 0.726 V | 0.586 V | 0.924 V | 0.28 ns | 1.043 V | 0.699 V |
+| ff_85_1v08 | 0.594 V | 0.501 V | 0.756 V | 0.49 ns | 0.958 V | 0.513 V |
+| ff_85_1v20 | 0.660 V | 0.569 V | 0.840 V | 0.37 ns | 1.038 V | 0.519 V |
+| ff_85_1v32 | 0.726 V | 0.641 V | 0.924 V | 0.30 ns | 1.137 V | 0.524 V |
+
+On the bare column of the second review, with rwl pulled to 0 V and ones at 1.55 V and 1.65 V, the clamp was 0.64 V at tt_27_1v20 and 0.75 V at ff_85_1v32. With the capacitor holding the ones near vdd the clamp falls to 0.53 V and 0.64 V, although vrl raises it.
+
+### Read window
+
+q is valid from 50 ns to 8 us after rwl falls, at every corner, for every one above its trip and every zero below its trip. The least distance of a fresh level from its trip is 0.18 V for a zero (tt_m40_1v32) and 0.16 V for a one (ss_m40_1v08), and the sizing holds both above 50 mV. The window covers eight bits shifted out of q over 8 us from one selected row (second review, case 2). The pattern bench is to sample q at 50 ns and at 8 us.
+
+## Retention
+
+Retention is the hold time from the stored level to the level's trip. The tool integrates dV/dt = I(V)/C(V) over the storage node's level, for each stored value with wbl at the opposite level:
+
+- I(V) is the write device's hold current into sn, a term per device plus a term per micron of write-device width, each interpolated in the write device's L and in V;
+- C(V) is the sum of the read device's gate capacitance at hold bias (source and drain at vdd), the capacitor's capacitance per um2 and the write device's capacitance at sn, each interpolated in its sizes and in V.
+
+A level is limiting at a corner only where its current keeps one sign from the stored level to the trip. Otherwise it is reported as not limiting, with the level where it settles, and the retention is that of the limiting levels alone.
+
+In these models the term per device is the simulator's minimum conductance across the write device's drain junction (at tt_27_1v20, gmin times vdd less V to 5 % wherever vdd less V is at least 0.2 V). The term per micron is carried at the hot corners by the drawn drain junction, whose area and perimeter the diffusion makes proportional to W, and not by the channel. It keeps its sign with wbl at either level (0.28 pA/um at tt_85_1v20 with wbl at vdd, 0.30 pA/um with wbl at 0 V, at sn = 0.3 V). Both terms pull sn toward vdd. A stored zero is therefore limiting at every corner, and a stored one settles within 5 mV of vdd and is never limiting.
+
+| Corner | Zero | Its trip | C at the zero | Zero's retention | One settles at |
+|---|---|---|---|---|---|
+| tt_27_1v20 | 0.408 V | 0.634 V | 9.2 fF | 3568 us | 1.200 V |
+| tt_m40_1v08 | 0.512 V | 0.724 V | 10.3 fF | 5384 us | 1.080 V |
+| tt_m40_1v20 | 0.531 V | 0.727 V | 10.6 fF | 4018 us | 1.200 V |
+| tt_m40_1v32 | 0.550 V | 0.730 V | 10.9 fF | 3111 us | 1.320 V |
+| tt_85_1v08 | 0.292 V | 0.549 V | 8.1 fF | 2609 us | 1.079 V |
+| tt_85_1v20 | 0.312 V | 0.554 V | 8.4 fF | 2232 us | 1.199 V |
+| tt_85_1v32 | 0.331 V | 0.558 V | 8.6 fF | 1923 us | 1.318 V |
+| ss_m40_1v08 | 0.514 V | 0.758 V | 10.0 fF | 6477 us | 1.080 V |
+| ss_m40_1v20 | 0.532 V | 0.762 V | 10.2 fF | 4860 us | 1.200 V |
+| ss_m40_1v32 | 0.550 V | 0.766 V | 10.5 fF | 3809 us | 1.320 V |
+| ss_85_1v08 | 0.315 V | 0.584 V | 8.1 fF | 2830 us | 1.077 V |
+| ss_85_1v20 | 0.334 V | 0.589 V | 8.3 fF | 2429 us | 1.196 V |
+| ss_85_1v32 | 0.352 V | 0.594 V | 8.5 fF | 2104 us | 1.315 V |
+| ff_m40_1v08 | 0.474 V | 0.692 V | 10.1 fF | 5115 us | 1.080 V |
+| ff_m40_1v20 | 0.493 V | 0.696 V | 10.4 fF | 3882 us | 1.200 V |
+| ff_m40_1v32 | 0.512 V | 0.699 V | 10.7 fF | 3043 us | 1.320 V |
+| ff_85_1v08 | 0.246 V | 0.513 V | 7.8 fF | 2512 us | 1.076 V |
+| ff_85_1v20 | 0.266 V | 0.519 V | 8.1 fF | 2177 us | 1.196 V |
+| ff_85_1v32 | 0.285 V | 0.524 V | 8.3 fF | 1900 us | 1.316 V |
+
+The least retention at the nine 85 C corners is 1900 us at ff_85_1v32, 190 times the 10 us of the retention row. The retention bench's transient, which ends at three times the limiting level's prediction, therefore runs to about 6 ms to 20 ms with its 1 us step limit.
+
+`tests/test_gaincell_characterise.py` holds the model against ngspice at tt_85_1v20 on the sized cell: a transient writes a zero, turns wbl to vdd, holds with a 1 us maximum step and stops when sn reaches the trip. It gave 2257 us against 2232 us predicted, an error of 1.1 %. This is the only corner at which the model has been run against ngspice, so the retention_prediction row at the other 18 corners waits for the sign-off bench.
+
+## Sizing
+
+`python3 -m asaru_pulse size` reads the block from the limits file's figures (`retention.*` and `gaincell.*` name the gain cell) and writes `build/gaincell/sizing.json` with the sizes, the levels, the gate-to-well voltage, the bounding box and the predicted figures at every corner. The pulse generator's path is unchanged.
+
+| Row | Treatment |
+|---|---|
+| retention | held at its nine corners with a margin of 25 %, the bound of the prediction row, so that a model within that bound of ngspice meets the row |
+| cell_area | the objective |
+| pattern | judged by sign-off only (the array's pattern bench) |
+| retention_prediction | judged by sign-off only (the model's own error against ngspice) |
+
+The tool also holds, at every corner, the fresh zero at least 50 mV below its trip, the fresh one at least 50 mV above its trip, the stored one at most 50 mV above vdd and the stored one less vwl within 1.95 V. The search runs over write W and read W of 0.42 um, 0.63 um and 0.84 um and write L and read L of 0.35 um, 0.425 um and 0.5 um. At each of these points it first tries a cell without a capacitor and then finds the least capacitor side between 0.6 um and 3 um by bisection, rounded up to 10 nm. The cell of least area is kept. On the committed tables the bound that sets the capacitor is the stored one at ff_85_1v32, 1.370 V against 1.37 V. The read device's width of 0.84 um costs no area, since the capacitor sets the height, and its gate adds enough capacitance to sn to meet that bound with a side of 1.25 um (0.42 um needs 1.29 um).
+
+The search takes about 900 model evaluations and 16 s.
+
+### Area estimate
+
+The bounding box is estimated from the sizes, for a layout generator to follow:
+
+- one row of one-finger devices with vertical gates: the write device inside its n-well at the left, then the read device, then the capacitor if the cell has one;
+- each device is L plus 0.29 um of diffusion on either side, as the kit's generator draws it;
+- the n-well encloses the write device's diffusion by 0.18 um and lies 0.34 um from the read device's diffusion;
+- 0.6 um between the read device and the capacitor, and 0.3 um at each side of the cell, half a gap, since cells abut in the array;
+- height: half of a 0.48 um vss rail below, a 0.13 um poly end cap, the tallest device's W, a 0.39 um gate contact row above the diffusion, two word-line tracks of 0.46 um, and half of a 0.48 um vdd rail.
+
+The layout is a separate task, and the estimate has not been held against a drawn cell.
+
+## Characterisation
+
+`make characterise-gaincell` runs `python3 -m asaru_pulse characterise --limits signoff/edram.limits.toml` through the pool of the device characterisation: one deck per corner and quantity, each in its own folder under `build/runs/gaincell/`, with one ngspice thread, `.option gmin=1e-12`, the kit's `hsa` mode and a stated maximum step. A second phase runs the column decks, which take the first phase's stored zeros. The 19 corners ran in about 20 minutes with 3 workers. `make characterise-gaincell-check` regenerates tt_27_1v20 (34 s with 3 workers) and fails when any row differs from the committed one by more than 1 %.
+
+| Table | Quantity | Method |
+|---|---|---|
+| gaincell_levels | stored level of each value in hold and during a read, over write W 0.42 um and 0.84 um, write L 0.35 um and 0.5 um, read W 0.42 um and 0.84 um, read L 0.35 um and 0.5 um, and capacitor side 0 (none), 0.6, 1.2, 2 and 3 um | transient of one cell per point: the cell holds the opposite value, wwl at vwl for 100 ns, wbl turned to the opposite level 20 ns after wwl rises, sn read 50 ns after that and 50 ns after rwl falls to vrl |
+| gaincell_leakage | hold current into sn at write W 0.42 um and 0.84 um and L 0.35 um and 0.5 um, with its split into a term per device (i_junction) and a term per micron (i_channel), sn from 0 V to vdd + 0.15 V | DC with wwl and the well at vdd and wbl at the opposite level |
+| gaincell_capacitance | capacitance at sn of the read device (source and drain at vdd), of the capacitor (source, drain and body at 0 V) and of the write device (gate and well at vdd, wbl at either level), against the level of sn | admittance at 100 MHz |
+| gaincell_current | read device current with its source at vrl and its drain at vdd, against its gate | DC |
+| gaincell_column | rbl 50 ns after rwl falls against the selected cell's level with the other seven holding ones at vdd + 50 mV, and 8 us after it with them holding zeros at the highest stored zero of the corner; the time a one at vdd + 50 mV takes the bit line below 0.55 vdd, and the clamp | transient of a column of read devices, the stored levels as sources |
+
+Each quantity is compared at one point with a hand calculation or a second simulation in `tests/test_gaincell_characterise.py`:
+
+| Quantity | Table | Second method | Tolerance |
+|---|---|---|---|
+| stored zero less vwl, tt_27_1v20 | 0.904 V | 1.112 V, the write device's threshold at the end of the write; the zero lies below it because the device conducts below threshold for the rest of the write | factor 1.3 |
+| term per device, tt_27_1v20 | | gmin times vdd less V, at every level with vdd less V of at least 0.2 V | 5 % |
+| hold current of a 4 um write device at sn = 0.4 V, tt_85_1v20 | 2.118 pA from the terms per device and per micron | 2.165 pA, a DC run of the 4 um device | 10 % |
+| capacitance of the cell with a 1.2 um capacitor, 0.3 V to 0.8 V, tt_27_1v20 | 469.2 ns at 10 nA | 468.8 ns, a transient charging sn with 10 nA | 10 % |
+| read current at a 1.2 V gate, tt_27_1v20 | 14.35 uA | 3.50 ns to pull 1 pF down by 50 mV, against 3.49 ns by hand | 10 % |
+| zero's trip, tt_27_1v20 | read current of 0.491 nA at the trip | 0.464 nA drains the bit line from vdd to 0.70 vdd in 8 us by hand | factor 2 |
+| retention, tt_85_1v20 | 2232 us | 2257 us, the sized cell's transient | 25 % |
+
+## Open items
+
+- The array, its precharge, sense inverters and row drivers, the pattern bench and the retention bench do not exist yet. The sense inverter must be sized so that its trip lies in the band at every corner.
+- The column is characterised on read devices alone, with 8 fF of bit line beyond their drains. The wiring of the drawn array is not known yet.
+- The read levels were taken with rbl held at vdd. A one that pulls rbl down is coupled a few millivolts lower still through the read device's gate-drain capacitance.
+- The levels are those of the schematic without mismatch. Mismatch of the write device's threshold moves the zero, and of the read device the trips.
+- The bound of 50 mV on the stored one is met with no margin at ff_85_1v32 (1.370 V against 1.37 V), on levels interpolated between characterised capacitor sides of 1.2 um and 2 um.
+- `signoff/edram.toml` has no `[spice]` options yet. Its gmin must be 1e-12, as in the characterisation decks.
