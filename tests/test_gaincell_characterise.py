@@ -1,12 +1,13 @@
 import json
-import math
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from asaru_pulse import characterise as pool
-from asaru_pulse.gaincell import DECKS, characterise as gc, model, optimise, scheme, tables
+from asaru_pulse.gaincell import DECKS, characterise as gc, model, scheme, tables
 from asaru_pulse.spice import corners as read_corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,9 +164,14 @@ def test_zero_trip_against_the_current_that_drains_the_bit_line_in_the_window(lo
 # the sized cell's retention against ngspice
 
 def test_retention_of_the_sized_cell_against_ngspice(tmp_path):
-    result = optimise.size(LIMITS, TABLES, report=lambda *arguments: None)
-    sized = result["sizing"]
-    figures = result["predicted"][HOT]
+    out = tmp_path / "sizing.json"
+    result = subprocess.run(["python3", "-m", "asaru_pulse", "size", str(gc.LIMITS), "--out", str(out)], cwd=ROOT,
+                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": "."})
+    assert result.returncode == 0, result.stderr
+    assert "pattern                not modelled, judged by sign-off only" in result.stdout
+    assert "retention_prediction   not modelled, judged by sign-off only" in result.stdout
+    sized = json.loads(out.read_text())
+    figures = sized["predicted"][HOT]
     assert figures["limiting"] == "zero"
     predicted = figures["zero_retention_us"] * 1e-6
     trip = figures["zero_trip_v"]
@@ -176,10 +182,18 @@ def test_retention_of_the_sized_cell_against_ngspice(tmp_path):
                 max_step="1u", write_model=scheme.WRITE, read_model=scheme.READ,
                 sizing={role: pool.geometry(sized[role]["w"], sized[role]["l"]) if sized[role] else None
                         for role in ("write", "read", "cap")})
-    values = simulate(text, ["retention_s", "stored"], tmp_path, HOT)
+    values = simulate(text, ["retention_s", "stored"], tmp_path / "run", HOT)
     error = abs(predicted - values["retention_s"]) / values["retention_s"] * 100
-    (tmp_path / "sizing.json").write_text(json.dumps(sized))
     print(f"{HOT}: stored zero {figures['zero_v']:.3f} V in the tables, {values['stored']:.3f} V simulated; "
           f"retention to {trip:.3f} V {predicted * 1e6:.1f} us predicted, {values['retention_s'] * 1e6:.1f} us "
           f"simulated, {error:.1f} %")
     assert error <= 25
+
+
+def test_size_without_tables_fails(tmp_path):
+    result = subprocess.run(["python3", "-m", "asaru_pulse", "size", str(gc.LIMITS), "--tables", str(tmp_path),
+                             "--out", str(tmp_path / "sizing.json")], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": "."})
+    assert result.returncode == 1
+    assert "gaincell_levels.csv" in result.stderr
+    assert not (tmp_path / "sizing.json").exists()

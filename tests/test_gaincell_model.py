@@ -170,3 +170,61 @@ def test_rows_judged_by_sign_off_only_are_listed():
 def test_unknown_figure_fails():
     with pytest.raises(SizingError, match="does not know"):
         optimise.read_rows(CASES / "unknown_gaincell.limits.toml")
+
+
+# the sizing's rows and bounds
+
+def figures_at(vdd=1.2, zero=0.4, zero_trip=0.6, one=1.22, one_trip=1.0, retention=100.0):
+    return {"vdd_v": vdd, "zero_v": zero, "zero_trip_v": zero_trip, "one_v": one, "one_trip_v": one_trip,
+            "retention.retention_us": retention}
+
+
+RETENTION = {"name": "retention", "figure": "retention.retention_us", "min": 10, "corners": ["hot"]}
+
+
+@pytest.mark.parametrize("change, key, met", [
+    ({"retention": 12.51}, ("retention", "min", "hot"), True),
+    ({"retention": 12.49}, ("retention", "min", "hot"), False),
+    ({"zero_trip": 0.4501}, ("read_zero", "min", "hot"), True),
+    ({"zero_trip": 0.4499}, ("read_zero", "min", "hot"), False),
+    ({"one_trip": 1.1699}, ("read_one", "min", "hot"), True),
+    ({"one_trip": 1.1701}, ("read_one", "min", "hot"), False),
+    ({"one": 1.2499}, ("one_above_vdd", "max", "hot"), True),
+    ({"one": 1.2501}, ("one_above_vdd", "max", "hot"), False),
+    ({"vdd": 1.0, "one": 1.0 + 0.05, "one_trip": 0.8}, ("gate_to_source", "max", "hot"), True),
+])
+def test_each_bound_of_the_sizing_just_inside_and_just_past(change, key, met):
+    predicted = {"hot": figures_at(**change)}
+    found = optimise.slacks(predicted, [RETENTION], 0.25)
+    assert (found[key] >= 0) == met, found[key]
+
+
+def test_gate_to_source_just_past_the_rating(monkeypatch):
+    monkeypatch.setattr(optimise.scheme, "ONE_ABOVE", 1.0)
+    for one, met in ((1.4499, True), (1.4501, False)):
+        found = optimise.slacks({"hot": figures_at(one=one)}, [RETENTION], 0.25)
+        assert (found[("gate_to_source", "max", "hot")] >= 0) == met
+
+
+@pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
+def test_terminal_table_shows_the_least_retention_in_either_order(order):
+    values = {"cold": 40.0, "hot": 20.0}
+    predicted = {name: {**figures_at(retention=values[name]), "zero_read_v": 0.39, "one_read_v": 1.2,
+                        "zero_c_ff": 8.0, "limiting": "zero", "one_settles_v": 1.2, "gaincell.area_um2": 17.0}
+                 for name in order}
+    row = {**RETENTION, "corners": list(order)}
+    result = {"rows": [row], "predicted": predicted, "objective": None, "skipped": [],
+              "gate_to_well": {"volts": 1.82, "corner": "hot"}}
+    line = optimise.table(result).splitlines()[1]
+    assert line.split()[-2:] == ["20", "hot"]
+
+
+@pytest.mark.parametrize("lengths", [(0.35, 0.5), (0.5, 0.35)])
+def test_sizing_keeps_the_least_area_in_either_order(lengths, monkeypatch):
+    monkeypatch.setattr(optimise, "WRITE_WIDTHS", (0.42,))
+    monkeypatch.setattr(optimise, "WRITE_LENGTHS", (0.35,))
+    monkeypatch.setattr(optimise, "READ_WIDTHS", (0.84,))
+    monkeypatch.setattr(optimise, "READ_LENGTHS", lengths)
+    result = optimise.size(LIMITS, TABLES, report=lambda *arguments: None)
+    assert result["sizing"]["read"]["l"] == 0.35
+    assert not result["failing"]

@@ -1,8 +1,8 @@
 from .. import sizing
 
 # the cell is one row: the write device in its n-well at the left, then the read device, then the storage
-# capacitor if the cell has one, each one finger with its gate vertical and its poly contact above the diffusion; cells abut in the
-# array, so each edge keeps half of a device gap
+# capacitor if the cell has one, each one finger with its gate vertical and its poly contact above the
+# diffusion; cells abut in the array, so each edge keeps half of a device gap
 DIFFUSION_END = sizing.DIFF_EXT
 WELL_ENCLOSURE = 0.18
 WELL_TO_NDIFF = 0.34

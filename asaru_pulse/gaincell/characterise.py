@@ -24,7 +24,7 @@ EDGE = 0.2e-9
 HOLD_AFTER = 50e-9
 READ_AFTER = 50e-9
 
-# SN sweeps in steps of vdd over 48 (leakage, read current) and over 24 (capacitance), past vdd for a one
+# sweeps of sn in steps of vdd over 48 (leakage, read current) and over 24 (capacitance), past vdd for a one
 # that the rising word line pushed above it
 FINE = 48
 COARSE = 24
@@ -56,27 +56,23 @@ def seconds(value):
     return f"{value * 1e9:g}n"
 
 
-def field(value):
-    return pool.field(value)
-
-
 def volts_axis(vdd, count, above=ABOVE_VDD):
     step = vdd / count
     last = vdd + above
     return [round(step * k, 6) for k in range(int(math.floor(last / step + 1e-9)) + 1)]
 
 
-def grid_rows(corner, conditions, quantity, value, unit):
-    return {"corner": corner["name"], **{key: field(word) for key, word in conditions.items()}, "quantity": quantity,
-            "value": f"{value:.6g}", "unit": unit}
+def level_row(corner, conditions, quantity, value):
+    return {"corner": corner["name"], **{key: pool.field(word) for key, word in conditions.items()},
+            "quantity": quantity, "value": f"{value:.6g}", "unit": "V"}
 
 
 # stored levels
 
 def level_points():
-    return [{"write_w_um": ww, "write_l_um": wl, "read_w_um": rw, "read_l_um": rl, "cap_side_um": side}
-            for ww, wl, rw, rl, side in itertools.product(WRITE_WIDTHS, WRITE_LENGTHS, READ_WIDTHS, READ_LENGTHS,
-                                                          CAP_SIDES)]
+    names = ("write_w_um", "write_l_um", "read_w_um", "read_l_um", "cap_side_um")
+    grid = itertools.product(WRITE_WIDTHS, WRITE_LENGTHS, READ_WIDTHS, READ_LENGTHS, CAP_SIDES)
+    return [dict(zip(names, point)) for point in grid]
 
 
 def levels_run(corner):
@@ -110,8 +106,7 @@ def levels_run(corner):
         for copy in copies:
             conditions = {**copy["point"], "bit": copy["bit"]}
             for kind in ("stored", "read"):
-                rows.append(grid_rows(corner, conditions, kind, values[f"{kind}_{copy['index']}"],
-                                      "V"))
+                rows.append(level_row(corner, conditions, kind, values[f"{kind}_{copy['index']}"]))
         return rows
 
     return pool.Run("gaincell_levels", corner, scheme.WRITE, "levels", text, names, collect)
@@ -151,9 +146,9 @@ def leakage_run(corner):
 
 
 def leakage_row(corner, width, length, bit, level, quantity, value, unit, gmin):
-    return {"corner": corner["name"], "device": scheme.WRITE, "w_um": field(width), "l_um": field(length),
-            "bit": str(bit), "sn_v": field(level), "quantity": quantity, "gmin_s": gmin, "value": f"{value:.6g}",
-            "unit": unit}
+    return {"corner": corner["name"], "device": scheme.WRITE, "w_um": pool.field(width),
+            "l_um": pool.field(length), "bit": str(bit), "sn_v": pool.field(level), "quantity": quantity,
+            "gmin_s": gmin, "value": f"{value:.6g}", "unit": unit}
 
 
 # storage node capacitance
@@ -182,10 +177,10 @@ def capacitance_run(corner):
         rows = []
         for copy in copies:
             for k, level in enumerate(biases):
-                rows.append({"corner": corner["name"], "part": copy["part"], "w_um": field(copy["device"]["w"]),
-                             "l_um": field(copy["device"]["l"]), "bit": str(copy["bit"]), "sn_v": field(level),
-                             "quantity": "c_sn", "value": f"{values[name(copy, k)] * 1e15:.6g}",
-                             "unit": "fF"})
+                rows.append({"corner": corner["name"], "part": copy["part"],
+                             "w_um": pool.field(copy["device"]["w"]), "l_um": pool.field(copy["device"]["l"]),
+                             "bit": str(copy["bit"]), "sn_v": pool.field(level), "quantity": "c_sn",
+                             "value": f"{values[name(copy, k)] * 1e15:.6g}", "unit": "fF"})
         return rows
 
     return pool.Run("gaincell_capacitance", corner, scheme.READ, "c_sn", text, names, collect)
@@ -210,10 +205,10 @@ def current_run(corner):
         rows = []
         for copy in copies:
             for k, level in enumerate(axis):
-                rows.append({"corner": corner["name"], "device": scheme.READ, "w_um": field(copy["read"]["w"]),
-                             "l_um": field(copy["read"]["l"]), "rwl_v": field(scheme.RWL_LOW), "sn_v": field(level),
-                             "quantity": "i_read", "value": f"{values[name(copy, k)]:.6g}",
-                             "unit": "A"})
+                rows.append({"corner": corner["name"], "device": scheme.READ,
+                             "w_um": pool.field(copy["read"]["w"]), "l_um": pool.field(copy["read"]["l"]),
+                             "rwl_v": pool.field(scheme.RWL_LOW), "sn_v": pool.field(level), "quantity": "i_read",
+                             "value": f"{values[name(copy, k)]:.6g}", "unit": "A"})
         return rows
 
     return pool.Run("gaincell_current", corner, scheme.READ, "i_read", text, names, collect)
@@ -264,9 +259,9 @@ def column_run(corner, width, length, zero):
         rows = []
 
         def add_row(pattern, level, quantity, value, unit):
-            rows.append({"corner": corner["name"], "read_w_um": field(width), "read_l_um": field(length),
-                         "pattern": pattern, "sn_v": field(level), "quantity": quantity, "value": f"{value:.6g}",
-                         "unit": unit})
+            rows.append({"corner": corner["name"], "read_w_um": pool.field(width),
+                         "read_l_um": pool.field(length), "pattern": pattern, "sn_v": pool.field(level),
+                         "quantity": quantity, "value": f"{value:.6g}", "unit": unit})
 
         for column in columns:
             index = column["index"]
@@ -278,8 +273,8 @@ def column_run(corner, width, length, zero):
                 add_row("one", column["selected"], "fresh_clamp", values[f"clamp_{index}"], "V")
         return rows
 
-    return pool.Run("gaincell_column", corner, scheme.READ, f"column-{field(width)}-{field(length)}", text, names,
-                    collect)
+    quantity = f"column-{pool.field(width)}-{pool.field(length)}"
+    return pool.Run("gaincell_column", corner, scheme.READ, quantity, text, names, collect)
 
 
 def highest_zero(rows, corner_name):

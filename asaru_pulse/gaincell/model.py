@@ -76,7 +76,8 @@ def hold(table, candidate, bit, trip, level):
         return {"limiting": True, "seconds": 0.0, "settles_v": None}
     (_, axis), _ = table.leakage[bit, "i_junction"]
     return retention.hold(level, trip, bit == 0, lambda levels: table.leak(candidate, bit, levels),
-                          lambda levels: table.capacitance_at(candidate, bit, levels), (float(axis[0]), float(axis[-1])))
+                          lambda levels: table.capacitance_at(candidate, bit, levels),
+                          (float(axis[0]), float(axis[-1])))
 
 
 def corner_figures(table, candidate):

@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from .. import characterise as pool
-from . import scheme
 from .characterise import TABLES
 
 TABLE_DIR = Path("data/characterisation")
@@ -69,7 +68,6 @@ def interpolator(axes, array, where):
         return float(result)
 
     call.axes = axes
-    call.array = array
     return call
 
 
