@@ -12,12 +12,13 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | spec and faults of `signoff run signoff/pulsegen.toml` | the three benches with the post script, and five faults | 246 s and 306 s | |
 | `signoff run signoff/edram.toml` | lock only, nothing built yet | under 1 s | |
 | `make characterise-check WORKERS=2` | tt_27_1v20, 11 decks, compared with the committed tables | 39 s | 65 s |
+| `make characterise-gaincell-check WORKERS=2` | the gain cell at tt_27_1v20, 8 decks, compared with the committed tables | 50 s | 88 s |
 | `make test` | pytest, with the second methods of the characterisation at tt_27_1v20 | 81 s | |
 | `make validate-short WORKERS=2` | the default sizing and three_one_small_driver laid out, extracted and run at tt_27_1v20 and ss_85_1v08, 8 runs | 76 s | 139 s |
 | `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 681 s | 1078 s |
 
 No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over its window, which was 4 ns when the costs above were measured and now follows the sizing (4.68 ns for the tool sizing that `make` builds, whose cost has not been measured again), and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
-`make characterise WORKERS=5`, all 19 corners (209 decks), took 4 min 30 s on five cores. It is not part of CI.
+`make characterise WORKERS=5`, all 19 corners (209 decks), took 4 min 30 s on five cores. It is not part of CI. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, and is not part of CI either. The gain-cell row was measured without `taskset`, on a machine shared with other work.
 
 The `make validate-short` row was measured with two workers and without `taskset`, and the `.ci/run` row predates it. `make validate WORKERS=3`, eight sizings at five corners (80 runs), took 18 min 58 s and 52 min of CPU time. It is not part of CI.

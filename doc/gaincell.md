@@ -45,7 +45,7 @@ The estimated bounding box is 5.59 um by 3.17 um, 17.72 um2.
 | gate-to-well voltage of the write device, at vdd = 1.32 V | 1.82 V |
 | rating of the write device's gate and drain voltages | 1.95 V |
 
-The rating is that of the SkyWater SKY130 PDK documentation, "Device Details", section "1.8V high-VT PMOS FET", under "Operating Voltages where SPICE models are valid": VDS and VGS from 0 V to -1.95 V, and VBS from -0.1 V to 1.95 V. The documentation search of the `docs` corpus did not return that page, and the section was found by its heading in the kit's documentation sources.
+The rating is that of the SkyWater SKY130 PDK documentation, "Device Details", section "1.8V high-VT PMOS FET", under "Operating Voltages where SPICE models are valid": VDS and VGS from 0 V to -1.95 V, and VBS from -0.1 V to 1.95 V.
 
 `asaru_pulse.gaincell.scheme.gate_to_well` holds vdd less vwl at the corner of highest vdd within the rating. The characterisation and the sizing call it and stop when it fails. Its tests cover a case at the rating, one 1 mV past it, the corners in both orders, and a missing or unreadable vdd or level.
 
@@ -93,7 +93,7 @@ The raised level costs the one some of its drive. The one's read current at its 
 
 The column is taken as eight read devices of the sized cell on a bit line of 8 fF beyond their own drains (wiring, precharge device and sense inverter). When every cell of a column holds a one, the unselected read devices, whose sources rest at vdd, turn on as the bit line falls and clamp it (second review of the plan, case 1). The column is characterised with its unselected ones at vdd + 50 mV, the highest that a sized cell holds, so the clamp below is the highest that the array can see.
 
-The sense inverter's trip must lie at each corner between the band's low edge, 0.55 vdd, and its high edge, 0.70 vdd. The low edge is above the clamp by at least 85 mV (at ff_85_1v32). The trips of the table below are the stored levels at which a read fails with a sense trip at the band's edges and q sampled at the read window's edges: a one below its trip leaves the bit line above 0.55 vdd 50 ns after rwl falls, with the other seven cells holding ones, and a zero above its trip takes the bit line below 0.70 vdd within 8 us, with the other seven holding zeros. The trips are given in hold terms, raised by the difference between the hold and read levels of the table above.
+The sense inverter's trip must lie at each corner between the band's low edge, 0.55 vdd, and its high edge, 0.70 vdd. The low edge is above the clamp by at least 85 mV (at ff_85_1v32). The trips of the table below are the stored levels at which a read fails with a sense trip at the band's edges and q sampled at the read window's edges. A one below its trip leaves the bit line above 0.55 vdd 50 ns after rwl falls, with the other seven cells holding ones. A zero above its trip takes the bit line below 0.70 vdd within 8 us, with the other seven holding zeros. The trips are given in hold terms, raised by the difference between the hold and read levels of the table above.
 
 | Corner | Band low edge | All-ones clamp | Band high edge | Fresh one below the low edge | One's trip | Zero's trip |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ q is valid from 50 ns to 8 us after rwl falls, at every corner, for every one ab
 
 Retention is the hold time from the stored level to the level's trip. The tool integrates dV/dt = I(V)/C(V) over the storage node's level, for each stored value with wbl at the opposite level:
 
-- I(V) is the write device's hold current into sn, a term per device plus a term per micron of write-device width, each interpolated in the write device's L and in V;
+- I(V) is the write device's hold current into sn, a term per device plus a term per micron of write-device width, each interpolated in the write device's L and in V.
 - C(V) is the sum of the read device's gate capacitance at hold bias (source and drain at vdd), the capacitor's capacitance per um2 and the write device's capacitance at sn, each interpolated in its sizes and in V.
 
 A level is limiting at a corner only where its current keeps one sign from the stored level to the trip. Otherwise it is reported as not limiting, with the level where it settles, and the retention is that of the limiting levels alone.
@@ -158,7 +158,7 @@ In these models the term per device is the simulator's minimum conductance acros
 
 The least retention at the nine 85 C corners is 1900 us at ff_85_1v32, 190 times the 10 us of the retention row. The retention bench's transient, which ends at three times the limiting level's prediction, therefore runs to about 6 ms to 20 ms with its 1 us step limit.
 
-`tests/test_gaincell_characterise.py` holds the model against ngspice at tt_85_1v20 on the sized cell: a transient writes a zero, turns wbl to vdd, holds with a 1 us maximum step and stops when sn reaches the trip. It gave 2257 us against 2232 us predicted, an error of 1.1 %. This is the only corner at which the model has been run against ngspice, so the retention_prediction row at the other 18 corners waits for the sign-off bench.
+`tests/test_gaincell_characterise.py` holds the model against ngspice at tt_85_1v20 on the sized cell, with a transient that writes a zero, turns wbl to vdd, holds with a 1 us maximum step and stops when sn reaches the trip. It gave 2257 us against 2232 us predicted, an error of 1.1 %. This is the only corner at which the model has been run against ngspice, so the retention_prediction row at the other 18 corners waits for the sign-off bench.
 
 ## Sizing
 
@@ -179,17 +179,17 @@ The search takes about 900 model evaluations and 16 s.
 
 The bounding box is estimated from the sizes, for a layout generator to follow:
 
-- one row of one-finger devices with vertical gates: the write device inside its n-well at the left, then the read device, then the capacitor if the cell has one;
-- each device is L plus 0.29 um of diffusion on either side, as the kit's generator draws it;
-- the n-well encloses the write device's diffusion by 0.18 um and lies 0.34 um from the read device's diffusion;
-- 0.6 um between the read device and the capacitor, and 0.3 um at each side of the cell, half a gap, since cells abut in the array;
-- height: half of a 0.48 um vss rail below, a 0.13 um poly end cap, the tallest device's W, a 0.39 um gate contact row above the diffusion, two word-line tracks of 0.46 um, and half of a 0.48 um vdd rail.
+- The devices stand in one row with one finger each and vertical gates, the write device inside its n-well at the left, then the read device, then the capacitor if the cell has one.
+- Each device is L plus 0.29 um of diffusion on either side, as the kit's generator draws it.
+- The n-well encloses the write device's diffusion by 0.18 um and lies 0.34 um from the read device's diffusion.
+- The capacitor lies 0.6 um from the read device, and each side of the cell keeps 0.3 um, half of that gap, since cells abut in the array.
+- The height is half of a 0.48 um vss rail below, a 0.13 um poly end cap, the tallest device's W, a 0.39 um row of gate contacts above the diffusion, two word-line tracks of 0.46 um and half of a 0.48 um vdd rail.
 
 The layout is a separate task, and the estimate has not been held against a drawn cell.
 
 ## Characterisation
 
-`make characterise-gaincell` runs `python3 -m asaru_pulse characterise --limits signoff/edram.limits.toml` through the pool of the device characterisation: one deck per corner and quantity, each in its own folder under `build/runs/gaincell/`, with one ngspice thread, `.option gmin=1e-12`, the kit's `hsa` mode and a stated maximum step. A second phase runs the column decks, which take the first phase's stored zeros. The 19 corners ran in about 20 minutes with 3 workers. `make characterise-gaincell-check` regenerates tt_27_1v20 (34 s with 3 workers) and fails when any row differs from the committed one by more than 1 %.
+`make characterise-gaincell` runs `python3 -m asaru_pulse characterise --limits signoff/edram.limits.toml` through the pool of the device characterisation: one deck per corner and quantity, each in its own folder under `build/runs/gaincell/`, with one ngspice thread, `.option gmin=1e-12`, the kit's `hsa` mode and a stated maximum step. A second phase runs the column decks, which take the first phase's stored zeros. The 19 corners (152 decks) ran in 9 min 24 s with 3 workers and 27 min of CPU time, and gave the committed tables again to within 1 %. `make characterise-gaincell-check` regenerates tt_27_1v20 (34 s with 3 workers) and fails when any row differs from the committed one by more than 1 %.
 
 | Table | Quantity | Method |
 |---|---|---|
@@ -197,13 +197,13 @@ The layout is a separate task, and the estimate has not been held against a draw
 | gaincell_leakage | hold current into sn at write W 0.42 um and 0.84 um and L 0.35 um and 0.5 um, with its split into a term per device (i_junction) and a term per micron (i_channel), sn from 0 V to vdd + 0.15 V | DC with wwl and the well at vdd and wbl at the opposite level |
 | gaincell_capacitance | capacitance at sn of the read device (source and drain at vdd), of the capacitor (source, drain and body at 0 V) and of the write device (gate and well at vdd, wbl at either level), against the level of sn | admittance at 100 MHz |
 | gaincell_current | read device current with its source at vrl and its drain at vdd, against its gate | DC |
-| gaincell_column | rbl 50 ns after rwl falls against the selected cell's level with the other seven holding ones at vdd + 50 mV, and 8 us after it with them holding zeros at the highest stored zero of the corner; the time a one at vdd + 50 mV takes the bit line below 0.55 vdd, and the clamp | transient of a column of read devices, the stored levels as sources |
+| gaincell_column | rbl 50 ns after rwl falls against the selected cell's level with the other seven holding ones at vdd + 50 mV, and 8 us after it with them holding zeros at the highest stored zero of the corner, the time a one at vdd + 50 mV takes the bit line below 0.55 vdd, and the clamp | transient of a column of read devices, the stored levels as sources |
 
 Each quantity is compared at one point with a hand calculation or a second simulation in `tests/test_gaincell_characterise.py`:
 
 | Quantity | Table | Second method | Tolerance |
 |---|---|---|---|
-| stored zero less vwl, tt_27_1v20 | 0.904 V | 1.112 V, the write device's threshold at the end of the write; the zero lies below it because the device conducts below threshold for the rest of the write | factor 1.3 |
+| stored zero less vwl, tt_27_1v20 | 0.904 V | 1.112 V, the write device's threshold at the end of the write (the zero lies below it because the device conducts below threshold for the rest of the write) | factor 1.3 |
 | term per device, tt_27_1v20 | | gmin times vdd less V, at every level with vdd less V of at least 0.2 V | 5 % |
 | hold current of a 4 um write device at sn = 0.4 V, tt_85_1v20 | 2.118 pA from the terms per device and per micron | 2.165 pA, a DC run of the 4 um device | 10 % |
 | capacitance of the cell with a 1.2 um capacitor, 0.3 V to 0.8 V, tt_27_1v20 | 469.2 ns at 10 nA | 468.8 ns, a transient charging sn with 10 nA | 10 % |
