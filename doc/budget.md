@@ -9,8 +9,9 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | faults of the same run | five faults, each with its own build and the rows it names | 558 s | |
 | `make test` in that run | pytest, with the second methods of the characterisation at tt_27_1v20 | 316 s | |
 | `make characterise-check WORKERS=2` | tt_27_1v20, 24 decks in two phases, compared with the committed tables | 207 s | 397 s |
+| `make characterise-gaincell-check WORKERS=2` | the gain cell at tt_27_1v20, 8 decks, compared with the committed tables, without `taskset` on a shared machine | 50 s | 88 s |
 | `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
 
 The pulse bench held a 1 ps maximum step in that run. It now holds 5 ps, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. That has not been measured in a whole run yet. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
 
-Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes.
+Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine. The `.ci/run` row predates the gain cell's characterisation check.
