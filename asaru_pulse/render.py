@@ -1,13 +1,15 @@
 from pathlib import Path
 
+import json
+
 import jinja2
 
 from . import PACKAGE_DIR, sizing as sizing_module
 
 
-def _environment():
+def _environment(folder=PACKAGE_DIR / "templates"):
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(PACKAGE_DIR / "templates"),
+        loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
@@ -36,7 +38,20 @@ def schematic(sizing, source="sizing.json"):
     )
 
 
+def cell_of(sizing_path):
+    """The cell that a sizing JSON describes: its "cell" field, or the pulse generator when it has none."""
+    try:
+        document = json.loads(Path(sizing_path).read_text())
+    except (OSError, ValueError):
+        # the loader of the block reports what is wrong with the file
+        return "pulsegen"
+    return document.get("cell", "pulsegen") if isinstance(document, dict) else "pulsegen"
+
+
 def render(sizing_path, out_dir):
+    if cell_of(sizing_path) == "gaincell":
+        from .gaincell import render as gaincell_render
+        return gaincell_render.render(sizing_path, out_dir)
     sizing = sizing_module.load(sizing_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,8 @@
+* gaincell: rendered by python3 -m asaru_pulse render from {{ source }}
+* 2T gain cell, {{ "with" if capacitor else "without" }} a MOS storage capacitor
+
+.subckt gaincell {{ ports | join(" ") }}
+{% for m in devices -%}
+X{{ m.name }} {{ m.d }} {{ m.g }} {{ m.s }} {{ m.b }} {{ m.model }} w={{ m.w | um }} l={{ m.l | um }} nf={{ m.nf }} ad={{ m.ad | um2 }} as={{ m.as | um2 }} pd={{ m.pd | um }} ps={{ m.ps | um }}
+{% endfor -%}
+.ends gaincell
