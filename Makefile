@@ -10,14 +10,16 @@ WORKERS ?= 4
 WIRING_CASES := $(addprefix tests/cases/area/,five_stages.json wide_driver.json floor.json long_devices.json \
 	large_capacitor.json) tests/cases/wide_cell.json
 MODEL_ERROR := $(wildcard data/model_error.json)
+MODULATOR := build/ook/ook_modulator.so
 
-.PHONY: all netlist layout test signoff clean characterise characterise-check wiring wiring-cases validate \
-	validate-short
+.PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
+	validate-short ook-step
 
-all: netlist layout
+all: netlist layout ook
 
 netlist: build/pulsegen/pulsegen.spice build/pulsegen/pulse_window.spice
 layout: build/gds/pulsegen.gds
+ook: $(MODULATOR)
 
 # the tool's sizing, or a given one with SIZING=file
 build/pulsegen/sizing.json: $(LIMITS) $(TABLES) data/wiring.json $(MODEL_ERROR) $(SOURCES) $(SIZING)
@@ -39,6 +41,13 @@ build/gds/pulsegen.gds: build/pulsegen/sizing.json layout/pulsegen.tcl
 	mkdir -p $(@D) build/magic
 	SIZING=$< GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pulsegen.tcl > build/magic/pulsegen.log 2>&1 || { tail -20 build/magic/pulsegen.log; exit 1; }
 	test -s $@
+
+# the ook bench's d_cosim library, by ngspice's Verilator front end; vlnggen exits 0 even when Verilator fails,
+# so the old folder is removed first and the library checked after
+$(MODULATOR): rtl/ook_modulator.v
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(CURDIR)/rtl/ook_modulator.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -s $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
 
 # every corner of the limits file: never a prerequisite of the build, which reads the committed tables
 characterise:
@@ -72,6 +81,12 @@ validate: netlist
 validate-short: netlist
 	$(TOOL) validate --sizings default three_one_small_driver --corners tt_27_1v20 ss_85_1v08 \
 		--workers $(WORKERS) --out build/validate-short
+
+# the ook bench against a 2 ps maximum step on the extracted layout at tt_27_1v20, three ngspice runs of which
+# the two fine ones take over an hour each; never part of make or CI
+ook-step: all
+	signoff extract signoff/pulsegen.toml
+	$(TOOL) ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 2p --out build/ook-step
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

@@ -51,6 +51,24 @@ def main(argv=None):
     error_parser.add_argument("--waveform", help="v(out) at vctrl = 0 V as wrdata writes it "
                               "(default: pulse_out.txt in $SIGNOFF_DIR)")
 
+    ook_parser = commands.add_parser("ook-post", help="post script of the ook bench: bits of the frame that do "
+                                     "not give exactly their pulses, at each vctrl setting")
+    ook_parser.add_argument("--folder", help="run folder holding the deck's waveforms (default: $SIGNOFF_DIR)")
+    ook_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml",
+                            help="limits file; the pulse threshold is half of the peak row's minimum")
+    ook_parser.add_argument("--modulator", default="rtl/ook_modulator.v", help="Verilog source holding FRAME")
+
+    step_parser = commands.add_parser("ook-step", help="the ook bench as written against the same deck with a fine "
+                                      "maximum step, at one corner: pulses and peaks of each bit")
+    step_parser.add_argument("netlist", help="netlist of the cell, such as build/extracted/pulsegen.spice")
+    step_parser.add_argument("--corner", default="tt_27_1v20", help="corner of the limits file")
+    step_parser.add_argument("--fine", default="2p", help="maximum step of the reference run")
+    step_parser.add_argument("--deck", default="benches/ook.sp", help="the bench")
+    step_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    step_parser.add_argument("--modulator", default="rtl/ook_modulator.v", help="Verilog source holding FRAME")
+    step_parser.add_argument("--out", default="build/ook-step", help="folder of the runs")
+    step_parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once (three runs in all)")
+
     wiring_parser = commands.add_parser("wiring", help="capacitance per micron of route of each kind of node, "
                                         "from the extracted layout of a sizing, for the model")
     wiring_parser.add_argument("extracted", help="netlist of signoff extract, such as build/extracted/pulsegen.spice")
@@ -169,6 +187,26 @@ def main(argv=None):
                 print(band_share_line(arguments.waveform))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "ook-post":
+            from .ook import post
+            try:
+                print(post(arguments.folder, arguments.limits, arguments.modulator))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "ook-step":
+            from . import ook
+            try:
+                result = ook.step_check(arguments.deck, arguments.netlist, arguments.corner, arguments.fine,
+                                        arguments.out, arguments.limits, arguments.modulator, arguments.workers)
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            print(ook.step_table(result))
+            if not result["holds"]:
+                print(f"asaru_pulse: the coarse step changes a bit's count or a peak by more than "
+                      f"{ook.STEP_LIMIT_PCT:g} %", file=sys.stderr)
                 return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))

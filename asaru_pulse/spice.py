@@ -62,10 +62,11 @@ def corner_header(corner):
             f".param vdd={corner['vdd']}\n.temp {corner['temp']}\n")
 
 
-def run_deck(deck_path, netlist_path, corner, folder, names, root=None):
+def run_deck(deck_path, netlist_path, corner, folder, names, root=None, timeout=600):
     """Runs a bench deck at one corner with the kit's models, as a designer's one-point check.
 
-    $ROOT in the deck stands for root (default: the working folder, the project's root), as under signoff."""
+    $ROOT in the deck stands for root (default: the working folder, the project's root), as under signoff.
+    timeout is in seconds, or None for a run that may take hours."""
     deck_path = Path(deck_path)
     lines = deck_path.read_text().splitlines()
     root = Path(root or Path.cwd()).resolve()
@@ -81,7 +82,7 @@ def run_deck(deck_path, netlist_path, corner, folder, names, root=None):
     run.write_text(f"{lines[0]}\n{corner_header(corner)}.include {Path(netlist_path).resolve()}\n{body}\n")
     log = folder / "run.log"
     try:
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise SimulationError(f"{deck_path}: ngspice not found") from error
     except subprocess.TimeoutExpired as error:

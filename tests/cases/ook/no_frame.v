@@ -1,0 +1,2 @@
+module ook_modulator;
+endmodule

@@ -6,7 +6,7 @@ The first block is an impulse-radio pulse generator. A rising edge at `in` reach
 
 ## Set-up
 
-On a machine with ngspice, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
+On a machine with ngspice, Verilator and a C++ compiler, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
 
     python3 -m pip install jinja2 numpy scipy scikit-rf && make signoff
     python3 -m pip install jinja2 numpy scipy scikit-rf pytest && make test
@@ -28,11 +28,12 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | render | `python3 -m asaru_pulse render build/pulsegen/sizing.json` | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` |
 | window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
+| modulator | `make ook` (`ngspice vlnggen rtl/ook_modulator.v`, run in `build/ook/`) | `build/ook/ook_modulator.so`, the OOK bench's `d_cosim` library |
 | wiring | `make wiring` | `data/wiring.json`, the capacitance per micron of route of each kind of node, from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 | validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
 
-`make` runs size, render, window and lay out from the committed tables. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, and the model's validation against ngspice in `doc/validation.md`.
+`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, and the model's validation against ngspice in `doc/validation.md`.
 
 ## Pulse generator ports
 
@@ -44,6 +45,16 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | vdd | supply | 1.2 V from the LDO |
 | vss | supply | ground |
 
+The OOK modulator of the ook bench is `rtl/ook_modulator.v`, run by ngspice as a `d_cosim` model. It is a bench part and is not placed in the block.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 1 MHz bit clock, high in the first half of each bit |
+| reset | input | active high, holds the frame at its first bit and data_edge low |
+| data_edge | output | the bit ANDed with clk, so each one bit gives one rising edge at `in`, low again at mid-bit |
+
+The frame is the 8-bit constant FRAME, 01100101, sent most significant bit first and repeated. It holds the transitions 0 to 1, 1 to 1, 1 to 0 and 0 to 0, so that two pulses 1 us apart appear. The bit is taken on the falling edge of clk, while the output is low.
+
 ## Benches
 
 | Bench | Prints |
@@ -51,5 +62,6 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V, and rest1_mv, the output at the end of the window; its post script prints fwhm_error_pct, wiring_ff (the wiring it added, 0 on a schematic run) and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/spectrum.py`) |
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
+| `benches/ook.sp` | nothing itself; it writes v(out) over the 8-bit frame at each vctrl setting, and its post script `python3 -m asaru_pulse ook-post` prints bit_errors, the bits whose period does not hold exactly their number of pulses, summed over both vctrl settings |
 
 The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply. The pulse bench's window follows the sizing and is described in `doc/model.md`.
