@@ -9,7 +9,7 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R3 | a zero cannot be written through the hvt write device | planned with the gain cell: stored levels characterised at every corner before sizing |
 | R4 | without an array layout the eDRAM rows cannot clear | planned: the cell and the 8x8 array are laid out in one step; `edram:spec:pattern` stays pending |
 | R5 | the lvt write-device fault cannot simulate below L = 0.35 um | planned with the gain cell: write device at L of 0.35 um or more, and a test that simulates the patched netlist |
-| R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. Costs are in the budget table. |
+| R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. The ook bench holds an 8-bit frame and states a 2 ns maximum step over its 9 us transient, leaving each pulse to the error control and the breakpoints of the bridge that drives `in`. `make ook-step` holds its pulse count and the peak of every pulse against a 2 ps step at tt_27_1v20 on the extracted layout (OOK bench, section Maximum step). Costs are in the budget table. |
 | R7 | characterisation sits inside `make` | `make characterise` is its own target and no prerequisite of `all`; CI regenerates only tt_27_1v20 with `make characterise-check` and compares it with the committed tables within 1 % |
 | R8 | project tests repeat the sign-off benches at every corner | `tests/test_benches.py` runs each bench once, at tt_27_1v20, for its units; the corners are run by `signoff` only |
 | R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; `asaru_pulse/model.py` models energy per pulse with leakage over the period, and idle current, from those tables; `tests/test_model.py` holds the idle current to a sum by hand |
@@ -20,5 +20,5 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's recorded error and three times the model's own mismatch term (`asaru_pulse/window.py`, `tests/test_window.py`, with the wide-cell case whose pulse ends at 10.7 ns at ss_m40_1v08 inside a 15.9 ns window); `make validate` runs ss_m40_1v08 and ff_85_1v32 beside ss_85_1v08, ff_m40_1v32 and tt_27_1v20; the optimiser's margin holds the mismatch term at every corner; the fwhm_mismatch row of `signoff/pulsegen.toml` runs 30 samples at the four extreme corners |
 | R15 | the delay-coefficient fault is undone by the optimiser | the `delay_coefficient` fault has no build, so the sizing and window that were built stay and the patched model predicts the block that is simulated; the stage tables hold their correction as characterisation output that never reads the model's coefficient; `tests/test_model.py` applies the patch to a copy and checks that the step term of the predicted FWHM halves and that the FWHM falls by that much |
 | R16 | a stored one never reaches the trip at the cold corners | planned with the gain cell (retention model and bench) |
-| R17 | the write_lvt fault voids the pattern runs | planned with the 8x8 array (pattern bench on the array's ports); the sign-off pulse bench probes only its ports |
+| R17 | the write_lvt fault voids the pattern runs | planned with the 8x8 array (pattern bench on the array's ports); the pulse bench and the ook bench probe only the block's ports, and the ook bench writes only v(out) and drives in and vctrl from bench parts |
 | R18 | the FWHM margin covers mismatch but not the accepted model error | `make validate` records the worst FWHM error of the set at each of its corners in `data/model_error.json`; the optimiser's margin on the fwhm and tuning_ratio rows is at least that error plus three times the model's mismatch term, and it refuses a `--margin` below the recorded error (`tests/test_optimise.py`) |
