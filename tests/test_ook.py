@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -200,3 +201,13 @@ def test_step_check_limit(peak, holds):
 def test_step_check_fails_on_a_changed_count():
     rows, worst = ook.compare(measured(0.1, 0.1, [0, 1, 1, 0, 0, 1, 1, 1]), measured(0.1, 0.1), FRAME)
     assert not ook.holds(rows, worst)
+
+
+def test_library_build_fails_on_a_broken_source(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "rtl/ook_modulator.v").write_text("module ook_modulator(input clk;\nendmodule\n")
+    result = subprocess.run(["make", "ook"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "syntax error" in result.stdout + result.stderr
+    assert not (tmp_path / "build/ook/ook_modulator.so").exists()
