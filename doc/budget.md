@@ -7,7 +7,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | pulse bench | 19 corners and 30 samples, two 4 ns transients each | 93 s | 176 s |
 | energy bench | 19 corners, two 1 us transients each | 53 s | 96 s |
 | idle bench | 19 corners, four operating points each | 2 s | 2 s |
-| ook bench | 19 corners, two 9 us transients each with the modulator in `d_cosim`, and the post script | 146 s | 275 s |
+| ook bench | 19 corners, two 9 us transients each with the modulator in `d_cosim`, and the post script | 181 s | 335 s |
 | `signoff run signoff/pulsegen.toml` | DRC, LVS, extraction, the three benches and two faults | 230 s | 371 s |
 | `make` | size (291 model evaluations), render and lay out | about 21 s, of which size 20 s | |
 | `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
@@ -18,7 +18,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make validate-short WORKERS=2` | the default sizing and three_one_small_driver laid out, extracted and run at tt_27_1v20 and ss_85_1v08, 8 runs | 76 s | 139 s |
 | `.ci/run` on a fresh clone, empty HOME | install, build, typical characterisation, tests, both sign-off runs | 681 s | 1078 s |
 
-The ook bench row is `taskset -c 4,5 signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` builds now, on a build machine shared with other jobs (load average 5 to 7 of 8 cores). A corner takes about 14 s of CPU time. The `make ook` row is the rebuild that `make` runs when `rtl/ook_modulator.v` is newer than the library, and `make clean all` in `.ci/run` always runs it. The ook bench, `make ook` and the two ook tests of `tests/test_benches.py` (about 20 s) are not yet in the `signoff run`, spec and faults, `make test` and `.ci/run` rows, which were not measured again.
+The ook bench row is `taskset -c 4,5 signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` builds now, on a build machine shared with other jobs. The slower of two runs is given. The other, before the deck's `save v(out)` line was added and with a load average of 5 to 7 on the 8 cores, took 146 s and 275 s of CPU time, with the same figures. A corner takes 14 s to 18 s of CPU time. The `make ook` row is the rebuild that `make` runs when `rtl/ook_modulator.v` is newer than the library, and `make clean all` in `.ci/run` always runs it. The ook bench, `make ook` and the two ook tests of `tests/test_benches.py` (about 20 s) are not yet in the `signoff run`, spec and faults, `make test` and `.ci/run` rows, which were not measured again.
 
 No bench sets `minutes`, so each run has the default time-out of `signoff`. The pulse bench holds a 1 ps maximum step over its window, which was 4 ns when the costs above were measured and now follows the sizing (4.68 ns for the tool sizing that `make` builds, whose cost has not been measured again), and the energy bench a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20. The ook bench states a 2 ns maximum step over its 9 us frame, so each vctrl setting holds about 4,900 time points at a corner. A 0.2 ns step gave about 45,000 time points and took 150 s for both settings at tt_27_1v20, against 26 s with 2 ns, in one ngspice run of `asaru_pulse.spice.run_deck` each.
 

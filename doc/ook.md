@@ -24,7 +24,7 @@ The tag sends its payload by on-off keying at 1 Mb/s, where a one bit is one pul
 
 The bridge drives `in` between 0 V and the corner's vdd, which is 1.2 V at the nominal supply. The pulse bench's source does the same, because the modulator is fed from the block's own rail. Bit k of the frame occupies the period from (k + 1) us to (k + 2) us, so the frame fills 1 us to 9 us.
 
-The deck runs a 9 us transient at vctrl = 0 V and writes v(out) to `ook_out0.txt` with `wrdata`, then sets vctrl to 1.2 V and writes the second transient to `ook_out1.txt`. The first file is written before the second transient starts, because v(out) then names the vector of the new run. The deck drives in and vctrl and reads only out, so it runs unchanged under a layout fault, where only the top cell's labels can be probed (R17).
+The deck saves v(out) alone, so that a run with a fine step does not hold every node of the extracted netlist. It runs a 9 us transient at vctrl = 0 V and writes v(out) to `ook_out0.txt` with `wrdata`, then sets vctrl to 1.2 V and writes the second transient to `ook_out1.txt`. The first file is written before the second transient starts, because v(out) then names the vector of the new run. The deck drives in and vctrl and reads only out, so it runs unchanged under a layout fault, where only the top cell's labels can be probed (R17).
 
 ## Measurement
 
