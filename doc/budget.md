@@ -11,7 +11,11 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make characterise-check WORKERS=2` | tt_27_1v20, 24 decks in two phases, compared with the committed tables | 207 s | 397 s |
 | `make characterise-gaincell-check WORKERS=2` | the gain cell at tt_27_1v20, 8 decks, compared with the committed tables, without `taskset` on a shared machine | 50 s | 88 s |
 | `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
+| ook bench | 19 corners, two 9 us transients each with the modulator in `d_cosim`, and the post script, on the extracted layout of the sizing of 5a67213 | 181 s | 335 s |
+| `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
 
-The pulse bench held a 1 ps maximum step in that run. It now holds 5 ps, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. That has not been measured in a whole run yet. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20.
+The pulse bench held a 1 ps maximum step in that run. It now holds 5 ps, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. That has not been measured in a whole run yet. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20. The ook bench states a 2 ns maximum step over its 9 us frame, so each vctrl setting holds about 4,900 time points at a corner. A 0.2 ns step gave about 45,000 time points and took 150 s for both settings at tt_27_1v20, against 26 s with 2 ns, in one ngspice run of `asaru_pulse.spice.run_deck` each.
+
+The ook bench row is `taskset -c 4,5 signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` built at 5a67213, on a build machine shared with other jobs. The slower of two runs is given. The other, before the deck's `save v(out)` line was added and with a load average of 5 to 7 on the 8 cores, took 146 s and 275 s of CPU time, with the same figures. A corner takes 14 s to 18 s of CPU time. The `make ook` row is the rebuild that `make` runs when `rtl/ook_modulator.v` is newer than the library, and `make clean all` in `.ci/run` always runs it.
 
 Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine. The `.ci/run` row predates the gain cell's characterisation check.
