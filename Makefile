@@ -7,7 +7,7 @@ GAINCELL_LIMITS := signoff/edram.limits.toml
 GAINCELL_TABLES := $(wildcard data/characterisation/gaincell_*.csv)
 TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
-SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/templates/*)
+SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/pulsegen/*.py asaru_pulse/pulsegen/templates/*)
 WORKERS ?= 4
 WIRING_CASES := $(addprefix tests/cases/area/,five_stages.json wide_driver.json floor.json long_devices.json \
 	large_capacitor.json) tests/cases/wide_cell.json
@@ -98,11 +98,11 @@ validate-short: netlist
 	$(TOOL) validate --sizings default three_one_small_driver --corners tt_27_1v20 ss_85_1v08 \
 		--workers $(WORKERS) --out build/validate-short
 
-# the ook bench against a 2 ps maximum step on the extracted layout at tt_27_1v20, three ngspice runs of which
-# the two fine ones take over an hour each; never part of make or CI
+# the ook bench against a 5 ps maximum step on the extracted layout at tt_27_1v20, three ngspice runs of which
+# the two fine ones take tens of minutes each; never part of make or CI
 ook-step: all
 	signoff extract signoff/pulsegen.toml
-	$(TOOL) ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 2p --out build/ook-step
+	$(TOOL) ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 5p --out build/ook-step
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

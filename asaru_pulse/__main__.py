@@ -112,7 +112,7 @@ def main(argv=None):
 
     try:
         if arguments.command == "render":
-            from .render import render
+            from .pulsegen.render import render
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "characterise":
             from .blocks import block
@@ -133,8 +133,8 @@ def main(argv=None):
             from .blocks import block
             if block(arguments.limits) == "gaincell":
                 return size_gaincell(arguments)
-            from . import optimise
-            from .wiring import load as load_wiring
+            from .pulsegen import optimise
+            from .pulsegen.wiring import load as load_wiring
             try:
                 wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
             except RuntimeError as error:
@@ -152,7 +152,7 @@ def main(argv=None):
                 return 1
             print(optimise.write(result, arguments.out or "build/pulsegen/sizing.json"))
         elif arguments.command == "wiring":
-            from . import wiring
+            from .pulsegen import wiring
             given = sys.argv[1:] if argv is None else list(argv)
             writer = wiring.write_totals if arguments.totals else wiring.write
             try:
@@ -162,7 +162,7 @@ def main(argv=None):
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "wiring-check":
-            from . import wiring
+            from .pulsegen import wiring
             try:
                 coefficients = wiring.load(arguments.wiring)
                 results = [wiring.check(coefficients, fixture) for fixture in arguments.fixtures]
@@ -179,7 +179,7 @@ def main(argv=None):
                       f"{wiring.TOTAL_LIMIT:g} over all nodes", file=sys.stderr)
                 return 1
         elif arguments.command == "window":
-            from . import window
+            from .pulsegen import window
             given = sys.argv[1:] if argv is None else list(argv)
             try:
                 print(window.write(arguments.sizing, arguments.limits, arguments.tables, arguments.wiring,
@@ -189,7 +189,7 @@ def main(argv=None):
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "pulse-post":
-            from .prediction import band_share_line, fwhm_error
+            from .pulsegen.prediction import band_share_line, fwhm_error
             try:
                 print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
                                  arguments.corner, arguments.wiring, arguments.cells, arguments.schematic))
@@ -198,14 +198,14 @@ def main(argv=None):
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "ook-post":
-            from .ook import post
+            from .pulsegen.ook import post
             try:
                 print(post(arguments.folder, arguments.limits, arguments.modulator))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "ook-step":
-            from . import ook
+            from .pulsegen import ook
             try:
                 result = ook.step_check(arguments.deck, arguments.netlist, arguments.corner, arguments.fine,
                                         arguments.out, arguments.limits, arguments.modulator, arguments.workers)
@@ -243,7 +243,7 @@ def size_gaincell(arguments):
 
 
 def validate_command(arguments, given):
-    from . import validate
+    from .pulsegen import validate
     from .spice import SimulationError
     names = [name for word in arguments.sizings or [] for name in word.split(",") if name]
     corners = [name for word in arguments.corners or [] for name in word.split(",") if name]

@@ -386,7 +386,7 @@ def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
     the table holds for other sizes; a falling input ramps down to floor times vdd. A delay stage's falling
     output also gives the level where it dwells. corners holds this corner's device tables from the first
     phase."""
-    from . import model
+    from .pulsegen import model
 
     vdd = corner["vdd"]
     falling = edge == "fall"

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import SizingError, area, sizing
+from asaru_pulse import SizingError, sizing
+
+from asaru_pulse.pulsegen import area
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND_PATH = ROOT / "data" / "pulsegen-hand.json"

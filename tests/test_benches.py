@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import ook, render, window
-from asaru_pulse.spectrum import read_waveform
+from asaru_pulse.pulsegen import ook, render, window
+from asaru_pulse.pulsegen.spectrum import read_waveform
 from asaru_pulse.spice import corner_header, corners, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +81,7 @@ def test_ook_bench_prints_figures_in_their_units(ook_root, tmp_path):
 
 def test_ook_count_agrees_with_meas_crossings(ook_root, tmp_path):
     """Rising crossings of the threshold found by ngspice's meas, placed in their bits, against the count of
-    asaru_pulse.ook on the waveforms of the same run, at tt_27_1v20."""
+    asaru_pulse.pulsegen.ook on the waveforms of the same run, at tt_27_1v20."""
     root, netlist = ook_root
     bits = ook.frame(MODULATOR)
     level = ook.threshold(LIMITS)

@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaru_pulse import characterise as ch, devices, model, sizing
+from asaru_pulse import characterise as ch, devices, sizing
+
+from asaru_pulse.pulsegen import model
 from asaru_pulse.spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent

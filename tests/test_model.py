@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaru_pulse import devices, model, render, sizing, wiring
+from asaru_pulse import devices, sizing
+
+from asaru_pulse.pulsegen import model, render, wiring
 from asaru_pulse.spice import corners, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,7 +120,7 @@ def test_delay_coefficient_fault_halves_the_step_term(tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     def predicted(folder):
-        script = ("from asaru_pulse import devices, model, sizing, spice\n"
+        script = ("from asaru_pulse import devices, sizing, spice\nfrom asaru_pulse.pulsegen import model\n"
                   "table = spice.corners('signoff/pulsegen.limits.toml')\n"
                   "corner = devices.load({'tt_27_1v20': table['tt_27_1v20']})\n"
                   "shape = model.trace(sizing.load('data/pulsegen-hand.json'), corner, 0.0)\n"

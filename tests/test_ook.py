@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import ook
-from asaru_pulse.spectrum import read_waveform
+from asaru_pulse.pulsegen import ook
+from asaru_pulse.pulsegen.spectrum import read_waveform
 from asaru_pulse.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent

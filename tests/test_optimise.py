@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaru_pulse import SizingError, optimise, sizing
+from asaru_pulse import SizingError, sizing
+
+from asaru_pulse.pulsegen import optimise
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_27_1v20", "ss_85_1v08", "ff_m40_1v32")

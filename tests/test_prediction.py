@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import render, sizing
-from asaru_pulse.prediction import error_pct, fwhm_error, simulated_netlist
+from asaru_pulse import sizing
+
+from asaru_pulse.pulsegen import render
+from asaru_pulse.pulsegen.prediction import error_pct, fwhm_error, simulated_netlist
 from asaru_pulse.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import SizingError, render, sizing
+from asaru_pulse import SizingError, sizing
+
+from asaru_pulse.pulsegen import render
 
 CASES = Path(__file__).parent / "cases"
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import render
+from asaru_pulse.pulsegen import render
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "schematic"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from asaru_pulse.spectrum import band_share, filter_network, ideal_band_share, read_waveform
+from asaru_pulse.pulsegen.spectrum import band_share, filter_network, ideal_band_share, read_waveform
 from asaru_pulse.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases/spectrum"

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import devices, model, render, sizing, window
+from asaru_pulse import devices, sizing
+
+from asaru_pulse.pulsegen import model, render, window
 from asaru_pulse.spice import SimulationError, corners, run_deck
-from asaru_pulse.wiring import estimate, load as load_wiring
+from asaru_pulse.pulsegen.wiring import estimate, load as load_wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import SizingError, sizing, wiring
+from asaru_pulse import SizingError, sizing
+
+from asaru_pulse.pulsegen import wiring
 from asaru_pulse.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent

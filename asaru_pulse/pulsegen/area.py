@@ -1,4 +1,4 @@
-from . import sizing as sizing_module
+from .. import sizing as sizing_module
 
 # kit device cells
 CONTACT_TO_CONTACT = 0.29

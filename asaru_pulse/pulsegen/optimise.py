@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from . import SizingError, area, devices, model, sizing as sizing_module
-from .spice import corners as read_corners, read_limits
+from .. import SizingError, devices, sizing as sizing_module
+from . import area, model
+from ..spice import corners as read_corners, read_limits
 from .wiring import estimate as wiring_estimate
 
 MODELLED = {"pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv", "energy.energy_pj", "idle.idle_ua",

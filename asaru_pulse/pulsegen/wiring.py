@@ -3,9 +3,10 @@ import math
 import re
 from pathlib import Path
 
-from . import SizingError, area, sizing as sizing_module
+from .. import SizingError, sizing as sizing_module
+from . import area
 from .area import GAP, MARGIN, finger, pair, pitch, span
-from .spice import SimulationError
+from ..spice import SimulationError
 
 VALUE = re.compile(r"^([0-9.eE+-]+)$")
 SUPPLIES = ("vdd", "vss")

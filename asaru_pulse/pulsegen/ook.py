@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import SimulationError, read_limits
+from ..spice import SimulationError, read_limits
 
 MODULATOR = "rtl/ook_modulator.v"
 LIMITS = "signoff/pulsegen.limits.toml"
@@ -187,7 +187,7 @@ def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, m
     from concurrent.futures import ThreadPoolExecutor
 
     from .spectrum import read_waveform
-    from .spice import corners, run_deck
+    from ..spice import corners, run_deck
 
     table = corners(limits_path)
     if corner_name not in table:

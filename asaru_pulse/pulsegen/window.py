@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, model, sizing as sizing_module
-from .spice import SimulationError, corners as read_corners
+from .. import devices, sizing as sizing_module
+from . import model
+from ..spice import SimulationError, corners as read_corners
 from .wiring import estimate as estimate_wiring, load as load_wiring
 
 VCTRL = 1.2

@@ -1,8 +1,9 @@
 import os
 from pathlib import Path
 
-from . import devices, model, sizing as sizing_module
-from .spice import SimulationError, corners as read_corners, figures
+from .. import devices, sizing as sizing_module
+from . import model
+from ..spice import SimulationError, corners as read_corners, figures
 from .wiring import estimate as estimate_wiring, load as load_wiring
 
 SCHEMATIC = "build/pulsegen/pulsegen.spice"

@@ -2,12 +2,12 @@ from pathlib import Path
 
 import jinja2
 
-from . import PACKAGE_DIR, sizing as sizing_module
+from .. import sizing as sizing_module
 
 
 def _environment():
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(PACKAGE_DIR / "templates"),
+        loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "templates"),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )

@@ -12,8 +12,9 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import SizingError, devices, model, render, sizing as sizing_module, wiring as wiring_module
-from .spice import MODELS, SimulationError, corners as read_corners, figures
+from .. import SizingError, devices, sizing as sizing_module
+from . import model, render, wiring as wiring_module
+from ..spice import MODELS, SimulationError, corners as read_corners, figures
 
 LIMITS = "signoff/pulsegen.limits.toml"
 CONFIG = "signoff/pulsegen.toml"

@@ -5,7 +5,7 @@ import numpy as np
 import skrf
 from skrf.media import DefinedGammaZ0
 
-from .spice import SimulationError
+from ..spice import SimulationError
 
 IMPEDANCE_OHM = 50.0
 LOW_EDGE_HZ = 3e9

@@ -15,6 +15,14 @@ The first sizes the pulse generator for its default specification, builds its ne
 
 The tool runs from the tree as `PYTHONPATH=. python3 -m asaru_pulse`, never from an installed copy, and it refuses to run when the package it imports lies outside the project root.
 
+The package is arranged by block. The device tables, their characterisation and the SPICE runner are shared, and each block has its own model and optimiser beside them.
+
+| Part | Holds |
+|---|---|
+| `asaru_pulse/` | the command line, the dispatch of a limits file to its block, the SPICE runner, the device geometry, the characterisation pool and the device tables read at every corner |
+| `asaru_pulse/pulsegen/` | the pulse generator: model, optimiser, area and wiring estimates, netlist templates, pulse window, validation and the OOK bit count |
+| `asaru_pulse/gaincell/` | the gain cell: its characterisation decks, read scheme, retention model, optimiser and area |
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/pulsegen.toml` runs DRC, LVS, extraction, the specification's benches on the extracted netlist at every corner, and the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which names each figure not met yet and each part of the specification that is not built.
@@ -62,7 +70,7 @@ The frame is the 8-bit constant FRAME, 01100101, sent most significant bit first
 
 | Bench | Prints |
 |---|---|
-| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V, and rest1_mv, the output at the end of the window; its post script prints fwhm_error_pct, wiring_ff (the wiring it added, 0 on a schematic run) and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/spectrum.py`) |
+| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V, and rest1_mv, the output at the end of the window; its post script prints fwhm_error_pct, wiring_ff (the wiring it added, 0 on a schematic run) and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/pulsegen/spectrum.py`) |
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
 | `benches/ook.sp` | nothing itself; it writes v(out) over the 8-bit frame at each vctrl setting, and its post script `python3 -m asaru_pulse ook-post` prints bit_errors, the bits whose period does not hold exactly their number of pulses, summed over both vctrl settings |

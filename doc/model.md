@@ -32,7 +32,7 @@ The model is written over arrays of corners with NumPy, so one evaluation predic
 
 ## Optimiser
 
-The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
+The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/pulsegen/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
 
 | Size | Bound |
 |---|---|
@@ -94,7 +94,7 @@ An evaluation fell from 115 ms to 44 ms, but the new model reads five dimensiona
 
 ## Wiring estimate
 
-The wiring of a node is its routed length times a capacitance per micron of its kind, plus the coupling of the gate fingers that it drives to their contact strips. `asaru_pulse/wiring.py` computes the routed length of every node from the placement arithmetic of `asaru_pulse/area.py`, which repeats that of `layout/pulsegen.tcl`. It counts the contact strips of the node's drains, the drain bars, the strap across the channel, the link to the next stage and the gate bars and joiner of the stage that the node drives. The lines of in and vctrl on metal3, with their drops to each gate, and the route from the last buffer down the strap and along the bottom track to the driver's gate bar are counted in the same way. The model reads the sum as the node's grounded load, with every coupling capacitor counted in full on both of its nets.
+The wiring of a node is its routed length times a capacitance per micron of its kind, plus the coupling of the gate fingers that it drives to their contact strips. `asaru_pulse/pulsegen/wiring.py` computes the routed length of every node from the placement arithmetic of `asaru_pulse/pulsegen/area.py`, which repeats that of `layout/pulsegen.tcl`. It counts the contact strips of the node's drains, the drain bars, the strap across the channel, the link to the next stage and the gate bars and joiner of the stage that the node drives. The lines of in and vctrl on metal3, with their drops to each gate, and the route from the last buffer down the strap and along the bottom track to the driver's gate bar are counted in the same way. The model reads the sum as the node's grounded load, with every coupling capacitor counted in full on both of its nets.
 
 | Kind | Nodes | fF per um of route |
 |---|---|---|

@@ -12,12 +12,12 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. The ook bench holds an 8-bit frame and states a 2 ns maximum step over its 9 us transient, leaving each pulse to the error control and the breakpoints of the bridge that drives `in`. `make ook-step` holds its pulse count and the peak of every pulse against a 2 ps step at tt_27_1v20 on the extracted layout (OOK bench, section Maximum step). Costs are in the budget table. |
 | R7 | characterisation sits inside `make` | `make characterise` is its own target and no prerequisite of `all`; CI regenerates only tt_27_1v20 with `make characterise-check` and compares it with the committed tables within 1 % |
 | R8 | project tests repeat the sign-off benches at every corner | `tests/test_benches.py` runs each bench once, at tt_27_1v20, for its units; the corners are run by `signoff` only |
-| R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; `asaru_pulse/model.py` models energy per pulse with leakage over the period, and idle current, from those tables; `tests/test_model.py` holds the idle current to a sum by hand |
+| R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; `asaru_pulse/pulsegen/model.py` models energy per pulse with leakage over the period, and idle current, from those tables; `tests/test_model.py` holds the idle current to a sum by hand |
 | R10 | FWHM model misses junction, slope and shielding effects | the rendered netlist and every characterisation deck carry the diffusion areas and perimeters that the kit's generator draws (`tests/test_render.py` checks one case by hand, `tests/test_characterise.py` checks the decks); switching resistance comes from a stage driven by an identical stage, and the delay cell's load from a transient at the real edge rate; `make wiring` fits a capacitance per micron of route of each kind of node to `signoff extract` of the built layout, and the model adds the estimate for its own sizing; `tests/test_wiring.py` holds it against the extracted wiring of six other sizings, and `pulse-post` adds it only on a run of the extracted layout |
-| R11 | optimiser rows with no model | the driver's Id(Vgs, Vds, Vsb) is in `data/characterisation/driver_current.csv`, held against a follower into 50 ohm; `asaru_pulse/optimise.py` maps every row of the limits file to a model or to sign-off only and fails on an unknown figure (`tests/test_optimise.py`); the area row is the estimate of `asaru_pulse/area.py`, held to the drawn box in `tests/test_area.py` |
+| R11 | optimiser rows with no model | the driver's Id(Vgs, Vds, Vsb) is in `data/characterisation/driver_current.csv`, held against a follower into 50 ohm; `asaru_pulse/pulsegen/optimise.py` maps every row of the limits file to a model or to sign-off only and fails on an unknown figure (`tests/test_optimise.py`); the area row is the estimate of `asaru_pulse/pulsegen/area.py`, held to the drawn box in `tests/test_area.py` |
 | R12 | nfet_01v8_lvt width floor stated wrongly | `data/characterisation/width_floor.csv` reads 0.42 um for both lvt devices at L = 0.35 um from the kit's bins at every corner, and `tests/test_characterise.py` simulates 0.42 um and fails at 0.415 um; the sizing check uses the same floor, with cases at both widths in `tests/test_render.py` |
 | R13 | opening one shunt does not fail the tuning row | the layout draws each delay stage, with its shunt connection, in one procedure, and the `shunt_open` fault opens that connection there; `signoff run` catches it in `spec:tuning_ratio` (1.24 at ss_m40_1v32 in the run that checked the patch) |
-| R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's recorded error and three times the model's own mismatch term (`asaru_pulse/window.py`, `tests/test_window.py`, with the wide-cell case whose pulse ends at 10.7 ns at ss_m40_1v08 inside a 15.9 ns window); `make validate` runs ss_m40_1v08 and ff_85_1v32 beside ss_85_1v08, ff_m40_1v32 and tt_27_1v20; the optimiser's margin holds the mismatch term at every corner; the fwhm_mismatch row of `signoff/pulsegen.toml` runs 30 samples at the four extreme corners |
+| R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's recorded error and three times the model's own mismatch term (`asaru_pulse/pulsegen/window.py`, `tests/test_window.py`, with the wide-cell case whose pulse ends at 10.7 ns at ss_m40_1v08 inside a 15.9 ns window); `make validate` runs ss_m40_1v08 and ff_85_1v32 beside ss_85_1v08, ff_m40_1v32 and tt_27_1v20; the optimiser's margin holds the mismatch term at every corner; the fwhm_mismatch row of `signoff/pulsegen.toml` runs 30 samples at the four extreme corners |
 | R15 | the delay-coefficient fault is undone by the optimiser | the `delay_coefficient` fault has no build, so the sizing and window that were built stay and the patched model predicts the block that is simulated; the stage tables hold their correction as characterisation output that never reads the model's coefficient; `tests/test_model.py` applies the patch to a copy and checks that the step term of the predicted FWHM halves and that the FWHM falls by that much |
 | R16 | a stored one never reaches the trip at the cold corners | `asaru_pulse/gaincell/retention.py` reports a level whose current changes sign before its trip as not limiting, with the level where it settles (`tests/test_gaincell_retention.py`: a one above vdd, a sign change just before and just past the trip); on the committed tables the one settles within 5 mV of vdd at every corner; the bench is planned |
 | R17 | the write_lvt fault voids the pattern runs | planned with the 8x8 array (pattern bench on the array's ports); the pulse bench and the ook bench probe only the block's ports, and the ook bench writes only v(out) and drives in and vctrl from bench parts |

@@ -23,7 +23,7 @@ Every case gives a full swing at every probed node and a pulse at out at both se
 
 ## Runs
 
-Each sizing is built in its own folder `build/validate/NAME/` as the project's own build makes it. The netlist is rendered by `asaru_pulse.render`, and the layout is drawn by Magic with the command line of the Makefile's layout rule. A configuration `build/validate/NAME/pulsegen.toml` copies the `[[cell]]` entry and the include of `signoff/pulsegen.toml`, with the layout and schematic pointed at the folder, and `signoff extract` writes the extracted netlist into `build/validate/NAME/extracted/`. The sign-off configuration is not changed.
+Each sizing is built in its own folder `build/validate/NAME/` as the project's own build makes it. The netlist is rendered by `asaru_pulse.pulsegen.render`, and the layout is drawn by Magic with the command line of the Makefile's layout rule. A configuration `build/validate/NAME/pulsegen.toml` copies the `[[cell]]` entry and the include of `signoff/pulsegen.toml`, with the layout and schematic pointed at the folder, and `signoff extract` writes the extracted netlist into `build/validate/NAME/extracted/`. The sign-off configuration is not changed.
 
 Each corner and vctrl setting is one ngspice run in its own folder, `build/validate/NAME/runs/CORNER_vctrl_0v0/` or `..._vctrl_1v2/`, with one thread. A pool runs the builds and then the runs, with `--workers` of them at once. The deck has the following parts.
 
