@@ -54,6 +54,24 @@ def main(argv=None):
     error_parser.add_argument("--waveform", help="v(out) at vctrl = 0 V as wrdata writes it "
                               "(default: pulse_out.txt in $SIGNOFF_DIR)")
 
+    ook_parser = commands.add_parser("ook-post", help="post script of the ook bench: bits of the frame that do "
+                                     "not give exactly their pulses, at each vctrl setting")
+    ook_parser.add_argument("--folder", help="run folder holding the deck's waveforms (default: $SIGNOFF_DIR)")
+    ook_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml",
+                            help="limits file; the pulse threshold is half of the peak row's minimum")
+    ook_parser.add_argument("--modulator", default="rtl/ook_modulator.v", help="Verilog source holding FRAME")
+
+    step_parser = commands.add_parser("ook-step", help="the ook bench as written against the same deck with a fine "
+                                      "maximum step, at one corner: pulses and peaks of each bit")
+    step_parser.add_argument("netlist", help="netlist of the cell, such as build/extracted/pulsegen.spice")
+    step_parser.add_argument("--corner", default="tt_27_1v20", help="corner of the limits file")
+    step_parser.add_argument("--fine", default="2p", help="maximum step of the reference run")
+    step_parser.add_argument("--deck", default="benches/ook.sp", help="the bench")
+    step_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    step_parser.add_argument("--modulator", default="rtl/ook_modulator.v", help="Verilog source holding FRAME")
+    step_parser.add_argument("--out", default="build/ook-step", help="folder of the runs")
+    step_parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once (three runs in all)")
+
     wiring_parser = commands.add_parser("wiring", help="capacitance per micron of route of each kind of node, "
                                         "from the extracted layout of a sizing, for the model")
     wiring_parser.add_argument("extracted", help="netlist of signoff extract, such as build/extracted/pulsegen.spice")
@@ -94,7 +112,7 @@ def main(argv=None):
 
     try:
         if arguments.command == "render":
-            from .render import render
+            from .pulsegen.render import render
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "characterise":
             from .blocks import block
@@ -115,8 +133,8 @@ def main(argv=None):
             from .blocks import block
             if block(arguments.limits) == "gaincell":
                 return size_gaincell(arguments)
-            from . import optimise
-            from .wiring import load as load_wiring
+            from .pulsegen import optimise
+            from .pulsegen.wiring import load as load_wiring
             try:
                 wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
             except RuntimeError as error:
@@ -134,7 +152,7 @@ def main(argv=None):
                 return 1
             print(optimise.write(result, arguments.out or "build/pulsegen/sizing.json"))
         elif arguments.command == "wiring":
-            from . import wiring
+            from .pulsegen import wiring
             given = sys.argv[1:] if argv is None else list(argv)
             writer = wiring.write_totals if arguments.totals else wiring.write
             try:
@@ -144,7 +162,7 @@ def main(argv=None):
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "wiring-check":
-            from . import wiring
+            from .pulsegen import wiring
             try:
                 coefficients = wiring.load(arguments.wiring)
                 results = [wiring.check(coefficients, fixture) for fixture in arguments.fixtures]
@@ -161,7 +179,7 @@ def main(argv=None):
                       f"{wiring.TOTAL_LIMIT:g} over all nodes", file=sys.stderr)
                 return 1
         elif arguments.command == "window":
-            from . import window
+            from .pulsegen import window
             given = sys.argv[1:] if argv is None else list(argv)
             try:
                 print(window.write(arguments.sizing, arguments.limits, arguments.tables, arguments.wiring,
@@ -171,13 +189,33 @@ def main(argv=None):
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "pulse-post":
-            from .prediction import band_share_line, fwhm_error
+            from .pulsegen.prediction import band_share_line, fwhm_error
             try:
                 print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
                                  arguments.corner, arguments.wiring, arguments.cells, arguments.schematic))
                 print(band_share_line(arguments.waveform))
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "ook-post":
+            from .pulsegen.ook import post
+            try:
+                print(post(arguments.folder, arguments.limits, arguments.modulator))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "ook-step":
+            from .pulsegen import ook
+            try:
+                result = ook.step_check(arguments.deck, arguments.netlist, arguments.corner, arguments.fine,
+                                        arguments.out, arguments.limits, arguments.modulator, arguments.workers)
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            print(ook.step_table(result))
+            if not result["holds"]:
+                print(f"asaru_pulse: the coarse step changes a bit's count or a peak by more than "
+                      f"{ook.STEP_LIMIT_PCT:g} %", file=sys.stderr)
                 return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
@@ -205,7 +243,7 @@ def size_gaincell(arguments):
 
 
 def validate_command(arguments, given):
-    from . import validate
+    from .pulsegen import validate
     from .spice import SimulationError
     names = [name for word in arguments.sizings or [] for name in word.split(",") if name]
     corners = [name for word in arguments.corners or [] for name in word.split(",") if name]

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .. import render as pulsegen_render
+from ..pulsegen import render as pulsegen_render
 from . import cell as cell_module
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
