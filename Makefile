@@ -8,6 +8,7 @@ GAINCELL_TABLES := $(wildcard data/characterisation/gaincell_*.csv)
 TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
 SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/pulsegen/*.py asaru_pulse/pulsegen/templates/*)
+GAINCELL_SOURCES := $(wildcard asaru_pulse/gaincell/*.py asaru_pulse/gaincell/templates/* asaru_pulse/gaincell/decks/*)
 WORKERS ?= 4
 WIRING_CASES := $(addprefix tests/cases/area/,five_stages.json wide_driver.json floor.json long_devices.json \
 	large_capacitor.json) tests/cases/wide_cell.json
@@ -17,7 +18,7 @@ MODULATOR := build/ook/ook_modulator.so
 .PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
 	validate-short ook-step characterise-gaincell characterise-gaincell-check gaincell
 
-all: netlist layout ook
+all: netlist layout ook gaincell
 
 netlist: build/pulsegen/pulsegen.spice build/pulsegen/pulse_window.spice
 layout: build/gds/pulsegen.gds
@@ -66,11 +67,19 @@ characterise-gaincell-check:
 	$(TOOL) characterise --limits $(GAINCELL_LIMITS) --corners tt_27_1v20 --workers $(WORKERS) \
 		--out build/characterisation-gaincell --compare data/characterisation
 
-gaincell: build/gaincell/sizing.json
+gaincell: build/gaincell/gaincell.spice build/gds/gaincell.gds
 
-build/gaincell/sizing.json: $(GAINCELL_LIMITS) $(GAINCELL_TABLES) $(SOURCES) $(wildcard asaru_pulse/gaincell/*.py)
+build/gaincell/sizing.json: $(GAINCELL_LIMITS) $(GAINCELL_TABLES) $(SOURCES) $(GAINCELL_SOURCES)
 	mkdir -p $(@D)
 	$(TOOL) size $(GAINCELL_LIMITS) --out $@
+
+build/gaincell/gaincell.spice: build/gaincell/sizing.json $(SOURCES) $(GAINCELL_SOURCES)
+	$(TOOL) render $< --out $(@D)
+
+build/gds/gaincell.gds: build/gaincell/sizing.json layout/gaincell.tcl
+	mkdir -p $(@D) build/magic
+	SIZING=$< GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/gaincell.tcl > build/magic/gaincell.log 2>&1 || { tail -20 build/magic/gaincell.log; exit 1; }
+	test -s $@
 
 # refreshes the model's wiring estimate from the layout just built
 wiring: all

@@ -9,9 +9,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="asaru_pulse")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    render_parser = commands.add_parser("render", help="render the pulse generator netlist from a sizing file")
+    render_parser = commands.add_parser("render", help="render the netlist and schematic of the block that a sizing "
+                                        "file names in its cell field")
     render_parser.add_argument("sizing", help="sizing JSON, such as build/pulsegen/sizing.json")
-    render_parser.add_argument("--out", default="build/pulsegen", help="output folder")
+    render_parser.add_argument("--out", help="output folder (default build/CELL)")
 
     characterise_parser = commands.add_parser("characterise", help="characterise the devices of the block that a "
                                               "limits file specifies (the pulse generator's devices, driver and delay "
@@ -112,7 +113,7 @@ def main(argv=None):
 
     try:
         if arguments.command == "render":
-            from .pulsegen.render import render
+            from .blocks import render
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "characterise":
             from .blocks import block

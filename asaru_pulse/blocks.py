@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 from . import SizingError
@@ -27,3 +28,27 @@ def block(limits_path):
         named = ", ".join(sorted(found)) or "none"
         raise SizingError(f"{path}: the figures name {'no block' if not found else 'more than one block'} ({named})")
     return found.pop()
+
+
+def sized_block(sizing_path):
+    """The block that a sizing JSON describes, from its cell field."""
+    path = Path(sizing_path)
+    try:
+        document = json.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON ({error})") from error
+    name = document.get("cell") if isinstance(document, dict) else None
+    if name not in BLOCKS:
+        raise SizingError(f"{path}: cell {name!r} is none of the blocks that the tool renders ({', '.join(BLOCKS)})")
+    return name
+
+
+def render(sizing_path, out_dir=None):
+    name = sized_block(sizing_path)
+    if name == "gaincell":
+        from .gaincell.render import render as render_block
+    else:
+        from .pulsegen.render import render as render_block
+    return render_block(sizing_path, out_dir or f"build/{name}")

@@ -24,11 +24,11 @@ def _tech():
     return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
 
 
-def schematic_netlist(schematic, out_dir):
+def schematic_netlist(schematic, out_dir, cell="pulsegen"):
     xschem = _tool("xschem")
     Path.home().joinpath(".xschem").mkdir(exist_ok=True)
     out_dir.mkdir(parents=True, exist_ok=True)
-    name = "pulsegen_schematic.spice"
+    name = f"{cell}_schematic.spice"
 
     # keep undo in memory: with the default undo on disk, runs started together can fail
     result = subprocess.run(
@@ -42,12 +42,12 @@ def schematic_netlist(schematic, out_dir):
     return netlist
 
 
-def lvs(first, second, out_dir):
+def lvs(first, second, out_dir, cell="pulsegen"):
     netgen = _tool("netgen")
     report = out_dir / "lvs.out"
     report.unlink(missing_ok=True)
     result = subprocess.run(
-        [netgen, "-batch", "lvs", f"{first} pulsegen", f"{second} pulsegen",
+        [netgen, "-batch", "lvs", f"{first} {cell}", f"{second} {cell}",
          str(_tech() / "netgen" / "sky130A_setup.tcl"), str(report)],
         capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=out_dir, timeout=120)
     assert report.exists(), f"netgen wrote no report (exit {result.returncode})\n{result.stdout[-2000:]}"

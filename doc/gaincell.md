@@ -187,6 +187,38 @@ The bounding box is estimated from the sizes, for a layout generator to follow:
 
 The layout is a separate task, and the estimate has not been held against a drawn cell.
 
+## Layout
+
+`layout/gaincell.tcl` draws the cell in Magic from the sizing JSON, with the kit's device generators for the three devices (`magic::gencell_makecell sky130::...`, one finger each, gate contact above the diffusion). `make gaincell` runs it on `build/gaincell/sizing.json` and writes `build/gds/gaincell.gds`. The read device stands at the left of the lower row and the capacitor at its right, both with their tops on one line, so that one metal1 bar over their gate contacts is the storage node sn. The bar rises to the write device's source. The write device stands right-aligned in the upper row, inside an n-well that runs across the whole cell.
+
+The array draws its cells with two procedures of the same file. It sets `gaincell_procedures_only` before it sources the file, so that the lone cell is not drawn.
+
+| Procedure | Arguments | Action |
+|---|---|---|
+| `gaincell::setup` | sizing JSON path, name of the edit cell | generates the device cells, fixes the floor plan and returns the cell's width and height in um |
+| `gaincell::cell` | x and y of the lower left corner in um, mirror (0, or 1 for upside down), tag appended to the instance names | draws one cell into the edit cell and returns the label rectangle of each net in um |
+
+Cells abut in x at a pitch of the cell's width. In y every other row is drawn with mirror 1 at a pitch of the height less one rail (0.48 um), so that neighbouring rows draw the same rail and tap shapes on top of each other. The vdd rail is shared between a row and the mirrored row above it, and the vss rail between a mirrored row and the row above that. Every horizontal shape (rails, taps, word lines and n-well) runs from side to side and every bit line from edge to edge, so abutting cells connect and the n-wells merge. The n-well runs 0.085 um above the vdd rail to enclose the tap, and the mirrored neighbour covers it.
+
+For the committed sizing the cell is 3.43 um by 4.25 um, and the pitch is 3.43 um in x and 3.77 um in y. The positions below are those of an unmirrored cell and follow the sizing.
+
+| Net | Layer | Direction | Place in the cell |
+|---|---|---|---|
+| vss | metal1 rail, 0.48 um, over a substrate tap | horizontal | bottom edge, y 0 to 0.48 um |
+| vdd | metal1 rail, 0.48 um, over an n-well tap | horizontal | top edge, y 3.77 um to 4.25 um |
+| rwl | metal3, 0.33 um | horizontal | centred at y 1.53 um |
+| wwl | metal3, 0.33 um | horizontal | centred at y 3.47 um |
+| rbl | metal2, 0.26 um | vertical | centred at x 0.345 um |
+| wbl | metal2, 0.26 um | vertical | centred at x 3.085 um |
+| n-well | | horizontal | y 2.29 um to 4.335 um |
+| sn | metal1 | inside the cell | bar at y 2.225 um over the gate contacts |
+
+The lone cell's top script labels the six ports on those layers, in the port order of the table above, and labels sn on its metal1 bar. The retention bench probes sn through that label. Each cell carries its own taps in its rails, so the lone cell meets DRC as it stands.
+
+The hvtp implant of the write device must stay 0.74 um from the lvtn implant of the lower row (lvtn.9), which sets the gap between the rows. The drawn box, which `signoff` reads as `gaincell.area_um2`, is 3.43 um by 4.365 um (14.97 um2), including the n-well above the vdd rail and the tap implant 0.03 um below the vss rail. The estimate of the sizing was 5.59 um by 3.17 um (17.72 um2). The cell is narrower because the write device sits above the read device instead of beside it, and taller by the row gap that lvtn.9 needs.
+
+`signoff run signoff/edram.toml --only drc,lvs` passes DRC (KLayout and Magic) and LVS (3 devices and 6 ports) on the lone cell. `tests/test_gaincell_layout.py` tiles two columns by three rows, with the middle row mirrored, and finds no error in Magic's full rules, and finds errors when the columns are pulled 0.2 um together. The tile's connectivity has not been extracted.
+
 ## Characterisation
 
 `make characterise-gaincell` runs `python3 -m asaru_pulse characterise --limits signoff/edram.limits.toml` through the pool of the device characterisation: one deck per corner and quantity, each in its own folder under `build/runs/gaincell/`, with one ngspice thread, `.option gmin=1e-12`, the kit's `hsa` mode and a stated maximum step. A second phase runs the column decks, which take the first phase's stored zeros. The 19 corners (152 decks) ran in 9 min 24 s with 3 workers and 27 min of CPU time, and gave the committed tables again to within 1 %. `make characterise-gaincell-check` regenerates tt_27_1v20 (34 s with 3 workers) and fails when any row differs from the committed one by more than 1 %.
