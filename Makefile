@@ -67,7 +67,7 @@ characterise-gaincell-check:
 	$(TOOL) characterise --limits $(GAINCELL_LIMITS) --corners tt_27_1v20 --workers $(WORKERS) \
 		--out build/characterisation-gaincell --compare data/characterisation
 
-gaincell: build/gaincell/gaincell.spice build/gds/gaincell.gds
+gaincell: build/gaincell/gaincell.spice build/gds/gaincell.gds build/gaincell/retention_window.spice
 
 build/gaincell/sizing.json: $(GAINCELL_LIMITS) $(GAINCELL_TABLES) $(SOURCES) $(GAINCELL_SOURCES)
 	mkdir -p $(@D)
@@ -75,6 +75,10 @@ build/gaincell/sizing.json: $(GAINCELL_LIMITS) $(GAINCELL_TABLES) $(SOURCES) $(G
 
 build/gaincell/gaincell.spice: build/gaincell/sizing.json $(SOURCES) $(GAINCELL_SOURCES)
 	$(TOOL) render $< --out $(@D)
+
+# the retention bench's stop levels and ceiling, from this sizing's predictions
+build/gaincell/retention_window.spice: build/gaincell/sizing.json $(GAINCELL_LIMITS) $(SOURCES) $(GAINCELL_SOURCES)
+	$(TOOL) retention-window $< --limits $(GAINCELL_LIMITS) --out $@
 
 build/gds/gaincell.gds: build/gaincell/sizing.json layout/gaincell.tcl
 	mkdir -p $(@D) build/magic

@@ -97,6 +97,23 @@ def main(argv=None):
                                help="the model's recorded FWHM error per corner, used when the file exists")
     window_parser.add_argument("--out", default="build/pulsegen/pulse_window.spice", help="file for the deck")
 
+    retention_window = commands.add_parser("retention-window", help="stop levels and ceiling of the retention bench "
+                                           "for a gain-cell sizing, at each supply and temperature of the corners")
+    retention_window.add_argument("sizing", help="sizing JSON, such as build/gaincell/sizing.json")
+    retention_window.add_argument("--limits", default="signoff/edram.limits.toml", help="limits file")
+    retention_window.add_argument("--out", default="build/gaincell/retention_window.spice", help="file for the deck")
+
+    retention_post = commands.add_parser("retention-post", help="post script of the retention bench: the hold time "
+                                         "of each stored level to its trip, and the model's error on the limiting one")
+    retention_post.add_argument("--sizing", default="build/gaincell/sizing.json", help="the sizing that was built")
+    retention_post.add_argument("--limits", default="signoff/edram.limits.toml", help="limits file")
+    retention_post.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    retention_post.add_argument("--folder", help="run folder with the waveforms and cells.spice (default: $SIGNOFF_DIR)")
+    retention_post.add_argument("--cells", help="the cells that the run simulated (default: cells.spice in the folder)")
+    retention_post.add_argument("--schematic", default="build/gaincell/gaincell.spice",
+                                help="the rendered netlist, which a schematic run simulates")
+    retention_post.add_argument("--corner", help="corner of the run (default: $SIGNOFF_CORNER)")
+
     validate_parser = commands.add_parser("validate", help="the model's edges and figures against ngspice on the "
                                           "extracted layout of each sizing of the validation set")
     validate_parser.add_argument("--sizings", nargs="+", metavar="NAME", help="sizings of the set to run (default: all)")
@@ -218,6 +235,26 @@ def main(argv=None):
                 print(f"asaru_pulse: the coarse step changes a bit's count or a peak by more than "
                       f"{ook.STEP_LIMIT_PCT:g} %", file=sys.stderr)
                 return 1
+        elif arguments.command == "retention-window":
+            from .gaincell import bench
+            given = sys.argv[1:] if argv is None else list(argv)
+            try:
+                print(bench.window(arguments.sizing, arguments.limits, arguments.out,
+                                   "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "retention-post":
+            from .gaincell import bench
+            try:
+                lines, notes = bench.post(arguments.sizing, arguments.limits, arguments.tables, arguments.folder,
+                                          arguments.corner, arguments.cells, arguments.schematic)
+            except RuntimeError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            for note in notes:
+                print(f"asaru_pulse: note: {note}", file=sys.stderr)
+            print("\n".join(lines))
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
     except SizingError as error:

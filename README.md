@@ -2,7 +2,7 @@
 
 asaru-pulse sizes the front end of a battery-free UWB vital-sign tag on SKY130. It takes a pulse specification and returns the smallest-area sizing on nfet_01v8_lvt and pfet_01v8_lvt at the 1.2 V rail of the tag's LDO. The sizing drives a rendered SPICE netlist and a Magic layout, and each block is signed off against its locked limits file in `signoff/`.
 
-The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block is a gain-cell eDRAM frame buffer. Its 2T cell is characterised and sized by the tool, as `doc/gaincell.md` describes, and its array is not built yet.
+The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block is a gain-cell eDRAM frame buffer. Its 2T cell is characterised, sized, rendered, laid out and signed off for retention, as `doc/gaincell.md` describes, and its array is not built yet.
 
 ## Set-up
 
@@ -33,7 +33,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 |---|---|---|
 | characterise | `make characterise` (never part of `make`) | `data/characterisation/*.csv` |
 | size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml` | `build/pulsegen/sizing.json` and a table on the terminal |
-| render | `python3 -m asaru_pulse render build/pulsegen/sizing.json` | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` |
+| render | `python3 -m asaru_pulse render build/pulsegen/sizing.json`, or a gain-cell sizing, chosen by its `cell` field | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` (or `build/gaincell/gaincell.spice`, `build/gaincell/gaincell.sch`) |
 | window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
 | modulator | `make ook` (`ngspice vlnggen rtl/ook_modulator.v`, run in `build/ook/`) | `build/ook/ook_modulator.so`, the OOK bench's `d_cosim` library |
@@ -42,7 +42,9 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
 | ook step | `make ook-step` (never part of `make`) | `build/ook-step/`, the ook bench's pulses and peaks with its own maximum step and with 2 ps, at tt_27_1v20 |
 | characterise the gain cell | `make characterise-gaincell` (never part of `make`) | `data/characterisation/gaincell_*.csv` |
-| size the gain cell | `python3 -m asaru_pulse size signoff/edram.limits.toml`, or `make gaincell` | `build/gaincell/sizing.json` and a table on the terminal |
+| size the gain cell | `python3 -m asaru_pulse size signoff/edram.limits.toml` | `build/gaincell/sizing.json` and a table on the terminal |
+| build the gain cell | `make gaincell` (part of `make`): size, render, `retention-window` and Magic on `layout/gaincell.tcl` | `build/gaincell/`, `build/gaincell/retention_window.spice`, `build/gds/gaincell.gds` |
+| sign off the gain cell | `signoff run signoff/edram.toml` | `build/signoff/edram/report.json` |
 
 `make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, and the OOK bench in `doc/ook.md`.
 
@@ -74,5 +76,6 @@ The frame is the 8-bit constant FRAME, 01100101, sent most significant bit first
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
 | `benches/ook.sp` | nothing itself; it writes v(out) over the 8-bit frame at each vctrl setting, and its post script `python3 -m asaru_pulse ook-post` prints bit_errors, the bits whose period does not hold exactly their number of pulses, summed over both vctrl settings |
+| `benches/retention.sp` | nothing itself; it writes sn over the write and hold of each stored level of the gain cell, and its post script `python3 -m asaru_pulse retention-post` prints retention_us and retention_error_pct (`doc/gaincell.md`, section Retention bench) |
 
 The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply. The pulse bench's window follows the sizing and is described in `doc/model.md`.

@@ -11,6 +11,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make characterise-check WORKERS=2` | tt_27_1v20, 24 decks in two phases, compared with the committed tables | 207 s | 397 s |
 | `make characterise-gaincell-check WORKERS=2` | the gain cell at tt_27_1v20, 8 decks, compared with the committed tables, without `taskset` on a shared machine | 50 s | 88 s |
 | `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
+| retention bench | 19 corners, two transients each with a 1 us maximum step through holds of 2 ms to 7 ms, and the post script, on the extracted gain cell; `taskset -c 6,7 signoff run signoff/edram.toml --only spec` on a shared machine, with pytest running on other cores | 28 s | 33 s |
 | ook bench | 19 corners, two 9 us transients each with the modulator in `d_cosim`, and the post script, on the extracted layout of the sizing of 5a67213 | 181 s | 335 s |
 | `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
 

@@ -158,7 +158,7 @@ In these models the term per device is the simulator's minimum conductance acros
 
 The least retention at the nine 85 C corners is 1900 us at ff_85_1v32, 190 times the 10 us of the retention row. The retention bench's transient, which ends at three times the limiting level's prediction, therefore runs to about 6 ms to 20 ms with its 1 us step limit.
 
-`tests/test_gaincell_characterise.py` holds the model against ngspice at tt_85_1v20 on the sized cell, with a transient that writes a zero, turns wbl to vdd, holds with a 1 us maximum step and stops when sn reaches the trip. It gave 2257 us against 2232 us predicted, an error of 1.1 %. This is the only corner at which the model has been run against ngspice, so the retention_prediction row at the other 18 corners waits for the sign-off bench.
+`tests/test_gaincell_characterise.py` holds the model against ngspice at tt_85_1v20 on the sized cell, with a transient that writes a zero, turns wbl to vdd, holds with a 1 us maximum step and stops when sn reaches the trip. It gave 2257 us against 2232 us predicted, an error of 1.1 %. The retention bench holds the model against ngspice at every corner, as the section Sign-off gives.
 
 ## Sizing
 
@@ -186,6 +186,18 @@ The bounding box is estimated from the sizes, for a layout generator to follow:
 - The height is half of a 0.48 um vss rail below, a 0.13 um poly end cap, the tallest device's W, a 0.39 um row of gate contacts above the diffusion, two word-line tracks of 0.46 um and half of a 0.48 um vdd rail.
 
 The layout is a separate task, and the estimate has not been held against a drawn cell.
+
+## Netlist and schematic
+
+`python3 -m asaru_pulse render build/gaincell/sizing.json` (or `make gaincell`) writes `build/gaincell/gaincell.spice` and the xschem schematic `build/gaincell/gaincell.sch` from the templates in `asaru_pulse/gaincell/templates/`. The render command chooses the block by the sizing's `cell` field. The subcircuit is `gaincell` with its ports in the order of the port table (wwl wbl rwl rbl vdd vss), and the storage node is the internal net sn.
+
+| Instance | Drain | Gate | Source | Body |
+|---|---|---|---|---|
+| Xmwrite | wbl | wwl | sn | vdd |
+| Xmread | rbl | sn | rwl | vss |
+| Xmcap | vss | sn | vss | vss |
+
+Every device carries the ad, as, pd and ps of one finger with 0.29 um of diffusion on either side, as the layout draws it. `tests/test_gaincell_render.py` netlists the schematic with xschem and matches it to the SPICE netlist in netgen, holds each instance's sizes, fails a schematic without the capacitor in netgen, and refuses a write device below L = 0.35 um.
 
 ## Layout
 
@@ -219,6 +231,56 @@ The hvtp implant of the write device must stay 0.74 um from the lvtn implant of 
 
 `signoff run signoff/edram.toml --only drc,lvs` passes DRC (KLayout and Magic) and LVS (3 devices and 6 ports) on the lone cell. `tests/test_gaincell_layout.py` tiles two columns by three rows, with the middle row mirrored, and finds no error in Magic's full rules, and finds errors when the columns are pulled 0.2 um together. The tile's connectivity has not been extracted.
 
+## Retention bench
+
+`benches/retention.sp` instantiates the cell as `xdut wwl wbl rwl rbl vdd vss gaincell`. It writes a zero with wwl at vwl (-0.5 V) for 100 ns, turns wbl to vdd 20 ns after wwl has risen, and holds with wwl, rwl and rbl at vdd. It then resets and does the same for a one, with wbl turned to 0 V. The hold starts when wwl is back at vdd, 101.4 ns into the run. vwl and vrl are sources of the bench, and rwl never falls.
+
+Each transient states a 1 us maximum step and stops when sn crosses the level's trip. The deck probes sn through its label in the cell's top, so that it runs on the schematic and on the extracted layout alike. The deck does not know the process corner of its run, only its supply and temperature. `python3 -m asaru_pulse retention-window build/gaincell/sizing.json` (part of `make gaincell`) therefore writes `build/gaincell/retention_window.spice`, which gives, at each supply and temperature of the limits file, the zero's highest trip and the one's lowest trip over the process corners there, and a ceiling of three times their longest predicted retention of a limiting level. Every corner's own trip is crossed before the run stops, and no run is longer than three times the longest prediction at its supply and temperature. A level that settles short of its trip runs to the ceiling.
+
+The post script, `python3 -m asaru_pulse retention-post`, reads the two waveforms of sn and finds where each level crosses the trip of the run's corner. It prints:
+
+| Figure | Meaning |
+|---|---|
+| retention_us | the shorter hold time of the levels that reached their trip |
+| retention_error_pct | the model's retention of its limiting level against that level's simulated hold time, absolute difference over the simulated time, in percent |
+| predicted_us | the model's retention of its limiting level |
+| zero_settles_v, one_settles_v | the level at the end of the run, for a level that did not reach its trip |
+| wiring_ff | the extracted wiring on sn that the model added, 0 on a schematic run |
+
+A limiting level that stops short of its trip is compared with the length of its hold, a lower bound, so the error is at least 67 % and the row fails.
+
+The characterisation tables come from bare devices, so the model takes the storage node's wiring from the extracted netlist that the run simulated, and adds none on a schematic run, as the pulse generator's post script does. The wiring to every net is added to C(V). The wiring to wwl and wbl also couples the step of each line after the write into sn: wwl rises by vdd less vwl, and wbl turns by vdd. Each stored level is raised (a zero) or moved (a one) by that charge over the node's capacitance, before the hold is integrated. On the drawn cell sn carries 1.37 fF, of which 0.13 fF is to wwl and 0.10 fF to wbl. At ff_85_1v32 that raised the simulated zero by 36 mV after the write, and the model's shift is 38 mV. A run of the extracted cell with the wiring added to C(V) alone missed by 8.9 % to 17.6 %. The extra 7 mV of the simulated zero is the slower write of the larger node, which the model does not hold.
+
+## Sign-off
+
+`signoff/edram.toml` lists the cell with `parasitics = "c"`, because the node's hold current is picoamperes and the wire resistance carries no current of note. Its `[spice]` options set `gmin=1e-12`, as the characterisation decks do (design review, R2), and one ngspice thread.
+
+`signoff run signoff/edram.toml` passed lock, DRC, LVS and extraction on the cell and the retention_prediction row at all 19 corners after extraction, and ended SIGNOFF OPEN with only the pattern row failing, on the pending list until the array exists. The figures of that run:
+
+| Corner | Retention, ngspice | Retention, model | Error | One settles at |
+|---|---|---|---|---|
+| tt_27_1v20 | 3555 us | 3578 us | 0.66 % | 1.220 V |
+| tt_m40_1v08 | 5424 us | 5449 us | 0.45 % | 1.089 V |
+| tt_m40_1v20 | 3936 us | 3962 us | 0.65 % | 1.214 V |
+| tt_m40_1v32 | 2958 us | 2981 us | 0.77 % | 1.339 V |
+| tt_85_1v08 | 2659 us | 2679 us | 0.74 % | 1.079 V |
+| tt_85_1v20 | 2230 us | 2245 us | 0.67 % | 1.199 V |
+| tt_85_1v32 | 1881 us | 1891 us | 0.55 % | 1.320 V |
+| ss_m40_1v08 | 6658 us | 6673 us | 0.22 % | 1.089 V |
+| ss_m40_1v20 | 4887 us | 4905 us | 0.37 % | 1.214 V |
+| ss_m40_1v32 | 3746 us | 3762 us | 0.43 % | 1.339 V |
+| ss_85_1v08 | 2907 us | 2923 us | 0.57 % | 1.078 V |
+| ss_85_1v20 | 2452 us | 2464 us | 0.52 % | 1.197 V |
+| ss_85_1v32 | 2087 us | 2093 us | 0.31 % | 1.317 V |
+| ff_m40_1v08 | 5164 us | 5188 us | 0.45 % | 1.089 V |
+| ff_m40_1v20 | 3818 us | 3842 us | 0.62 % | 1.214 V |
+| ff_m40_1v32 | 2912 us | 2930 us | 0.62 % | 1.340 V |
+| ff_85_1v08 | 2572 us | 2590 us | 0.69 % | 1.077 V |
+| ff_85_1v20 | 2191 us | 2203 us | 0.53 % | 1.197 V |
+| ff_85_1v32 | 1872 us | 1883 us | 0.56 % | 1.318 V |
+
+The zero is limiting at every corner and the one never reaches its trip. The retention stretch row is met at the nine 85 C corners, with 1872 us at ff_85_1v32 the least. The cell_area row reads 14.97 um2 and extraction finds 4.99 fF of wiring over all nets. The model's retention here is that of the extracted cell with its wiring, which differs from the sizing's prediction for the bare devices (1883 us against 1900 us at ff_85_1v32). The one settles up to 20 mV above vdd at -40 C, where the model puts it within 5 mV, and neither is near the one's trip. On the schematic, `signoff sim signoff/edram.toml retention --schematic` gave errors of 0.78 % to 1.24 %.
+
 ## Characterisation
 
 `make characterise-gaincell` runs `python3 -m asaru_pulse characterise --limits signoff/edram.limits.toml` through the pool of the device characterisation: one deck per corner and quantity, each in its own folder under `build/runs/gaincell/`, with one ngspice thread, `.option gmin=1e-12`, the kit's `hsa` mode and a stated maximum step. A second phase runs the column decks, which take the first phase's stored zeros. The 19 corners (152 decks) ran in 9 min 24 s with 3 workers and 27 min of CPU time, and gave the committed tables again to within 1 %. `make characterise-gaincell-check` regenerates tt_27_1v20 (34 s with 3 workers) and fails when any row differs from the committed one by more than 1 %.
@@ -245,9 +307,10 @@ Each quantity is compared at one point with a hand calculation or a second simul
 
 ## Open items
 
-- The array, its precharge, sense inverters and row drivers, the pattern bench and the retention bench do not exist yet. The sense inverter must be sized so that its trip lies in the band at every corner.
+- The array, its precharge, sense inverters and row drivers and the pattern bench do not exist yet. The sense inverter must be sized so that its trip lies in the band at every corner.
 - The column is characterised on read devices alone, with 8 fF of bit line beyond their drains. The wiring of the drawn array is not known yet.
 - The read levels were taken with rbl held at vdd. A one that pulls rbl down is coupled a few millivolts lower still through the read device's gate-drain capacitance.
 - The levels are those of the schematic without mismatch. Mismatch of the write device's threshold moves the zero, and of the read device the trips.
 - The bound of 50 mV on the stored one is met with no margin at ff_85_1v32 (1.370 V against 1.37 V), on levels interpolated between characterised capacitor sides of 1.2 um and 2 um.
-- `signoff/edram.toml` has no `[spice]` options yet. Its gmin must be 1e-12, as in the characterisation decks.
+- The tile of `tests/test_gaincell_layout.py` is checked for DRC only. Its connectivity across cells has not been extracted.
+- The retention model leaves out the slower write of a storage node with wiring, 7 mV on the zero at ff_85_1v32.
