@@ -211,3 +211,16 @@ def test_library_build_fails_on_a_broken_source(tmp_path):
     assert result.returncode != 0
     assert "syntax error" in result.stdout + result.stderr
     assert not (tmp_path / "build/ook/ook_modulator.so").exists()
+
+
+def test_fine_step_sets_the_method_once_before_the_first_transient():
+    fine = ook.with_step((ROOT / "benches/ook.sp").read_text(), "5p", "gear")
+    assert fine.count("option method=gear") == 1
+    assert fine.index("option method=gear") < fine.index("tran 1n 9u 0 5p")
+    low, high = ook.split(fine)
+    assert "option method=gear" in low and "option method=gear" in high
+
+
+def test_unknown_method_fails():
+    with pytest.raises(SimulationError, match="expected trap or gear"):
+        ook.with_step((ROOT / "benches/ook.sp").read_text(), "5p", "euler")

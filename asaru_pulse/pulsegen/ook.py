@@ -137,14 +137,19 @@ def maximum_step(text):
     return steps.pop()
 
 
-def with_step(text, step):
-    """The deck with the maximum step of every transient set to step."""
+def with_step(text, step, method=None):
+    """The deck with the maximum step of every transient set to step, and the integration method set before the
+    first transient when one is given."""
+    if method not in (None, "trap", "gear"):
+        raise SimulationError(f"integration method {method!r}: expected trap or gear")
     lines, found = [], 0
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == "tran":
             if len(words) != 5:
                 raise SimulationError(f"{line.strip()!r}: expected tran tstep tstop tstart tmax")
+            if method and not found:
+                lines.append(f"option method={method}")
             line = " ".join(words[:4] + [step])
             found += 1
         lines.append(line)
@@ -182,8 +187,10 @@ def compare(coarse, fine, bits):
     return rows, worst
 
 
-def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, modulator=MODULATOR, workers=3):
-    """The bench as written against the same deck with fine_step as its maximum step, at one corner."""
+def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, modulator=MODULATOR, workers=3,
+               method=None):
+    """The bench as written against the same deck with fine_step as its maximum step, and method as its
+    integration method when one is given, at one corner."""
     from concurrent.futures import ThreadPoolExecutor
 
     from .spectrum import read_waveform
@@ -200,13 +207,13 @@ def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, m
         raise SimulationError(f"{deck}: {error.strerror}") from error
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    low, high = split(with_step(text, fine_step))
+    low, high = split(with_step(text, fine_step, method))
     decks = {"coarse": text, "fine_vctrl0": low, "fine_vctrl1": high}
     for name, body in decks.items():
         (out / f"{name}.sp").write_text(body)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        # no time-out: a 2 ps step over the 9 us frame runs for more than an hour on the extracted layout
+        # no time-out: a fine step over the 9 us frame runs for many minutes on the extracted layout
         runs = {name: pool.submit(run_deck, out / f"{name}.sp", netlist, table[corner_name], out / name, [],
                                   timeout=None)
                 for name in decks}
@@ -223,7 +230,7 @@ def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, m
     rows, worst = compare(measured["coarse"], measured["fine"], bits)
     errors_found = {run: sum(errors(measured[run][setting][0], bits) for setting in WAVEFORMS) for run in measured}
     return {"rows": rows, "worst": worst, "errors": errors_found, "points": points, "coarse_step": maximum_step(text),
-            "fine_step": fine_step, "holds": holds(rows, worst)}
+            "fine_step": fine_step, "method": method or "trap", "holds": holds(rows, worst)}
 
 
 def holds(rows, worst):
@@ -245,7 +252,7 @@ def step_table(result):
     points = result["points"]
     lines += [
         f"bit errors: {result['errors']['coarse']} with a {coarse_step} maximum step, "
-        f"{result['errors']['fine']} with {fine_step}",
+        f"{result['errors']['fine']} with {fine_step} and {result['method']} integration",
         f"largest peak difference: {worst['difference_pct']:.2f} % at {worst['setting']} bit {worst['bit']}",
         "time points: " + ", ".join(f"{setting} {points['coarse', setting]} and {points['fine', setting]}"
                                     for setting in WAVEFORMS),

@@ -40,7 +40,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | wiring | `make wiring` | `data/wiring.json`, the capacitance per micron of route of each kind of node, from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 | validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
-| ook step | `make ook-step` (never part of `make`) | `build/ook-step/`, the ook bench's pulses and peaks with its own maximum step and with 2 ps, at tt_27_1v20 |
+| ook step | `make ook-step` (never part of `make`) | `build/ook-step/`, the ook bench's pulses and peaks with its own maximum step and with 5 ps and gear integration, at tt_27_1v20 |
 | characterise the gain cell | `make characterise-gaincell` (never part of `make`) | `data/characterisation/gaincell_*.csv` |
 | size the gain cell | `python3 -m asaru_pulse size signoff/edram.limits.toml` | `build/gaincell/sizing.json` and a table on the terminal |
 | build the gain cell | `make gaincell` (part of `make`): size, render, `retention-window` and Magic on `layout/gaincell.tcl` | `build/gaincell/`, `build/gaincell/retention_window.spice`, `build/gds/gaincell.gds` |
