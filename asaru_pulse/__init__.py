@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 PACKAGE_DIR = Path(__file__).resolve().parent
@@ -5,6 +6,17 @@ PACKAGE_DIR = Path(__file__).resolve().parent
 
 class SizingError(ValueError):
     pass
+
+
+def read_json(path, error=SizingError):
+    """A JSON document, or error naming the file when it cannot be read or parsed."""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror}") from problem
+    except json.JSONDecodeError as problem:
+        raise error(f"{path}: not valid JSON ({problem})") from problem
 
 
 def require_tree(root=None):

@@ -1,7 +1,6 @@
-import json
 from pathlib import Path
 
-from . import SizingError
+from . import SizingError, read_json
 from .spice import read_limits
 
 # the first word of a figure names its bench or cell, and so the block that the limits file specifies
@@ -33,12 +32,7 @@ def block(limits_path):
 def sized_block(sizing_path):
     """The block that a sizing JSON describes, from its cell field."""
     path = Path(sizing_path)
-    try:
-        document = json.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: {error.strerror}") from error
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON ({error})") from error
+    document = read_json(path)
     name = document.get("cell") if isinstance(document, dict) else None
     if name not in BLOCKS:
         raise SizingError(f"{path}: cell {name!r} is none of the blocks that the tool renders ({', '.join(BLOCKS)})")

@@ -5,6 +5,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -94,3 +96,86 @@ def run_deck(deck_path, netlist_path, corner, folder, names, root=None, timeout=
     if errors:
         raise SimulationError(f"{deck_path}: {errors[0].strip()}; see {log}")
     return figures(log.read_text(), names, deck_path)
+
+
+def read_waveform(path):
+    """Time and the first vector from a file of ngspice's wrdata, with or without wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from error
+    except UnicodeDecodeError:
+        raise SimulationError(f"{path}: not a text file") from None
+
+    rows = []
+    numbers = []
+    width = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if not rows and words[0].lower() == "time":
+            continue  # header of wr_vecnames
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
+        if len(values) < 2 or (width is not None and len(values) != width):
+            raise SimulationError(f"{path}:{number}: expected {width or 'at least 2'} columns in {line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        width = len(values)
+        rows.append(values[:2])
+        numbers.append(number)
+    if len(rows) < 2:
+        raise SimulationError(f"{path}: no waveform, {len(rows)} data lines")
+
+    data = np.array(rows)
+    times, volts = data[:, 0], data[:, 1]
+    steps = np.diff(times)
+    if np.any(steps <= 0):
+        number = numbers[int(np.argmax(steps <= 0)) + 1]
+        raise SimulationError(f"{path}:{number}: time does not increase")
+    return times, volts
+
+
+def _elements(text, cell, where):
+    """Element lines of one subcircuit, lower case with single spaces."""
+    lines, inside, found = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, found = True, True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("+"):
+            raise SimulationError(f"{where}: continued line in {cell}, which the comparison does not read")
+        elif inside:
+            lines.append(" ".join(words).lower())
+    if not found or inside:
+        raise SimulationError(f"{where}: no complete subcircuit {cell}")
+    return sorted(lines)
+
+
+def simulated_netlist(cells_path, schematic_path, cell):
+    """'schematic' or 'extracted': which netlist of the cell the run simulated, from the cells that signoff
+    wrote into the run folder."""
+    texts = {}
+    for path in (Path(cells_path), Path(schematic_path)):
+        try:
+            texts[path] = path.read_text()
+        except OSError as error:
+            raise SimulationError(f"{path}: {error.strerror}") from error
+    simulated = _elements(texts[Path(cells_path)], cell, cells_path)
+    schematic = _elements(texts[Path(schematic_path)], cell, schematic_path)
+    capacitors = [line for line in simulated if line.startswith("c")]
+    if simulated == schematic:
+        return "schematic"
+    if capacitors and not set(simulated) & set(schematic):
+        return "extracted"
+    raise SimulationError(f"{cells_path}: {cell} is neither the schematic {schematic_path} nor an extracted "
+                          "netlist with wiring capacitors, so the wiring cannot be chosen")

@@ -7,7 +7,8 @@ import pytest
 from asaru_pulse import sizing
 
 from asaru_pulse.pulsegen import render
-from asaru_pulse.pulsegen.prediction import error_pct, fwhm_error, simulated_netlist
+from asaru_pulse.pulsegen.prediction import error_pct, fwhm_error
+from asaru_pulse.spice import simulated_netlist
 from asaru_pulse.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,8 +76,8 @@ def test_extracted_run_without_wiring_fails(schematic):
 
 
 def test_which_netlist_was_simulated(schematic, schematic_cells):
-    assert simulated_netlist(schematic_cells, schematic) == "schematic"
-    assert simulated_netlist(CASES / "cells_extracted.spice", schematic) == "extracted"
+    assert simulated_netlist(schematic_cells, schematic, "pulsegen") == "schematic"
+    assert simulated_netlist(CASES / "cells_extracted.spice", schematic, "pulsegen") == "extracted"
 
 
 @pytest.mark.parametrize("change, message", [
@@ -87,7 +88,7 @@ def test_which_netlist_was_simulated(schematic, schematic_cells):
 def test_run_that_cannot_be_told_apart_fails(change, message, schematic, schematic_cells):
     schematic_cells.write_text("\n".join(change(schematic_cells.read_text().splitlines())) + "\n")
     with pytest.raises(SimulationError, match=message):
-        simulated_netlist(schematic_cells, schematic)
+        simulated_netlist(schematic_cells, schematic, "pulsegen")
 
 
 @pytest.mark.parametrize("log, corner, cells, message", [

@@ -48,8 +48,8 @@ def test_one_that_settles_above_its_trip_reports_its_level():
 
 
 @pytest.mark.parametrize("name, message", [("missing.txt", "No such file"), ("empty.txt", "no waveform"),
-                                           ("garbled_nan.txt", "expected a time and a level"),
-                                           ("garbled_words.txt", "not a row of numbers")])
+                                           ("garbled_nan.txt", "non-finite value"),
+                                           ("garbled_words.txt", "unreadable line")])
 def test_bad_waveform_fails(name, message):
     with pytest.raises(SimulationError, match=message):
         bench.read_waveform(CASES / name)

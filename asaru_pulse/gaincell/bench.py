@@ -1,12 +1,11 @@
-import json
 import math
 import os
 from pathlib import Path
 
 import numpy as np
 
-from ..pulsegen.prediction import simulated_netlist
-from ..spice import SimulationError, corners as read_corners
+from .. import read_json
+from ..spice import SimulationError, corners as read_corners, read_waveform, simulated_netlist
 from . import cell as cell_module, model, scheme, tables as tables_module
 
 LIMITS = "signoff/edram.limits.toml"
@@ -24,12 +23,7 @@ BITS = {"zero": 0, "one": 1}
 
 def _sizing(path):
     path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except OSError as error:
-        raise SimulationError(f"{path}: {error.strerror}") from error
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"{path}: not valid JSON ({error})") from error
+    document = read_json(path, SimulationError)
     if not isinstance(document, dict) or document.get("cell") != cell_module.CELL:
         raise SimulationError(f"{path}: not a gain-cell sizing")
     if not isinstance(document.get("predicted"), dict):
@@ -99,33 +93,6 @@ def window(sizing_path, limits_path, out, command):
 
 
 # the post script
-
-def read_waveform(path):
-    """Time and v(sn) columns of a wrdata file."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SimulationError(f"{path}: {error.strerror}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise SimulationError(f"{path}:{number}: expected a time and a level, got {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise SimulationError(f"{path}: no waveform")
-    times, levels = np.array(rows).T
-    if (np.diff(times) < 0).any():
-        raise SimulationError(f"{path}: time runs backwards")
-    return times, levels
-
 
 def hold_result(times, levels, trip, bit, start=HOLD_START):
     """Hold time from start to the first crossing of trip in the failing direction, or the level at the end."""

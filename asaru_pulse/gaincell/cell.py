@@ -1,7 +1,6 @@
-import json
 from pathlib import Path
 
-from .. import SizingError, sizing
+from .. import SizingError, read_json, sizing
 from . import model, scheme
 
 CELL = "gaincell"
@@ -11,12 +10,7 @@ PORTS = ("wwl", "wbl", "rwl", "rbl", "vdd", "vss")
 def load(path):
     """The gain cell of a sizing JSON written by the size command, checked."""
     path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: {error.strerror}") from error
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON ({error})") from error
+    document = read_json(path)
     if not isinstance(document, dict) or document.get("cell") != CELL:
         raise SizingError(f"{path}: not a gain-cell sizing (no \"cell\": \"{CELL}\")")
     try:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .. import devices, sizing as sizing_module
 from . import model
-from ..spice import SimulationError, corners as read_corners, figures
+from ..spice import SimulationError, corners as read_corners, figures, simulated_netlist
 from .wiring import estimate as estimate_wiring, load as load_wiring
 
 SCHEMATIC = "build/pulsegen/pulsegen.spice"
@@ -17,47 +17,6 @@ def error_pct(predicted, simulated):
             raise SimulationError(f"simulated {name} is {simulated[name]}, not a width")
         worst = max(worst, abs(predicted[name] - simulated[name]) / simulated[name] * 100)
     return worst
-
-
-def _elements(text, cell, where):
-    """Element lines of one subcircuit, lower case with single spaces."""
-    lines, inside, found = [], False, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside, found = True, True
-        elif keyword == ".ends" and inside:
-            inside = False
-        elif inside and keyword.startswith("+"):
-            raise SimulationError(f"{where}: continued line in {cell}, which the comparison does not read")
-        elif inside:
-            lines.append(" ".join(words).lower())
-    if not found or inside:
-        raise SimulationError(f"{where}: no complete subcircuit {cell}")
-    return sorted(lines)
-
-
-def simulated_netlist(cells_path, schematic_path=SCHEMATIC, cell="pulsegen"):
-    """'schematic' or 'extracted': which netlist of the cell the run simulated, from the cells that signoff
-    wrote into the run folder."""
-    texts = {}
-    for path in (Path(cells_path), Path(schematic_path)):
-        try:
-            texts[path] = path.read_text()
-        except OSError as error:
-            raise SimulationError(f"{path}: {error.strerror}") from error
-    simulated = _elements(texts[Path(cells_path)], cell, cells_path)
-    schematic = _elements(texts[Path(schematic_path)], cell, schematic_path)
-    capacitors = [line for line in simulated if line.startswith("c")]
-    if simulated == schematic:
-        return "schematic"
-    if capacitors and not set(simulated) & set(schematic):
-        return "extracted"
-    raise SimulationError(f"{cells_path}: {cell} is neither the schematic {schematic_path} nor an extracted "
-                          "netlist with wiring capacitors, so the wiring cannot be chosen")
 
 
 def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_path="none", cells=None,
@@ -85,7 +44,7 @@ def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_p
     sizing = sizing_module.load(sizing_path)
 
     # the wiring estimate stands for the extracted layout's wiring, so a schematic run is predicted without it
-    netlist = simulated_netlist(cells, schematic)
+    netlist = simulated_netlist(cells, schematic, "pulsegen")
     if netlist == "extracted":
         if wiring_path in (None, "none"):
             raise SimulationError("the run simulated the extracted layout, and no wiring coefficients were given")

@@ -5,7 +5,7 @@ import numpy as np
 import skrf
 from skrf.media import DefinedGammaZ0
 
-from ..spice import SimulationError
+from ..spice import SimulationError, read_waveform
 
 IMPEDANCE_OHM = 50.0
 LOW_EDGE_HZ = 3e9
@@ -53,48 +53,6 @@ def filter_network(frequencies_hz):
         network = element if network is None else network ** element
     network.name = "band-pass 3 to 10 GHz"
     return network
-
-
-def read_waveform(path):
-    """Time and the first vector from a file of ngspice's wrdata, with or without wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SimulationError(f"{path}: {error.strerror}") from error
-    except UnicodeDecodeError:
-        raise SimulationError(f"{path}: not a text file") from None
-
-    rows = []
-    numbers = []
-    width = None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if not rows and words[0].lower() == "time":
-            continue  # header of wr_vecnames
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-        if len(values) < 2 or (width is not None and len(values) != width):
-            raise SimulationError(f"{path}:{number}: expected {width or 'at least 2'} columns in {line.strip()!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise SimulationError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        width = len(values)
-        rows.append(values[:2])
-        numbers.append(number)
-    if len(rows) < 2:
-        raise SimulationError(f"{path}: no waveform, {len(rows)} data lines")
-
-    data = np.array(rows)
-    times, volts = data[:, 0], data[:, 1]
-    steps = np.diff(times)
-    if np.any(steps <= 0):
-        number = numbers[int(np.argmax(steps <= 0)) + 1]
-        raise SimulationError(f"{path}:{number}: time does not increase")
-    return times, volts
 
 
 def _check(times_s, volts, low_hz, high_hz):
