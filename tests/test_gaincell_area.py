@@ -1,3 +1,4 @@
+import itertools
 import os
 import re
 import shutil
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from asaru_pulse import SizingError
-from asaru_pulse.gaincell import area, cell as cell_module, model
+from asaru_pulse.gaincell import area, cell as cell_module, model, optimise
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "gaincell"
@@ -123,3 +124,11 @@ def test_bad_cell_fails(change, message):
 def test_garbled_sizing_fails():
     with pytest.raises(SizingError):
         area.bounding_box(cell_module.load(CASES / "garbled.json"))
+
+
+def test_poly_spacing_sets_the_row_gap_everywhere_in_the_search():
+    for write_w, write_l, read_w, read_l, side in itertools.product(
+            optimise.WRITE_WIDTHS, optimise.WRITE_LENGTHS, optimise.READ_WIDTHS, optimise.READ_LENGTHS,
+            (0.0, *optimise.SIDES)):
+        plan = area.floor_plan(model.cell(write_w, write_l, read_w, read_l, side))
+        assert plan["write_y"] - plan["n_top"] == pytest.approx(0.44 + area.POLY_SPACE + area.POLY_BELOW)

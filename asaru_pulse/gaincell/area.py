@@ -27,7 +27,7 @@ POLY_SPACE = 0.21
 WWL_TO_RAIL = 0.3
 POLY_TO_RAIL = 0.1
 
-# gaincell::device asks Magic for lvtn and hvtp, which are no Magic layers, and gets a 5 nm box at the device's
+# gaincell::device asks Magic for lvtn and hvtp, which are not Magic layers, and gets a 5 nm box at the device's
 # origin; the estimate keeps that reading so that it follows the Tcl, where the poly term sets the row gap
 ORIGIN_BOX = 0.005
 

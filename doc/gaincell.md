@@ -29,7 +29,7 @@ vwl and vrl are ports of the array. They reach the cell through wwl and rwl, so 
 | read | sky130_fd_pr__nfet_01v8_lvt | 0.84 um | 0.35 um |
 | storage capacitor | sky130_fd_pr__nfet_01v8_lvt, gate on sn | 1.25 um | 1.25 um |
 
-The estimated bounding box is 5.59 um by 3.17 um, 17.72 um2.
+The estimated bounding box of these sizes is 3.43 um by 4.365 um (14.97 um2), the `box` that the size command writes into the sizing. It equals the box that the layout draws.
 
 ## Levels and timing
 
@@ -177,15 +177,38 @@ The search takes about 900 model evaluations and 16 s.
 
 ### Area estimate
 
-The bounding box is estimated from the sizes, for a layout generator to follow:
+`asaru_pulse/gaincell/area.py` estimates the box of the GDS that `layout/gaincell.tcl` writes, which is the box that `signoff` reads as `gaincell.area_um2`. It places the devices by the floor plan of `gaincell::setup` (section Layout), in the same order and with the same spacings, and takes each device's extents from the kit's generator as measured in Magic:
 
-- The devices stand in one row with one finger each and vertical gates, the write device inside its n-well at the left, then the read device, then the capacitor if the cell has one.
-- Each device is L plus 0.29 um of diffusion on either side, as the kit's generator draws it.
-- The n-well encloses the write device's diffusion by 0.18 um and lies 0.34 um from the read device's diffusion.
-- The capacitor lies 0.6 um from the read device, and each side of the cell keeps 0.3 um, half of that gap, since cells abut in the array.
-- The height is half of a 0.48 um vss rail below, a 0.13 um poly end cap, the tallest device's W, a 0.39 um row of gate contacts above the diffusion, two word-line tracks of 0.46 um and half of a 0.48 um vdd rail.
+| Extent of a generated device, one finger | nfet_01v8_lvt | pfet_01v8_hvt |
+|---|---|---|
+| W and L as drawn | rounded up to 0.01 um | rounded up to 0.01 um |
+| diffusion beyond the gate, each side | 0.29 um | 0.29 um |
+| source and drain contact centres from the diffusion's ends | 0.145 um | 0.145 um |
+| gate contact centre above the diffusion | 0.275 um | 0.32 um |
+| poly above the diffusion | 0.44 um | 0.485 um |
+| poly below the diffusion | 0.13 um | 0.13 um |
+| n-well below the diffusion | | 0.31 um |
 
-The layout is a separate task, and the estimate has not been held against a drawn cell.
+The width is set by the longer of the two rows. The lower row is the read device 0.2 um from the left edge and the capacitor 0.27 um to its right. The write device is right-aligned with the lower row, unless wbl, which must clear the landings of rwl and wwl by 0.455 um, pushes it further right. The cell ends 0.2 um beyond the longer row.
+
+The height is set by the lower row's taller device and the write device's W. The lower row's diffusion tops lie 0.7 um plus the taller device's W above the bottom edge. The write device stands 0.21 um of poly spacing above the lower row's poly, which on every sizing in the search's bounds is higher than the n-well's place and the implant term of `gaincell::setup`. The vdd rail starts 0.3 um above the centre of the write device's gate contact (wwl) and is 0.48 um high. The GDS box adds the n-well 0.085 um above the rail and the tap implant 0.03 um below the vss rail.
+
+A half-grid L such as 0.425 um is drawn as 0.43 um and is estimated so. The optimiser's bisection asks for capacitor sides off the grid, and those are estimated as drawn, rounded up to 0.01 um.
+
+`PYTHONPATH=. python3 -m pytest -s tests/test_gaincell_area.py -k drawn` lays out each sizing of the table below in Magic with `layout/gaincell.tcl`, reads the box of its GDS with KLayout and holds the estimate to it within 1 %. Every case agreed exactly.
+
+| Case | Write W / L | Read W / L | Capacitor side | Estimate | Drawn box |
+|---|---|---|---|---|---|
+| cell (the sizing) | 0.42 / 0.35 um | 0.84 / 0.35 um | 1.25 um | 3.430 x 4.365 um | 3.430 x 4.365 um |
+| no_capacitor | 0.42 / 0.35 um | 0.84 / 0.35 um | none | 1.785 x 3.955 um | 1.785 x 3.955 um |
+| wide_read | 0.42 / 0.35 um | 0.63 / 0.35 um | 1.25 um | 3.430 x 4.365 um | 3.430 x 4.365 um |
+| least | 0.42 / 0.35 um | 0.42 / 0.35 um | none | 1.785 x 3.535 um | 1.785 x 3.535 um |
+| largest | 0.84 / 0.5 um | 0.84 / 0.5 um | 3 um | 5.330 x 6.535 um | 5.330 x 6.535 um |
+| least_capacitor | 0.42 / 0.5 um | 0.63 / 0.35 um | 0.6 um | 2.780 x 3.745 um | 2.780 x 3.745 um |
+| long_write | 0.84 / 0.5 um | 0.42 / 0.35 um | none | 1.935 x 3.955 um | 1.935 x 3.955 um |
+| half_grid | 0.63 / 0.425 um | 0.63 / 0.425 um | 1.29 um | 3.550 x 4.615 um | 3.550 x 4.615 um |
+
+The estimate follows the Tcl and not the design rules, so a change to the floor plan of `gaincell::setup` needs the same change in `area.py`.
 
 ## Netlist and schematic
 
@@ -227,7 +250,7 @@ For the committed sizing the cell is 3.43 um by 4.25 um, and the pitch is 3.43 u
 
 The lone cell's top script labels the six ports on those layers, in the port order of the table above, and labels sn on its metal1 bar. The retention bench probes sn through that label. Each cell carries its own taps in its rails, so the lone cell meets DRC as it stands.
 
-The hvtp implant of the write device must stay 0.74 um from the lvtn implant of the lower row (lvtn.9), which sets the gap between the rows. The drawn box, which `signoff` reads as `gaincell.area_um2`, is 3.43 um by 4.365 um (14.97 um2), including the n-well above the vdd rail and the tap implant 0.03 um below the vss rail. The estimate of the sizing was 5.59 um by 3.17 um (17.72 um2). The cell is narrower because the write device sits above the read device instead of beside it, and taller by the row gap that lvtn.9 needs.
+The gap between the rows is set by the poly spacing of 0.21 um between the lower row's poly and the write device's poly. `gaincell::setup` also keeps the write device's hvtp implant 0.74 um from the lower row's lvtn implant (lvtn.9), but Magic has no lvtn or hvtp layer, so the extents that `gaincell::device` reads for them are a 5 nm box at each device's origin, and that term never sets the gap. The drawn box, which `signoff` reads as `gaincell.area_um2`, is 3.43 um by 4.365 um (14.97 um2), including the n-well above the vdd rail and the tap implant 0.03 um below the vss rail. `signoff run signoff/edram.toml` gave 14.97 um2 in its cell_area row and passed DRC (KLayout and Magic) and LVS on this box. The estimate of section Area estimate gives the same box.
 
 `signoff run signoff/edram.toml --only drc,lvs` passes DRC (KLayout and Magic) and LVS (3 devices and 6 ports) on the lone cell. `tests/test_gaincell_layout.py` tiles two columns by three rows, with the middle row mirrored, and finds no error in Magic's full rules, and finds errors when the columns are pulled 0.2 um together. The tile's connectivity has not been extracted.
 
