@@ -189,13 +189,13 @@ The search takes about 900 model evaluations and 16 s.
 | poly below the diffusion | 0.13 um | 0.13 um |
 | n-well below the diffusion | | 0.31 um |
 
-The width is set by the longer of the two rows. The lower row is the read device 0.2 um from the left edge and the capacitor 0.27 um to its right. The write device is right-aligned with the lower row, unless wbl, which must clear the landings of rwl and wwl by 0.455 um, pushes it further right. The cell ends 0.2 um beyond the longer row.
+The width is set by the longer of the two rows. The lower row is the read device 0.2 um from the left edge and the capacitor 0.27 um to its right. The write device is right-aligned with the lower row, unless the bit lines push it further right. wbl must lie 0.455 um right of rwl's contact, and the wwl landing over the write device's source 0.455 um right of rbl. The cell ends 0.2 um beyond the longer row.
 
 The height is set by the lower row's taller device and the write device's W. The lower row's diffusion tops lie 0.7 um plus the taller device's W above the bottom edge. The write device stands 0.21 um of poly spacing above the lower row's poly, which on every sizing in the search's bounds is higher than the n-well's place and the implant term of `gaincell::setup`. The vdd rail starts 0.3 um above the centre of the write device's gate contact (wwl) and is 0.48 um high. The GDS box adds the n-well 0.085 um above the rail and the tap implant 0.03 um below the vss rail.
 
 A half-grid L such as 0.425 um is drawn as 0.43 um and is estimated so. The optimiser's bisection asks for capacitor sides off the grid, and those are estimated as drawn, rounded up to 0.01 um.
 
-`PYTHONPATH=. python3 -m pytest -s tests/test_gaincell_area.py -k drawn` lays out each sizing of the table below in Magic with `layout/gaincell.tcl`, reads the box of its GDS with KLayout and holds the estimate to it within 1 %. Every case agreed exactly.
+`PYTHONPATH=. python3 -m pytest -s tests/test_gaincell_area.py -k drawn` lays out each sizing of the table below in Magic with `layout/gaincell.tcl`, reads the box of its GDS with KLayout and holds the estimate to it within 1 %. Every case agreed to the 0.001 um that the test prints.
 
 | Case | Write W / L | Read W / L | Capacitor side | Estimate | Drawn box |
 |---|---|---|---|---|---|
