@@ -111,11 +111,11 @@ validate-short: netlist
 	$(TOOL) validate --sizings default three_one_small_driver --corners tt_27_1v20 ss_85_1v08 \
 		--workers $(WORKERS) --out build/validate-short
 
-# the ook bench against a 5 ps maximum step and gear integration on the extracted layout at tt_27_1v20, three
-# ngspice runs of which the two fine ones take most of an hour each; never part of make or CI
+# the ook bench against a 5 ps maximum step with in driven by a pwl source of the same edges, on the extracted
+# layout at tt_27_1v20; the two fine runs take most of an hour each, so never part of make or CI
 ook-step: all
 	signoff extract signoff/pulsegen.toml
-	$(TOOL) ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 5p --method gear --out build/ook-step
+	$(TOOL) ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 5p --source --out build/ook-step
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q

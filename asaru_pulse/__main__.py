@@ -67,8 +67,10 @@ def main(argv=None):
     step_parser.add_argument("netlist", help="netlist of the cell, such as build/extracted/pulsegen.spice")
     step_parser.add_argument("--corner", default="tt_27_1v20", help="corner of the limits file")
     step_parser.add_argument("--fine", default="5p", help="maximum step of the reference run")
-    step_parser.add_argument("--method", choices=("trap", "gear"), default="gear",
+    step_parser.add_argument("--method", choices=("trap", "gear"), default="trap",
                              help="integration method of the reference run")
+    step_parser.add_argument("--source", action="store_true",
+                             help="drive in of the reference run from a pwl source of the modulator's edges")
     step_parser.add_argument("--deck", default="benches/ook.sp", help="the bench")
     step_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
     step_parser.add_argument("--modulator", default="rtl/ook_modulator.v", help="Verilog source holding FRAME")
@@ -229,7 +231,7 @@ def main(argv=None):
             try:
                 result = ook.step_check(arguments.deck, arguments.netlist, arguments.corner, arguments.fine,
                                         arguments.out, arguments.limits, arguments.modulator, arguments.workers,
-                                        arguments.method)
+                                        arguments.method, arguments.source)
             except RuntimeError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1

@@ -224,3 +224,24 @@ def test_fine_step_sets_the_method_once_before_the_first_transient():
 def test_unknown_method_fails():
     with pytest.raises(SimulationError, match="expected trap or gear"):
         ook.with_step((ROOT / "benches/ook.sp").read_text(), "5p", "euler")
+
+
+def test_source_gives_one_rising_edge_in_each_one_bit():
+    points = ook.drive_edges([0, 1, 1, 0])
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 1 and before == 0]
+    assert rises == pytest.approx([2e-6 + 2.5e-9 + 50e-12, 3e-6 + 2.5e-9 + 50e-12])
+    assert points[-1][1] == 0
+    assert all(later >= earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+
+
+def test_source_replaces_the_modulator_chain():
+    text = ook.with_source((ROOT / "benches/ook.sp").read_text(), ook.frame())
+    assert "d_cosim" not in text and "dac_bridge" not in text and "amodulator" not in text
+    assert text.count("vdrive in 0 pwl(") == 1
+    assert text.index("vdrive") < text.index(".control")
+
+
+def test_source_on_a_deck_without_the_modulator_fails():
+    text = (ROOT / "benches/ook.sp").read_text().replace("amodulator", "* amodulator")
+    with pytest.raises(SimulationError, match="lacks the modulator parts amodulator"):
+        ook.with_source(text, ook.frame())

@@ -158,6 +158,49 @@ def with_step(text, step, method=None):
     return "\n".join(lines) + "\n"
 
 
+# the bench's modulator chain and the edges it gives at in: the clock crosses 0.5 V half way through its 1 ns
+# edges, and d_cosim adds its default 1 ns output delay
+MODULATOR_PARTS = ("vclock", "vreset", "aclock", "amodulator", "adrive")
+MODULATOR_MODELS = ("logic_level", "modulator", "drive")
+RISE_DELAY_S = 2.5e-9
+FALL_DELAY_S = 1.5e-9
+EDGE_S = 50e-12
+
+
+def drive_edges(bits):
+    """Times and levels, as shares of vdd, of a source that gives in the modulator's edges for the frame."""
+    points = [(0.0, 0)]
+    for index, bit in enumerate(bits):
+        if bit:
+            start = FRAME_START_S + index * BIT_PERIOD_S
+            rise = start + RISE_DELAY_S
+            fall = start + BIT_PERIOD_S / 2 + FALL_DELAY_S
+            points += [(rise, 0), (rise + EDGE_S, 1), (fall, 1), (fall + EDGE_S, 0)]
+    return points
+
+
+def with_source(text, bits):
+    """The deck with its modulator, bridges and clock replaced by a pwl source of the same edges at in."""
+    lines, removed = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in MODULATOR_PARTS:
+            removed.add(words[0].lower())
+            continue
+        if len(words) > 1 and words[0].lower() == ".model" and words[1].lower() in MODULATOR_MODELS:
+            removed.add(words[1].lower())
+            continue
+        lines.append(line)
+    missing = [name for name in MODULATOR_PARTS + MODULATOR_MODELS if name not in removed]
+    if missing:
+        raise SimulationError(f"the deck lacks the modulator parts {', '.join(missing)}")
+    points = " ".join(f"{time:.12g} {{vdd}}" if level else f"{time:.12g} 0"
+                      for time, level in drive_edges(bits))
+    at = next(number for number, line in enumerate(lines) if line.strip().lower() == ".control")
+    lines[at:at] = [f"vdrive in 0 pwl({points})", ""]
+    return "\n".join(lines) + "\n"
+
+
 def split(text):
     """One deck for each vctrl setting, cut at the deck's one alter line, so that each long run has a core."""
     lines = text.splitlines()
@@ -188,9 +231,10 @@ def compare(coarse, fine, bits):
 
 
 def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, modulator=MODULATOR, workers=3,
-               method=None):
+               method=None, source=False):
     """The bench as written against the same deck with fine_step as its maximum step, and method as its
-    integration method when one is given, at one corner."""
+    integration method when one is given, at one corner. With source, the fine run drives in from a pwl source
+    of the modulator's edges in place of the modulator and its bridges."""
     from concurrent.futures import ThreadPoolExecutor
 
     from .spectrum import read_waveform
@@ -207,7 +251,8 @@ def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, m
         raise SimulationError(f"{deck}: {error.strerror}") from error
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    low, high = split(with_step(text, fine_step, method))
+    fine = with_step(text, fine_step, method)
+    low, high = split(with_source(fine, bits) if source else fine)
     decks = {"coarse": text, "fine_vctrl0": low, "fine_vctrl1": high}
     for name, body in decks.items():
         (out / f"{name}.sp").write_text(body)
@@ -230,7 +275,7 @@ def step_check(deck, netlist, corner_name, fine_step, out, limits_path=LIMITS, m
     rows, worst = compare(measured["coarse"], measured["fine"], bits)
     errors_found = {run: sum(errors(measured[run][setting][0], bits) for setting in WAVEFORMS) for run in measured}
     return {"rows": rows, "worst": worst, "errors": errors_found, "points": points, "coarse_step": maximum_step(text),
-            "fine_step": fine_step, "method": method or "trap", "holds": holds(rows, worst)}
+            "fine_step": fine_step, "method": method or "trap", "source": source, "holds": holds(rows, worst)}
 
 
 def holds(rows, worst):
@@ -252,7 +297,8 @@ def step_table(result):
     points = result["points"]
     lines += [
         f"bit errors: {result['errors']['coarse']} with a {coarse_step} maximum step, "
-        f"{result['errors']['fine']} with {fine_step} and {result['method']} integration",
+        f"{result['errors']['fine']} with {fine_step} and {result['method']} integration"
+        + (", in driven by a pwl source of the modulator's edges" if result.get("source") else ""),
         f"largest peak difference: {worst['difference_pct']:.2f} % at {worst['setting']} bit {worst['bit']}",
         "time points: " + ", ".join(f"{setting} {points['coarse', setting]} and {points['fine', setting]}"
                                     for setting in WAVEFORMS),

@@ -52,28 +52,28 @@ STEP_RESULTS
 
 ## Results
 
-`signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` builds gave no bit error at any of the 19 corners, and no pulse outside the frame.
+`signoff run signoff/pulsegen.toml` in `.ci/run` on a fresh clone of 6c72242 ran the ook bench on the extracted layout of the tool's sizing that `make` builds. It gave no bit error at any of the 19 corners, and no pulse outside the frame.
 
 | Corner | bit_errors | one_peak_mv | zero_peak_mv |
 |---|---|---|---|
-| tt_27_1v20 | 0 | 125.3 | 0.027 |
-| tt_m40_1v08 | 0 | 89.1 | 0.008 |
-| tt_m40_1v20 | 0 | 134.9 | 0.029 |
-| tt_m40_1v32 | 0 | 178.0 | 0.011 |
-| tt_85_1v08 | 0 | 88.7 | 0.004 |
-| tt_85_1v20 | 0 | 122.4 | 0.015 |
-| tt_85_1v32 | 0 | 156.6 | 0.018 |
-| ss_m40_1v08 | 0 | 88.1 | 0.005 |
-| ss_m40_1v20 | 0 | 132.0 | 0.021 |
-| ss_m40_1v32 | 0 | 177.4 | 0.023 |
-| ss_85_1v08 | 0 | 91.0 | 0.029 |
-| ss_85_1v20 | 0 | 123.8 | 0.010 |
-| ss_85_1v32 | 0 | 161.5 | 0.030 |
-| ff_m40_1v08 | 0 | 92.7 | 0.013 |
-| ff_m40_1v20 | 0 | 132.9 | 0.020 |
-| ff_m40_1v32 | 0 | 175.3 | 0.019 |
-| ff_85_1v08 | 0 | 84.8 | 0.021 |
-| ff_85_1v20 | 0 | 116.3 | 0.024 |
-| ff_85_1v32 | 0 | 144.9 | 0.017 |
+| tt_27_1v20 | 0 | 173.9 | 0.057 |
+| tt_m40_1v08 | 0 | 139.6 | 0.002 |
+| tt_m40_1v20 | 0 | 187.9 | 0.049 |
+| tt_m40_1v32 | 0 | 235.4 | 0.015 |
+| tt_85_1v08 | 0 | 124.4 | 0.040 |
+| tt_85_1v20 | 0 | 159.7 | 0.059 |
+| tt_85_1v32 | 0 | 198.5 | 0.019 |
+| ss_m40_1v08 | 0 | 129.2 | 0.034 |
+| ss_m40_1v20 | 0 | 177.5 | 0.030 |
+| ss_m40_1v32 | 0 | 224.7 | 0.045 |
+| ss_85_1v08 | 0 | 117.6 | 0.061 |
+| ss_85_1v20 | 0 | 154.9 | 0.052 |
+| ss_85_1v32 | 0 | 192.1 | 0.033 |
+| ff_m40_1v08 | 0 | 152.8 | 0.042 |
+| ff_m40_1v20 | 0 | 195.1 | 0.034 |
+| ff_m40_1v32 | 0 | 239.5 | 0.034 |
+| ff_85_1v08 | 0 | 128.6 | 0.037 |
+| ff_85_1v20 | 0 | 164.1 | 0.037 |
+| ff_85_1v32 | 0 | 199.7 | 0.043 |
 
-The lowest peak is 84.8 mV at ff_85_1v08, above the 50 mV threshold at every corner. At the 1.08 V corners the peaks lie below the 100 mV of the peak row. The pulse bench on the same layout gives 88.9 mV at tt_85_1v08 against 88.7 mV here, so the ook bench follows the pulse bench's peak, and the peak row, which the ook bench does not judge, misses at those corners for this sizing.
+The lowest peak of a one bit is 117.6 mV at ss_85_1v08, above the 50 mV threshold by more than a factor of two, and the highest level in a zero bit is below 0.1 mV at every corner. The pulse bench of the same run gives 120.0 mV at ss_85_1v08, so the ook bench follows the pulse bench's peak within 2 %.
