@@ -279,7 +279,7 @@ def size_gaincell(arguments):
     print(optimise.table(result))
     if result["failing"]:
         print(f"asaru_pulse: no gain cell holds {', '.join(result['failing'])} with a margin of "
-              f"{result['margin']:g}; these rows bind", file=sys.stderr)
+              f"{result['margin']:g}; the table gives the cell with the largest capacitor", file=sys.stderr)
         return 1
     print(optimise.write(result, arguments.out or "build/gaincell/sizing.json"))
     return 0
