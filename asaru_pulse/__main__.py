@@ -107,6 +107,18 @@ def main(argv=None):
     validate_parser.add_argument("--record", default="data/model_error.json",
                                  help="model error per corner, written after a run of the whole set")
 
+    array_parser = commands.add_parser("array", help="render the 8x8 gain-cell array's netlist and schematic from "
+                                       "a gain-cell sizing")
+    array_parser.add_argument("sizing", help="sizing JSON, such as build/gaincell/sizing.json")
+    array_parser.add_argument("--out", default="build/edram8x8", help="output folder")
+
+    pattern_parser = commands.add_parser("pattern-post", help="post script of the pattern bench: read data against "
+                                         "written data at both sampling times, the worst read margin, the stored "
+                                         "levels and the write time")
+    pattern_parser.add_argument("--waveform", help="the deck's record (default: pattern.txt in $SIGNOFF_DIR)")
+    pattern_parser.add_argument("--limits", default="signoff/edram.limits.toml",
+                                help="limits file; the hold is the retention row's minimum")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -216,6 +228,17 @@ def main(argv=None):
             if not result["holds"]:
                 print(f"asaru_pulse: the coarse step changes a bit's count or a peak by more than "
                       f"{ook.STEP_LIMIT_PCT:g} %", file=sys.stderr)
+                return 1
+        elif arguments.command == "array":
+            from .array.render import render
+            print(render(arguments.sizing, arguments.out))
+        elif arguments.command == "pattern-post":
+            from .array.pattern import post
+            from .spice import SimulationError
+            try:
+                print(post(arguments.waveform, arguments.limits))
+            except SimulationError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
                 return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
