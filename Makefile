@@ -18,7 +18,7 @@ MODULATOR := build/ook/ook_modulator.so
 .PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
 	validate-short ook-step characterise-gaincell characterise-gaincell-check gaincell
 
-all: netlist layout ook gaincell
+all: netlist layout ook gaincell array
 
 netlist: build/pulsegen/pulsegen.spice build/pulsegen/pulse_window.spice
 layout: build/gds/pulsegen.gds
@@ -84,6 +84,26 @@ build/gds/gaincell.gds: build/gaincell/sizing.json layout/gaincell.tcl
 	mkdir -p $(@D) build/magic
 	SIZING=$< GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/gaincell.tcl > build/magic/gaincell.log 2>&1 || { tail -20 build/magic/gaincell.log; exit 1; }
 	test -s $@
+
+ARRAY_SOURCES := $(wildcard asaru_pulse/array/*.py asaru_pulse/array/templates/*)
+CONTROLLER := build/array/row_controller.so
+
+.PHONY: array
+array: build/edram8x8/edram8x8.spice build/gds/edram8x8.gds $(CONTROLLER)
+
+build/edram8x8/edram8x8.spice: build/gaincell/sizing.json $(SOURCES) $(GAINCELL_SOURCES) $(ARRAY_SOURCES)
+	$(TOOL) array $< --out $(@D)
+
+build/gds/edram8x8.gds: build/gaincell/sizing.json layout/edram8x8.tcl layout/gaincell.tcl
+	mkdir -p $(@D) build/magic
+	SIZING=$< GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/edram8x8.tcl > build/magic/edram8x8.log 2>&1 || { tail -20 build/magic/edram8x8.log; exit 1; }
+	test -s $@
+
+# the pattern bench's row controller, timed by delays in its Verilog, hence --timing
+$(CONTROLLER): rtl/row_controller.v
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --timing $(CURDIR)/rtl/row_controller.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -s $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
 
 # refreshes the model's wiring estimate from the layout just built
 wiring: all
