@@ -89,10 +89,15 @@ ARRAY_SOURCES := $(wildcard asaru_pulse/array/*.py asaru_pulse/array/templates/*
 CONTROLLER := build/array/row_controller.so
 
 .PHONY: array
-array: build/edram8x8/edram8x8.spice $(CONTROLLER)
+array: build/edram8x8/edram8x8.spice build/gds/edram8x8.gds $(CONTROLLER)
 
 build/edram8x8/edram8x8.spice: build/gaincell/sizing.json $(SOURCES) $(GAINCELL_SOURCES) $(ARRAY_SOURCES)
 	$(TOOL) array $< --out $(@D)
+
+build/gds/edram8x8.gds: build/gaincell/sizing.json build/edram8x8/edram8x8.spice layout/edram8x8.tcl layout/gaincell.tcl
+	mkdir -p $(@D) build/magic
+	SIZING=$< GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/edram8x8.tcl > build/magic/edram8x8.log 2>&1 || { tail -20 build/magic/edram8x8.log; exit 1; }
+	test -s $@
 
 # the pattern bench's row controller, timed by delays in its Verilog, hence --timing
 $(CONTROLLER): rtl/row_controller.v

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 from .. import sizing
@@ -76,5 +77,7 @@ def render(sizing_path, out_dir):
     (out_dir / f"{CELL}.sch").write_text(schematic(source))
     (out_dir / "gaincell.sch").write_text(cell_render.schematic(cell, source))
     (out_dir / "gaincell.sym").write_text(symbol())
+    (out_dir / "periphery.json").write_text(json.dumps(
+        {"precharge": PRECHARGE, "pull_up": SENSE_PULL_UP, "pull_down": SENSE_PULL_DOWN}, indent=1) + "\n")
     return target
 
