@@ -137,6 +137,12 @@ def main(argv=None):
     pattern_parser.add_argument("--limits", default="signoff/edram.limits.toml",
                                 help="limits file; the hold is the retention row's minimum")
 
+    sense_parser = commands.add_parser("sense-trip", help="trip of the array's sense inverter at every corner of "
+                                       "the limits file, against the band of 0.55 vdd to 0.70 vdd")
+    sense_parser.add_argument("--limits", default="signoff/edram.limits.toml", help="limits file")
+    sense_parser.add_argument("--out", default="build/sense", help="folder of the runs")
+    sense_parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -277,6 +283,20 @@ def main(argv=None):
                 print(post(arguments.waveform, arguments.limits))
             except SimulationError as error:
                 print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "sense-trip":
+            from .array import sense
+            from .spice import SimulationError
+            try:
+                rows, least = sense.band(sense.trips(arguments.limits, arguments.out, arguments.workers))
+            except SimulationError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            print(sense.trip_table(rows))
+            print(f"least margin {least['margin']:.4f} of vdd at {least['corner']}")
+            if not all(row["inside"] for row in rows):
+                print("asaru_pulse: the sense trip lies outside the band at "
+                      + ", ".join(row["corner"] for row in rows if not row["inside"]), file=sys.stderr)
                 return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
