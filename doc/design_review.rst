@@ -27,5 +27,5 @@ The sensed output comes from an inverter on a floating precharged bit line with 
 Resolution
 ----------
 
-1. Not built yet. The all-ones column rule is in the pending rows ``edram:spec:pattern`` and ``unbuilt:edram_array``.
-2. Not built yet. The sampling window rule is in the same pending rows.
+1. The sense inverter of each column trips between 0.554 vdd and 0.694 vdd over the 19 corners, above the all-ones clamp. The pattern bench reads every row of an all-ones column, an all-zeros column and a checkerboard after extraction at every corner, and the least read margin, 103.8 mV at ff_85_1v32, is that of the all-ones column at the early sample (array document, sections Sense trip and Results).
+2. The array has no keeper or latch. The pattern bench samples ``q`` at 50 ns and at 8 us after ``rwl`` falls, at every corner after extraction, with no error.

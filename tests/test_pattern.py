@@ -1,15 +1,17 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from asaru_pulse.array import pattern
-from asaru_pulse.spice import SimulationError
+from asaru_pulse.array import pattern, render
+from asaru_pulse.spice import SimulationError, corners, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/pattern"
 LIMITS = ROOT / "signoff/edram.limits.toml"
 HOLD = 10e-6
+SIZING = ROOT / "tests/cases/retention/sizing.json"
 
 
 def record(name="two_rows.txt"):
@@ -171,3 +173,18 @@ def test_post_needs_a_record(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SimulationError, match="no record"):
         pattern.post()
+
+
+def test_bench_and_post_script_at_tt(tmp_path):
+    built = subprocess.run(["make", "-s", "build/array/row_controller.so"], cwd=ROOT, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    netlist = render.render(SIZING, tmp_path / "netlist")
+    corner = corners(LIMITS)["tt_27_1v20"]
+    run_deck(ROOT / "benches/pattern.sp", netlist, corner, tmp_path / "run", [], root=ROOT)
+    lines = pattern.post(tmp_path / "run" / pattern.RECORD, LIMITS).splitlines()
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+    assert values["errors"] == 0
+    assert 50 < values["worst_margin_mv"] < 400
+    assert 1150 < values["one_mv"] < 1300
+    assert 200 < values["zero_mv"] < 600
+    assert values["write_ns"] == pytest.approx(100, abs=1)

@@ -2,7 +2,7 @@
 
 asaru-pulse sizes the front end of a battery-free UWB vital-sign tag on SKY130. It takes a pulse specification and returns the smallest-area sizing on nfet_01v8_lvt and pfet_01v8_lvt at the 1.2 V rail of the tag's LDO. The sizing drives a rendered SPICE netlist and a Magic layout, and each block is signed off against its locked limits file in `signoff/`.
 
-The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block is a gain-cell eDRAM frame buffer. Its 2T cell is characterised, sized, rendered, laid out and signed off for retention, as `doc/gaincell.md` describes, and its array is not built yet.
+The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block is a gain-cell eDRAM frame buffer. Its 2T cell is characterised, sized, rendered, laid out and signed off for retention, as `doc/gaincell.md` describes. Its 8x8 array, with a precharge pfet and a sense inverter on each read bit line, is laid out from the cell's drawing procedure and signed off with the pattern bench, as `doc/array.md` describes.
 
 ## Set-up
 
@@ -22,6 +22,7 @@ The package is arranged by block. The device tables, their characterisation and 
 | `asaru_pulse/` | the command line, the dispatch of a limits file to its block, the SPICE runner, the device geometry, the characterisation pool and the device tables read at every corner |
 | `asaru_pulse/pulsegen/` | the pulse generator: model, optimiser, area and wiring estimates, netlist templates, pulse window, validation and the OOK bit count |
 | `asaru_pulse/gaincell/` | the gain cell: its characterisation decks, read scheme, retention model, optimiser and area |
+| `asaru_pulse/array/` | the 8x8 array: netlist and schematic templates, the periphery's sizes, the sense trip check and the pattern bench's post script |
 
 ## Sign-off
 
@@ -44,6 +45,8 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | characterise the gain cell | `make characterise-gaincell` (never part of `make`) | `data/characterisation/gaincell_*.csv` |
 | size the gain cell | `python3 -m asaru_pulse size signoff/edram.limits.toml` | `build/gaincell/sizing.json` and a table on the terminal |
 | build the gain cell | `make gaincell` (part of `make`): size, render, `retention-window` and Magic on `layout/gaincell.tcl` | `build/gaincell/`, `build/gaincell/retention_window.spice`, `build/gds/gaincell.gds` |
+| build the array | `make array` (part of `make`): `python3 -m asaru_pulse array`, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing rtl/row_controller.v` in `build/array/` | `build/edram8x8/edram8x8.spice`, `build/gds/edram8x8.gds`, `build/array/row_controller.so` |
+| sense trip | `python3 -m asaru_pulse sense-trip` (never part of `make`) | `build/sense/`, the sense inverter's trip at every corner against 0.55 vdd to 0.70 vdd |
 | sign off the gain cell | `signoff run signoff/edram.toml` | `build/signoff/edram/report.json` |
 
 `make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, and the OOK bench in `doc/ook.md`.
@@ -77,5 +80,6 @@ The frame is the 8-bit constant FRAME, 01100101, sent most significant bit first
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
 | `benches/ook.sp` | nothing itself; it writes v(out) over the 8-bit frame at each vctrl setting, and its post script `python3 -m asaru_pulse ook-post` prints bit_errors, the bits whose period does not hold exactly their number of pulses, summed over both vctrl settings |
 | `benches/retention.sp` | nothing itself; it writes sn over the write and hold of each stored level of the gain cell, and its post script `python3 -m asaru_pulse retention-post` prints retention_us and retention_error_pct (`doc/gaincell.md`, section Retention bench) |
+| `benches/pattern.sp` | nothing itself; it writes the array's ports and two labelled storage nodes over two writes, a hold and a read of every row, and its post script `python3 -m asaru_pulse pattern-post` prints errors, worst_margin_mv, one_mv, zero_mv and write_ns |
 
 The benches hold vctrl at 1.2 V for its high setting at every corner, as the specification states it, and not at the corner's supply. The pulse bench's window follows the sizing and is described in `doc/model.md`.

@@ -7,8 +7,8 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R1 | fault patches never reach the running tool | `tests/test_tree.py`: the tool refuses to run from a copy of the package outside the project root, and runs from the tree. The Makefile runs `python3 -m asaru_pulse` with `PYTHONPATH=.`, and `.ci/run` installs only the dependencies. `tests/test_model.py` applies the `delay_coefficient` patch to a copy of the tree and checks that the step term of the predicted FWHM halves; the pulse bench's post script runs `python3 -m asaru_pulse pulse-post` from the project root. |
 | R2 | retention model has the wrong leakage form | `data/characterisation/hvt_leakage.csv` splits the off-current of pfet_01v8_hvt at 0.42 um and 4 um into a gmin junction term and a channel term per micron, with gmin stated in the deck; `tests/test_characterise.py` holds the junction term to gmin times the junction voltage. `data/characterisation/gaincell_leakage.csv` gives the hold current into the storage node at the cell's own bias and widths, split the same way, at every corner; `asaru_pulse/gaincell/retention.py` integrates dV/dt = I(V)/C(V) from each corner's stored level (`tests/test_gaincell_retention.py` against hand cases). `signoff/edram.toml` sets `gmin=1e-12` in its `[spice]` options, as the characterisation decks do, and `signoff run signoff/edram.toml` holds the model to the retention bench on the extracted cell at all 19 corners (retention_prediction, 0.22 % to 0.77 %) | |
 | R3 | a zero cannot be written through the hvt write device | `data/characterisation/gaincell_levels.csv` gives the stored levels at every corner with wwl at -0.5 V and rwl at 0.3 V; `asaru_pulse/gaincell/scheme.py` holds the gate-to-well voltage within the 1.95 V rating (`tests/test_gaincell_scheme.py`); the read scheme and its margins per corner are in `doc/gaincell.md`. The retention bench writes each level with wwl at -0.5 V at every corner of `signoff run signoff/edram.toml`; the pattern bench, which is to print both levels and the write time, waits for the array | |
-| R4 | without an array layout the eDRAM rows cannot clear | planned: the cell and the 8x8 array are laid out in one step; `edram:spec:pattern` stays pending |
-| R5 | the lvt write-device fault cannot simulate below L = 0.35 um | the gain cell's sizing keeps the write device at L of 0.35 um or more, and the rendered netlist and the layout draw that L; `tests/test_gaincell_render.py` refuses a write device at L = 0.3 um. The test that renders the `write_lvt` patch and simulates one short transient is planned with the fault, which is not written yet | |
+| R4 | without an array layout the eDRAM rows cannot clear | `layout/edram8x8.tcl` tiles the gain cell's drawing procedure 8 by 8 with its precharge and sense periphery; `signoff run signoff/edram.toml` passes drc, lvs and pex on `gaincell` and `edram8x8` and the pattern row after extraction at all 19 corners, and `edram:spec:pattern` is off the pending list |
+| R5 | the lvt write-device fault cannot simulate below L = 0.35 um | the gain cell's sizing keeps the write device at L of 0.35 um or more, and the rendered netlist and the layout draw that L; `tests/test_gaincell_render.py` refuses a write device at L = 0.3 um. `tests/test_write_lvt.py` applies the `write_lvt` patch to a copy of the tree, renders the array with pfet_01v8_lvt at W = 0.42 um and L = 0.35 um and simulates a write and a 2 us hold at tt_27_1v20; `signoff run` catches the fault in `spec:pattern` at 13 of 19 corners |
 | R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. The ook bench holds an 8-bit frame and states a 2 ns maximum step over its 9 us transient, leaving each pulse to the error control and the breakpoints of the bridge that drives `in`. `make ook-step` holds its pulse count and the peak of every pulse against a 2 ps step at tt_27_1v20 on the extracted layout (OOK bench, section Maximum step). Costs are in the budget table. |
 | R7 | characterisation sits inside `make` | `make characterise` is its own target and no prerequisite of `all`; CI regenerates only tt_27_1v20 with `make characterise-check` and compares it with the committed tables within 1 % |
 | R8 | project tests repeat the sign-off benches at every corner | `tests/test_benches.py` runs each bench once, at tt_27_1v20, for its units; the corners are run by `signoff` only |
@@ -20,5 +20,5 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R14 | the corners that set the FWHM window depend on the sizing | the pulse bench's window is sized from the widest predicted 1.2 V pulse over all corners of the limits file, widened by the model's recorded error and three times the model's own mismatch term (`asaru_pulse/pulsegen/window.py`, `tests/test_window.py`, with the wide-cell case whose pulse ends at 10.7 ns at ss_m40_1v08 inside a 15.9 ns window); `make validate` runs ss_m40_1v08 and ff_85_1v32 beside ss_85_1v08, ff_m40_1v32 and tt_27_1v20; the optimiser's margin holds the mismatch term at every corner; the fwhm_mismatch row of `signoff/pulsegen.toml` runs 30 samples at the four extreme corners |
 | R15 | the delay-coefficient fault is undone by the optimiser | the `delay_coefficient` fault has no build, so the sizing and window that were built stay and the patched model predicts the block that is simulated; the stage tables hold their correction as characterisation output that never reads the model's coefficient; `tests/test_model.py` applies the patch to a copy and checks that the step term of the predicted FWHM halves and that the FWHM falls by that much |
 | R16 | a stored one never reaches the trip at the cold corners | `asaru_pulse/gaincell/retention.py` reports a level whose current changes sign before its trip as not limiting, with the level where it settles (`tests/test_gaincell_retention.py`: a one above vdd, a sign change just before and just past the trip). `benches/retention.sp` runs one transient per stored level, each stopped at its trip with a 1 us maximum step and a ceiling of three times the predicted retention; its post script prints the settling level of a level that does not reach its trip and takes the error on the limiting level only (`tests/test_retention_post.py`). In `signoff run signoff/edram.toml` the one settled at 1.077 V to 1.340 V and never reached its trip, at every corner | |
-| R17 | the write_lvt fault voids the pattern runs | planned with the 8x8 array (pattern bench on the array's ports); the pulse bench and the ook bench probe only the block's ports, and the ook bench writes only v(out) and drives in and vctrl from bench parts |
+| R17 | the write_lvt fault voids the pattern runs | the pattern bench reads the array's ports (`q`, `rbl`, the word and bit lines) and two storage nodes labelled `xr7c0_sn` and `xr7c1_sn` on metal1 in the array's top cell; under the `write_lvt` fault every one of the 19 runs gave figures (0 to 80 errors); the pulse bench and the ook bench probe only the block's ports, and the ook bench writes only v(out) and drives in and vctrl from bench parts |
 | R18 | the FWHM margin covers mismatch but not the accepted model error | `make validate` records the worst FWHM error of the set at each of its corners in `data/model_error.json`; the optimiser's margin on the fwhm and tuning_ratio rows is at least that error plus three times the model's mismatch term, and it refuses a `--margin` below the recorded error (`tests/test_optimise.py`) |
