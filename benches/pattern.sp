@@ -38,7 +38,8 @@ save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
 * shortens the step where a bit line falls
 tran 10n 78u 0 100n
 
-* the stored levels of the last row written, a one in column 0 and a zero in column 1
+* the stored levels of the last row written, a one in column 0 and a zero in column 1; both nets are labelled in the
+* array's top cell, since a run under a layout fault can probe no other inner net
 let sn_r7c0 = v(xdut.xr7c0.sn)
 let sn_r7c1 = v(xdut.xr7c1.sn)
 set wr_singlescale

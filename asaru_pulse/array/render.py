@@ -15,8 +15,9 @@ PIN_DIRECTIONS = {"wwl": "in", "wbl": "in", "rwl": "in", "rbl": "out", "vdd": "i
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
-# the wide pull-up puts the trip near 0.62 vdd; the pfet's threshold caps it at ss_m40_1v32
 PRECHARGE = {"w": 0.84, "l": 0.35, "nf": 1}
+
+# the wide pull-up puts the trip near 0.62 vdd; the pfet's threshold caps it at ss_m40_1v32
 SENSE_PULL_UP = {"w": 4.0, "l": 0.35, "nf": 1}
 SENSE_PULL_DOWN = {"w": 0.42, "l": 0.35, "nf": 1}
 
