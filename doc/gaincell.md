@@ -19,7 +19,7 @@ The sizes and every figure below come from `python3 -m asaru_pulse size signoff/
 | vwl | supply | -0.5 V, the write word line's low level, driven onto wwl by the row driver |
 | vrl | supply | 0.3 V, the read word line's low level, driven onto rwl by the row driver |
 
-vwl and vrl are ports of the array. They reach the cell through wwl and rwl, so the cell itself has no terminal for them.
+vwl and vrl reach the cell through wwl and rwl, so the cell itself has no terminal for them. The array has none either, because the pattern bench drives its word lines between these levels and vdd (array document, section Ports).
 
 ## Sizes
 
@@ -307,7 +307,7 @@ Each quantity is compared at one point with a hand calculation or a second simul
 
 ## Open items
 
-- The array, its precharge, sense inverters and row drivers and the pattern bench do not exist yet. The sense inverter must be sized so that its trip lies in the band at every corner.
+- The array has no row driver. The pattern bench drives the word lines at the levels of the table above.
 - The column is characterised on read devices alone, with 8 fF of bit line beyond their drains. The wiring of the drawn array is not known yet.
 - The read levels were taken with rbl held at vdd. A one that pulls rbl down is coupled a few millivolts lower still through the read device's gate-drain capacitance.
 - The levels are those of the schematic without mismatch. Mismatch of the write device's threshold moves the zero, and of the read device the trips.
