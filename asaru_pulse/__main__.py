@@ -129,6 +129,24 @@ def main(argv=None):
     validate_parser.add_argument("--record", default="data/model_error.json",
                                  help="model error per corner, written after a run of the whole set")
 
+    array_parser = commands.add_parser("array", help="render the 8x8 gain-cell array's netlist and schematic from "
+                                       "a gain-cell sizing")
+    array_parser.add_argument("sizing", help="sizing JSON, such as build/gaincell/sizing.json")
+    array_parser.add_argument("--out", default="build/edram8x8", help="output folder")
+
+    pattern_parser = commands.add_parser("pattern-post", help="post script of the pattern bench: read data against "
+                                         "written data at both sampling times, the worst read margin, the stored "
+                                         "levels and the write time")
+    pattern_parser.add_argument("--waveform", help="the deck's record (default: pattern.txt in $SIGNOFF_DIR)")
+    pattern_parser.add_argument("--limits", default="signoff/edram.limits.toml",
+                                help="limits file; the hold is the retention row's minimum")
+
+    sense_parser = commands.add_parser("sense-trip", help="trip of the array's sense inverter at every corner of "
+                                       "the limits file, against the band of 0.55 vdd to 0.70 vdd")
+    sense_parser.add_argument("--limits", default="signoff/edram.limits.toml", help="limits file")
+    sense_parser.add_argument("--out", default="build/sense", help="folder of the runs")
+    sense_parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -260,6 +278,31 @@ def main(argv=None):
             for note in notes:
                 print(f"asaru_pulse: note: {note}", file=sys.stderr)
             print("\n".join(lines))
+        elif arguments.command == "array":
+            from .array.render import render
+            print(render(arguments.sizing, arguments.out))
+        elif arguments.command == "pattern-post":
+            from .array.pattern import post
+            from .spice import SimulationError
+            try:
+                print(post(arguments.waveform, arguments.limits))
+            except SimulationError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "sense-trip":
+            from .array import sense
+            from .spice import SimulationError
+            try:
+                rows, least = sense.band(sense.trips(arguments.limits, arguments.out, arguments.workers))
+            except SimulationError as error:
+                print(f"asaru_pulse: {error}", file=sys.stderr)
+                return 1
+            print(sense.trip_table(rows))
+            print(f"least margin {least['margin']:.4f} of vdd at {least['corner']}")
+            if not all(row["inside"] for row in rows):
+                print("asaru_pulse: the sense trip lies outside the band at "
+                      + ", ".join(row["corner"] for row in rows if not row["inside"]), file=sys.stderr)
+                return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
     except SizingError as error:
