@@ -1,25 +1,13 @@
-import os
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from asaru_pulse.array import render
+from test_schematic import _tech, _tool
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "tests/cases/retention/sizing.json"
-
-
-def _tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH; the schematic check needs it")
-    return path
-
-
-def _tech():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
 
 
 def schematic_netlist(folder, out):
