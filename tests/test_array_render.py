@@ -1,8 +1,6 @@
 import subprocess
 from pathlib import Path
 
-import pytest
-
 from asaru_pulse.array import render
 from test_schematic import _tech, _tool
 
