@@ -46,9 +46,18 @@ The count is compared with a second method in `tests/test_benches.py`. The deck 
 
 ngspice holds one maximum step for a whole transient. The deck states 2 ns over its 9 us frame. Every edge of the dac_bridge is a breakpoint, and the error control shortens the step through the pulse that follows, so the pulses are resolved without a fine step over the idle time between them (R6).
 
-`make ook-step` holds the deck against the same deck with a 2 ps maximum step, on the extracted layout at tt_27_1v20 (`python3 -m asaru_pulse ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 2p`). The fine deck is split at its `alter` line, so each vctrl setting runs as its own ngspice process. The command fails when a bit's count differs between the two runs or a peak of a one bit differs by more than 5 %.
+`make ook-step` holds the deck against the same deck with a 5 ps maximum step, the pulse bench's own, on the extracted layout at tt_27_1v20 (`python3 -m asaru_pulse ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 5p --source`). In the fine deck `in` is driven by a pwl source with the modulator's edges (a rising edge 2.5 ns into each one bit and a falling edge 1.5 ns after mid-bit, each 50 ps long) in place of the modulator, its clock and its bridges. The fine deck is split at its `alter` line, so each vctrl setting runs as its own ngspice process. The command fails when a bit's count differs between the two runs or a peak of a one bit differs by more than 5 %.
 
-STEP_RESULTS
+With the modulator in the fine deck, ngspice stopped with "timestep too small" at 2.0035 us, 1 ns after the first pulse, at a 5 ps and a 10 ps maximum step, at 6.0035 us with 20 ps at vctrl = 1.2 V, and at 2.5025 us with 5 ps and gear integration at vctrl = 1.2 V. Where those runs went on, the record held up to 73 points at one time where the event-driven part of ngspice iterated. The runs at vctrl = 0 V that reached 9 us (20 ps with trap integration, 5 ps with gear) gave the same count in every bit as the bench, and one-bit peaks within 0.2 % of it. The pwl source removes those events from the reference.
+
+The run on the extracted layout of the tool's sizing, with the coarse deck on the modulator and each fine deck on one core of a shared machine, took about 52 minutes for each fine setting:
+
+| Setting | Bits in error, 2 ns | Bits in error, 5 ps | One-bit peak, 2 ns | One-bit peak, 5 ps | Largest difference | Time points, 2 ns and 5 ps |
+|---|---|---|---|---|---|---|
+| vctrl = 0 V | 0 | 0 | 173.9 mV | 174.2 mV | -0.17 % | 4,933 and 1,800,053 |
+| vctrl = 1.2 V | 0 | 0 | 185.0 mV to 186.2 mV | 187.1 mV to 187.2 mV | -1.16 % (bit 2) | 4,964 and 1,800,053 |
+
+Every bit held the same number of pulses in both runs.
 
 ## Results
 

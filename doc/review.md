@@ -9,7 +9,7 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R3 | a zero cannot be written through the hvt write device | `data/characterisation/gaincell_levels.csv` gives the stored levels at every corner with wwl at -0.5 V and rwl at 0.3 V; `asaru_pulse/gaincell/scheme.py` holds the gate-to-well voltage within the 1.95 V rating (`tests/test_gaincell_scheme.py`); the read scheme and its margins per corner are in `doc/gaincell.md`. The retention bench writes each level with wwl at -0.5 V at every corner of `signoff run signoff/edram.toml`; the pattern bench, which is to print both levels and the write time, waits for the array | |
 | R4 | without an array layout the eDRAM rows cannot clear | `layout/edram8x8.tcl` tiles the gain cell's drawing procedure 8 by 8 with its precharge and sense periphery; `signoff run signoff/edram.toml` passes drc, lvs and pex on `gaincell` and `edram8x8` and the pattern row after extraction at all 19 corners, and `edram:spec:pattern` is off the pending list |
 | R5 | the lvt write-device fault cannot simulate below L = 0.35 um | the gain cell's sizing keeps the write device at L of 0.35 um or more, and the rendered netlist and the layout draw that L; `tests/test_gaincell_render.py` refuses a write device at L = 0.3 um. `tests/test_write_lvt.py` applies the `write_lvt` patch to a copy of the tree, renders the array with pfet_01v8_lvt at W = 0.42 um and L = 0.35 um and simulates a write and a 2 us hold at tt_27_1v20; `signoff run` catches the fault in `spec:pattern` at 13 of 19 corners |
-| R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. The ook bench holds an 8-bit frame and states a 2 ns maximum step over its 9 us transient, leaving each pulse to the error control and the breakpoints of the bridge that drives `in`. `make ook-step` holds its pulse count and the peak of every pulse against a 2 ps step at tt_27_1v20 on the extracted layout (OOK bench, section Maximum step). Costs are in the budget table. |
+| R6 | long benches have no step limit | `tests/test_benches.py` fails any `tran` in `benches/` without a maximum step. The ook bench holds an 8-bit frame and states a 2 ns maximum step over its 9 us transient, leaving each pulse to the error control and the breakpoints of the bridge that drives `in`. `make ook-step` held its pulse count in every bit, and the peak of every one bit within 1.2 %, against a 5 ps step with `in` driven by a pwl source of the same edges, at tt_27_1v20 on the extracted layout (OOK bench, section Maximum step). Costs are in the budget table. |
 | R7 | characterisation sits inside `make` | `make characterise` is its own target and no prerequisite of `all`; CI regenerates only tt_27_1v20 with `make characterise-check` and compares it with the committed tables within 1 % |
 | R8 | project tests repeat the sign-off benches at every corner | `tests/test_benches.py` runs each bench once, at tt_27_1v20, for its units; the corners are run by `signoff` only |
 | R9 | energy and idle current are not modelled | the energy and idle benches measure both at every corner; the off-current of both lvt devices against W, L and Vds is in `data/characterisation/off_current.csv` at every corner; `asaru_pulse/pulsegen/model.py` models energy per pulse with leakage over the period, and idle current, from those tables; `tests/test_model.py` holds the idle current to a sum by hand |
