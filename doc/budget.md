@@ -1,13 +1,15 @@
 # CI budget
 
-CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The rows below were measured with every run held to two of the build machine's cores by `taskset -c 6,7`, while other work ran on its other cores. A bench's cost is its part of `signoff run signoff/pulsegen.toml` on the extracted netlist, over the 19 corners and, where a row asks for it, the mismatch samples.
+CI must finish within 60 minutes on a 2-core machine, and the benches together stay under 45 minutes. The rows below were measured with every run held to two of the build machine's cores by `taskset`, while other work ran on its other cores. A bench's cost is its part of `signoff run signoff/pulsegen.toml` on the extracted netlist, over the 19 corners and, where a row asks for it, the mismatch samples.
 
 | Step | Runs | Wall time on 2 cores | CPU time |
 |---|---|---|---|
-| `.ci/run` on a fresh clone of 35020bb with an empty HOME | install, build, typical characterisation, tests, short validation, both sign-off runs | 2827 s | |
-| spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 1 ps maximum step), the energy and idle benches | 1610 s | |
-| faults of the same run | five faults, each with its own build and the rows it names | 558 s | |
-| `make test` in that run | pytest, with the second methods of the characterisation at tt_27_1v20 | 316 s | |
+| `.ci/run` on a fresh clone of 2c6ee21 with an empty HOME, `taskset -c 0,1` | install, build, typical characterisation of both blocks, tests, short validation, both sign-off runs | 2074 s | |
+| spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 5 ps maximum step), the energy, idle and ook benches | 730 s | |
+| faults of the same run | five faults, each with its own build and the rows it names | 191 s | |
+| spec of `signoff run signoff/edram.toml` in that run | the retention and pattern benches at 19 corners | 117 s | |
+| faults of the same run | `write_lvt`, with its build and the pattern bench at 19 corners | 128 s | |
+| `make test` in that run | pytest, with the second methods of the characterisation at tt_27_1v20 and one run of each bench at tt_27_1v20 | 458 s | |
 | `make characterise-check WORKERS=2` | tt_27_1v20, 24 decks in two phases, compared with the committed tables | 207 s | 397 s |
 | `make characterise-gaincell-check WORKERS=2` | the gain cell at tt_27_1v20, 8 decks, compared with the committed tables, without `taskset` on a shared machine | 50 s | 88 s |
 | `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
@@ -17,10 +19,12 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | pattern bench | 19 corners, one 78 us transient each with the row controller in `d_cosim`, and the post script, on the extracted array; `taskset -c 4,5 signoff sim signoff/edram.toml pattern` on a shared machine | 260 s | 258 s |
 | `make array` after `make gaincell` | the array's netlist, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing` of the row controller, on a shared machine | 17.1 s | 17.1 s |
 
-The pulse bench held a 1 ps maximum step in that run. It now holds 5 ps, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. That has not been measured in a whole run yet. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20. The ook bench states a 2 ns maximum step over its 9 us frame, so each vctrl setting holds about 4,900 time points at a corner. A 0.2 ns step gave about 45,000 time points and took 150 s for both settings at tt_27_1v20, against 26 s with 2 ns, in one ngspice run of `asaru_pulse.spice.run_deck` each.
+The pulse bench holds a 5 ps maximum step, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. The CI run of 2c6ee21 took 730 s for the spec group, against 1610 s for the run of 35020bb with a 1 ps step and without the ook bench. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20. The ook bench states a 2 ns maximum step over its 9 us frame, so each vctrl setting holds about 4,900 time points at a corner. A 0.2 ns step gave about 45,000 time points and took 150 s for both settings at tt_27_1v20, against 26 s with 2 ns, in one ngspice run of `asaru_pulse.spice.run_deck` each.
 
 The ook bench row is `taskset -c 4,5 signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` built at 5a67213, on a build machine shared with other jobs. The slower of two runs is given. The other, before the deck's `save v(out)` line was added and with a load average of 5 to 7 on the 8 cores, took 146 s and 275 s of CPU time, with the same figures. A corner takes 14 s to 18 s of CPU time. The `make ook` row is the rebuild that `make` runs when `rtl/ook_modulator.v` is newer than the library, and `make clean all` in `.ci/run` always runs it.
 
-Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine. The `.ci/run` row predates the gain cell's characterisation check.
+Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine.
 
-The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build, so it adds about 520 s to CI on 2 cores. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. `.ci/run` has not been run since the array was added. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
+The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
+
+The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
