@@ -156,17 +156,13 @@ def main(argv=None):
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "characterise":
             from .blocks import block
-            from .characterise import CharacterisationError, characterise, command_line
+            from .characterise import characterise, command_line
             given = sys.argv[1:] if argv is None else list(argv)
             names = [name for word in arguments.corners or [] for name in word.split(",") if name]
             if block(arguments.limits) == "gaincell":
                 from .gaincell.characterise import characterise
-            try:
-                written = characterise(arguments.limits, names, arguments.workers, arguments.out, arguments.compare,
-                                       command=command_line(given[1:]))
-            except CharacterisationError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            written = characterise(arguments.limits, names, arguments.workers, arguments.out, arguments.compare,
+                                   command=command_line(given[1:]))
             for path in written:
                 print(path)
         elif arguments.command == "size":
@@ -175,11 +171,7 @@ def main(argv=None):
                 return size_gaincell(arguments)
             from .pulsegen import optimise
             from .pulsegen.wiring import load as load_wiring
-            try:
-                wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
             recorded = None if arguments.error == "none" else arguments.error
             result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring,
                                    recorded=recorded)
@@ -195,20 +187,12 @@ def main(argv=None):
             from .pulsegen import wiring
             given = sys.argv[1:] if argv is None else list(argv)
             writer = wiring.write_totals if arguments.totals else wiring.write
-            try:
-                print(writer(arguments.extracted, arguments.sizing, arguments.out,
-                             "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            print(writer(arguments.extracted, arguments.sizing, arguments.out,
+                         "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
         elif arguments.command == "wiring-check":
             from .pulsegen import wiring
-            try:
-                coefficients = wiring.load(arguments.wiring)
-                results = [wiring.check(coefficients, fixture) for fixture in arguments.fixtures]
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            coefficients = wiring.load(arguments.wiring)
+            results = [wiring.check(coefficients, fixture) for fixture in arguments.fixtures]
             print(f"{'case':<16}" + "".join(f"{kind:>10}" for kind in wiring.KINDS) + f"{'all nodes':>10}")
             for row in results:
                 cells = "".join(f"{row['kinds'][kind]:>10.2f}" if kind in row["kinds"] else f"{'':>10}"
@@ -221,38 +205,22 @@ def main(argv=None):
         elif arguments.command == "window":
             from .pulsegen import window
             given = sys.argv[1:] if argv is None else list(argv)
-            try:
-                print(window.write(arguments.sizing, arguments.limits, arguments.tables, arguments.wiring,
-                                   arguments.model_error, arguments.out,
-                                   "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            print(window.write(arguments.sizing, arguments.limits, arguments.tables, arguments.wiring,
+                               arguments.model_error, arguments.out,
+                               "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
         elif arguments.command == "pulse-post":
             from .pulsegen.prediction import band_share_line, fwhm_error
-            try:
-                print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
-                                 arguments.corner, arguments.wiring, arguments.cells, arguments.schematic))
-                print(band_share_line(arguments.waveform))
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            print(fwhm_error(arguments.sizing, arguments.limits, arguments.tables, arguments.log,
+                             arguments.corner, arguments.wiring, arguments.cells, arguments.schematic))
+            print(band_share_line(arguments.waveform))
         elif arguments.command == "ook-post":
             from .pulsegen.ook import post
-            try:
-                print(post(arguments.folder, arguments.limits, arguments.modulator))
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            print(post(arguments.folder, arguments.limits, arguments.modulator))
         elif arguments.command == "ook-step":
             from .pulsegen import ook
-            try:
-                result = ook.step_check(arguments.deck, arguments.netlist, arguments.corner, arguments.fine,
-                                        arguments.out, arguments.limits, arguments.modulator, arguments.workers,
-                                        arguments.method, arguments.source)
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            result = ook.step_check(arguments.deck, arguments.netlist, arguments.corner, arguments.fine,
+                                    arguments.out, arguments.limits, arguments.modulator, arguments.workers,
+                                    arguments.method, arguments.source)
             print(ook.step_table(result))
             if not result["holds"]:
                 print(f"asaru_pulse: the coarse step changes a bit's count or a peak by more than "
@@ -261,20 +229,12 @@ def main(argv=None):
         elif arguments.command == "retention-window":
             from .gaincell import bench
             given = sys.argv[1:] if argv is None else list(argv)
-            try:
-                print(bench.window(arguments.sizing, arguments.limits, arguments.out,
-                                   "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            print(bench.window(arguments.sizing, arguments.limits, arguments.out,
+                               "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)))
         elif arguments.command == "retention-post":
             from .gaincell import bench
-            try:
-                lines, notes = bench.post(arguments.sizing, arguments.limits, arguments.tables, arguments.folder,
-                                          arguments.corner, arguments.cells, arguments.schematic)
-            except RuntimeError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            lines, notes = bench.post(arguments.sizing, arguments.limits, arguments.tables, arguments.folder,
+                                      arguments.corner, arguments.cells, arguments.schematic)
             for note in notes:
                 print(f"asaru_pulse: note: {note}", file=sys.stderr)
             print("\n".join(lines))
@@ -283,20 +243,10 @@ def main(argv=None):
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "pattern-post":
             from .array.pattern import post
-            from .spice import SimulationError
-            try:
-                print(post(arguments.waveform, arguments.limits))
-            except SimulationError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            print(post(arguments.waveform, arguments.limits))
         elif arguments.command == "sense-trip":
             from .array import sense
-            from .spice import SimulationError
-            try:
-                rows, least = sense.band(sense.trips(arguments.limits, arguments.out, arguments.workers))
-            except SimulationError as error:
-                print(f"asaru_pulse: {error}", file=sys.stderr)
-                return 1
+            rows, least = sense.band(sense.trips(arguments.limits, arguments.out, arguments.workers))
             print(sense.trip_table(rows))
             print(f"least margin {least['margin']:.4f} of vdd at {least['corner']}")
             if not all(row["inside"] for row in rows):
@@ -305,20 +255,15 @@ def main(argv=None):
                 return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
-    except SizingError as error:
+    except (SizingError, RuntimeError) as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 def size_gaincell(arguments):
-    from .characterise import CharacterisationError
     from .gaincell import optimise
-    try:
-        result = optimise.size(arguments.limits, arguments.tables, arguments.margin)
-    except CharacterisationError as error:
-        print(f"asaru_pulse: {error}", file=sys.stderr)
-        return 1
+    result = optimise.size(arguments.limits, arguments.tables, arguments.margin)
     print(optimise.table(result))
     if result["failing"]:
         print(f"asaru_pulse: no gain cell holds {', '.join(result['failing'])} with a margin of "
@@ -330,16 +275,11 @@ def size_gaincell(arguments):
 
 def validate_command(arguments, given):
     from .pulsegen import validate
-    from .spice import SimulationError
     names = [name for word in arguments.sizings or [] for name in word.split(",") if name]
     corners = [name for word in arguments.corners or [] for name in word.split(",") if name]
     command_text = validate.command_line(given[1:])
-    try:
-        result = validate.validate(names, corners, arguments.workers, arguments.out, record=arguments.record,
-                                   command_text=command_text)
-    except (validate.ValidationError, SimulationError) as error:
-        print(f"asaru_pulse: {error}", file=sys.stderr)
-        return 1
+    result = validate.validate(names, corners, arguments.workers, arguments.out, record=arguments.record,
+                               command_text=command_text)
 
     print(validate.terminal_table(result["figure_rows"], result["node_rows"]))
     print()

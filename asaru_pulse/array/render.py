@@ -2,9 +2,9 @@ import json
 from pathlib import Path
 
 from .. import sizing
+from ..netlists import environment
 from ..gaincell import cell as cell_module
 from ..gaincell import render as cell_render
-from ..pulsegen import render as pulsegen_render
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CELL = "edram8x8"
@@ -49,13 +49,13 @@ def cells():
 
 
 def netlist(cell, source="sizing.json"):
-    template = pulsegen_render._environment(TEMPLATES).get_template("edram8x8.spice.j2")
+    template = environment(TEMPLATES).get_template("edram8x8.spice.j2")
     return template.render(source=source, cell=cell_render.netlist(cell, source), ports=ports(),
                            cells=cells(), devices=periphery(), cell_ports=cell_module.PORTS)
 
 
 def schematic(source="sizing.json"):
-    template = pulsegen_render._environment(TEMPLATES).get_template("edram8x8.sch.j2")
+    template = environment(TEMPLATES).get_template("edram8x8.sch.j2")
     return template.render(source=source, ports=ports(), cells=cells(), devices=periphery(), rows=ROWS,
                            columns=COLUMNS, inputs=[port for port in ports()
                                                     if port.startswith(("wwl", "rwl", "wbl", "pre"))],
@@ -63,7 +63,7 @@ def schematic(source="sizing.json"):
 
 
 def symbol():
-    template = pulsegen_render._environment(TEMPLATES).get_template("gaincell.sym.j2")
+    template = environment(TEMPLATES).get_template("gaincell.sym.j2")
     return template.render(ports=cell_module.PORTS, directions=PIN_DIRECTIONS)
 
 

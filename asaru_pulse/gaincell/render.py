@@ -1,19 +1,19 @@
 from pathlib import Path
 
-from ..pulsegen import render as pulsegen_render
+from ..netlists import environment
 from . import cell as cell_module
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
 def netlist(cell, source="sizing.json"):
-    template = pulsegen_render._environment(TEMPLATES).get_template("gaincell.spice.j2")
+    template = environment(TEMPLATES).get_template("gaincell.spice.j2")
     return template.render(source=source, ports=cell_module.PORTS, devices=cell_module.devices(cell),
                            capacitor=bool(cell.get("cap")))
 
 
 def schematic(cell, source="sizing.json"):
-    template = pulsegen_render._environment(TEMPLATES).get_template("gaincell.sch.j2")
+    template = environment(TEMPLATES).get_template("gaincell.sch.j2")
     return template.render(source=source, devices=cell_module.devices(cell))
 
 

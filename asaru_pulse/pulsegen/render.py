@@ -1,26 +1,13 @@
 from pathlib import Path
 
-import jinja2
-
 from .. import sizing as sizing_module
-
+from ..netlists import environment
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
-def _environment(folder=TEMPLATES):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(folder),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    environment.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
-    environment.filters["um2"] = lambda value: f"{value:.6f}".rstrip("0").rstrip(".")
-    return environment
-
-
 def netlist(sizing, source="sizing.json"):
-    template = _environment().get_template("pulsegen.spice.j2")
+    template = environment(TEMPLATES).get_template("pulsegen.spice.j2")
     return template.render(
         source=source,
         devices=sizing_module.devices(sizing),
@@ -30,7 +17,7 @@ def netlist(sizing, source="sizing.json"):
 
 
 def schematic(sizing, source="sizing.json"):
-    template = _environment().get_template("pulsegen.sch.j2")
+    template = environment(TEMPLATES).get_template("pulsegen.sch.j2")
     return template.render(
         source=source,
         device={row["name"]: row for row in sizing_module.devices(sizing)},
