@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from . import SizingError, require_tree
 
@@ -39,6 +40,10 @@ def main(argv=None):
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     size_parser.add_argument("--wiring", default="data/wiring.json",
                              help="wiring coefficients of each kind of node from an extracted layout, or none")
+    size_parser.add_argument("--no-check", action="store_true",
+                             help="return the model's sizing without simulating it at the checked corners")
+    size_parser.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1),
+                             help="ngspice runs at once in the check")
 
     error_parser = commands.add_parser("pulse-post", help="post script of the pulse bench: the model's FWHM "
                                        "against the simulated one at the corner of the run, and the band share")
@@ -171,18 +176,28 @@ def main(argv=None):
                 return size_gaincell(arguments)
             from .pulsegen import optimise
             from .pulsegen.wiring import load as load_wiring
+            from .pulsegen import check
             wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
             recorded = None if arguments.error == "none" else arguments.error
-            result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring,
-                                   recorded=recorded)
-            margin = result["margin"]
+            out = arguments.out or "build/pulsegen/sizing.json"
+            if arguments.no_check:
+                result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring,
+                                       recorded=recorded)
+                result["check"] = "skipped by --no-check: the sizing was not simulated before it was returned"
+            else:
+                result = check.checked_size(arguments.limits, Path(out).parent / "check", arguments.workers,
+                                            wiring=wiring, recorded=recorded, margin=arguments.margin,
+                                            tables=arguments.tables)
             print(optimise.table(result))
-            print(f"{result['evaluations']} model evaluations")
+            print(f"{result['evaluations']} model evaluations in the last round")
+            if isinstance(result["check"], dict):
+                print(check.table(result))
+            else:
+                print(result["check"])
             if result["failing"]:
-                print(f"asaru_pulse: no sizing holds {', '.join(result['failing'])} with a margin of {margin:g}; "
-                      "these rows bind", file=sys.stderr)
-                return 1
-            print(optimise.write(result, arguments.out or "build/pulsegen/sizing.json"))
+                print(check.refusal(result), file=sys.stderr)
+                return optimise.REFUSED
+            print(optimise.write(result, out))
         elif arguments.command == "wiring":
             from .pulsegen import wiring
             given = sys.argv[1:] if argv is None else list(argv)
@@ -292,14 +307,23 @@ def validate_command(arguments, given):
         print(f"{arguments.record} not written: only a run of the whole set at every validation corner records it")
     for name in result["missed"]:
         listed = result["listed"][name]
-        print(f"listed miss: {name}, {abs(result['worst'][name]):.1f} % now, {listed['fwhm_error_pct']:g} % listed "
+        print(f"listed miss: {name}, {abs(result['worst'].get(name, 0.0)):.1f} % now, {listed['fwhm_error_pct']:g} % listed "
               f"({listed['reason']})")
     for name in result["passing"]:
         print(f"listed miss within {validate.LIMIT_PCT:g} % at the corners run: {name} at "
               f"{abs(result['worst'][name]):.1f} %; after a run at every corner, narrow {validate.MISSES}")
+    worst = validate.worst_wiring(result["wiring"])
+    if worst is not None:
+        print(f"wiring estimate against extraction, the tool's own sizings: FWHM within {worst:.1f} % "
+              f"({out / 'wiring.csv'})")
+    for name, said in result["refused"].items():
+        print(f"refused by the tool, so not run: {name} ({said})")
+    for name in result["misread"]:
+        print(f"asaru_pulse: {name} gave a runt that the model reads as a pulse", file=sys.stderr)
     for name in result["failed"]:
-        print(f"asaru_pulse: {name} misses {validate.LIMIT_PCT:g} %: FWHM error {abs(result['worst'][name]):.1f} %",
-              file=sys.stderr)
+        if name in result["worst"]:
+            print(f"asaru_pulse: {name} misses {validate.LIMIT_PCT:g} %: FWHM error {abs(result['worst'][name]):.1f} %",
+                  file=sys.stderr)
     return 1 if result["failed"] else 0
 
 

@@ -138,6 +138,18 @@ def test_delay_coefficient_fault_halves_the_step_term(tmp_path):
     assert step > 0.3 * fwhm
 
 
+@pytest.mark.parametrize("samples, bound", [(40, 1.232), (30, 1.280)])
+def test_sigma_bound_of_a_sample_count(samples, bound):
+    # chi-square with n - 1 degrees of freedom, its 5 % point: 25.695 for 39 and 17.708 for 29
+    assert model.sigma_bound(samples) == pytest.approx(bound, abs=1e-3)
+    assert model.sigma_bound(samples + 10) < model.sigma_bound(samples)
+
+
+def test_sigma_bound_of_one_sample_fails():
+    with pytest.raises(ValueError):
+        model.sigma_bound(1)
+
+
 def sampled_spread(corner):
     rows = [line.split(",") for line in (ROOT / "tests/cases/mismatch/samples.csv").read_text().splitlines()
             if line and not line.startswith("#")][1:]
@@ -155,4 +167,4 @@ def test_mismatch_term_against_the_sampled_spread(corner):
     predicted = model.fwhm_spread(case, one, nodes)
     sampled = sampled_spread(corner)
     print(f"{corner}: sigma over mean {predicted:.4f} from the model, {sampled:.4f} from 30 samples")
-    assert sampled / 1.5 <= predicted <= sampled * 1.5
+    assert sampled <= predicted <= sampled * 1.5

@@ -83,7 +83,7 @@ def test_infeasible_command_names_the_rows_and_exits_non_zero(smallest, tmp_path
     path = limits(tmp_path, "tight", round(area * 0.5, 1))
     result = subprocess.run(["python3", "-m", "asaru_pulse", "size", str(path), "--out", str(tmp_path / "s.json")],
                             cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": "."})
-    assert result.returncode == 1
+    assert result.returncode == optimise.REFUSED
     assert "area" in result.stderr
     assert not (tmp_path / "s.json").exists()
 

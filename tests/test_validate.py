@@ -1,5 +1,6 @@
 import json
 import math
+import sys
 import tomllib
 from pathlib import Path
 
@@ -243,7 +244,7 @@ def test_set_spans_the_optimiser_space():
     assert {len(case["buffer"]) for case in cases.values()} == {1, 3}
     drivers = [case["driver"] for case in cases.values()]
     assert min(driver["w"] for driver in drivers) == pytest.approx(4.0, rel=0.05)
-    assert max(driver["w"] for driver in drivers) == pytest.approx(150.0, rel=0.05)
+    assert max(driver["w"] for driver in drivers) == pytest.approx(200.0, rel=0.05)
     assert all(driver["w"] / driver["nf"] <= 5.0 + 1e-9 for driver in drivers)
     cells = {(case["delay"]["shunt"]["w"], case["delay"]["cap"]["w"], case["delay"]["cap"]["l"])
              for case in cases.values()}
@@ -291,3 +292,135 @@ def test_command_with_a_corner_outside_the_five_fails(capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert main(["validate", "--corners", "tt_85_1v20", "--out", "build/validate-test"]) == 1
     assert "tt_85_1v20 is not a validation corner" in capsys.readouterr().err
+
+
+def test_set_holds_the_corners_of_the_box():
+    cases = members()
+    low = {name: case for name, case in cases.items() if case["driver"]["w"] >= 199}
+    assert any(case["nand"]["n"]["w"] == pytest.approx(0.84) and case["buffer"][0]["n"]["w"] == pytest.approx(0.42)
+               for case in low.values())
+    assert any(case["nand"]["n"]["w"] == pytest.approx(6.0) and case["buffer"][0]["n"]["w"] == pytest.approx(6.0)
+               for case in low.values())
+    lines = {(case["delay"]["stages"], case["delay"]["n"]["w"]) for case in cases.values()}
+    assert (3, 2.0) in lines and (5, 0.42) in lines
+
+
+# runts
+
+def test_runt_log_reads_without_the_crossings_it_never_made():
+    values, reached = validate.read_run(read("runt.log"), one_buffer(), 1.2, "runt.log")
+    assert reached == pytest.approx({"nd": 0.99975, "g": 0.2 / 1.2})
+    result = validate.measured(values, one_buffer(), "runt.log", reached)
+    assert [edge["t50"] for edge in result["edges"] if edge["node"] == "g"] == [None, None]
+    assert result["out"] is None and result["fwhm"] is None
+    assert result["edges"][3]["t50"] == pytest.approx(45e-12)
+
+
+def test_runt_errors_are_explained_and_others_are_not():
+    reached = {"nd": 1.0, "g": 0.2 / 1.2}
+    allowed = validate.vectors(validate.loose_names(one_buffer(), reached))
+    assert validate.unexplained(read("runt.log"), allowed) == []
+    assert validate.unexplained(read("runt_unexplained.log"), allowed) == [
+        "Error: measure  m_d2_rise  when(WHEN) : out of interval"]
+    assert len(validate.unexplained(read("runt.log"))) == 3
+
+
+def test_full_swing_log_without_a_crossing_fails():
+    text = read("runt.log").replace("g_extreme = 0.2", "g_extreme = 1.19")
+    with pytest.raises(validate.ValidationError, match="no value for"):
+        validate.read_run(text, one_buffer(), 1.2, "runt.log")
+
+
+def test_garbled_swing_fails():
+    with pytest.raises(validate.ValidationError, match="unreadable value"):
+        validate.read_run(read("runt.log").replace("g_extreme = 0.2", "g_extreme = 0.2.1"), one_buffer(), 1.2, "x")
+
+
+@pytest.mark.parametrize("model_swing, sim_swing, beyond, expected", [
+    (0.9699, 0.899, -1.0, "runt"), (0.97, 0.899, -1.0, "runt read as a pulse"), (0.9699, 0.9, -1.0, "outside"),
+    (0.97, 0.9, -1.0, "judged"), (0.99, 0.95, 0.01, "outside"), (0.99, 0.95, 0.0, "judged")])
+def test_verdict_just_either_side_of_each_bound(model_swing, sim_swing, beyond, expected):
+    assert validate.verdict(model_swing, sim_swing, beyond) == expected
+
+
+def test_runt_read_as_a_pulse_fails_unless_listed():
+    assert validate.judge({"case": 3.0}, {}, misread=["case"]) == (["case"], [], [])
+    assert validate.judge({}, {}, misread=["case"]) == (["case"], [], [])
+    listed = {"case": {"fwhm_error_pct": 3.0, "reason": "r", "outside": False}}
+    assert validate.judge({"case": 3.0}, listed, misread=["case"]) == ([], ["case"], [])
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_summary_leaves_out_runs_not_judged(order):
+    rows = figure_rows(order) + [{"sizing": "case", "corner": "ff_m40_1v32", "vctrl_v": 0.0, "fwhm_error_pct": 60.0,
+                                  "peak_error_pct": 40.0, "verdict": "outside"}]
+    entry = validate.summary(rows if order else rows[::-1])["case"]
+    assert entry["fwhm"] == (-27.0, ("ss_85_1v08", 1.2))
+    assert entry["verdicts"] == {"judged": 4, "outside": 1, "runt": 0, "runt read as a pulse": 0}
+    assert "ff_m40_1v32" not in validate.corner_errors(rows)
+
+
+# the project's own specifications
+
+def test_spec_cases_take_their_names_from_the_files():
+    found = validate.spec_cases(ROOT / "tests/cases/specs")
+    assert len(found) >= 6
+    assert all(name.startswith("spec_") for name in found)
+
+
+def test_spec_cases_are_limits_files_of_the_locked_form():
+    locked = tomllib.loads(LIMITS.read_text())
+    rows = {row["name"]: row for row in locked["spec"]}
+    moved = {}
+    for path in sorted((ROOT / "tests/cases/specs").glob("*.toml")):
+        case = tomllib.loads(path.read_text())
+        assert case["corner"] == locked["corner"], path.name
+        assert [row["name"] for row in case["spec"]] == list(rows), path.name
+        for row in case["spec"]:
+            for bound in ("min", "max"):
+                if row.get(bound) != rows[row["name"]].get(bound):
+                    sense = "up" if row[bound] > rows[row["name"]][bound] else "down"
+                    moved.setdefault((row["name"], bound, sense), []).append(path.stem)
+    # narrower and wider windows, lower and higher peaks, a larger tuning ratio and a lower energy
+    for key in [("fwhm", "min", "up"), ("fwhm", "max", "down"), ("fwhm", "min", "down"), ("fwhm", "max", "up"),
+                ("peak", "min", "down"), ("peak", "min", "up"), ("tuning_ratio", "min", "up"),
+                ("energy", "max", "down")]:
+        assert key in moved, key
+
+
+@pytest.mark.parametrize("code, expected", [(0, "sizing"), (3, "refused")])
+def test_size_case_gives_the_answer(tmp_path, code, expected):
+    script = ("import sys, pathlib; out = pathlib.Path(sys.argv[sys.argv.index('--out') + 1]); "
+              "out.write_text('{}') if %d == 0 else None; "
+              "print('asaru_pulse: no sizing holds peak', file=sys.stderr); sys.exit(%d)" % (code, code))
+    answer, _ = validate.size_case(LIMITS, tmp_path / "case", (sys.executable, "-c", script))
+    assert expected in answer
+    if expected == "refused":
+        assert answer["refused"] == "asaru_pulse: no sizing holds peak"
+
+
+@pytest.mark.parametrize("code", [1, 2])
+def test_size_case_that_fails_otherwise_stops(tmp_path, code):
+    with pytest.raises(validate.ValidationError, match=f"exited {code}"):
+        validate.size_case(LIMITS, tmp_path / "case", (sys.executable, "-c", f"import sys; sys.exit({code})"))
+
+
+def test_refusal_that_writes_a_sizing_stops(tmp_path):
+    script = ("import sys, pathlib; pathlib.Path(sys.argv[sys.argv.index('--out') + 1]).write_text('{}'); "
+              "sys.exit(3)")
+    with pytest.raises(validate.ValidationError, match="exited 3"):
+        validate.size_case(LIMITS, tmp_path / "case", (sys.executable, "-c", script))
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_wiring_difference_takes_the_worst_and_leaves_runts_out(order):
+    def run(fwhm, swing=1.0):
+        return {"fwhm": fwhm, "swing": {"g": swing}}
+    results = {("a", "tt_27_1v20", 0.0): run(400e-12), ("a", "tt_27_1v20", 0.0, "wired"): run(420e-12),
+               ("a", "ff_85_1v32", 0.0): run(200e-12), ("a", "ff_85_1v32", 0.0, "wired"): run(188e-12),
+               ("a", "ss_85_1v08", 0.0): run(500e-12, 0.5), ("a", "ss_85_1v08", 0.0, "wired"): run(100e-12)}
+    keys = [key for key in results if len(key) == 4]
+    rows = validate.wiring_differences(results, keys if order else keys[::-1])
+    assert sorted(row["difference_pct"] for row in rows) == pytest.approx([-6.0, 5.0])
+    assert validate.worst_wiring(rows) == pytest.approx(6.0)
+    assert validate.worst_wiring([]) is None

@@ -1,8 +1,9 @@
 import math
 
 import numpy as np
+from scipy.stats import chi2
 
-from ..characterise import floored
+from ..characterise import MISMATCH_SAMPLES, floored
 
 VCTRL = (0.0, 1.2)
 DELAY_COEFFICIENT = 0.7
@@ -16,6 +17,9 @@ GAUSSIAN_AREA = math.sqrt(math.pi / (4 * math.log(2)))
 BISECTIONS = 12
 # every one of 30 mismatch samples must hold the FWHM limits
 MISMATCH_SIGMAS = 3.0
+# the characterised sigma comes from a few tens of samples, which fix it only to about 11 %, so the term takes
+# its one-sided upper confidence bound
+SPREAD_CONFIDENCE = 0.95
 
 
 def mobility_ratio(corners, length):
@@ -276,19 +280,23 @@ def _plain(value):
 
 
 def trace(sizing, corners, vctrl, wiring=None):
-    """Each node's edges for one rising edge at in: t50 from in's 50 % crossing and 20 % to 80 % slew.
+    """Each node's edges for one rising edge at in: t50 from in's 50 % crossing and 20 % to 80 % slew, and
+    the share of the supply that each NAND and buffer node reaches before its trailing edge turns it back.
     Values are floats for a single corner and arrays over the corners otherwise."""
     shape = pulse(sizing, corners, vctrl, wiring)
     edges = [{"node": node["name"], "edge": node["edge"], "t50": _plain(node["t50"]), "slew": _plain(node["slew"])}
              for node in shape["nodes"]]
+    swings = {}
     for pair in shape["pairs"]:
         lead, trail = ("fall", "rise") if pair["falling"] else ("rise", "fall")
+        swings[pair["name"]] = _plain(_reach(pair))
         edges.append({"node": pair["name"], "edge": lead, "t50": _plain(pair["lead"]),
                       "slew": _plain(pair["lead_slew"])})
         edges.append({"node": pair["name"], "edge": trail, "t50": _plain(pair["trail"]),
                       "slew": _plain(pair["trail_slew"])})
     return {"edges": edges, "out": {"rise": _plain(shape["rise"]), "fall": _plain(shape["fall"])},
-            "fwhm": _plain(shape["fwhm"]), "peak": _plain(shape["peak"]), "step": _plain(shape["step"])}
+            "fwhm": _plain(shape["fwhm"]), "peak": _plain(shape["peak"]), "step": _plain(shape["step"]),
+            "swing": swings, "reach": _plain(shape["reach"]), "beyond": _plain(shape["beyond"])}
 
 
 def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0], shape=None):
@@ -297,7 +305,15 @@ def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0], shape=None):
     shape = shape or pulse(sizing, corners, vctrl, wiring)
     variance = sum((delay * corners.mismatch(edge, area)) ** 2 for delay, edge, area in shape["arcs"])
     fwhm = shape["fwhm"]
-    return _plain(np.where(fwhm > 0, np.sqrt(variance) / np.where(fwhm > 0, fwhm, 1.0), 0.0))
+    sigma = np.sqrt(variance) * sigma_bound(MISMATCH_SAMPLES)
+    return _plain(np.where(fwhm > 0, sigma / np.where(fwhm > 0, fwhm, 1.0), 0.0))
+
+
+def sigma_bound(samples, confidence=SPREAD_CONFIDENCE):
+    """Upper confidence bound of a sigma estimated from this many samples, over the estimate."""
+    if samples < 2:
+        raise ValueError(f"a sigma from {samples} sample has no bound")
+    return math.sqrt((samples - 1) / chi2.ppf(1 - confidence, samples - 1))
 
 
 def rest_leakage(sizing, corners, level):

@@ -22,6 +22,8 @@ MAX_FINGER = 5.0
 SNAP = 0.01
 ITERATIONS = 400
 MARGIN = 0.10
+# exit code of the size command when no sizing holds the specification
+REFUSED = 3
 # the search keeps this much slack, so that sizes rounded up to the grid still hold every row
 SNAP_GUARD = 0.01
 
@@ -43,6 +45,11 @@ REACH = "reach"
 REACH_MIN = 0.97
 # figures whose margin holds the model's recorded error and the spread that mismatch adds
 WIDTH_FIGURES = ("pulse.fwhm0_ps", "pulse.tuning_ratio")
+# what each internal constraint stands for, as a refusal names it
+CONSTRAINTS = {TABLE_RANGE: "the load and input slew of every stage within its characterised table",
+               REACH: f"the swing of every NAND and buffer node, at least {REACH_MIN:.0%} of the supply",
+               CELL_RATIO: "the delay cell's capacitor area per micron of shunt, at least that of the smallest "
+                           "validated cell"}
 
 
 def read_rows(limits_path):
@@ -198,8 +205,25 @@ def recorded_error(path, names, key="fwhm_error_pct", required=True):
     return np.array([values.get(name, worst) for name in names]) / 100
 
 
+def corrected(predicted, names, corrections):
+    """The model's figures with the relative corrections that a check by simulation measured at some corners."""
+    result = dict(predicted)
+    for figure, by_corner in (corrections or {}).items():
+        if figure not in result:
+            raise SizingError(f"a correction names {figure}, which the model does not predict")
+        values = np.array(result[figure], dtype=float)
+        for corner, share in by_corner.items():
+            if corner not in names:
+                raise SizingError(f"a correction names {corner}, which is not a corner of the limits file")
+            if not math.isfinite(share) or share <= -1:
+                raise SizingError(f"a correction of {share!r} to {figure} at {corner} is not a simulated difference")
+            values[names.index(corner)] *= 1 + share
+        result[figure] = values
+    return result
+
+
 def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIONS, report=print,
-         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, recorded=None):
+         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, recorded=None, corrections=None):
     rows, skipped = read_rows(limits_path)
     corners = devices.load(read_corners(limits_path), tables)
     names = corners.names
@@ -217,8 +241,9 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
     evaluations = 0
     best = None
 
-    def judge(candidate):
-        predicted, spread = predict(candidate, corners, wiring)
+    def judge(candidate, everything=False):
+        raw, spread = predict(candidate, corners, wiring)
+        predicted = corrected(raw, names, corrections)
         slacks = slack(rows, predicted, names, margins(rows, names, margin, error, model.MISMATCH_SIGMAS * spread,
                                                               peak))
         # the model holds only inside its tables, so a stage's load or input slew past the last
@@ -231,6 +256,10 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
         cell = candidate["delay"]
         ratio = cell["cap"]["w"] * cell["cap"]["l"] / cell["shunt"]["w"]
         slacks[(CELL_RATIO, "min", "all")] = ratio / CELL_RATIO_MIN - 1
+        if everything:
+            raw.pop(TABLE_RANGE)
+            inside = {TABLE_RANGE: beyond, REACH: reach, CELL_RATIO: ratio}
+            return predicted, slacks, {"raw": raw, "spread": spread, "constraints": inside}
         return predicted, slacks
 
     for stages in delay_stages:
@@ -258,7 +287,7 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
             # snapping to the grid can undo a little of the kept slack; widths rounded up are tried next
             for snap in (True, "up"):
                 candidate = sizing_module.check(build(x, stages, buffers, typical, snap=snap))
-                predicted, slacks = judge(candidate)
+                predicted, slacks, more = judge(candidate, everything=True)
                 worst = min(slacks.values())
                 if worst >= -1e-3:
                     break
@@ -267,14 +296,58 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
             feasible = worst >= -1e-3
             rank = (not feasible, box if feasible else -worst)
             if best is None or rank < best[0]:
-                best = (rank, candidate, predicted, slacks)
+                best = (rank, candidate, predicted, slacks, more)
 
-    _, candidate, predicted, slacks = best
+    _, candidate, predicted, slacks, more = best
     failing = sorted({key[0] for key, value in slacks.items() if value < -1e-3})
     by_corner = {name: {figure: float(values[index]) for figure, values in predicted.items()}
                  for index, name in enumerate(names)}
+    parts = {"design": margin, "recorded": error, "peak": peak, "mismatch": model.MISMATCH_SIGMAS * more["spread"]}
+    binding = [bound_detail(key, value, rows, predicted, names, parts, more["constraints"])
+               for key, value in sorted(slacks.items(), key=lambda item: item[1]) if value < -1e-3]
     return {"sizing": candidate, "predicted": by_corner, "margins": slacks, "rows": rows, "skipped": skipped,
-            "evaluations": evaluations, "failing": failing, "margin": margin}
+            "evaluations": evaluations, "failing": failing, "margin": margin, "names": names,
+            "values": predicted, "raw": more["raw"], "spread": more["spread"], "binding": binding,
+            "corrections": corrections or {}}
+
+
+def bound_detail(key, value, rows, predicted, names, parts, constraints):
+    """What a refusal says of one bound that the best sizing missed: the bound, the corner, the figure reached
+    and the margin that it carried, split into its parts."""
+    name, bound, corner = key
+    if name in CONSTRAINTS:
+        figure = constraints[name] if name == CELL_RATIO else constraints[name][names.index(corner)]
+        return {"row": name, "what": CONSTRAINTS[name], "bound": bound, "corner": corner, "value": float(figure),
+                "slack": value}
+    row = next(item for item in rows if item["name"] == name)
+    index = names.index(corner)
+    design = parts["design"]
+    recorded = float(parts["recorded"][index]) if row["figure"] in WIDTH_FIGURES else         float(parts["peak"][index]) if row["figure"] == "pulse.peak_mv" else 0.0
+    mismatch = float(parts["mismatch"][index]) if row["figure"] in WIDTH_FIGURES else 0.0
+    return {"row": name, "what": row.get("about", name), "bound": bound, "limit": row[bound], "corner": corner,
+            "value": float(predicted[row["figure"]][index]), "unit": row.get("unit", ""), "slack": value,
+            "design_margin": design, "model_error": recorded, "mismatch": mismatch,
+            "margin": max(design, recorded) + mismatch}
+
+
+def refusal(result):
+    """The lines of a refusal: each bound that binds, once per row at its worst corner."""
+    lines = [f"asaru_pulse: no sizing holds {', '.join(result['failing'])} with a design margin of "
+             f"{result['margin']:g}; the smallest that came nearest misses:"]
+    seen = set()
+    for item in result.get("binding", []):
+        if item["row"] in seen:
+            continue
+        seen.add(item["row"])
+        if "limit" not in item:
+            lines.append(f"  {item['what']}: {item['value']:.3g} at {item['corner']}")
+            continue
+        unit = f" {item['unit']}" if item["unit"] else ""
+        lines.append(f"  {item['row']} {item['bound']} {item['limit']:g}{unit} at {item['corner']}: "
+                     f"{item['value']:.4g}{unit} reached, with a margin of {item['margin']:.1%} "
+                     f"(design {item['design_margin']:.1%}, recorded model error {item['model_error']:.1%}, "
+                     f"mismatch {item['mismatch']:.1%})")
+    return "\n".join(lines)
 
 
 def table(result):
@@ -297,7 +370,7 @@ def table(result):
 def write(result, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    document = {**result["sizing"], "margin": result["margin"],
+    document = {**result["sizing"], "margin": result["margin"], "check": result.get("check", "not run"),
                 "predicted": {corner: {figure: round(value, 6) for figure, value in sorted(figures.items())}
                               for corner, figures in sorted(result["predicted"].items())}}
     out.write_text(json.dumps(document, indent=2) + "\n")
