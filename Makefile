@@ -7,7 +7,8 @@ GAINCELL_LIMITS := signoff/edram.limits.toml
 GAINCELL_TABLES := $(wildcard data/characterisation/gaincell_*.csv)
 TABLES := $(wildcard data/characterisation/*.csv)
 TOOL := PYTHONPATH=. $(PYTHON) -m asaru_pulse
-SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/pulsegen/*.py asaru_pulse/pulsegen/templates/*)
+SOURCES := $(wildcard asaru_pulse/*.py asaru_pulse/pulsegen/*.py asaru_pulse/pulsegen/templates/* \
+	asaru_pulse/pulsegen/decks/*)
 GAINCELL_SOURCES := $(wildcard asaru_pulse/gaincell/*.py asaru_pulse/gaincell/templates/* asaru_pulse/gaincell/decks/*)
 WORKERS ?= 4
 WIRING_CASES := $(addprefix tests/cases/area/,five_stages.json wide_driver.json floor.json long_devices.json \

@@ -156,11 +156,13 @@ def main(argv=None):
             print(render(arguments.sizing, arguments.out))
         elif arguments.command == "characterise":
             from .blocks import block
-            from .characterise import characterise, command_line
+            from .characterise import command_line
             given = sys.argv[1:] if argv is None else list(argv)
             names = [name for word in arguments.corners or [] for name in word.split(",") if name]
             if block(arguments.limits) == "gaincell":
                 from .gaincell.characterise import characterise
+            else:
+                from .pulsegen.characterise import characterise
             written = characterise(arguments.limits, names, arguments.workers, arguments.out, arguments.compare,
                                    command=command_line(given[1:]))
             for path in written:

@@ -1,19 +1,15 @@
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 from . import sizing
-from .characterise import DELAY_FACTOR, MISMATCH_N_W, PARTNER_RATIO, TABLES, CharacterisationError, read_table, stage_axes
+from .characterise import TABLES, CharacterisationError
 
 NFET = sizing.DEVICE_TYPES["n"]
 PFET = sizing.DEVICE_TYPES["p"]
 TABLE_DIR = Path("data/characterisation")
-DEVICE_TABLES = ("switching_resistance", "capacitance", "off_current", "driver_current", "mismatch", "stage_delay")
-# gate areas of the devices whose mismatch the table holds, in um2
-MISMATCH_AREA = {"fall": MISMATCH_N_W * sizing.L_MIN, "rise": MISMATCH_N_W * PARTNER_RATIO * sizing.L_MIN}
+DEVICE_TABLES = ("switching_resistance", "capacitance", "off_current")
 SHARES = {"vds_v", "vgs_v"}
-LOGARITHMIC = {"n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x"}
 
 
 class Table:
@@ -94,10 +90,11 @@ def _grouped(rows, keys, fields):
     return _GROUPS[place][1]
 
 
-def table(rows, columns, names, match, axes, where, offset=None, supplies=None):
+def table(rows, columns, names, match, axes, where, offset=None, supplies=None, logarithmic=()):
     """A Table over the given columns for the corners in order, from rows that match; every corner
     must hold the whole grid. Voltage axes swept in steps of the corner's supply are given with
-    supplies (corner to vdd) and held as shares of it, so that every corner has the same grid."""
+    supplies (corner to vdd) and held as shares of it, so that every corner has the same grid.
+    Columns in logarithmic are interpolated in the logarithm of their values."""
     keys = [column for column in columns if column != "value"]
     fields = tuple(sorted(match))
     chosen = {}
@@ -118,7 +115,7 @@ def table(rows, columns, names, match, axes, where, offset=None, supplies=None):
             if key not in chosen:
                 raise CharacterisationError(f"{where}: no row at {key} for {match}")
             values[(position, *point)] = chosen[key]
-    result = Table(grid, values, [column in LOGARITHMIC for column in axes], where, offset)
+    result = Table(grid, values, [column in logarithmic for column in axes], where, offset)
     result.names = list(axes)
     return result
 
@@ -126,6 +123,9 @@ def table(rows, columns, names, match, axes, where, offset=None, supplies=None):
 class Corners:
     """Device figures of a set of corners from the characterisation tables; each figure is an array
     with one value per corner, in the order of names."""
+
+    columns = TABLES
+    logarithmic = frozenset()
 
     def __init__(self, rows, tables):
         self.names = list(rows)
@@ -135,8 +135,12 @@ class Corners:
 
         def make(name, match, axes, offset=None):
             shared = supplies if SHARES & set(axes) else None
-            return table(tables[name], TABLES[name], self.names, match, axes, name, offset, shared)
+            return table(tables[name], self.columns[name], self.names, match, axes, name, offset, shared,
+                         self.logarithmic)
 
+        self.read(make, tables)
+
+    def read(self, make, tables):
         kinds = (("n", NFET), ("p", PFET))
         self.resistance = {kind: make("switching_resistance", {"device": model, "quantity": "r_switch"},
                                       ("w_um", "l_um")) for kind, model in kinds}
@@ -144,26 +148,8 @@ class Corners:
                      for kind, model in kinds}
         self.drain = {kind: make("capacitance", {"device": model, "quantity": "c_drain"}, ("w_um", "l_um"))
                       for kind, model in kinds}
-        self.plate = make("capacitance", {"device": NFET, "quantity": "c_cap"}, ("w_um",))
         self.leakage = {kind: make("off_current", {"device": model, "quantity": "i_off"}, ("w_um", "l_um", "vds_v"))
                         for kind, model in kinds}
-        self.driver = make("driver_current", {"device": NFET, "quantity": "i_d"}, ("vgs_v", "vds_v", "vsb_v"))
-        self.spread = {edge: make("mismatch", {"edge": edge, "quantity": "t50_sigma"}, ()) for edge in ("rise", "fall")}
-
-        self.stages = {}
-        kinds = [("inverter", edge, "0") for edge in ("rise", "fall")] + [("nand", edge, "0") for edge in ("rise", "fall")]
-        kinds += [("delay", "fall", vctrl) for vctrl in ("0", "1.2")]
-        kinds += [("line", edge, vctrl) for edge in ("rise", "fall") for vctrl in ("0", "1.2")]
-        for stage, edge, vctrl in (kinds if "stage_delay" in tables else ()):
-            axes = stage_axes(stage, edge, float(vctrl))
-            quantities = ("excess", "slew", *(("dwell",) if stage != "nand" and stage != "inverter"
-                                               and edge == "fall" else ()))
-            for quantity in quantities:
-                # a floored input weakens the pMOS drive, and the delay grows as one over it
-                offset = {"excess": DELAY_FACTOR, "slew": 0.0}.get(quantity) if "floor" in axes else None
-                self.stages[stage, edge, float(vctrl), quantity] = make(
-                    "stage_delay", {"stage": stage, "edge": edge, "vctrl_v": vctrl, "quantity": quantity}, axes,
-                    offset)
 
     def __len__(self):
         return len(self.names)
@@ -177,7 +163,7 @@ class Corners:
     def subset(self, names):
         """The same figures at some of the corners, in the order given."""
         picked = [self.names.index(name) for name in names]
-        copy = object.__new__(Corners)
+        copy = object.__new__(type(self))
         copy.names = list(names)
         for attribute, value in self.__dict__.items():
             if isinstance(value, Table):
@@ -202,11 +188,6 @@ class Corners:
     def drain_capacitance(self, kind, device):
         return self.drain[kind](device["w"] / device["nf"], device["l"]) * device["w"] * 1e-15
 
-    def capacitor(self, device):
-        """Gate capacitance of the square MOS capacitor of the delay cell, over a 0 to vdd step."""
-        area = device["w"] * device["l"]
-        return self.plate(area ** 0.5) * area * 1e-15
-
     def off_current(self, kind, device, vds):
         # the kit's bins make leakage per micron change from one width bin to the next,
         # so the table is read at the finger width and multiplied by the finger count
@@ -214,42 +195,3 @@ class Corners:
         if share.size and np.all(share == share.flat[0]):
             share = float(share.flat[0])
         return self.leakage[kind](device["w"] / device["nf"], device["l"], share) * device["nf"]
-
-    def driver_current(self, vgs, vds, vsb):
-        return self.driver(vgs / self.vdd, vds / self.vdd, vsb)
-
-    def mismatch(self, edge, area):
-        """Sigma over mean of the t50 of an edge driven by a device of the given gate area in um2."""
-        return self.spread[edge]() * (MISMATCH_AREA[edge] / area) ** 0.5
-
-    def beyond(self, stage, edge, vctrl, *coordinates):
-        """How far the load and the input slew of an edge lie past the ends of its stage table, as the
-        logarithm of their ratio to the last characterised value; zero or less is inside."""
-        table = self.stages[(stage, edge, float(vctrl), "excess")]
-        result = np.full(len(self), -np.inf)
-        for name, axis, coordinate in zip(table.names, table.axes, coordinates):
-            if name in ("load_ff_per_um", "x"):
-                result = np.maximum(result, np.log(np.maximum(np.asarray(coordinate, dtype=float), 1e-30)) - axis[-1])
-        return result
-
-    def stage(self, stage, edge, vctrl, quantity, *coordinates):
-        key = (stage, edge, float(vctrl), quantity)
-        if key not in self.stages:
-            raise CharacterisationError(f"stage_delay: no table for {stage} {edge} at vctrl = {vctrl} V")
-        return self.stages[key](*coordinates)
-
-
-@lru_cache(maxsize=4)
-def _tables(folder):
-    folder = Path(folder)
-    return {name: read_table(folder / f"{name}.csv", name) for name in DEVICE_TABLES}
-
-
-def load(corners, folder=TABLE_DIR):
-    """Device figures at the given corners of a limits file (name to row), which must all be in the tables."""
-    return Corners(corners, _tables(str(folder)))
-
-
-def load_tables(corners, tables):
-    """The same from tables held in memory, as the characterisation has them before they are written."""
-    return Corners(corners, tables)

@@ -2,9 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from asaru_pulse import devices
-
-from asaru_pulse.pulsegen import model
+from asaru_pulse.pulsegen import devices, model
 from asaru_pulse.spice import corners, figures
 
 ROOT = Path(__file__).resolve().parent.parent

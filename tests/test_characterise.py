@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaru_pulse import characterise as ch, devices, sizing
-
-from asaru_pulse.pulsegen import model
+from asaru_pulse import characterise as ch, sizing
+from asaru_pulse.pulsegen import characterise as pc, devices, model
 from asaru_pulse.spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,15 +20,15 @@ TEMPLATES = ch.environment(CASES)
 
 @pytest.fixture(scope="module")
 def typical():
-    return corners(ROOT / ch.LIMITS)[TYPICAL]
+    return corners(ROOT / pc.LIMITS)[TYPICAL]
 
 
 def table(name):
-    return ch.read_table(TABLES / f"{name}.csv", name)
+    return ch.read_table(TABLES / f"{name}.csv", name, pc.TABLES)
 
 
 def value(name, **fields):
-    columns = [column for column in ch.TABLES[name] if column != "value"]
+    columns = [column for column in pc.TABLES[name] if column != "value"]
     found = [number for key, number in table(name).items()
              if all(key[columns.index(column)] == word for column, word in fields.items())]
     assert len(found) == 1, f"{name}: {len(found)} rows match {fields}"
@@ -187,7 +186,7 @@ def test_pool_stops_on_a_failed_run(tmp_path):
 
 
 def test_every_transient_states_its_maximum_step(typical, committed):
-    runs = ch.plan([typical], sizing.load(ROOT / ch.HAND_SIZING)) + ch.stage_plan([typical], {TYPICAL: committed})
+    runs = pc.plan([typical], sizing.load(ROOT / pc.HAND_SIZING)) + pc.stage_plan([typical], {TYPICAL: committed})
     for run in runs:
         for line in run.deck.splitlines():
             words = line.split()
@@ -206,13 +205,13 @@ def test_decks_carry_the_drawn_diffusion(typical):
 
 def test_corner_not_in_the_limits_file_fails(tmp_path):
     with pytest.raises(ch.CharacterisationError, match="corner tt_27_1v21 is not in the limits file"):
-        ch.characterise(ROOT / ch.LIMITS, ["tt_27_1v21"], out=tmp_path / "out", runs=tmp_path / "runs")
+        pc.characterise(ROOT / pc.LIMITS, ["tt_27_1v21"], out=tmp_path / "out", runs=tmp_path / "runs")
     assert not (tmp_path / "out").exists()
 
 
 def test_limits_file_without_corners_fails(tmp_path):
     with pytest.raises(ch.CharacterisationError, match="no corners"):
-        ch.characterise(CASES / "nocorners.limits.toml", out=tmp_path / "out", runs=tmp_path / "runs")
+        pc.characterise(CASES / "nocorners.limits.toml", out=tmp_path / "out", runs=tmp_path / "runs")
 
 
 def test_command_line_refuses_an_unknown_corner(tmp_path):
@@ -265,6 +264,17 @@ def test_comparison_of_other_corners_ignores_them(tmp_path):
     assert comparison(tmp_path, [floor_row(1.0), other], [floor_row(1.0)]) == []
 
 
+def test_check_passes_within_the_tolerance_and_names_a_row_beyond_it(tmp_path):
+    tables = {"width_floor": ch.TABLES["width_floor"]}
+    write(tmp_path / "old", [floor_row(100.0)])
+    write(tmp_path / "new", [floor_row(100.99)])
+    ch.check(tmp_path / "new", tmp_path / "old", [{"name": TYPICAL}], tables)
+    write(tmp_path / "new", [floor_row(101.01)])
+    with pytest.raises(ch.CharacterisationError, match=r"1 rows are missing or differ .* by more than 1%:\n"
+                                                       r"width_floor: .*101\.01 against 100"):
+        ch.check(tmp_path / "new", tmp_path / "old", [{"name": TYPICAL}], tables)
+
+
 @pytest.mark.parametrize("text, message", [
     ("# x\ncorner,device,l_um,quantity,model_bin,value,unit\ntt_27_1v20,n,0.35,w_floor,n.1,abc,um\n", "unreadable"),
     ("# x\ncorner,device,l_um,quantity,model_bin,value,unit\ntt_27_1v20,n,0.35,w_floor,n.1,nan,um\n", "non-finite"),
@@ -285,8 +295,8 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_committed_tables_name_their_command_and_cover_every_corner():
-    names = set(corners(ROOT / ch.LIMITS))
-    for name in ch.TABLES:
+    names = set(corners(ROOT / pc.LIMITS))
+    for name in pc.TABLES:
         path = TABLES / f"{name}.csv"
         assert path.read_text().startswith("# written by PYTHONPATH=. python3 -m asaru_pulse characterise")
         assert {key[0] for key in table(name)} == names, name
@@ -371,7 +381,7 @@ def interpolate(grid, axes, point):
 def test_driver_current_against_a_follower_into_50_ohm(typical, tmp_path):
     vdd = typical["vdd"]
     rows = {key: number for key, number in table("driver_current").items() if key[0] == TYPICAL}
-    columns = ch.TABLES["driver_current"]
+    columns = pc.TABLES["driver_current"]
     first = next(iter(rows))
     item = ch.geometry(float(first[2]), float(first[3]), int(first[4]))
     axes = [sorted({float(key[columns.index(name)]) for key in rows}) for name in ("vsb_v", "vgs_v", "vds_v")]
@@ -404,7 +414,7 @@ def test_stage_table_against_a_line_of_stages(kind, stages, vctrl, typical, comm
     # is simulated and the model chains the tables over it as it does over the delay line
     vdd = typical["vdd"]
     point = {"n_w_um": 0.6, "shunt_w_um": 0.84, "cap_side_um": 2.5, "load_ff_per_um": 8.0}
-    parts = ch.stage_devices(kind, point)
+    parts = pc.stage_devices(kind, point)
     extra, load = 1.5, point["load_ff_per_um"] * point["n_w_um"]
     text = ch.deck("line.sp.j2", typical, TEMPLATES, kind=kind, stages=stages, vctrl=vctrl, vdd=vdd, parts=parts,
                    extra_ff=extra, load_ff=load, half=vdd / 2, n_model=ch.NFET, p_model=ch.PFET)
@@ -445,8 +455,8 @@ def test_mismatch_against_the_threshold_sensitivity_and_the_kits_sigma(edge, typ
     # sigma of vth from the kit's mismatch coefficient over the square root of the gate area, times the
     # t50 change that a gate offset of the same size gives
     vdd = typical["vdd"]
-    n = ch.geometry(ch.MISMATCH_N_W, sizing.L_MIN)
-    p = ch.geometry(ch.MISMATCH_N_W * ch.PARTNER_RATIO, sizing.L_MIN)
+    n = ch.geometry(devices.MISMATCH_N_W, sizing.L_MIN)
+    p = ch.geometry(devices.MISMATCH_N_W * ch.PARTNER_RATIO, sizing.L_MIN)
     globals_file = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
     text = globals_file.read_text()
 
@@ -459,19 +469,19 @@ def test_mismatch_against_the_threshold_sensitivity_and_the_kits_sigma(edge, typ
     sigma_p = coefficient(ch.PFET) / math.sqrt(p["w"] * p["l"])
     offset = 0.01
     deck = ch.deck("offset.sp.j2", typical, TEMPLATES, n=n, p=p, vdd=vdd, half=vdd / 2,
-                   load_ff=ch.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
+                   load_ff=pc.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
     values = simulate(deck, ["fall_0", "fall_n", "fall_p", "rise_0", "rise_n", "rise_p"], tmp_path)
     slope_n = (values[f"{edge}_n"] - values[f"{edge}_0"]) / offset
     slope_p = (values[f"{edge}_p"] - values[f"{edge}_0"]) / offset
     hand = math.hypot(slope_n * sigma_n, slope_p * sigma_p) / values[f"{edge}_0"]
     table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="t50_sigma")
-    print(f"{edge}: t50 sigma over mean {table_value:.4f} from {ch.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
+    print(f"{edge}: t50 sigma over mean {table_value:.4f} from {pc.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
     assert within(table_value, hand, 1.5)
 
 
 def test_hvt_leakage_is_gmin_times_the_junction_voltage():
     rows = {key: number for key, number in table("hvt_leakage").items() if key[0] == TYPICAL}
-    columns = ch.TABLES["hvt_leakage"]
+    columns = pc.TABLES["hvt_leakage"]
     junctions = {float(key[columns.index("vds_v")]): number for key, number in rows.items()
                  if key[columns.index("quantity")] == "i_junction"}
     assert len(junctions) == ch.HVT_STEPS

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asaru_pulse import devices, sizing
+from asaru_pulse import sizing
 
-from asaru_pulse.pulsegen import model, render, wiring
+from asaru_pulse.pulsegen import devices, model, render, wiring
 from asaru_pulse.spice import corners, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,8 +35,8 @@ def table_value(quantity, device, width, length):
 
 
 def test_mobility_ratio_from_the_table(typical):
-    n = table_value("r_switch", devices.NFET, 1.0, 0.35)
-    p = table_value("r_switch", devices.PFET, 1.0, 0.35)
+    n = table_value("r_switch", sizing.DEVICE_TYPES["n"], 1.0, 0.35)
+    p = table_value("r_switch", sizing.DEVICE_TYPES["p"], 1.0, 0.35)
     assert model.mobility_ratio(typical, 0.35) == pytest.approx(p / n)
     assert 1.5 < p / n < 2.5
 
@@ -120,7 +120,7 @@ def test_delay_coefficient_fault_halves_the_step_term(tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     def predicted(folder):
-        script = ("from asaru_pulse import devices, sizing, spice\nfrom asaru_pulse.pulsegen import model\n"
+        script = ("from asaru_pulse import sizing, spice\nfrom asaru_pulse.pulsegen import devices, model\n"
                   "table = spice.corners('signoff/pulsegen.limits.toml')\n"
                   "corner = devices.load({'tt_27_1v20': table['tt_27_1v20']})\n"
                   "shape = model.trace(sizing.load('data/pulsegen-hand.json'), corner, 0.0)\n"

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import devices, sizing
+from asaru_pulse import sizing
 
-from asaru_pulse.pulsegen import model, validate, wiring
+from asaru_pulse.pulsegen import devices, model, validate, wiring
 from asaru_pulse.spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent

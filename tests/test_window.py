@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from asaru_pulse import devices, sizing
+from asaru_pulse import sizing
 
-from asaru_pulse.pulsegen import model, render, window
+from asaru_pulse.pulsegen import devices, model, render, window
 from asaru_pulse.spice import SimulationError, corners, run_deck
 from asaru_pulse.pulsegen.wiring import estimate, load as load_wiring
 

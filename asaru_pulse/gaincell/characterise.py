@@ -314,10 +314,5 @@ def characterise(limits=LIMITS, corner_names=None, workers=2, out=OUT, reference
     rows += pool.execute(column_plan(chosen, rows), workers, runs, simulator, report)
     written = pool.write_tables(rows, chosen, out, command, TABLES)
     if reference is not None:
-        problems = pool.compare(out, reference, {corner["name"] for corner in chosen}, tables=TABLES)
-        if problems:
-            listed = "\n".join(problems[:20])
-            more = f"\n... and {len(problems) - 20} more" if len(problems) > 20 else ""
-            raise pool.CharacterisationError(f"{len(problems)} rows are missing or differ from {reference} by more "
-                                             f"than {pool.TOLERANCE:.0%}:\n{listed}{more}")
+        pool.check(out, reference, chosen, TABLES)
     return written

@@ -1,0 +1,3 @@
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent / "decks"

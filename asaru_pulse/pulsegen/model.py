@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from ..characterise import floored
+from .devices import floored
 
 VCTRL = (0.0, 1.2)
 DELAY_COEFFICIENT = 0.7

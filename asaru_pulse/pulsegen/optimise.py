@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from .. import SizingError, devices, sizing as sizing_module
-from . import area, model
+from .. import SizingError, sizing as sizing_module
+from . import area, devices, model
 from ..spice import corners as read_corners, read_limits
 from .wiring import estimate as wiring_estimate
 

@@ -1,8 +1,8 @@
 import os
 from pathlib import Path
 
-from .. import devices, sizing as sizing_module
-from . import model
+from .. import sizing as sizing_module
+from . import devices, model
 from ..spice import SimulationError, corners as read_corners, figures, simulated_netlist
 from .wiring import estimate as estimate_wiring, load as load_wiring
 

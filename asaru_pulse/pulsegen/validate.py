@@ -12,8 +12,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from .. import SizingError, devices, sizing as sizing_module
-from . import model, render, wiring as wiring_module
+from .. import SizingError, sizing as sizing_module
+from . import devices, model, render, wiring as wiring_module
 from ..spice import MODELS, SimulationError, corners as read_corners, figures
 
 LIMITS = "signoff/pulsegen.limits.toml"

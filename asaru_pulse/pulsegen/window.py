@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import devices, sizing as sizing_module
-from . import model
+from .. import sizing as sizing_module
+from . import devices, model
 from ..spice import SimulationError, corners as read_corners
 from .wiring import estimate as estimate_wiring, load as load_wiring
 

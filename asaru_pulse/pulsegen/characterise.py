@@ -1,0 +1,248 @@
+import numpy as np
+
+from .. import characterise as pool, sizing
+from ..spice import SimulationError, corners as read_corners
+from . import DECKS, devices, model
+from .devices import MISMATCH_N_W, TABLES, floored
+
+LIMITS = "signoff/pulsegen.limits.toml"
+OUT = "data/characterisation"
+RUNS = "build/runs/characterise"
+HAND_SIZING = "data/pulsegen-hand.json"
+
+VGS_STEPS = 12
+VDS_STEPS = 6
+VSB = (0.0, 0.1, 0.2, 0.3, 0.4, 0.6)
+CAP_SIDES = (1.0, 2.5, 5.0)
+
+# stage tables: input 20 % to 80 % slew over the stage's R C, and load beyond the stage's own drains
+STAGE_X = (0.1, 0.3, 1.0, 3.0, 8.0)
+DELAY_X = (0.1, 0.2, 0.4, 1.0, 2.5)
+STAGE_LOADS = (3.0, 12.0, 48.0)
+INVERTER_WIDTHS = (0.42, 1.0, 4.0)
+NAND_WIDTHS = (0.84, 2.0, 5.0)
+CELL_INVERTERS = (0.42, 1.0, 2.0)
+CELL_SHUNTS = (0.42, 1.0, 2.5)
+CELL_LOADS = (3.0, 12.0)
+LINE_LOADS = (0.3, 3.0, 15.0)
+LINE_INPUT_EDGE = 50e-12
+# the front stage of a line carries about the wiring of a delay node beyond the measured stage's gates
+LINE_FRONT_FF_PER_UM = 3.0
+CELL_VCTRL = (0.0, 1.2)
+# where a falling input stops, as a share of vdd
+STAGE_FLOORS = (0.0, 0.15, 0.3)
+SLEW_SHARE = 0.6
+STAGE_START = 100e-12
+MISMATCH_SAMPLES = 40
+MISMATCH_LOAD_FF_PER_UM = 12.0
+
+TEMPLATES = pool.environment(DECKS)
+
+
+def deck(template, corner, **context):
+    return pool.deck(template, corner, TEMPLATES, **context)
+
+
+# delay cell capacitor
+
+def capacitor_run(corner):
+    vdd = corner["vdd"]
+    plan = [{"index": index, "dut": pool.geometry(side, side)} for index, side in enumerate(CAP_SIDES)]
+    text = deck("charge.sp.j2", corner, model=pool.NFET, terminal="gate", rest=0, target=vdd, points=plan,
+                step_start=pool.seconds(pool.STEP_START), step_end=pool.seconds(pool.STEP_END),
+                stop=pool.seconds(pool.CHARGE_STOP), max_step="0.2p")
+    names = [f"{kind}_{point['index']}" for point in plan for kind in ("charge", "settled")]
+
+    def collect(values):
+        rows = []
+        for point in plan:
+            charge = pool.step_charge(values[f"charge_{point['index']}"], values[f"settled_{point['index']}"])
+            area = point["dut"]["w"] * point["dut"]["l"]
+            rows.append(pool.row(corner, pool.NFET, point["dut"], "c_cap", charge / vdd / area * 1e15, "fF/um2"))
+        return rows
+
+    return pool.Run("capacitance", corner, pool.NFET, "c_cap", text, names, collect)
+
+
+# driver current
+
+def driver_run(corner, hand):
+    vdd = corner["vdd"]
+    driver = hand["driver"]
+    item = pool.geometry(driver["w"], driver["l"], driver["nf"])
+    vgs = pool.sweep(pool.steps(vdd, VGS_STEPS, first=0))
+    vds = pool.sweep(pool.steps(vdd, VDS_STEPS))
+    text = deck("driver.sp.j2", corner, model=pool.NFET, geometry=item, vsb_values=VSB, vgs=vgs, vds=vds)
+    count = len(vgs["values"]) * len(vds["values"])
+    names = [f"id_{b}_{index}" for b in range(len(VSB)) for index in range(count)]
+
+    def collect(values):
+        rows = []
+        for b, vsb in enumerate(VSB):
+            for j, gate in enumerate(vgs["values"]):
+                for i, drain in enumerate(vds["values"]):
+                    current = values[f"id_{b}_{j * len(vds['values']) + i}"] / item["w"]
+                    rows.append(pool.row(corner, pool.NFET, item, "i_d", current, "A/um", vgs_v=gate, vds_v=drain,
+                                         vsb_v=vsb))
+        return rows
+
+    return pool.Run("driver_current", corner, pool.NFET, "i_d", text, names, collect)
+
+
+# stage delay tables
+
+def stage_points(stage):
+    """Geometries of one stage table, each with its load beyond the stage's own drains (for a line stage,
+    beyond the next stage's gates)."""
+    if stage in ("delay", "line"):
+        loads = LINE_LOADS if stage == "line" else CELL_LOADS
+        grid = [(n, shunt, side, load) for n in CELL_INVERTERS for shunt in CELL_SHUNTS for side in CAP_SIDES
+                for load in loads]
+    else:
+        widths = NAND_WIDTHS if stage == "nand" else INVERTER_WIDTHS
+        grid = [(n, 0.0, 0.0, load) for n in widths for load in STAGE_LOADS]
+    return [{"n_w_um": n, "shunt_w_um": shunt, "cap_side_um": side, "load_ff_per_um": load}
+            for n, shunt, side, load in grid]
+
+
+def stage_devices(stage, point):
+    """The devices of a characterised stage: the pMOS at PARTNER_RATIO times the nMOS, as equation (1)
+    gives it, and a NAND's pMOS at half of that, since its series nMOS pair is twice an inverter's."""
+    n_width = point["n_w_um"]
+    share = 0.5 if stage == "nand" else 1.0
+    p_width = round(n_width * pool.PARTNER_RATIO * share / sizing.GRID) * sizing.GRID
+    parts = {"n": pool.geometry(n_width, sizing.L_MIN), "p": pool.geometry(max(sizing.W_MIN, p_width), sizing.L_MIN)}
+    if stage in ("delay", "line"):
+        parts["shunt"] = pool.geometry(point["shunt_w_um"], sizing.L_MIN)
+        parts["cap"] = pool.geometry(point["cap_side_um"], point["cap_side_um"])
+    return parts
+
+
+def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
+    """t50 and output slew of a stage driven by straight ramps, normalised by the stage's own R C so that
+    the table holds for other sizes; a falling input ramps down to floor times vdd. A delay stage's falling
+    output also gives the level where it dwells. corners holds this corner's device tables from the first
+    phase."""
+    vdd = corner["vdd"]
+    falling = edge == "fall"
+    line = stage == "line"
+    dwell = stage in ("delay", "line") and falling
+    copies = []
+    plan = []
+    for point in stage_points(stage):
+        parts = stage_devices(stage, point)
+        extra = point["load_ff_per_um"] * point["n_w_um"] * 1e-15
+        load = extra + (float(model.inverter_gate(corners, parts)[0]) if line else 0.0)
+        resistance, plain, total = (float(value[0]) for value in
+                                    model.stage_rc(corners, "delay" if line else stage, edge, vctrl, parts, load))
+        # a line stage's front is driven by the edge that the bench gives in
+        for x in ((0.0,) if line else DELAY_X if stage == "delay" else STAGE_X):
+            index = len(copies)
+            ramp = LINE_INPUT_EDGE if line else x * resistance * plain / SLEW_SHARE
+            front = LINE_FRONT_FF_PER_UM * point["n_w_um"]
+            copies.append({"name": f"k{index}", "index": index, "begin": pool.seconds(STAGE_START),
+                           "end": pool.seconds(STAGE_START + ramp), "load_ff": load * 1e15, "extra_ff": front, **parts})
+            plan.append({**point, "x": x, "rc": resistance * total, "ramp": ramp, "index": index})
+    stop = STAGE_START + max(item["ramp"] for item in plan) + (24 if line else 12) * max(item["rc"] for item in plan)
+    driven = "by an identical stage" if line else "by ramps"
+    rising_input = falling != line
+    text = deck("stage.sp.j2", corner, title=f"{stage} stage, {edge} output, vctrl {vctrl} V, driven {driven}",
+                kind=stage, vdd=vdd, vctrl=vctrl, copies=copies, ramp_on="bottom" if edge == "rise" else "top",
+                start=0 if rising_input else vdd, target=vdd if rising_input else floor * vdd,
+                n_model=pool.NFET, p_model=pool.PFET,
+                half=vdd / 2, edge=edge, dwell=dwell, step="1p", stop=pool.seconds(stop), max_step="20p")
+    names = [f"{kind}_{item['index']}" for item in plan for kind in ("t50", "slew", *(("dwell",) if dwell else ()))]
+
+    def collect(values):
+        rows = []
+        for item in plan:
+            conditions = {"stage": stage, "edge": edge, "vctrl_v": vctrl, **{key: item[key] for key in
+                          ("n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x")}, "floor": floor}
+            excess = values[f"t50_{item['index']}"] / item["rc"] - pool.DELAY_FACTOR
+            slew = values[f"slew_{item['index']}"] / item["rc"]
+            rows.append(stage_row(corner, "excess", excess, conditions))
+            rows.append(stage_row(corner, "slew", slew, conditions))
+            if dwell:
+                rows.append(stage_row(corner, "dwell", values[f"dwell_{item['index']}"] / vdd, conditions))
+        return rows
+
+    return pool.Run("stage_delay", corner, stage, f"{edge}-{pool.number(vctrl)}-{pool.number(floor)}", text, names,
+                    collect)
+
+
+def stage_row(corner, quantity, value, conditions):
+    return {"corner": corner["name"], **{key: pool.field(word) for key, word in conditions.items()},
+            "quantity": quantity, "value": f"{value:.6g}", "unit": ""}
+
+
+def mismatch_run(corner):
+    """Spread of the t50 of one inverter over samples of the kit's mismatch, each copy in the deck being a
+    sample; the sizing model scales it to other devices by the square root of the gate area."""
+    vdd = corner["vdd"]
+    n = pool.geometry(MISMATCH_N_W, sizing.L_MIN)
+    p = pool.geometry(MISMATCH_N_W * pool.PARTNER_RATIO, sizing.L_MIN)
+    text = deck("mismatch.sp.j2", corner, mismatch=True, samples=MISMATCH_SAMPLES, vdd=vdd, half=vdd / 2, n=n, p=p,
+                n_model=pool.NFET, p_model=pool.PFET, load_ff=MISMATCH_LOAD_FF_PER_UM, begin="100p", end="150p",
+                back="1100p", back_end="1150p", stop="2n", max_step="2p")
+    names = [f"{edge}_{index}" for index in range(MISMATCH_SAMPLES) for edge in ("fall", "rise")]
+
+    def collect(values):
+        rows = []
+        for edge in ("fall", "rise"):
+            samples = np.array([values[f"{edge}_{index}"] for index in range(MISMATCH_SAMPLES)])
+            conditions = {"stage": "inverter", "edge": edge, "n_w_um": n["w"], "l_um": n["l"],
+                          "load_ff_per_um": MISMATCH_LOAD_FF_PER_UM, "samples": MISMATCH_SAMPLES}
+            rows.append({"corner": corner["name"], **{key: pool.field(word) for key, word in conditions.items()},
+                         "quantity": "t50_mean", "value": f"{samples.mean():.6g}", "unit": "s"})
+            rows.append({"corner": corner["name"], **{key: pool.field(word) for key, word in conditions.items()},
+                         "quantity": "t50_sigma", "value": f"{samples.std(ddof=1) / samples.mean():.6g}",
+                         "unit": "1"})
+        return rows
+
+    return pool.Run("mismatch", corner, "inverter", "t50_sigma", text, names, collect)
+
+
+def stage_plan(corners_rows, device_corners):
+    runs = []
+    for corner in corners_rows:
+        one = device_corners[corner["name"]]
+        for stage, vctrl, edge in [(stage, vctrl, edge) for vctrl in CELL_VCTRL for stage, edge in
+                                   (("delay", "fall"), ("line", "rise"), ("line", "fall"))] + [
+                (stage, 0.0, edge) for stage in ("inverter", "nand") for edge in ("rise", "fall")]:
+            floors = STAGE_FLOORS if floored(stage, edge, vctrl) else (0.0,)
+            runs += [stage_run(corner, stage, edge, vctrl, one, floor) for floor in floors]
+    return runs
+
+
+def plan(corners, hand):
+    # the long decks go first, so that the pool ends on short ones
+    kinds = [
+        lambda corner: [pool.switching_run(corner, device) for device in (pool.NFET, pool.PFET)],
+        lambda corner: [pool.charge_run(corner, device, terminal) for device in (pool.NFET, pool.PFET)
+                        for terminal in ("gate", "drain")],
+        lambda corner: [pool.off_current_run(corner, device) for device in (pool.NFET, pool.PFET)],
+        lambda corner: [driver_run(corner, hand), pool.hvt_run(corner), capacitor_run(corner), mismatch_run(corner)],
+    ]
+    return [run for kind in kinds for corner in corners for run in kind(corner)]
+
+
+def characterise(limits=LIMITS, corner_names=None, workers=2, out=OUT, reference=None, runs=RUNS,
+                 simulator=("ngspice",), command="python3 -m asaru_pulse characterise", report=pool.progress):
+    try:
+        table = read_corners(limits)
+    except SimulationError as error:
+        raise pool.CharacterisationError(str(error)) from None
+    chosen = pool.select(table, corner_names)
+    hand = sizing.load(HAND_SIZING)
+    rows = pool.execute(plan(chosen, hand), workers, runs, simulator, report)
+
+    # the stage tables are normalised by each stage's R C, taken from the device tables just made
+    held = {name: pool.keyed((item for table_name, item in rows if table_name == name), name, TABLES)
+            for name in devices.DEVICE_TABLES if name != "stage_delay"}
+    device_corners = {corner["name"]: devices.load_tables({corner["name"]: corner}, held) for corner in chosen}
+    rows += pool.execute(stage_plan(chosen, device_corners), workers, runs, simulator, report)
+    rows += [("width_floor", item) for item in pool.floor_rows(chosen)]
+    written = pool.write_tables(rows, chosen, out, command, TABLES)
+    if reference is not None:
+        pool.check(out, reference, chosen, TABLES)
+    return written

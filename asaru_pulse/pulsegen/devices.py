@@ -1,0 +1,109 @@
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from .. import characterise as pool, devices as shared, sizing
+from ..devices import NFET, TABLE_DIR
+
+TABLES = {
+    **pool.TABLES,
+    "driver_current": ["corner", "device", "w_um", "l_um", "nf", "quantity", "vgs_v", "vds_v", "vsb_v", "value",
+                       "unit"],
+    "stage_delay": ["corner", "stage", "edge", "vctrl_v", "n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um",
+                    "x", "floor", "quantity", "value", "unit"],
+    "mismatch": ["corner", "stage", "edge", "n_w_um", "l_um", "load_ff_per_um", "samples", "quantity", "value", "unit"],
+}
+DEVICE_TABLES = (*shared.DEVICE_TABLES, "driver_current", "mismatch", "stage_delay")
+LOGARITHMIC = {"n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x"}
+
+# the inverter whose t50 spread the mismatch table holds, and the gate areas of its devices in um2
+MISMATCH_N_W = 1.0
+MISMATCH_AREA = {"fall": MISMATCH_N_W * sizing.L_MIN, "rise": MISMATCH_N_W * pool.PARTNER_RATIO * sizing.L_MIN}
+
+
+def floored(stage, edge, vctrl):
+    """Whether the stage's input can stop short of ground: a delay stage's falling output with vctrl high
+    dwells above ground while the capacitor drains into it, and the last one drives the NAND."""
+    return stage == "nand" and edge == "rise"
+
+
+def stage_axes(stage, edge, vctrl):
+    """Axes of a stage table. A line stage is a delay stage driven by an identical one, so its input edge is
+    that stage's own and has no axis; its load is what lies beyond the gates of the next identical stage."""
+    axes = ["n_w_um", *(("shunt_w_um", "cap_side_um") if stage in ("delay", "line") else ()), "load_ff_per_um"]
+    axes += [] if stage == "line" else ["x"]
+    return axes + (["floor"] if floored(stage, edge, vctrl) else [])
+
+
+class Corners(shared.Corners):
+    """The shared device figures with the pulse generator's own: the delay cell's capacitor, the driver,
+    the inverter's mismatch and the stage tables."""
+
+    columns = TABLES
+    logarithmic = LOGARITHMIC
+
+    def read(self, make, tables):
+        super().read(make, tables)
+        self.plate = make("capacitance", {"device": NFET, "quantity": "c_cap"}, ("w_um",))
+        self.driver = make("driver_current", {"device": NFET, "quantity": "i_d"}, ("vgs_v", "vds_v", "vsb_v"))
+        self.spread = {edge: make("mismatch", {"edge": edge, "quantity": "t50_sigma"}, ()) for edge in ("rise", "fall")}
+
+        self.stages = {}
+        kinds = [("inverter", edge, "0") for edge in ("rise", "fall")] + [("nand", edge, "0") for edge in ("rise", "fall")]
+        kinds += [("delay", "fall", vctrl) for vctrl in ("0", "1.2")]
+        kinds += [("line", edge, vctrl) for edge in ("rise", "fall") for vctrl in ("0", "1.2")]
+        for stage, edge, vctrl in (kinds if "stage_delay" in tables else ()):
+            axes = stage_axes(stage, edge, float(vctrl))
+            quantities = ("excess", "slew", *(("dwell",) if stage != "nand" and stage != "inverter"
+                                               and edge == "fall" else ()))
+            for quantity in quantities:
+                # a floored input weakens the pMOS drive, and the delay grows as one over it
+                offset = {"excess": pool.DELAY_FACTOR, "slew": 0.0}.get(quantity) if "floor" in axes else None
+                self.stages[stage, edge, float(vctrl), quantity] = make(
+                    "stage_delay", {"stage": stage, "edge": edge, "vctrl_v": vctrl, "quantity": quantity}, axes,
+                    offset)
+
+    def capacitor(self, device):
+        """Gate capacitance of the square MOS capacitor of the delay cell, over a 0 to vdd step."""
+        area = device["w"] * device["l"]
+        return self.plate(area ** 0.5) * area * 1e-15
+
+    def driver_current(self, vgs, vds, vsb):
+        return self.driver(vgs / self.vdd, vds / self.vdd, vsb)
+
+    def mismatch(self, edge, area):
+        """Sigma over mean of the t50 of an edge driven by a device of the given gate area in um2."""
+        return self.spread[edge]() * (MISMATCH_AREA[edge] / area) ** 0.5
+
+    def beyond(self, stage, edge, vctrl, *coordinates):
+        """How far the load and the input slew of an edge lie past the ends of its stage table, as the
+        logarithm of their ratio to the last characterised value; zero or less is inside."""
+        table = self.stages[(stage, edge, float(vctrl), "excess")]
+        result = np.full(len(self), -np.inf)
+        for name, axis, coordinate in zip(table.names, table.axes, coordinates):
+            if name in ("load_ff_per_um", "x"):
+                result = np.maximum(result, np.log(np.maximum(np.asarray(coordinate, dtype=float), 1e-30)) - axis[-1])
+        return result
+
+    def stage(self, stage, edge, vctrl, quantity, *coordinates):
+        key = (stage, edge, float(vctrl), quantity)
+        if key not in self.stages:
+            raise pool.CharacterisationError(f"stage_delay: no table for {stage} {edge} at vctrl = {vctrl} V")
+        return self.stages[key](*coordinates)
+
+
+@lru_cache(maxsize=4)
+def _tables(folder):
+    folder = Path(folder)
+    return {name: pool.read_table(folder / f"{name}.csv", name, TABLES) for name in DEVICE_TABLES}
+
+
+def load(corners, folder=TABLE_DIR):
+    """Device figures at the given corners of a limits file (name to row), which must all be in the tables."""
+    return Corners(corners, _tables(str(folder)))
+
+
+def load_tables(corners, tables):
+    """The same from tables held in memory, as the characterisation has them before they are written."""
+    return Corners(corners, tables)
