@@ -3,7 +3,8 @@ import math
 import numpy as np
 from scipy.stats import chi2
 
-from ..characterise import MISMATCH_SAMPLES, floored
+from .characterise import MISMATCH_SAMPLES
+from .devices import floored
 
 VCTRL = (0.0, 1.2)
 DELAY_COEFFICIENT = 0.7
