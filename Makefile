@@ -16,7 +16,7 @@ MODEL_ERROR := $(wildcard data/model_error.json)
 MODULATOR := build/ook/ook_modulator.so
 
 .PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
-	validate-short ook-step characterise-gaincell characterise-gaincell-check gaincell
+	validate-short validate-mismatch ook-step characterise-gaincell characterise-gaincell-check gaincell
 
 all: netlist layout ook gaincell array
 
@@ -130,6 +130,11 @@ validate: netlist
 validate-short: netlist
 	$(TOOL) validate --sizings default three_one_small_driver --corners tt_27_1v20 ss_85_1v08 \
 		--workers $(WORKERS) --out build/validate-short
+
+# the mismatch term against 30 copies of each rendered sizing of the set at the four extreme corners; not in CI
+validate-mismatch: netlist
+	$(TOOL) spread --set --samples 30 --corners ss_m40_1v08 ss_85_1v08 ff_m40_1v32 ff_85_1v32 \
+		--workers $(WORKERS) --out build/spread
 
 # the ook bench against a 5 ps maximum step with in driven by a pwl source of the same edges, on the extracted
 # layout at tt_27_1v20; the two fine runs take most of an hour each, so never part of make or CI

@@ -129,6 +129,18 @@ def main(argv=None):
     validate_parser.add_argument("--record", default="data/model_error.json",
                                  help="model error per corner, written after a run of the whole set")
 
+    spread_parser = commands.add_parser("spread", help="the model's FWHM spread from mismatch against the sigma "
+                                        "of copies of the rendered netlist, each with its own mismatch, at vctrl = 0 V")
+    spread_parser.add_argument("sizings", nargs="*", metavar="SIZING", help="sizing JSON files, named by their stem")
+    spread_parser.add_argument("--set", action="store_true", help="add the sizings of the validation set")
+    spread_parser.add_argument("--samples", type=int, default=30, help="copies of the cell in each deck")
+    spread_parser.add_argument("--corners", nargs="+", metavar="NAME",
+                               help="corners of the limits file (default: the four extreme corners)")
+    spread_parser.add_argument("--workers", type=int, default=min(3, os.cpu_count() or 1), help="ngspice runs at once")
+    spread_parser.add_argument("--out", default="build/spread", help="folder of the runs and reports")
+    spread_parser.add_argument("--misses", default="tests/cases/validation/spread_misses.toml",
+                               help="sizings and corners whose term may read below the sampled sigma, with reasons")
+
     array_parser = commands.add_parser("array", help="render the 8x8 gain-cell array's netlist and schematic from "
                                        "a gain-cell sizing")
     array_parser.add_argument("sizing", help="sizing JSON, such as build/gaincell/sizing.json")
@@ -255,6 +267,8 @@ def main(argv=None):
                 return 1
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
+        elif arguments.command == "spread":
+            return spread_command(arguments, sys.argv[1:] if argv is None else list(argv))
     except (SizingError, RuntimeError) as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1
@@ -299,6 +313,19 @@ def validate_command(arguments, given):
               f"{abs(result['worst'][name]):.1f} %; after a run at every corner, narrow {validate.MISSES}")
     for name in result["failed"]:
         print(f"asaru_pulse: {name} misses {validate.LIMIT_PCT:g} %: FWHM error {abs(result['worst'][name]):.1f} %",
+              file=sys.stderr)
+    return 1 if result["failed"] else 0
+
+
+def spread_command(arguments, given):
+    from .pulsegen import spread
+    corners = [name for word in arguments.corners or [] for name in word.split(",") if name] or spread.CORNERS
+    result = spread.spread(arguments.sizings, arguments.set, arguments.samples, corners, arguments.workers,
+                           arguments.out, misses=arguments.misses, command_text=spread.command_line(given[1:]))
+    spread.print_result(result)
+    for name, corner in result["failed"]:
+        ratio = next(row["ratio"] for row in result["rows"] if (row["sizing"], row["corner"]) == (name, corner))
+        print(f"asaru_pulse: the mismatch term of {name} at {corner} reads {ratio:.2f} of the sampled sigma",
               file=sys.stderr)
     return 1 if result["failed"] else 0
 
