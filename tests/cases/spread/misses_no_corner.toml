@@ -1,0 +1,4 @@
+[[miss]]
+name = "hand"
+ratio = 0.92
+reason = "no corner given"

@@ -1,0 +1,11 @@
+[[miss]]
+name = "hand"
+corner = "ss_m40_1v08"
+ratio = 0.92
+reason = "first"
+
+[[miss]]
+name = "hand"
+corner = "ss_m40_1v08"
+ratio = 0.95
+reason = "second"

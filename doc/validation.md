@@ -93,3 +93,38 @@ On the default sizing the largest difference of any node's t50 is 27 ps on d1 at
 | `make validate-short WORKERS=2` | default and three_one_small_driver at tt_27_1v20 and ss_85_1v08, 8 runs | 76 s | 139 s |
 
 Both were measured with other work on the machine's remaining cores. A run of either 150 um driver took 50 s to 90 s, because the extracted driver has 30 fingers, and the doubled windows of three_three_large_driver took up to 180 s.
+
+## Mismatch
+
+The model's mismatch term, the sigma over mean of the FWHM at vctrl = 0 V (the document "Sizing model and optimiser", section "Equations"), is held against a sampled sigma. `make validate-mismatch` runs `python3 -m asaru_pulse spread` on every sizing of the validation set with 30 samples at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32. It is not part of CI. Other sizings can be given to the command as sizing JSON files, each named by its file's stem, and `--set` adds the validation set to them.
+
+Each sizing's netlist is rendered but not laid out or extracted, to keep the cost down, so the model term is taken without the wiring estimate. For each corner one deck holds 30 copies of the cell (xdut0 to xdut29), each with its own 50 ohm load and all sharing in and vctrl, with vctrl at 0 V. The deck loads the corner's `_mm` section of the kit's combined library, which draws every device instance's own mismatch, so each copy is one sample. The seed is fixed by `.option seed=1`. Stimulus, maximum step, window and the half-peak measurement of each copy's FWHM are those of the runs above. Each deck is one ngspice run with one thread in its own folder, `build/spread/NAME/CORNER/`.
+
+The sampled figure is the sample sigma (ddof = 1) of the 30 widths over their mean. The term must read at least the sampled figure, so the ratio of the model term to the sampled figure must be 1 or more. The command exits non-zero for any sizing and corner below 1 that `tests/cases/validation/spread_misses.toml` does not list, where each entry gives `name`, `corner`, the measured `ratio` and a `reason`. A failed run, a missing or unreadable value, or a copy without a pulse stops the command with the deck's path. A sizing and corner where the model reads a runt pulse (a swing reach below the optimiser's bound of 0.97, or no pulse) is not run, and both the command's output and `build/spread/report.md` name it with the reason. The table is written to `build/spread/spread.csv` and `build/spread/report.md`.
+
+### Results
+
+`make validate-mismatch WORKERS=3` on commit 8929316 gave the table below. Each cell gives the model term, the sampled figure and their ratio. The default sizing is the tool's sizing as `make netlist` built it, which is the sizing of the fwhm_mismatch samples in the document "Sizing model and optimiser", section "Results on the default specification".
+
+| Sizing | ss_m40_1v08 | ss_85_1v08 | ff_m40_1v32 | ff_85_1v32 |
+|---|---|---|---|---|
+| default | 0.0422, 0.0474, 0.89 | 0.0301, 0.0356, 0.85 | 0.0215, 0.0273, 0.78 | 0.0201, 0.0276, 0.73 |
+| hand | 0.0405, 0.0569, 0.71 | 0.0314, 0.0469, 0.67 | 0.0213, 0.0327, 0.65 | 0.0217, 0.0457, 0.47 |
+| five_one_large_cell | 0.0217, 0.0309, 0.70 | 0.0172, 0.0224, 0.77 | 0.0112, 0.0149, 0.75 | 0.0109, 0.0133, 0.82 |
+| five_three_large_driver | 0.0337, 0.0604, 0.56 | 0.0250, 0.0436, 0.57 | 0.0180, 0.0333, 0.54 | 0.0170, 0.0312, 0.54 |
+| five_three_long_delay | 0.0157, 0.0246, 0.64 | 0.0123, 0.0170, 0.73 | 0.0082, 0.0122, 0.67 | 0.0077, 0.0105, 0.74 |
+| three_one_small_driver | 0.0445, 0.0614, 0.73 | 0.0351, 0.0477, 0.74 | 0.0226, 0.0302, 0.75 | 0.0226, 0.0276, 0.82 |
+| three_three_large_driver | 0.0360, 0.0493, 0.73 | 0.0282, 0.0392, 0.72 | 0.0199, 0.0316, 0.63 | 0.0205, 0.0385, 0.53 |
+| three_three_small_driver | 0.0504, 0.0616, 0.82 | 0.0372, 0.0428, 0.87 | 0.0258, 0.0306, 0.84 | 0.0243, 0.0275, 0.88 |
+
+No sizing and corner was skipped. The term reads below the sampled figure everywhere, by ratios of 0.47 to 0.89, so the command fails on all 32 and the misses file lists none of them. A sigma from 30 samples carries a standard error of about 13 %. Part of the shortfall lies in the mean. Without wiring the model's FWHM reads 4 % to 25 % above the mean of the copies, and in picoseconds the model's sigma is 0.59 to 1.03 of the sampled one.
+
+The default sizing's figure at ss_85_1v08 was checked against the 30 fwhm_mismatch samples of sign-off on its extracted layout (`tests/cases/mismatch/samples.csv`). Those give 0.0341 (mean 540 ps, sigma 18.4 ps) against 0.0356 here (mean 413 ps, sigma 14.7 ps), which agree within 5 %. Against the sign-off samples the term with the wiring estimate reads 0.0302, a ratio of 0.89, beside 0.85 on the rendered netlist.
+
+### Cost
+
+| Command | Runs | Wall time | ngspice time |
+|---|---|---|---|
+| `make validate-mismatch WORKERS=3` | 32 decks of 30 copies, with the sizing step of `make netlist` | 9 min 26 s | 27 min |
+
+A deck took 20 s (three_one_small_driver) to 103 s (five_three_long_delay at ss_m40_1v08, with an 8 ns window). The run was measured with other work on the machine's remaining cores.
