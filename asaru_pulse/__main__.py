@@ -26,6 +26,9 @@ def main(argv=None):
     characterise_parser.add_argument("--out", default="data/characterisation", help="folder of the tables")
     characterise_parser.add_argument("--compare", metavar="FOLDER",
                                      help="tables to hold the new ones against, row by row")
+    characterise_parser.add_argument("--tables", nargs="+", metavar="NAME",
+                                     help="pulse generator only: these tables of the first phase, not stage_delay "
+                                          "(default: all)")
 
     size_parser = commands.add_parser("size", help="smallest-area sizing that holds every binding row")
     size_parser.add_argument("limits", help="limits file, such as signoff/pulsegen.limits.toml")
@@ -176,12 +179,16 @@ def main(argv=None):
             from .characterise import command_line
             given = sys.argv[1:] if argv is None else list(argv)
             names = [name for word in arguments.corners or [] for name in word.split(",") if name]
+            options = {}
             if block(arguments.limits) == "gaincell":
                 from .gaincell.characterise import characterise
+                if arguments.tables:
+                    raise SizingError("--tables is for the pulse generator's tables")
             else:
                 from .pulsegen.characterise import characterise
+                options["tables"] = arguments.tables
             written = characterise(arguments.limits, names, arguments.workers, arguments.out, arguments.compare,
-                                   command=command_line(given[1:]))
+                                   command=command_line(given[1:]), **options)
             for path in written:
                 print(path)
         elif arguments.command == "size":

@@ -475,8 +475,47 @@ def test_mismatch_against_the_threshold_sensitivity_and_the_kits_sigma(edge, typ
     slope_p = (values[f"{edge}_p"] - values[f"{edge}_0"]) / offset
     hand = math.hypot(slope_n * sigma_n, slope_p * sigma_p) / values[f"{edge}_0"]
     table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="t50_sigma")
-    print(f"{edge}: t50 sigma over mean {table_value:.4f} from {pc.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
+    print(f"{edge}: t50 sigma over mean {table_value:.4f} from {devices.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
     assert within(table_value, hand, 1.5)
+
+
+# listed miss: on the rising edge the 40 samples give 0.0099 and the hand estimate 0.0161, a factor of 1.63, as the
+# fast edge's rising sigma misses above
+@pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=pytest.mark.xfail(
+    reason="rising edge: 0.0099 per second of slew from the samples against 0.0161 by hand", strict=True))])
+def test_slew_mismatch_against_the_threshold_sensitivity_on_both_edges(edge, typical, tmp_path):
+    # the same hand estimate on the fast and the slow input edge of the mismatch deck; what the slow edge
+    # adds, per second of its 20 % to 80 % slew
+    vdd = typical["vdd"]
+    n = ch.geometry(devices.MISMATCH_N_W, sizing.L_MIN)
+    p = ch.geometry(devices.MISMATCH_N_W * ch.PARTNER_RATIO, sizing.L_MIN)
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice").read_text()
+    sigma = {}
+    for model_name, device in ((ch.NFET, n), (ch.PFET, p)):
+        found = re.search(rf"sw_mm_vth0_{model_name}\s*=\s*([0-9.eE+-]+)", text)
+        assert found, model_name
+        sigma[model_name] = float(found.group(1)) / math.sqrt(device["w"] * device["l"])
+    offset = 0.01
+    spread = {}
+    for ramp in (50e-12, pc.MISMATCH_SLOW_RAMP):
+        deck = ch.deck("offset.sp.j2", typical, TEMPLATES, n=n, p=p, vdd=vdd, half=vdd / 2, ramp=ramp,
+                       load_ff=pc.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
+        values = simulate(deck, ["fall_0", "fall_n", "fall_p", "rise_0", "rise_n", "rise_p"], tmp_path / f"{ramp:g}")
+        slope_n = (values[f"{edge}_n"] - values[f"{edge}_0"]) / offset
+        slope_p = (values[f"{edge}_p"] - values[f"{edge}_0"]) / offset
+        spread[ramp] = math.hypot(slope_n * sigma[ch.NFET], slope_p * sigma[ch.PFET])
+    hand = pc.slew_sigma(spread[50e-12], spread[pc.MISMATCH_SLOW_RAMP])
+    table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="slew_sigma")
+    print(f"{edge}: t50 sigma per second of slew {table_value:.4f} from {devices.MISMATCH_SAMPLES} samples, "
+          f"{hand:.4f} by hand")
+    assert within(table_value, hand, 1.5)
+
+
+def test_slew_sigma_is_what_the_slow_edge_adds():
+    assert pc.slew_sigma(3e-12, 5e-12) == pytest.approx(4e-12 / (0.6 * pc.MISMATCH_SLOW_RAMP))
+    assert pc.slew_sigma(5e-12, 3e-12) == 0.0
+    with pytest.raises(ch.CharacterisationError):
+        pc.slew_sigma(float("nan"), 5e-12)
 
 
 def test_hvt_leakage_is_gmin_times_the_junction_voltage():

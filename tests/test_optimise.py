@@ -177,3 +177,30 @@ def test_record_without_a_peak_leaves_the_peak_margin(tmp_path):
     assert list(optimise.recorded_error(path, NAMES, "peak_high_pct", required=False)) == [0.0, 0.0, 0.0]
     with pytest.raises(SizingError, match="no recorded model error"):
         optimise.recorded_error(path, NAMES, "peak_high_pct")
+
+
+def test_refusal_names_each_bound_and_the_constraints_by_what_they_stand_for():
+    result = {"failing": ["fwhm", optimise.REACH], "margin": 0.1, "binding": [
+        {"row": "fwhm", "what": "fwhm", "bound": "max", "limit": 650, "unit": "ps", "corner": "ss_m40_1v08",
+         "value": 476.5, "slack": -0.05, "design_margin": 0.1, "model_error": 0.187, "mismatch": 0.084,
+         "margin": 0.271},
+        {"row": optimise.REACH, "what": optimise.CONSTRAINTS[optimise.REACH], "bound": "min",
+         "corner": "ff_85_1v32", "value": 0.912, "slack": -0.06}]}
+    text = optimise.refusal(result)
+    first = text.splitlines()[0]
+    assert "no sizing holds fwhm, within the swing of every NAND and buffer node" in first
+    assert optimise.REACH not in first.replace("reaches", "")
+    assert ("fwhm max 650 ps at ss_m40_1v08: 476.5 ps reached, with a margin of 27.1%: the greater of the design "
+            "margin 10.0% and the recorded model error 18.7%, plus 8.4% for mismatch") in text
+    assert f"at least {optimise.REACH_MIN:.1%} of the supply: 0.912 at ff_85_1v32" in text
+
+
+def test_refusal_leaves_an_earlier_sizing_in_place(smallest, tmp_path):
+    area = smallest["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
+    path = limits(tmp_path, "tight", round(area * 0.5, 1))
+    out = tmp_path / "s.json"
+    out.write_text("earlier sizing\n")
+    result = subprocess.run(["python3", "-m", "asaru_pulse", "size", str(path), "--out", str(out), "--no-check"],
+                            cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": "."})
+    assert result.returncode == optimise.REFUSED
+    assert out.read_text() == "earlier sizing\n"

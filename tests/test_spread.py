@@ -131,14 +131,14 @@ def test_committed_miss_list_reads():
 
 # runts
 
-@pytest.mark.parametrize("reach, skipped", [(0.969, True), (0.97, False)])
+@pytest.mark.parametrize("reach, skipped", [(0.974, True), (0.975, False)])
 def test_runt_at_the_swing_bound_is_skipped_with_its_reason(monkeypatch, reach, skipped):
     monkeypatch.setattr(optimise, "predict", lambda sizing, corner: (
         {optimise.REACH: np.array([reach]), "pulse.fwhm0_ps": np.array([400.0])}, np.array([0.03])))
     reason = spread.runt({}, None)
     assert (reason is not None) == skipped
     if skipped:
-        assert "0.969 is below the optimiser's bound of 0.97" in reason
+        assert "0.974 is below the optimiser's bound of 0.975" in reason
 
 
 def test_skipped_pairs_are_written_in_the_report():

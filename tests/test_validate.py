@@ -337,8 +337,8 @@ def test_garbled_swing_fails():
 
 
 @pytest.mark.parametrize("model_swing, sim_swing, beyond, expected", [
-    (0.9699, 0.899, -1.0, "runt"), (0.97, 0.899, -1.0, "runt read as a pulse"), (0.9699, 0.9, -1.0, "outside"),
-    (0.97, 0.9, -1.0, "judged"), (0.99, 0.95, 0.01, "outside"), (0.99, 0.95, 0.0, "judged")])
+    (0.9749, 0.899, -1.0, "runt"), (0.975, 0.899, -1.0, "runt read as a pulse"), (0.9749, 0.9, -1.0, "outside"),
+    (0.975, 0.9, -1.0, "judged"), (0.99, 0.95, 0.01, "outside"), (0.99, 0.95, 0.0, "judged")])
 def test_verdict_just_either_side_of_each_bound(model_swing, sim_swing, beyond, expected):
     assert validate.verdict(model_swing, sim_swing, beyond) == expected
 
@@ -424,3 +424,15 @@ def test_wiring_difference_takes_the_worst_and_leaves_runts_out(order):
     assert sorted(row["difference_pct"] for row in rows) == pytest.approx([-6.0, 5.0])
     assert validate.worst_wiring(rows) == pytest.approx(6.0)
     assert validate.worst_wiring([]) is None
+
+
+def test_the_runt_is_read_at_the_drivers_gate():
+    # b2 short of the rail while g swings fully is a pulse; g short of it is a runt whatever b2 does
+    assert validate.gate_swing({"swing": {"nd": 0.99, "b2": 0.85, "g": 0.97}}) == 0.97
+    assert validate.gate_swing({"swing": {"nd": 0.99, "b2": 0.99, "g": 0.12}}) == 0.12
+
+
+@pytest.mark.parametrize("run", [{}, {"swing": {}}, {"swing": {"nd": 0.99, "b1": 0.98}}])
+def test_a_run_without_the_gates_swing_fails(run):
+    with pytest.raises(validate.ValidationError, match="swing of g"):
+        validate.gate_swing(run)

@@ -1,9 +1,11 @@
+import math
+
 import numpy as np
 
 from .. import characterise as pool, sizing
 from ..spice import SimulationError, corners as read_corners
 from . import DECKS, devices, model
-from .devices import MISMATCH_N_W, TABLES, floored
+from .devices import MISMATCH_N_W, MISMATCH_SAMPLES, TABLES, floored
 
 LIMITS = "signoff/pulsegen.limits.toml"
 OUT = "data/characterisation"
@@ -33,8 +35,9 @@ CELL_VCTRL = (0.0, 1.2)
 STAGE_FLOORS = (0.0, 0.15, 0.3)
 SLEW_SHARE = 0.6
 STAGE_START = 100e-12
-MISMATCH_SAMPLES = 40
 MISMATCH_LOAD_FF_PER_UM = 12.0
+# 0 % to 100 % time of the slow input edge of the mismatch deck
+MISMATCH_SLOW_RAMP = 1e-9
 
 TEMPLATES = pool.environment(DECKS)
 
@@ -177,29 +180,45 @@ def stage_row(corner, quantity, value, conditions):
 
 def mismatch_run(corner):
     """Spread of the t50 of one inverter over samples of the kit's mismatch, each copy in the deck being a
-    sample; the sizing model scales it to other devices by the square root of the gate area."""
+    sample, on a fast input edge and on a slow one. The fast edge gives the spread over the mean; the slow one
+    adds the spread of the switching threshold, which moves t50 by the input's slew. The sizing model scales
+    both to other devices by the square root of the gate area."""
     vdd = corner["vdd"]
     n = pool.geometry(MISMATCH_N_W, sizing.L_MIN)
     p = pool.geometry(MISMATCH_N_W * pool.PARTNER_RATIO, sizing.L_MIN)
     text = deck("mismatch.sp.j2", corner, mismatch=True, samples=MISMATCH_SAMPLES, vdd=vdd, half=vdd / 2, n=n, p=p,
                 n_model=pool.NFET, p_model=pool.PFET, load_ff=MISMATCH_LOAD_FF_PER_UM, begin="100p", end="150p",
-                back="1100p", back_end="1150p", stop="2n", max_step="2p")
-    names = [f"{edge}_{index}" for index in range(MISMATCH_SAMPLES) for edge in ("fall", "rise")]
+                back="2100p", back_end="2150p", slow_end=pool.seconds(100e-12 + MISMATCH_SLOW_RAMP),
+                slow_back="2100p", slow_back_end=pool.seconds(2100e-12 + MISMATCH_SLOW_RAMP), stop="4n", max_step="2p")
+    names = [f"{prefix}{edge}_{index}" for index in range(MISMATCH_SAMPLES) for prefix in ("", "slow_")
+             for edge in ("fall", "rise")]
 
     def collect(values):
         rows = []
+        conditions = {"stage": "inverter", "n_w_um": n["w"], "l_um": n["l"],
+                      "load_ff_per_um": MISMATCH_LOAD_FF_PER_UM, "samples": MISMATCH_SAMPLES}
+
+        def add(edge, quantity, value, unit):
+            rows.append({"corner": corner["name"], **{key: pool.field(word) for key, word in
+                                                      {**conditions, "edge": edge}.items()},
+                         "quantity": quantity, "value": f"{value:.6g}", "unit": unit})
+
         for edge in ("fall", "rise"):
-            samples = np.array([values[f"{edge}_{index}"] for index in range(MISMATCH_SAMPLES)])
-            conditions = {"stage": "inverter", "edge": edge, "n_w_um": n["w"], "l_um": n["l"],
-                          "load_ff_per_um": MISMATCH_LOAD_FF_PER_UM, "samples": MISMATCH_SAMPLES}
-            rows.append({"corner": corner["name"], **{key: pool.field(word) for key, word in conditions.items()},
-                         "quantity": "t50_mean", "value": f"{samples.mean():.6g}", "unit": "s"})
-            rows.append({"corner": corner["name"], **{key: pool.field(word) for key, word in conditions.items()},
-                         "quantity": "t50_sigma", "value": f"{samples.std(ddof=1) / samples.mean():.6g}",
-                         "unit": "1"})
+            fast = np.array([values[f"{edge}_{index}"] for index in range(MISMATCH_SAMPLES)])
+            slow = np.array([values[f"slow_{edge}_{index}"] for index in range(MISMATCH_SAMPLES)])
+            add(edge, "t50_mean", fast.mean(), "s")
+            add(edge, "t50_sigma", fast.std(ddof=1) / fast.mean(), "1")
+            add(edge, "slew_sigma", slew_sigma(fast.std(ddof=1), slow.std(ddof=1)), "1")
         return rows
 
     return pool.Run("mismatch", corner, "inverter", "t50_sigma", text, names, collect)
+
+
+def slew_sigma(fast, slow, slew=MISMATCH_SLOW_RAMP * 0.6):
+    """Sigma of t50 per second of input 20 % to 80 % slew that the slow edge adds to the fast edge's sigma."""
+    if not (np.isfinite(fast) and np.isfinite(slow)) or fast < 0 or slow < 0:
+        raise pool.CharacterisationError(f"mismatch: t50 sigmas of {fast} s and {slow} s")
+    return math.sqrt(max(slow ** 2 - fast ** 2, 0.0)) / slew
 
 
 def stage_plan(corners_rows, device_corners):
@@ -227,22 +246,39 @@ def plan(corners, hand):
 
 
 def characterise(limits=LIMITS, corner_names=None, workers=2, out=OUT, reference=None, runs=RUNS,
-                 simulator=("ngspice",), command="python3 -m asaru_pulse characterise", report=pool.progress):
+                 simulator=("ngspice",), command="python3 -m asaru_pulse characterise", report=pool.progress,
+                 tables=None):
+    """Every table, or only the named ones of the first phase, whose decks need no other table."""
     try:
         table = read_corners(limits)
     except SimulationError as error:
         raise pool.CharacterisationError(str(error)) from None
     chosen = pool.select(table, corner_names)
+    named = chosen_tables(tables)
     hand = sizing.load(HAND_SIZING)
-    rows = pool.execute(plan(chosen, hand), workers, runs, simulator, report)
+    rows = pool.execute([run for run in plan(chosen, hand) if run.table in named], workers, runs, simulator, report)
 
-    # the stage tables are normalised by each stage's R C, taken from the device tables just made
-    held = {name: pool.keyed((item for table_name, item in rows if table_name == name), name, TABLES)
-            for name in devices.DEVICE_TABLES if name != "stage_delay"}
-    device_corners = {corner["name"]: devices.load_tables({corner["name"]: corner}, held) for corner in chosen}
-    rows += pool.execute(stage_plan(chosen, device_corners), workers, runs, simulator, report)
-    rows += [("width_floor", item) for item in pool.floor_rows(chosen)]
-    written = pool.write_tables(rows, chosen, out, command, TABLES)
+    if "stage_delay" in named:
+        # the stage tables are normalised by each stage's R C, taken from the device tables just made
+        held = {name: pool.keyed((item for table_name, item in rows if table_name == name), name, TABLES)
+                for name in devices.DEVICE_TABLES if name != "stage_delay"}
+        device_corners = {corner["name"]: devices.load_tables({corner["name"]: corner}, held) for corner in chosen}
+        rows += pool.execute(stage_plan(chosen, device_corners), workers, runs, simulator, report)
+    if "width_floor" in named:
+        rows += [("width_floor", item) for item in pool.floor_rows(chosen)]
+    written_tables = {name: columns for name, columns in TABLES.items() if name in named}
+    written = pool.write_tables(rows, chosen, out, command, written_tables)
     if reference is not None:
-        pool.check(out, reference, chosen, TABLES)
+        pool.check(out, reference, chosen, written_tables)
     return written
+
+
+def chosen_tables(tables):
+    if not tables:
+        return set(TABLES)
+    unknown = sorted(set(tables) - set(TABLES))
+    if unknown:
+        raise pool.CharacterisationError(f"no table named {', '.join(unknown)}; the tables are {', '.join(TABLES)}")
+    if "stage_delay" in tables:
+        raise pool.CharacterisationError("stage_delay is made from every device table: characterise all tables")
+    return set(tables)

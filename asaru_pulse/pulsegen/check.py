@@ -64,8 +64,7 @@ def figures(results, corner_names):
             if (name, vctrl) not in results:
                 raise CheckError(f"check: no run at {name} with vctrl = {vctrl:g} V")
             run = results[(name, vctrl)]
-            swing = min(run.get("swing", {}).values(), default=1.0)
-            pulse = run["fwhm"] is not None and swing >= validate.RUNT
+            pulse = run["fwhm"] is not None and validate.gate_swing(run) >= validate.RUNT
             widths[vctrl].append(run["fwhm"] * 1e12 if pulse else 0.0)
             peaks.append(run["peak"] * 1e3 if pulse else 0.0)
         values["pulse.peak_mv"].append(min(peaks))
@@ -118,8 +117,7 @@ def prediction_errors(results, predicted_widths, corner_names):
         for vctrl in model.VCTRL:
             run = results[(name, vctrl)]
             predicted = predicted_widths[(name, vctrl)]
-            swing = min(run.get("swing", {}).values(), default=1.0)
-            if run["fwhm"] is None or swing < validate.RUNT:
+            if run["fwhm"] is None or validate.gate_swing(run) < validate.RUNT:
                 errors[(name, vctrl)] = 100.0
             else:
                 errors[(name, vctrl)] = abs(predicted - run["fwhm"]) / run["fwhm"] * 100

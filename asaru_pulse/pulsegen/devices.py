@@ -19,6 +19,7 @@ LOGARITHMIC = {"n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x"}
 
 # the inverter whose t50 spread the mismatch table holds, and the gate areas of its devices in um2
 MISMATCH_N_W = 1.0
+MISMATCH_SAMPLES = 40
 MISMATCH_AREA = {"fall": MISMATCH_N_W * sizing.L_MIN, "rise": MISMATCH_N_W * pool.PARTNER_RATIO * sizing.L_MIN}
 
 
@@ -48,6 +49,8 @@ class Corners(shared.Corners):
         self.plate = make("capacitance", {"device": NFET, "quantity": "c_cap"}, ("w_um",))
         self.driver = make("driver_current", {"device": NFET, "quantity": "i_d"}, ("vgs_v", "vds_v", "vsb_v"))
         self.spread = {edge: make("mismatch", {"edge": edge, "quantity": "t50_sigma"}, ()) for edge in ("rise", "fall")}
+        self.slew_spread = {edge: make("mismatch", {"edge": edge, "quantity": "slew_sigma"}, ())
+                            for edge in ("rise", "fall")}
 
         self.stages = {}
         kinds = [("inverter", edge, "0") for edge in ("rise", "fall")] + [("nand", edge, "0") for edge in ("rise", "fall")]
@@ -75,6 +78,11 @@ class Corners(shared.Corners):
     def mismatch(self, edge, area):
         """Sigma over mean of the t50 of an edge driven by a device of the given gate area in um2."""
         return self.spread[edge]() * (MISMATCH_AREA[edge] / area) ** 0.5
+
+    def slew_mismatch(self, edge, area):
+        """Sigma of the t50 of an edge, per second of its input's 20 % to 80 % slew, that the spread of the
+        stage's switching threshold adds when its input is driven by a device of the given gate area in um2."""
+        return self.slew_spread[edge]() * (MISMATCH_AREA[edge] / area) ** 0.5
 
     def beyond(self, stage, edge, vctrl, *coordinates):
         """How far the load and the input slew of an edge lie past the ends of its stage table, as the

@@ -3,8 +3,7 @@ import math
 import numpy as np
 from scipy.stats import chi2
 
-from .characterise import MISMATCH_SAMPLES
-from .devices import floored
+from .devices import MISMATCH_SAMPLES, floored
 
 VCTRL = (0.0, 1.2)
 DELAY_COEFFICIENT = 0.7
@@ -208,9 +207,9 @@ def pulse(sizing, corners, vctrl, wiring=None):
     zero = np.zeros(len(corners))
     nodes, arcs, ranges = [], [], []
 
-    def driven(parts, edge, delay, count=1):
+    def driven(parts, edge, delay, slew_in, count=1, stage=None):
         device = parts["n"] if edge == "fall" else parts["p"]
-        arcs.append((delay, edge, device["w"] * device["l"] * count))
+        arcs.append((delay, slew_in, edge, device["w"] * device["l"] * count, stage if stage else len(arcs)))
 
     # delay line: in rises, so odd nodes fall
     time, slew, steps, dwell = zero, zero + INPUT_SLEW, zero, zero
@@ -220,9 +219,10 @@ def pulse(sizing, corners, vctrl, wiring=None):
         following = inverter_gate(corners, delay if index < stages else nand)
         load = following + wiring.get(name, 0.0)
         kind = "delay" if index == 1 else "line"
+        slew_in = slew
         step, excess, slew, dwell = arc(corners, kind, edge, vctrl, _cell(delay), load, slew, dwell, ranges)
         time, steps = time + step + excess, steps + step
-        driven(delay, edge, step + excess)
+        driven(delay, edge, step + excess, slew_in)
         nodes.append({"name": name, "edge": edge, "t50": time, "slew": slew, "load": stage_rc(
             corners, "delay", edge, vctrl, _cell(delay), load)[2]})
 
@@ -232,8 +232,8 @@ def pulse(sizing, corners, vctrl, wiring=None):
     lead_step, lead_excess, lead_slew, _ = arc(corners, "nand", "fall", 0.0, parts, load, zero + INPUT_SLEW,
                                                ranges=ranges)
     trail_step, trail_excess, trail_slew, _ = arc(corners, "nand", "rise", 0.0, parts, load, slew, dwell, ranges)
-    driven(parts, "fall", lead_step + lead_excess, 2)
-    driven(parts, "rise", trail_step + trail_excess)
+    driven(parts, "fall", lead_step + lead_excess, zero + INPUT_SLEW, 2)
+    driven(parts, "rise", trail_step + trail_excess, slew)
     edge = {"name": "nd", "lead": lead_step + lead_excess, "lead_slew": lead_slew, "lead_step": lead_step,
             "trail": time + trail_step + trail_excess, "trail_slew": trail_slew, "trail_step": steps + trail_step,
             "falling": True, "load": stage_rc(corners, "nand", "rise", 0.0, parts, load)[2]}
@@ -251,8 +251,8 @@ def pulse(sizing, corners, vctrl, wiring=None):
                                                    edge["lead_slew"], ranges=ranges)
         trail_step, trail_excess, trail_slew, _ = arc(corners, "inverter", trail_output, 0.0, stage, load,
                                                       edge["trail_slew"], ranges=ranges)
-        driven(stage, lead_output, lead_step + lead_excess)
-        driven(stage, trail_output, trail_step + trail_excess)
+        driven(stage, lead_output, lead_step + lead_excess, edge["lead_slew"], stage=name)
+        driven(stage, trail_output, trail_step + trail_excess, edge["trail_slew"], stage=name)
         edge = {"name": name, "lead": lead_in + lead_step + lead_excess, "lead_slew": lead_slew,
                 "lead_step": edge["lead_step"] + lead_step, "trail": trail_in + trail_step + trail_excess,
                 "trail_slew": trail_slew, "trail_step": edge["trail_step"] + trail_step,
@@ -302,9 +302,15 @@ def trace(sizing, corners, vctrl, wiring=None):
 
 def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0], shape=None):
     """Sigma over mean of the FWHM from mismatch: each stage's edge varies with the gate area of the device
-    that drives it, as the characterised inverter does, and every edge varies alone."""
+    that drives it, as the characterised inverter does, by a share of its delay and by a share of its input's
+    slew. The delay shares vary alone. The slew share comes from the stage's switching threshold, so on a
+    buffer stage it moves both edges of the pulse and narrows or widens it by the sum of the two."""
     shape = shape or pulse(sizing, corners, vctrl, wiring)
-    variance = sum((delay * corners.mismatch(edge, area)) ** 2 for delay, edge, area in shape["arcs"])
+    variance, thresholds = 0.0, {}
+    for delay, slew_in, edge, area, stage in shape["arcs"]:
+        variance = variance + (delay * corners.mismatch(edge, area)) ** 2
+        thresholds[stage] = thresholds.get(stage, 0.0) + slew_in * corners.slew_mismatch(edge, area)
+    variance = variance + sum(share ** 2 for share in thresholds.values())
     fwhm = shape["fwhm"]
     sigma = np.sqrt(variance) * sigma_bound(MISMATCH_SAMPLES)
     return _plain(np.where(fwhm > 0, sigma / np.where(fwhm > 0, fwhm, 1.0), 0.0))

@@ -42,12 +42,12 @@ CELL_RATIO_MIN = 1.0 / 0.42
 # model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV where it read
 # 130 mV), and every sizing that validation holds within its bounds reaches 97 %
 REACH = "reach"
-REACH_MIN = 0.97
+REACH_MIN = 0.975
 # figures whose margin holds the model's recorded error and the spread that mismatch adds
 WIDTH_FIGURES = ("pulse.fwhm0_ps", "pulse.tuning_ratio")
 # what each internal constraint stands for, as a refusal names it
 CONSTRAINTS = {TABLE_RANGE: "the load and input slew of every stage within its characterised table",
-               REACH: f"the swing of every NAND and buffer node, at least {REACH_MIN:.0%} of the supply",
+               REACH: f"the swing of every NAND and buffer node, at least {REACH_MIN:.1%} of the supply",
                CELL_RATIO: "the delay cell's capacitor area per micron of shunt, at least that of the smallest "
                            "validated cell"}
 
@@ -322,7 +322,10 @@ def bound_detail(key, value, rows, predicted, names, parts, constraints):
     row = next(item for item in rows if item["name"] == name)
     index = names.index(corner)
     design = parts["design"]
-    recorded = float(parts["recorded"][index]) if row["figure"] in WIDTH_FIGURES else         float(parts["peak"][index]) if row["figure"] == "pulse.peak_mv" else 0.0
+    if row["figure"] in WIDTH_FIGURES:
+        recorded = float(parts["recorded"][index])
+    else:
+        recorded = float(parts["peak"][index]) if row["figure"] == "pulse.peak_mv" else 0.0
     mismatch = float(parts["mismatch"][index]) if row["figure"] in WIDTH_FIGURES else 0.0
     return {"row": name, "what": row.get("about", name), "bound": bound, "limit": row[bound], "corner": corner,
             "value": float(predicted[row["figure"]][index]), "unit": row.get("unit", ""), "slack": value,
@@ -332,7 +335,11 @@ def bound_detail(key, value, rows, predicted, names, parts, constraints):
 
 def refusal(result):
     """The lines of a refusal: each bound that binds, once per row at its worst corner."""
-    lines = [f"asaru_pulse: no sizing holds {', '.join(result['failing'])} with a design margin of "
+    rows = [name for name in result["failing"] if name not in CONSTRAINTS]
+    held = [CONSTRAINTS[name] for name in result["failing"] if name in CONSTRAINTS]
+    what = ", ".join(rows) if rows else "the model's own bounds"
+    within = f", within {'; '.join(held)}," if held else ""
+    lines = [f"asaru_pulse: no sizing holds {what}{within} with a design margin of "
              f"{result['margin']:g}; the smallest that came nearest misses:"]
     seen = set()
     for item in result.get("binding", []):
@@ -340,13 +347,14 @@ def refusal(result):
             continue
         seen.add(item["row"])
         if "limit" not in item:
-            lines.append(f"  {item['what']}: {item['value']:.3g} at {item['corner']}")
+            where = "every corner" if item["corner"] == "all" else item["corner"]
+            lines.append(f"  {item['what']}: {item['value']:.3g} at {where}")
             continue
         unit = f" {item['unit']}" if item["unit"] else ""
         lines.append(f"  {item['row']} {item['bound']} {item['limit']:g}{unit} at {item['corner']}: "
-                     f"{item['value']:.4g}{unit} reached, with a margin of {item['margin']:.1%} "
-                     f"(design {item['design_margin']:.1%}, recorded model error {item['model_error']:.1%}, "
-                     f"mismatch {item['mismatch']:.1%})")
+                     f"{item['value']:.4g}{unit} reached, with a margin of {item['margin']:.1%}: the greater of "
+                     f"the design margin {item['design_margin']:.1%} and the recorded model error "
+                     f"{item['model_error']:.1%}, plus {item['mismatch']:.1%} for mismatch")
     return "\n".join(lines)
 
 

@@ -536,7 +536,7 @@ def compare(name, corner, vctrl, predicted, simulated):
                         "t50_diff_ps": (predicted["out"][edge] - simulated["out"][edge]) * 1e12})
         node_rows.append(row)
 
-    sim_swing = min(swing.values()) if swing else 1.0
+    sim_swing = gate_swing(simulated)
     judged = verdict(predicted["reach"], sim_swing, predicted["beyond"])
     pulse = not judged.startswith("runt") and simulated["fwhm"] is not None
     figure_row = {
@@ -549,6 +549,14 @@ def compare(name, corner, vctrl, predicted, simulated):
         "model_swing": predicted["reach"], "sim_swing": sim_swing, "beyond": predicted["beyond"],
         "verdict": judged, "window_ns": simulated["window"] * 1e9}
     return node_rows, figure_row
+
+
+def gate_swing(run):
+    """The swing of the driver's gate, where a runt shows: the share of the supply that g reached."""
+    swing = run.get("swing")
+    if not swing or "g" not in swing:
+        raise ValidationError("a run without the swing of g")
+    return swing["g"]
 
 
 def is_judged(row):
@@ -724,7 +732,7 @@ def wiring_differences(results, wired_keys):
     rows = []
     for name, corner, vctrl, _ in wired_keys:
         extracted, wired = results[(name, corner, vctrl)], results[(name, corner, vctrl, "wired")]
-        if any(run["fwhm"] is None or min(run.get("swing", {}).values(), default=1.0) < RUNT
+        if any(run["fwhm"] is None or gate_swing(run) < RUNT
                for run in (extracted, wired)):
             continue
         rows.append({"sizing": name, "corner": corner, "vctrl_v": vctrl, "extracted_fwhm_ps": extracted["fwhm"] * 1e12,

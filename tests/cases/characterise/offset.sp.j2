@@ -2,7 +2,8 @@ t50 of an inverter with a small offset in series with each gate in turn, for the
 {% include "header.sp.j2" %}
 
 vsupply vdd 0 {{ vdd | volts }}
-vin a 0 pwl(0 0 100p 0 150p {{ vdd | volts }} 1100p {{ vdd | volts }} 1150p 0)
+{% set ramp = ramp | default(50e-12) %}
+vin a 0 pwl(0 0 100p 0 {{ "%gp" % ((100e-12 + ramp) * 1e12) }} {{ vdd | volts }} 2100p {{ vdd | volts }} {{ "%gp" % ((2100e-12 + ramp) * 1e12) }} 0)
 {% for name, n_offset, p_offset in (("0", 0, 0), ("n", offset, 0), ("p", 0, offset)) %}
 * {{ name }}: threshold raised by the offset on one device, as a weaker gate drive
 vgn{{ name }} gn{{ name }} a {{ -n_offset }}
@@ -13,7 +14,7 @@ c{{ name }} y{{ name }} 0 {{ load_ff | um }}f
 {% endfor %}
 
 .control
-tran 1p 2n 0 2p
+tran 1p 4n 0 2p
 meas tran in_rise when v(a)={{ half | volts }} rise=1
 meas tran in_fall when v(a)={{ half | volts }} fall=1
 {% for name in ("0", "n", "p") %}

@@ -2,7 +2,7 @@
 # outside lies outside the optimiser's space and its error does not enter the recorded model error
 
 [[miss]]
-name = "five_three_long_delay"
-fwhm_error_pct = 33.4
+name = "runt_small_buffer"
+fwhm_error_pct = 27.3
 outside = true
-reason = "the delay inverters are at L = 0.6 um, while the stage tables are characterised at L = 0.35 um, which the optimiser now holds for every device; the model reads 33 % low at ff_m40_1v32 with vctrl at 1.2 V"
+reason = "a runt at six of ten runs; the model reads the FWHM 27.3 % wide at ff_m40_1v32 and 25.3 % wide at ss_m40_1v08, both with vctrl at 1.2 V, where the driver's gate swings fully, and the model's swing at ff_85_1v32 with vctrl at 0 V is 0.894, below the optimiser's bound of 0.975, so the optimiser never returns it"

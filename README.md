@@ -32,15 +32,15 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 
 | Step | Command | Writes |
 |---|---|---|
-| characterise | `make characterise` (never part of `make`) | `data/characterisation/*.csv` |
-| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml` | `build/pulsegen/sizing.json` and a table on the terminal |
+| characterise | `make characterise` (never part of `make`); `python3 -m asaru_pulse characterise --tables mismatch` remakes one table of the first phase | `data/characterisation/*.csv` |
+| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked by ten ngspice runs before it returns (`--workers`, `--no-check` to skip) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
 | render | `python3 -m asaru_pulse render build/pulsegen/sizing.json`, or a gain-cell sizing, chosen by its `cell` field | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` (or `build/gaincell/gaincell.spice`, `build/gaincell/gaincell.sch`) |
 | window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
 | modulator | `make ook` (`ngspice vlnggen rtl/ook_modulator.v`, run in `build/ook/`) | `build/ook/ook_modulator.so`, the OOK bench's `d_cosim` library |
 | wiring | `make wiring` | `data/wiring.json`, the capacitance per micron of route of each kind of node, from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
-| validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `data/model_error.json` |
+| validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `build/validate/wiring.csv`, `data/model_error.json`; the specifications of `tests/cases/specs/` are sized into `build/validate/specs/` |
 | mismatch | `make validate-mismatch` (never part of `make`), or `python3 -m asaru_pulse spread SIZING.json ...` | `build/spread/spread.csv`, `build/spread/report.md`, the model's mismatch term against 30 copies of each rendered sizing at the four extreme corners |
 | ook step | `make ook-step` (never part of `make`) | `build/ook-step/`, the ook bench's pulses and peaks with its own maximum step and with 5 ps and gear integration, at tt_27_1v20 |
 | characterise the gain cell | `make characterise-gaincell` (never part of `make`) | `data/characterisation/gaincell_*.csv` |

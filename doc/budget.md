@@ -13,6 +13,8 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make characterise-check WORKERS=2` | tt_27_1v20, 24 decks in two phases, compared with the committed tables | 207 s | 397 s |
 | `make characterise-gaincell-check WORKERS=2` | the gain cell at tt_27_1v20, 8 decks, compared with the committed tables, without `taskset` on a shared machine | 50 s | 88 s |
 | `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
+| `python3 -m asaru_pulse size --no-check` on the default specification, `taskset -c 6,7`, with a sign-off run on six other cores | 415 model evaluations, no simulation | 9.0 s | 8.7 s |
+| `python3 -m asaru_pulse size --workers 2` on the default specification, the same way | the same search and one round of the check: 10 ngspice runs on the rendered netlist with the wiring estimate, 41.1 s of ngspice time | 31.8 s | 48.4 s |
 | retention bench | 19 corners, two transients each with a 1 us maximum step through holds of 2 ms to 7 ms, and the post script, on the extracted gain cell; `taskset -c 6,7 signoff run signoff/edram.toml --only spec` on a shared machine, with pytest running on other cores | 28 s | 33 s |
 | ook bench | 19 corners, two 9 us transients each with the modulator in `d_cosim`, and the post script, on the extracted layout of the sizing of 5a67213 | 181 s | 335 s |
 | `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
@@ -23,7 +25,7 @@ The pulse bench holds a 5 ps maximum step, which at ss_85_1v08 on the extracted 
 
 The ook bench row is `taskset -c 4,5 signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` built at 5a67213, on a build machine shared with other jobs. The slower of two runs is given. The other, before the deck's `save v(out)` line was added and with a load average of 5 to 7 on the 8 cores, took 146 s and 275 s of CPU time, with the same figures. A corner takes 14 s to 18 s of CPU time. The `make ook` row is the rebuild that `make` runs when `rtl/ook_modulator.v` is newer than the library, and `make clean all` in `.ci/run` always runs it.
 
-Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=5`, eight sizings at five corners (80 runs), about 15 minutes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine.
+Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=6`, seven specifications sized with their check, 18 sizings built and 230 runs (each sizing at five corners and both settings, and the tool's own five again with the wiring estimate), 10 min 26 s. The check adds 23 s on 2 cores to the `make clean all` of CI, which sizes once; no fault build sizes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine.
 
 The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
 

@@ -15,7 +15,7 @@ The characterisation runs in two phases. The first gives the device tables. Each
 | driver_current | driver Id(Vgs, Vds, Vsb) of nfet_01v8_lvt at L = 0.35 um | A/um | DC grid |
 | stage_delay | excess, a stage's t50 over its R C less 0.7, and slew, its 20 % to 80 % output slew over R C | | transient of the stage driven by a straight ramp into a plain load, or by an identical stage (line) |
 | stage_delay | dwell, the share of vdd where a delay stage's falling output dwells | | the same runs, three times its 80 % to 50 % time after its 50 % point |
-| mismatch | t50_sigma, sigma over mean of an inverter's t50 (nMOS 1 um, pMOS 2 um, L = 0.35 um, 12 fF/um) over 40 copies, each a sample of the kit's mismatch | | transient with the kit's `_mm` section, fixed seed |
+| mismatch | t50_sigma, sigma over mean of an inverter's t50 (nMOS 1 um, pMOS 2 um, L = 0.35 um, 12 fF/um) over 40 copies on a 50 ps input edge, each a sample of the kit's mismatch; slew_sigma, the sigma per second of 20 % to 80 % input slew that 40 more copies on a 1 ns edge add in quadrature | | transient with the kit's `_mm` section, fixed seed |
 | hvt_leakage | off-current of pfet_01v8_hvt against Vds at W = 0.42 um and 4 um, split into a gmin junction term and a channel term per um | A | DC, gmin stated in the deck |
 | width_floor | least W of the model bins that cover L = 0.35 um | um | read from the kit's model files |
 
@@ -79,4 +79,6 @@ Each is a case of `tests/test_characterise.py` at tt_27_1v20.
 | delay stage t50 at vctrl 0 V, three stages behind the front | 115.0 ps | 117.4 ps | factor 1.2 |
 | inverter t50 sigma over mean, falling output | 0.0220 from 40 samples | 0.0206, the t50 change for a 10 mV gate offset times the kit's sigma of Vth at the device's area | factor 1.5 |
 | the same, rising output | 0.0156 | 0.0246, a factor of 1.58; a listed miss of the tests, not explained yet | factor 1.5 |
+| inverter t50 sigma per second of input slew, falling output | 0.0115 from 40 samples on each edge | 0.0117, the same estimate on the 50 ps and the 1 ns edge, taken in quadrature over the 600 ps slew | factor 1.5 |
+| the same, rising output | 0.0099 | 0.0161, a factor of 1.63, beside the rising miss above; a listed miss of the tests | factor 1.5 |
 | hvt junction term | | gmin times Vds, within 5 % at every Vds | 5 % |

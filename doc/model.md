@@ -24,7 +24,9 @@ The output follows the driver's gate through the characterised Id(Vgs, Vds, Vsb)
 
 Each node also carries the wiring capacitance that the estimate below gives for its sizing (R10). The capacitor nodes' wiring is not read, because it is small beside the MOS capacitor.
 
-The FWHM's spread from mismatch is its own term. The characterisation gives the sigma over mean of an inverter's t50 over 40 samples of the kit's mismatch at each corner. Each edge of each stage varies with the gate area of the device that drives it, by the square root of the area ratio, and every edge varies alone, so the FWHM's variance is the sum of those of its edges.
+The FWHM's spread from mismatch is its own term. The characterisation gives, at each corner, the sigma over mean of an inverter's t50 over 40 samples of the kit's mismatch on a 50 ps input edge, and the sigma per second of input slew that a 1 ns input edge adds to it, which is the spread of the switching threshold seen through the input's slope. Each edge of each stage varies with the gate area of the device that drives it, by the square root of the area ratio, by the first share of its delay and the second share of its input's 20 % to 80 % slew. The delay shares vary alone. A buffer stage's threshold moves both edges of the pulse that passes it, one earlier and one later, so its two slew shares add before they are squared. The FWHM's variance is the sum. Since 40 samples leave the sigma uncertain, the term is the sigma's one-sided 95 % upper bound from the chi-square distribution with 39 degrees of freedom, 1.232 times the estimate.
+
+The term was held against 30 copies of each sizing of the validation set, each with its own mismatch, at the four extreme corners (the document "Model validation", section "Mismatch"). It reads at least the sampled figure on most of the set, but below it by up to 35 % on the sizings with a 150 um driver and on the hand sizing, all listed. A probe that moved each device's threshold by 10 mV in turn on five_three_large_driver at ff_m40_1v32 found the first buffer stage's pMOS moving the FWHM by 6.5 ps per sigma where the model gives its edge 1.7 ps: there the pulse at b1 is not much wider than its edges, and the stage amplifies a change of width. The model has no such gain. The driver's own threshold is left out; at 40 um and more its sigma is under 2 mV.
 
 Energy per pulse is C vdd^2 over every switched node, plus vdd times the load current integrated over a Gaussian pulse of the predicted peak and FWHM, plus the leakage of both rest states times vdd over the 1 us period (R9). The idle current is the greater of the summed off-currents of the two rest states, taken from the table at each device's finger width, W, L and Vds.
 
@@ -43,7 +45,19 @@ The free sizes are the delay-line nMOS width, the shunt width, the side of the s
 | first buffer nMOS | 0.42 um to 6 um |
 | driver | 4 um to 200 um |
 
-Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. The peak row's margin is at least the share by which validation recorded the model reading the peak high at that corner. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins, and a specification that no pair holds names its failing rows and exits with 1.
+Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. The peak row's margin is at least the share by which validation recorded the model reading the peak high at that corner. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97.5 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The bound was 97 % until the validation run of the whole box, where runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V read a swing of 0.971 and its driver's gate reached 0.868 of the supply; no run that the model read at 0.975 or more gave a runt (R19). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins.
+
+A specification that no pair holds is refused with exit code 3, and nothing is written over an earlier sizing. The refusal names each bound that the nearest sizing misses, once per row at its worst corner, with the figure that it reached and the margin that it carried, split into the design margin, the recorded model error and the mismatch term. The three constraints above are named by what they stand for, such as "the swing of every NAND and buffer node, at least 97 % of the supply".
+
+### Check by simulation
+
+Before it returns a sizing, `size` checks it (R20). The sizing is rendered with the wiring estimate of each node added as a capacitor (`render.render_wired`), and the pulse bench of the document "Model validation" is run at tt_27_1v20 and the four extreme corners with vctrl at 0 V and 1.2 V, ten ngspice runs, `--workers` at once, each in its own folder under `check/roundN/` beside the sizing. A progress line names the round, the corner and the setting of each run. The simulated fwhm, tuning_ratio and peak are held against each row's bound with the mismatch term as the only margin. Where one misses, the model's figure of that row at each corner that missed is corrected by the relative difference of simulation and model, and the optimiser sizes again from scratch with the corrected figures, at most three rounds after the first. The corrections are kept in `sizing.json` under `check`, with each round's model, corrected and simulated figures; they steer the sizing only. A run that fails, a missing or unreadable value and a deck that ngspice rejects stop the command with the deck's path.
+
+The check also takes the uncorrected model's FWHM error at each checked corner and setting. A sizing whose worst error there exceeds 25 % less the measured difference between the wiring estimate and extraction (`wiring_fwhm_pct` of `data/model_error.json`, from `make validate`) is refused with fwhm_prediction named (R24). A runt in the check counts as an error of 100 %. `--no-check` returns the model's sizing unsimulated and says so in the sizing.
+
+
+
+The validation set spans the box of the bounds table with its corners (the document "Model validation", section "Validation set"). The box that remains searched is that table narrowed by the three constraints: the widest NAND and first buffer, 6 um behind a 200 um driver, lie past the stage tables; the largest driver behind the smallest NAND and first buffer, and a 1.4 um first buffer behind a 150 um driver, read a swing below 97.5 % at some corner; and the shortest line of 2 um delay inverters with the smallest cell reads a swing below it with vctrl at 0 V. Every judged run of a sizing inside that box was within 25 %, the worst 16.8 %.
 
 The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %.
 
@@ -60,26 +74,26 @@ The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Ove
 
 ## Results on the default specification
 
-`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients and recorded error returned three delay stages and three buffer stages in 322.3 um2. The delay inverters are 0.84 um and 1.61 um, the shunt 1.58 um and the capacitor 1.97 um square, the NAND's nMOS 2.1 um, the buffer's nMOS 0.95 um, 2.46 um and 6.34 um, and the driver 43.56 um. The model predicted a FWHM of 211 ps at ff_m40_1v32 to 539 ps at ss_85_1v08, a tuning ratio of at least 1.89 and a peak of at least 111 mV.
+`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients and the record of the validation run of the document "Model validation", section "Results", returned three delay stages and three buffer stages in 352.7 um2, with no row missed in the first round of the check. The delay inverters are 1.06 um and 2.03 um, the shunt 1.21 um and the capacitor 2.93 um square, the NAND's nMOS 2.61 um, the buffer's nMOS 1.52 um, 3.45 um and 7.82 um, and the driver 47.1 um in 10 fingers. The model predicted a FWHM of 218 ps at ff_m40_1v32 to 520 ps at ss_85_1v08, a tuning ratio of at least 1.88 and a peak of at least 118 mV. The check simulated 213 ps to 490 ps, and its uncorrected model error was at most 9.5 % (ss_m40_1v08, vctrl at 0 V).
 
-`signoff run signoff/pulsegen.toml -j 5` on its layout gave these figures after extraction, beside those of the former tool sizing (three delay stages and three buffer stages in 328.6 um2, with the characterised delay cell) from the run that closed the previous model.
+`signoff run signoff/pulsegen.toml -j 6` on its layout gave SIGNOFF PASS with these figures after extraction, beside those of the sizing that the tool returned before this model (322.3 um2, from the run that closed the previous model).
 
 | Row | Tool sizing | Former tool sizing | Limit |
 |---|---|---|---|
-| fwhm | 231 ps (ff_m40_1v32) to 538 ps | 259 ps to 675 ps (ss_85_1v08) | 150 ps to 700 ps |
-| tuning_ratio | 1.96 (tt_85_1v32) | 2.11 (ss_85_1v32) | at least 1.5 |
-| peak | 120 mV (ss_85_1v08) | 122 mV (ss_85_1v08) | at least 100 mV |
-| energy | 8.16 pJ (ff_85_1v32) | 8.6 pJ (ff_85_1v32) | at most 20 pJ |
-| idle_current | 0.032 uA | 0.027 uA | at most 2 uA |
-| area | 322.3 um2 | 328.6 um2 | at most 6000 um2 |
-| fwhm_prediction | 4.2 % to 12.0 % (ss_m40_1v08) | 26 % to 43 % (ss_m40_1v32) | at most 25 % |
-| fwhm_mismatch, 30 samples at each of the four extreme corners | 223 ps (ff_m40_1v32) to 597 ps | not run | 150 ps to 700 ps on every sample |
-| fwhm_spread | 0.029 | 0.038 | at most 0.10 (stretch) |
-| band_share | 0.33 to 0.84 | 0.44 to 0.88 | stretch |
+| fwhm | 193 ps (ff_m40_1v32) to 461 ps | 231 ps (ff_m40_1v32) to 538 ps | 150 ps to 700 ps |
+| tuning_ratio | 1.98 (ss_85_1v32) | 1.96 (tt_85_1v32) | at least 1.5 |
+| peak | 128 mV (ss_85_1v08) | 120 mV (ss_85_1v08) | at least 100 mV |
+| energy | 9.67 pJ (ff_85_1v32) | 8.16 pJ (ff_85_1v32) | at most 20 pJ |
+| idle_current | 0.047 uA | 0.032 uA | at most 2 uA |
+| area | 352.7 um2 | 322.3 um2 | at most 6000 um2 |
+| fwhm_prediction | 11.3 % to 16.5 % (ss_m40_1v08) | 4.2 % to 12.0 % (ss_m40_1v08) | at most 25 % |
+| fwhm_mismatch, 30 samples at each of the four extreme corners | 183 ps (ff_m40_1v32) to 492 ps | 223 ps (ff_m40_1v32) to 597 ps | 150 ps to 700 ps on every sample |
+| fwhm_spread | 0.032 | 0.029 | at most 0.10 (stretch) |
+| band_share | 0.53 to 0.83 | 0.33 to 0.84 | stretch |
 
-The widest FWHM now lies 23 % inside its limit, where the former sizing's lay 4 % inside it. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at 37 % to 71 % at every corner.
+The area grew by 9.4 %: the first buffer is wider (1.52 um against 0.95 um) and the capacitor larger (2.93 um against 1.97 um square). The swing bound, the mismatch term and the recorded error all changed together, and which of them set each size was not separated. The narrowest sample lies 22 % above the FWHM minimum. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at 46 % to 89 % at every corner and `driver_quarter` by the peak at 45 mV.
 
-The mismatch term gives this sizing a sigma over mean of 0.041, 0.030, 0.022 and 0.020 at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, against 0.044, 0.034, 0.024 and 0.025 from the 30 samples of the same run's fwhm_mismatch row (`tests/test_model.py`, with the samples in `tests/cases/mismatch/`).
+On this sizing's rendered netlist, 30 copies with their own mismatch at each extreme corner (`python3 -m asaru_pulse spread`) gave a sigma over mean of 0.0404, 0.0298, 0.0213 and 0.0208 at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, against 0.0420, 0.0325, 0.0230 and 0.0215 from the mismatch term without wiring. On the former sizing's extracted layout the term gives 0.0530, 0.0402, 0.0294 and 0.0274 against 0.0436, 0.0341, 0.0244 and 0.0245 from the 30 samples of its fwhm_mismatch row (`tests/test_model.py`, with the samples in `tests/cases/mismatch/`).
 
 ## Sizing run
 

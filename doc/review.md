@@ -22,3 +22,7 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R16 | a stored one never reaches the trip at the cold corners | `asaru_pulse/gaincell/retention.py` reports a level whose current changes sign before its trip as not limiting, with the level where it settles (`tests/test_gaincell_retention.py`: a one above vdd, a sign change just before and just past the trip). `benches/retention.sp` runs one transient per stored level, each stopped at its trip with a 1 us maximum step and a ceiling of three times the predicted retention; its post script prints the settling level of a level that does not reach its trip and takes the error on the limiting level only (`tests/test_retention_post.py`). In `signoff run signoff/edram.toml` the one settled at 1.077 V to 1.340 V and never reached its trip, at every corner | |
 | R17 | the write_lvt fault voids the pattern runs | the pattern bench reads the array's ports (`q`, `rbl`, the word and bit lines) and two storage nodes labelled `xr7c0_sn` and `xr7c1_sn` on metal1 in the array's top cell; under the `write_lvt` fault every one of the 19 runs gave figures (0 to 80 errors); the pulse bench and the ook bench probe only the block's ports, and the ook bench writes only v(out) and drives in and vctrl from bench parts |
 | R18 | the FWHM margin covers mismatch but not the accepted model error | `make validate` records the worst FWHM error of the set at each of its corners in `data/model_error.json`; the optimiser's margin on the fwhm and tuning_ratio rows is at least that error plus three times the model's mismatch term, and it refuses a `--margin` below the recorded error (`tests/test_optimise.py`) |
+| R19 | the model reads a runt as a full pulse | `model.trace` gives the swing of each NAND and buffer node before its trailing edge turns it back, and the optimiser holds every one at 97.5 % of the supply at every corner; `make validate` tabulates the model's and the simulated swing node by node (`build/validate/nodes.csv`) and gives each run a verdict at the driver's gate, failing on a runt read as a pulse (`tests/test_validate.py`, with a runt log and each verdict just either side of its bounds); the set holds the box's corners and runt_small_buffer, and its run on the working tree of this change (the document "Model validation", section "Results") gave 21 runts, every one predicted, and no runt read as a pulse |
+| R20 | a sizing right by the model misses after extraction | `asaru_pulse/pulsegen/check.py`: `size` simulates its sizing with the wiring estimate at tt_27_1v20 and the four extreme corners at both vctrl settings, corrects the model where a row misses and sizes again, at most three rounds, and keeps the corrections and each round's figures in `sizing.json`; `tests/test_check.py` covers a round with no miss, unequal differences at two corners in both orders, an overshooting correction, the round limit, a runt, and a missing or garbled run. On the default specification and the four specification cases that the model sizes, the first round missed no row |
+| R21 | fault builds re-size, so the check sizes around a planted fault | every fault build of `signoff/pulsegen.toml` and `signoff/edram.toml` holds the built sizing as old with `make -o`; `tests/test_fault_builds.py` dry-runs each fault build in a patched copy and finds no size run, and a build without `-o` does size; `signoff run signoff/pulsegen.toml` caught all five faults, `driver_quarter` by the peak at 45 mV and `delay_coefficient` by fwhm_prediction at 46 % to 89 % |
+| R24 | the check's corrections steer into sizings that fail fwhm_prediction | the check takes the uncorrected model's FWHM error at each checked corner and setting and refuses with fwhm_prediction named where it exceeds 25 % less `wiring_fwhm_pct` of `data/model_error.json`, 11.66 % from the validation run; `tests/test_check.py` holds the bound either side of the wiring difference and fails a garbled one. With that record the high_peak and low_peak cases of `tests/cases/specs/` are refused this way, at 23.3 % and 19.5 % at ss_m40_1v08 with vctrl at 1.2 V |

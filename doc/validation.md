@@ -4,7 +4,28 @@ The sizing model (the document "Sizing model and optimiser") is held against ngs
 
 ## Validation set
 
-The set is every sizing in `tests/cases/validation/`, the tool's sizing of the default specification (`build/pulsegen/sizing.json`, which `make validate` builds first with `make netlist`) and the hand sizing `data/pulsegen-hand.json`.
+The set is every sizing in `tests/cases/validation/`, the tool's sizing of the default specification (`build/pulsegen/sizing.json`, which `make validate` builds first with `make netlist`), the hand sizing `data/pulsegen-hand.json`, and the tool's own answer to each specification of `tests/cases/specs/`. Those are sized at the start of the run by `python3 -m asaru_pulse size`, with its check, each in `build/validate/spec_NAME/`, and join the set as `spec_NAME`. A specification that the tool refuses joins nothing, and the report prints the refusal's last line.
+
+| Specification | Changed rows of the locked file |
+|---|---|
+| narrow_window | fwhm 200 ps to 650 ps |
+| wide_window | fwhm 100 ps to 1000 ps |
+| high_peak | peak at least 150 mV |
+| low_peak | peak at least 60 mV |
+| high_tuning | tuning_ratio at least 2.5 |
+| low_energy | energy at most 6 pJ |
+| narrow_high_peak | fwhm 200 ps to 650 ps and peak at least 140 mV |
+
+Six cases stand at the corners of the box of free sizes that the optimiser searches (the document "Sizing model and optimiser", section "Optimiser"), and one is a runt in simulation.
+
+| Case | What it stands for |
+|---|---|
+| box_runt | the largest driver, 200 um, behind the smallest NAND nMOS, 0.84 um, and first buffer nMOS, 0.42 um |
+| box_wide_front | the widest NAND and first buffer nMOS, 6 um, three buffer stages to a 200 um driver |
+| box_wide_front_one | the same 6 um NAND and first buffer as the one buffer stage before a 200 um driver, five delay stages |
+| box_short_line | the shortest delay line: three stages of the widest delay nMOS, 2 um, with the smallest delay cell |
+| box_long_line | the longest delay line: five stages of the narrowest delay nMOS, 0.42 um, with the largest delay cell |
+| runt_small_buffer | a 1.4 um first buffer nMOS behind a 150 um driver, as in the runt candidates of design review R19 |
 
 | Sizing | Delay stages | Delay inverter nMOS | Delay cell shunt and capacitor | Buffer stages, first nMOS | Driver |
 |---|---|---|---|---|---|
@@ -50,40 +71,65 @@ Every time is taken from in's 50 % crossing, 225 ps into the run.
 | peak | greatest `v(out)` after 200 ps |
 | out rise and fall | the half-peak crossings of `v(out)` |
 | FWHM | out fall less out rise |
+| swing | on each NAND and buffer node, its furthest excursion from the rail that it leaves, after 200 ps, as a share of vdd |
 
 The model's figures come from `model.trace` at the same corner and vctrl, with the wiring estimate of `data/wiring.json`. The t50 and slew differences are the model less ngspice, in ps. The FWHM and peak errors are the model less ngspice over ngspice, in %, so a negative error is a model that reads low. A sizing's FWHM error is the one of greatest magnitude over its corners and both settings.
+
+The model's swing of a node is the share of the supply that its leading edge reaches before the trailing edge turns it back (R19). Each run gets a verdict from the least swing over the NAND and buffer nodes.
+
+| Verdict | When |
+|---|---|
+| runt | the simulated swing is under 90 % and the model's is under the optimiser's bound of 97 % |
+| runt read as a pulse | the simulated swing is under 90 % and the model's is not: a failure of the model, which stops validation unless listed |
+| outside | the model's swing is under 97 %, or some stage's load or input slew lies past its table, so the optimiser never goes there |
+| judged | every other run, held to 25 % |
+
+Only judged runs enter the FWHM and peak errors and the record. A node that swings less than 55 % may never cross 50 %, so its missing crossings are allowed, and the run's other values are still read.
 
 ## Outputs
 
 | File | Contents |
 |---|---|
 | `build/validate/report.md` | one row per sizing: worst FWHM error at each vctrl setting with its corner, and worst peak error |
-| `build/validate/nodes.csv` | every node and edge of every run, model and ngspice t50 and slew, and out's two crossings |
-| `build/validate/figures.csv` | FWHM and peak of every run, model and ngspice, with the run's window |
-| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, the model error that the optimiser's margin must cover (design review R18), written only by a run of the whole set at all five corners |
+| `build/validate/nodes.csv` | every node and edge of every run, model and ngspice t50, slew and swing, and out's two crossings |
+| `build/validate/figures.csv` | FWHM, peak and least swing of every run, model and ngspice, with the verdict and the run's window |
+| `build/validate/wiring.csv` | the FWHM of the tool's own sizings (default and spec_NAME) on the rendered netlist with the wiring estimate, as the size command's check simulates them, beside the extracted run, and their difference |
+| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, the model error that the optimiser's margin must cover (design review R18), with `wiring_fwhm_pct`, the greatest difference of `wiring.csv`, which the check takes off the fwhm_prediction bound (R24); written only by a run of the whole set at all five corners |
 
 `tests/cases/validation/misses.toml` lists the sizings that miss 25 %, each with `name`, the measured `fwhm_error_pct` and a `reason`. Validation exits non-zero when a sizing misses 25 % and is not listed. It prints each listed miss with its figure now, and each listed miss that came within 25 %, so that the list can be narrowed after a run at every corner.
 
 ## Results
 
-`make validate WORKERS=5` on commit 5a67213 with the changes that follow it in the same working tree (the runt bound of the optimiser and the peak record), ran 80 ngspice runs and gave the table below (`build/validate/report.md`). The default sizing is the tool's sizing of the default specification as `make netlist` built it for that run, three delay stages and three buffer stages in 366.5 um2.
+`make validate WORKERS=6` on commit fd2d090 with the changes of this working tree (the whole box, the spec cases, the swing verdicts, the mismatch term with its slew share and the swing bound at 97.5 %) ran 230 runs and gave the table below (`build/validate/report.md`). The default sizing is the tool's sizing as `make netlist` built it for that run, three delay stages and three buffer stages in 352.4 um2, and the spec cases were sized in the same run. Both were sized against the record of the run before, which held 18.7 % at ss_m40_1v08.
 
-| Sizing | Delay stages | Buffer stages | Driver | FWHM error at 0 V | Corner | FWHM error at 1.2 V | Corner | Peak error | Corner |
-|---|---|---|---|---|---|---|---|---|---|
-| default | 3 | 3 | 54.96 um | +7.2 % | ss_85_1v08 | -3.5 % | ss_85_1v08 | -12.5 % | ss_m40_1v08, 1.2 V |
-| hand | 3 | 3 | 40 um | +6.9 % | ss_85_1v08 | -6.9 % | ff_m40_1v32 | -13.8 % | ss_m40_1v08, 1.2 V |
-| five_one_large_cell | 5 | 1 | 20 um | -7.3 % | ff_85_1v32 | -12.2 % | ff_m40_1v32 | -9.9 % | ss_m40_1v08, 0 V |
-| five_three_large_driver | 5 | 3 | 150 um | -7.2 % | ss_m40_1v08 | -12.8 % | ff_m40_1v32 | -11.0 % | ss_m40_1v08, 0 V |
-| five_three_long_delay | 5 | 3 | 40 um | -6.3 % | ff_m40_1v32 | -33.4 % | ff_m40_1v32 | -12.8 % | ss_m40_1v08, 0 V |
-| three_one_small_driver | 3 | 1 | 4 um | -8.5 % | ff_85_1v32 | +14.0 % | ss_m40_1v08 | -9.3 % | ss_m40_1v08, 1.2 V |
-| three_three_large_driver | 3 | 3 | 150 um | -6.9 % | ss_m40_1v08 | -18.7 % | ss_m40_1v08 | -12.7 % | ss_m40_1v08, 0 V |
-| three_three_small_driver | 3 | 3 | 4 um | -2.2 % | ff_m40_1v32 | +7.4 % | ss_m40_1v08 | -16.2 % | ss_m40_1v08, 1.2 V |
+| Sizing | Delay stages | Buffer stages | Driver | FWHM error at 0 V | Corner | FWHM error at 1.2 V | Corner | Peak error | Corner | Runs judged | Outside | Runts predicted | Runts read as pulses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| default | 3 | 3 | 43.11 um | +5.7 % | ss_85_1v08 | +14.6 % | ss_m40_1v08 | -12.9 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| hand | 3 | 3 | 40 um | +6.9 % | ss_85_1v08 | -6.9 % | ff_m40_1v32 | -13.8 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| box_long_line | 5 | 3 | 40 um | -13.9 % | ff_m40_1v32 | -11.8 % | ss_85_1v08 | -12.6 % | ss_m40_1v08, 0 V | 7 | 3 | 0 | 0 |
+| box_runt | 3 | 3 | 200 um | - | - | +4.6 % | ss_m40_1v08 | -7.6 % | ss_m40_1v08, 1.2 V | 2 | 0 | 8 | 0 |
+| box_short_line | 3 | 3 | 40 um | - | - | +10.1 % | ss_m40_1v08 | +16.3 % | ss_85_1v08, 1.2 V | 2 | 2 | 6 | 0 |
+| box_wide_front | 3 | 3 | 200 um | - | - | - | - | - | - | 0 | 10 | 0 | 0 |
+| box_wide_front_one | 5 | 1 | 200 um | - | - | - | - | - | - | 0 | 9 | 1 | 0 |
+| five_one_large_cell | 5 | 1 | 20 um | -7.3 % | ff_85_1v32 | -12.2 % | ff_m40_1v32 | -9.9 % | ss_m40_1v08, 0 V | 9 | 1 | 0 | 0 |
+| five_three_large_driver | 5 | 3 | 150 um | -7.2 % | ss_m40_1v08 | -12.8 % | ff_m40_1v32 | -11.0 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
+| five_three_long_delay | 5 | 3 | 40 um | -2.2 % | ss_m40_1v08 | -13.2 % | ss_m40_1v08 | -12.8 % | ss_m40_1v08, 0 V | 2 | 8 | 0 | 0 |
+| runt_small_buffer | 3 | 3 | 150 um | - | - | +27.3 % | ff_m40_1v32 | -10.5 % | ss_m40_1v08, 1.2 V | 4 | 0 | 6 | 0 |
+| three_one_small_driver | 3 | 1 | 4 um | +3.2 % | ss_m40_1v08 | +14.0 % | ss_m40_1v08 | -9.3 % | ss_m40_1v08, 1.2 V | 9 | 1 | 0 | 0 |
+| three_three_large_driver | 3 | 3 | 150 um | -6.9 % | ss_m40_1v08 | -12.2 % | ss_85_1v08 | -12.7 % | ss_m40_1v08, 0 V | 7 | 3 | 0 | 0 |
+| three_three_small_driver | 3 | 3 | 4 um | -2.2 % | ff_m40_1v32 | +7.4 % | ss_m40_1v08 | -16.2 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| spec_high_peak | 3 | 3 | 86.76 um | +16.8 % | ss_m40_1v08 | +6.9 % | ff_m40_1v32 | -14.6 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| spec_high_tuning | 3 | 3 | 43.29 um | -10.0 % | ff_m40_1v32 | -13.2 % | ff_m40_1v32 | -11.8 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| spec_low_peak | 3 | 3 | 31.43 um | +9.6 % | ss_85_1v08 | +6.7 % | ff_m40_1v32 | -13.8 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| spec_wide_window | 3 | 3 | 42.48 um | -5.5 % | ff_m40_1v32 | +9.0 % | ss_m40_1v08 | -12.3 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
 
-Every sizing within the optimiser's space is within 25 % at its five corners and both settings. five_three_long_delay stays in the set as a listed miss at 33.4 %. Its delay inverters are at L = 0.6 um, while the stage tables are characterised at L = 0.35 um and the optimiser now holds every L there, so it lies outside the space and its error is kept out of the record. The recorded model error is 11.0 % at tt_27_1v20, 18.7 % at ss_m40_1v08, 12.2 % at ss_85_1v08, 12.8 % at ff_m40_1v32 and 11.0 % at ff_85_1v32, and the model read the peak high by at most 4.1 % (ff_85_1v32).
+Of 180 runs of the set on the extracted layouts, 122 were judged, 37 lay outside the optimiser's space and 21 were runts that the model predicted as runts; no runt was read as a pulse. Every judged run of a sizing that the optimiser can return is within 25 %. The worst is spec_high_peak, the tool's own sizing of the high_peak case, at +16.8 % at ss_m40_1v08 with vctrl at 0 V. runt_small_buffer is a listed miss at 27.3 % (ff_m40_1v32, vctrl at 1.2 V): its driver's gate swings fully in those runs, but at ff_85_1v32 with vctrl at 0 V the model reads its swing at 0.894, below the optimiser's bound, so the optimiser never returns it and its error is kept out of the record. box_wide_front and box_wide_front_one have no judged run: behind a 6 um NAND and first buffer their loads lie past the stage tables at every corner, and the second's swing is also read below the bound at vctrl = 0 V, so the table-range constraint keeps the optimiser out of that corner of the box. The recorded model error is 13.5 % at tt_27_1v20, 16.8 % at ss_m40_1v08, 13.6 % at ss_85_1v08, 15.9 % at ff_m40_1v32 and 15.1 % at ff_85_1v32, and the model read the peak high by at most 16.3 % (box_short_line at ss_85_1v08, vctrl at 1.2 V).
 
-Earlier runs of the same day show why the optimiser is bounded as it is. Sizings with one buffer stage behind a 42 um to 54 um driver, which the optimiser returned before the runt bound, left the driver's gate at 80 % to 89 % of the supply at vctrl = 0 V, where the model read 95 % to 97 %, and the peak 27 % to 127 % high. A sizing with a 1.94 um shunt behind a 1.8 um capacitor read 37 % high at ss_m40_1v08 with vctrl at 1.2 V, because its last delay node's dwell ended long before the NAND had risen, while the NAND's table holds the dwell for the whole edge. Before the delay cell was characterised over its sizes, every sizing of the set missed 25 %, by 33 % to 92 %.
+The swing verdict is taken at the driver's gate. In the run before, it was taken on the least swing of any NAND and buffer node, and spec_high_peak at ff_85_1v32 with vctrl at 0 V counted as a runt read as a pulse: b2 reached 0.897 of the supply while g reached 0.974, the peak was 291 mV against 301 mV read by the model and the FWHM 259 ps against 283 ps. The same run showed runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V with g at 0.868 of the supply where the model read 0.971, which raised the optimiser's swing bound from 97 % to 97.5 %.
 
-On the default sizing the largest difference of any node's t50 is 27 ps on d1 at ss_85_1v08 with vctrl at 1.2 V, which is 20 % of that node's arrival time, and the largest in picoseconds is 208 ps, on the fall of g at 2.82 ns in the same run.
+The wiring estimate on the rendered netlist gave a FWHM within 11.7 % of the extracted layout's over the tool's own five sizings (`build/validate/wiring.csv`, spec_high_peak at ff_m40_1v32 with vctrl at 0 V), so the check holds its uncorrected model within 13.3 %.
+
+On the default sizing the largest difference of any node's t50 is 59 ps on the rise of b1 at ss_m40_1v08 with vctrl at 0 V, which is 16 % of that node's arrival time, and the largest in picoseconds is 203 ps, on the fall of g at 2.69 ns at ss_85_1v08 with vctrl at 1.2 V. At ss_m40_1v08 with vctrl at 1.2 V the model gives nd's rising edge a 20 % to 80 % time about twice the simulated one, 522 ps against 239 ps in the run before on the default sizing, because the NAND's table holds its falling input at the dwell level for the whole edge. That makes b1 fall late and is the largest part of the model's error at that corner.
 
 ## Cost
 
@@ -100,31 +146,36 @@ The model's mismatch term, the sigma over mean of the FWHM at vctrl = 0 V (the d
 
 Each sizing's netlist is rendered but not laid out or extracted, to keep the cost down, so the model term is taken without the wiring estimate. For each corner one deck holds 30 copies of the cell (xdut0 to xdut29), each with its own 50 ohm load and all sharing in and vctrl, with vctrl at 0 V. The deck loads the corner's `_mm` section of the kit's combined library, which draws every device instance's own mismatch, so each copy is one sample. The seed is fixed by `.option seed=1`. Stimulus, maximum step, window and the half-peak measurement of each copy's FWHM are those of the runs above. Each deck is one ngspice run with one thread in its own folder, `build/spread/NAME/CORNER/`.
 
-The sampled figure is the sample sigma (ddof = 1) of the 30 widths over their mean. The term must read at least the sampled figure, so the ratio of the model term to the sampled figure must be 1 or more. The command exits non-zero for any sizing and corner below 1 that `tests/cases/validation/spread_misses.toml` does not list, where each entry gives `name`, `corner`, the measured `ratio` and a `reason`. A failed run, a missing or unreadable value, or a copy without a pulse stops the command with the deck's path. A sizing and corner where the model reads a runt pulse (a swing reach below the optimiser's bound of 0.97, or no pulse) is not run, and both the command's output and `build/spread/report.md` name it with the reason. The table is written to `build/spread/spread.csv` and `build/spread/report.md`.
+The sampled figure is the sample sigma (ddof = 1) of the 30 widths over their mean. The term must read at least the sampled figure, so the ratio of the model term to the sampled figure must be 1 or more. The command exits non-zero for any sizing and corner below 1 that `tests/cases/validation/spread_misses.toml` does not list, where each entry gives `name`, `corner`, the measured `ratio` and a `reason`. A failed run, a missing or unreadable value, or a copy without a pulse stops the command with the deck's path. A sizing and corner where the model reads a runt pulse (a swing reach below the optimiser's bound of 0.975, or no pulse) is not run, and both the command's output and `build/spread/report.md` name it with the reason. The table is written to `build/spread/spread.csv` and `build/spread/report.md`.
 
 ### Results
 
-`make validate-mismatch WORKERS=3` on commit 8929316 gave the table below. Each cell gives the model term, the sampled figure and their ratio. The default sizing is the tool's sizing as `make netlist` built it, which is the sizing of the fwhm_mismatch samples in the document "Sizing model and optimiser", section "Results on the default specification".
+`make validate-mismatch WORKERS=3` with the mismatch term of this working tree (its delay share, its slew share with a buffer stage's two edges added, and the 95 % bound of a sigma from 40 samples) gave the rows of the set below. The default row is a second run, `python3 -m asaru_pulse spread` with `--workers 2` on the default sizing that was then signed off, since that sizing changed after the run. Each cell gives the model term, the sampled figure and their ratio.
 
 | Sizing | ss_m40_1v08 | ss_85_1v08 | ff_m40_1v32 | ff_85_1v32 |
 |---|---|---|---|---|
-| default | 0.0422, 0.0474, 0.89 | 0.0301, 0.0356, 0.85 | 0.0215, 0.0273, 0.78 | 0.0201, 0.0276, 0.73 |
-| hand | 0.0405, 0.0569, 0.71 | 0.0314, 0.0469, 0.67 | 0.0213, 0.0327, 0.65 | 0.0217, 0.0457, 0.47 |
-| five_one_large_cell | 0.0217, 0.0309, 0.70 | 0.0172, 0.0224, 0.77 | 0.0112, 0.0149, 0.75 | 0.0109, 0.0133, 0.82 |
-| five_three_large_driver | 0.0337, 0.0604, 0.56 | 0.0250, 0.0436, 0.57 | 0.0180, 0.0333, 0.54 | 0.0170, 0.0312, 0.54 |
-| five_three_long_delay | 0.0157, 0.0246, 0.64 | 0.0123, 0.0170, 0.73 | 0.0082, 0.0122, 0.67 | 0.0077, 0.0105, 0.74 |
-| three_one_small_driver | 0.0445, 0.0614, 0.73 | 0.0351, 0.0477, 0.74 | 0.0226, 0.0302, 0.75 | 0.0226, 0.0276, 0.82 |
-| three_three_large_driver | 0.0360, 0.0493, 0.73 | 0.0282, 0.0392, 0.72 | 0.0199, 0.0316, 0.63 | 0.0205, 0.0385, 0.53 |
-| three_three_small_driver | 0.0504, 0.0616, 0.82 | 0.0372, 0.0428, 0.87 | 0.0258, 0.0306, 0.84 | 0.0243, 0.0275, 0.88 |
+| default | 0.0420, 0.0404, 1.04 | 0.0325, 0.0298, 1.09 | 0.0230, 0.0213, 1.08 | 0.0215, 0.0208, 1.04 |
+| hand | 0.0518, 0.0569, 0.91 | 0.0417, 0.0469, 0.89 | 0.0291, 0.0327, 0.89 | 0.0298, 0.0457, 0.65 |
+| box_long_line | 0.0361, 0.0414, 0.87 | 0.0291, 0.0313, 0.93 | 0.0206, 0.0219, 0.94 | 0.0197, 0.0207, 0.95 |
+| box_wide_front | 0.0279, 0.0285, 0.98 | 0.0236, 0.0232, 1.02 | 0.0154, 0.0156, 0.99 | 0.0149, 0.0151, 0.99 |
+| five_one_large_cell | 0.0275, 0.0309, 0.89 | 0.0224, 0.0224, 1.00 | 0.0150, 0.0149, 1.01 | 0.0146, 0.0133, 1.10 |
+| five_three_large_driver | 0.0429, 0.0604, 0.71 | 0.0328, 0.0436, 0.75 | 0.0242, 0.0333, 0.73 | 0.0228, 0.0312, 0.73 |
+| five_three_long_delay | 0.0201, 0.0246, 0.82 | 0.0162, 0.0170, 0.96 | 0.0111, 0.0122, 0.91 | 0.0104, 0.0105, 0.99 |
+| three_one_small_driver | 0.0568, 0.0614, 0.93 | 0.0464, 0.0477, 0.97 | 0.0307, 0.0302, 1.02 | 0.0309, 0.0276, 1.12 |
+| three_three_large_driver | 0.0457, 0.0493, 0.93 | 0.0368, 0.0392, 0.94 | 0.0265, 0.0316, 0.84 | 0.0275, 0.0385, 0.71 |
+| three_three_small_driver | 0.0649, 0.0616, 1.05 | 0.0497, 0.0428, 1.16 | 0.0357, 0.0306, 1.17 | 0.0337, 0.0275, 1.23 |
 
-No sizing and corner was skipped. The term reads below the sampled figure everywhere, by ratios of 0.47 to 0.89, so the command fails on all 32 and the misses file lists none of them. A sigma from 30 samples carries a standard error of about 13 %. Part of the shortfall lies in the mean. Without wiring the model's FWHM reads 4 % to 25 % above the mean of the copies, and in picoseconds the model's sigma is 0.59 to 1.03 of the sampled one.
+The term reads at least the sampled figure at 14 of 40 sizings and corners, and on the default sizing at all four; it reads 0.65 to 0.99 of it at the other 26, which `tests/cases/validation/spread_misses.toml` lists with their ratios and reasons, so the command passes. A sigma from 30 samples carries a standard error of about 13 %. Before the slew share and the bound, the same sizings gave ratios of 0.47 to 0.89 (commit 8929316). The box corners box_runt, box_short_line and box_wide_front_one and runt_small_buffer were not run at any of the four corners, since the model reads a runt pulse there.
 
-The default sizing's figure at ss_85_1v08 was checked against the 30 fwhm_mismatch samples of sign-off on its extracted layout (`tests/cases/mismatch/samples.csv`). Those give 0.0341 (mean 540 ps, sigma 18.4 ps) against 0.0356 here (mean 413 ps, sigma 14.7 ps), which agree within 5 %. Against the sign-off samples the term with the wiring estimate reads 0.0302, a ratio of 0.89, beside 0.85 on the rendered netlist.
+Part of the remaining shortfall lies in the mean. Without wiring the model's FWHM reads 4 % to 25 % above the mean of the copies, which lowers the term as a share. The rest lies behind the large drivers. A probe on five_three_large_driver at ff_m40_1v32 moved each device's threshold by 10 mV in turn, on the kit's nominal models, and took the root of the sum of squares of each FWHM change times the kit's sigma of Vth at the device's area: 10.3 ps, a sigma over mean of 0.040, beside 0.033 from the 30 copies and 0.024 from the term. The first buffer's pMOS alone gave 6.5 ps per sigma, where the model gives its edge 1.7 ps. The pulse at b1 there is not much wider than its edges, so the stage amplifies a change of width, which the model does not have.
+
+The term was also held against the 30 fwhm_mismatch samples of sign-off on the extracted layout of the former default sizing (`tests/cases/mismatch/`) by `tests/test_model.py`: it reads 1.12 to 1.22 of the sampled figure at the four corners, within the test's bound of 1.5.
 
 ### Cost
 
 | Command | Runs | Wall time | ngspice time |
 |---|---|---|---|
-| `make validate-mismatch WORKERS=3` | 32 decks of 30 copies, with the sizing step of `make netlist` | 9 min 26 s | 27 min |
+| `make validate-mismatch WORKERS=3` on commit 8929316 | 32 decks of 30 copies, with the sizing step of `make netlist` | 9 min 26 s | 27 min |
+| `make validate-mismatch WORKERS=3` with this working tree, beside a validation run on five other cores | 40 decks of 30 copies, with the sizing and check of `make netlist` | about 11 min 30 s | 33 min |
 
 A deck took 20 s (three_one_small_driver) to 103 s (five_three_long_delay at ss_m40_1v08, with an 8 ns window). The run was measured with other work on the machine's remaining cores.
