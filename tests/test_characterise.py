@@ -448,44 +448,10 @@ def test_capacitor_against_admittance_at_100_mhz(typical, tmp_path):
     assert within(table_value, capacitance, 1.1)
 
 
-# listed miss: on the rising edge the 40 samples give 0.0156 and the hand estimate 0.0246, a factor of 1.58
-@pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=pytest.mark.xfail(
-    reason="rising edge: sigma over mean 0.0156 from the samples against 0.0246 by hand", strict=True))])
-def test_mismatch_against_the_threshold_sensitivity_and_the_kits_sigma(edge, typical, tmp_path):
-    # sigma of vth from the kit's mismatch coefficient over the square root of the gate area, times the
-    # t50 change that a gate offset of the same size gives
-    vdd = typical["vdd"]
-    n = ch.geometry(devices.MISMATCH_N_W, sizing.L_MIN)
-    p = ch.geometry(devices.MISMATCH_N_W * ch.PARTNER_RATIO, sizing.L_MIN)
-    globals_file = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
-    text = globals_file.read_text()
-
-    def coefficient(model_name):
-        found = re.search(rf"sw_mm_vth0_{model_name}\s*=\s*([0-9.eE+-]+)", text)
-        assert found, model_name
-        return float(found.group(1))
-
-    sigma_n = coefficient(ch.NFET) / math.sqrt(n["w"] * n["l"])
-    sigma_p = coefficient(ch.PFET) / math.sqrt(p["w"] * p["l"])
-    offset = 0.01
-    deck = ch.deck("offset.sp.j2", typical, TEMPLATES, n=n, p=p, vdd=vdd, half=vdd / 2,
-                   load_ff=pc.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
-    values = simulate(deck, ["fall_0", "fall_n", "fall_p", "rise_0", "rise_n", "rise_p"], tmp_path)
-    slope_n = (values[f"{edge}_n"] - values[f"{edge}_0"]) / offset
-    slope_p = (values[f"{edge}_p"] - values[f"{edge}_0"]) / offset
-    hand = math.hypot(slope_n * sigma_n, slope_p * sigma_p) / values[f"{edge}_0"]
-    table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="t50_sigma")
-    print(f"{edge}: t50 sigma over mean {table_value:.4f} from {devices.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
-    assert within(table_value, hand, 1.5)
-
-
-# listed miss: on the rising edge the 40 samples give 0.0099 and the hand estimate 0.0161, a factor of 1.63, as the
-# fast edge's rising sigma misses above
-@pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=pytest.mark.xfail(
-    reason="rising edge: 0.0099 per second of slew from the samples against 0.0161 by hand", strict=True))])
-def test_slew_mismatch_against_the_threshold_sensitivity_on_both_edges(edge, typical, tmp_path):
-    # the same hand estimate on the fast and the slow input edge of the mismatch deck; what the slow edge
-    # adds, per second of its 20 % to 80 % slew
+def threshold_estimate(typical, folder, ramp=50e-12):
+    """t50 and its sigma by hand on each edge of the mismatch deck's inverter: the sigma of vth from the kit's
+    mismatch coefficient over the square root of the gate area, times the t50 change that a gate offset of the
+    same size gives, on an input edge of the given 0 % to 100 % time."""
     vdd = typical["vdd"]
     n = ch.geometry(devices.MISMATCH_N_W, sizing.L_MIN)
     p = ch.geometry(devices.MISMATCH_N_W * ch.PARTNER_RATIO, sizing.L_MIN)
@@ -496,15 +462,38 @@ def test_slew_mismatch_against_the_threshold_sensitivity_on_both_edges(edge, typ
         assert found, model_name
         sigma[model_name] = float(found.group(1)) / math.sqrt(device["w"] * device["l"])
     offset = 0.01
-    spread = {}
-    for ramp in (50e-12, pc.MISMATCH_SLOW_RAMP):
-        deck = ch.deck("offset.sp.j2", typical, TEMPLATES, n=n, p=p, vdd=vdd, half=vdd / 2, ramp=ramp,
-                       load_ff=pc.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
-        values = simulate(deck, ["fall_0", "fall_n", "fall_p", "rise_0", "rise_n", "rise_p"], tmp_path / f"{ramp:g}")
+    deck = ch.deck("offset.sp.j2", typical, TEMPLATES, n=n, p=p, vdd=vdd, half=vdd / 2, ramp=ramp,
+                   load_ff=pc.MISMATCH_LOAD_FF_PER_UM * n["w"], offset=offset, n_model=ch.NFET, p_model=ch.PFET)
+    values = simulate(deck, ["fall_0", "fall_n", "fall_p", "rise_0", "rise_n", "rise_p"], folder)
+    result = {}
+    for edge in ("fall", "rise"):
         slope_n = (values[f"{edge}_n"] - values[f"{edge}_0"]) / offset
         slope_p = (values[f"{edge}_p"] - values[f"{edge}_0"]) / offset
-        spread[ramp] = math.hypot(slope_n * sigma[ch.NFET], slope_p * sigma[ch.PFET])
-    hand = pc.slew_sigma(spread[50e-12], spread[pc.MISMATCH_SLOW_RAMP])
+        result[edge] = (values[f"{edge}_0"], math.hypot(slope_n * sigma[ch.NFET], slope_p * sigma[ch.PFET]))
+    return result
+
+
+# listed miss: on the rising edge the 40 samples give 0.0156 and the hand estimate 0.0246, a factor of 1.58
+@pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=pytest.mark.xfail(
+    reason="rising edge: sigma over mean 0.0156 from the samples against 0.0246 by hand", strict=True))])
+def test_mismatch_against_the_threshold_sensitivity_and_the_kits_sigma(edge, typical, tmp_path):
+    t50, sigma = threshold_estimate(typical, tmp_path)[edge]
+    hand = sigma / t50
+    table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="t50_sigma")
+    print(f"{edge}: t50 sigma over mean {table_value:.4f} from {devices.MISMATCH_SAMPLES} samples, {hand:.4f} by hand")
+    assert within(table_value, hand, 1.5)
+
+
+# listed miss: on the rising edge the 40 samples give 0.0099 and the hand estimate 0.0161, a factor of 1.63, as the
+# fast edge's rising sigma misses above
+@pytest.mark.parametrize("edge", ["fall", pytest.param("rise", marks=pytest.mark.xfail(
+    reason="rising edge: 0.0099 per second of slew from the samples against 0.0161 by hand", strict=True))])
+def test_slew_mismatch_against_the_threshold_sensitivity_on_both_edges(edge, typical, tmp_path):
+    # the same hand estimate on the fast and the slow input edge of the mismatch deck; what the slow edge adds,
+    # per second of its 20 % to 80 % slew
+    _, fast = threshold_estimate(typical, tmp_path / "fast")[edge]
+    _, slow = threshold_estimate(typical, tmp_path / "slow", pc.MISMATCH_SLOW_RAMP)[edge]
+    hand = pc.slew_sigma(fast, slow)
     table_value = value("mismatch", corner=TYPICAL, edge=edge, quantity="slew_sigma")
     print(f"{edge}: t50 sigma per second of slew {table_value:.4f} from {devices.MISMATCH_SAMPLES} samples, "
           f"{hand:.4f} by hand")

@@ -2,6 +2,8 @@
 
 `make characterise` runs `python3 -m asaru_pulse characterise`, which simulates the devices of the pulse generator with the kit's models at each corner of `signoff/pulsegen.limits.toml` and writes the tables in `data/characterisation/`. The same command with `--limits signoff/edram.limits.toml` characterises the gain cell instead, into the `gaincell_*` tables of the same folder, which the gain-cell document describes in its section Characterisation. The tables are committed and the build reads them. Characterisation is never a prerequisite of `make`. CI regenerates tt_27_1v20 with `make characterise-check` and fails when any row is missing or differs from the committed one by more than 1 %.
 
+The device decks that both blocks share (switching resistance, capacitance, off-current, the hvt leakage and the width floor) are in `asaru_pulse/characterise.py`. The pulse generator's own, the driver, the delay cell's capacitor, the mismatch and the stage tables, are in `asaru_pulse/pulsegen/characterise.py` with their decks in `asaru_pulse/pulsegen/decks/`, as the gain cell's are in `asaru_pulse/gaincell/`. `--tables NAME ...` remakes only the named tables of the first phase at every chosen corner and leaves the others as they are.
+
 The characterisation runs in two phases. The first gives the device tables. Each of its decks is one corner, one device and one quantity, with the W and L sweep inside it (`alterparam` and `reset`). The second gives the stage tables, whose decks hold one copy of a stage for each point of the table, and which are normalised by each stage's R C from the first phase's tables. Each runs in its own folder under `build/runs/characterise/`, with one ngspice thread, `.option gmin=1e-12 seed=1`, the kit's `hsa` compatibility mode and a stated maximum step. Devices carry the diffusion areas and perimeters that the layout generator draws. A run that fails, prints no value or prints a non-finite value stops the characterisation with the deck's path. `--workers` sets the pool size and `--corners` a subset.
 
 ## Tables
