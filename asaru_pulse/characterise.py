@@ -5,7 +5,6 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from typing import Callable
 import jinja2
 
 from . import PACKAGE_DIR, sizing
-from .spice import MODELS, SimulationError, figures
+from .spice import MODELS, SimulationError, batch, error_lines, figures
 
 NFET = sizing.DEVICE_TYPES["n"]
 PFET = sizing.DEVICE_TYPES["p"]
@@ -372,18 +371,10 @@ def simulate(run, folder, simulator=("ngspice",)):
     deck_path.write_text(run.deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     started = time.monotonic()
-    try:
-        result = subprocess.run([*simulator, "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise CharacterisationError(f"{deck_path}: {simulator[0]} not found") from error
-    log = folder / "run.log"
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise CharacterisationError(f"{deck_path}: {simulator[0]} exited {result.returncode}; see {log}")
-    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    text = batch(deck_path, simulator, CharacterisationError)
+    errors = error_lines(text)
     if errors:
-        raise CharacterisationError(f"{deck_path}: {errors[0]}; see {log}")
+        raise CharacterisationError(f"{deck_path}: {errors[0]}; see {folder / 'run.log'}")
     try:
         rows = run.collect(figures(text, run.names, deck_path))
     except SimulationError as error:

@@ -15,6 +15,27 @@ class SimulationError(RuntimeError):
     pass
 
 
+def batch(deck_path, simulator=("ngspice",), error=SimulationError):
+    """Runs the simulator on a deck in batch mode in the deck's folder and writes run.log beside it. Returns the
+    log's text; a missing simulator, a non-zero exit or an error line of the log raises the given error."""
+    deck_path = Path(deck_path)
+    log = deck_path.parent / "run.log"
+    try:
+        result = subprocess.run([*simulator, "-b", deck_path.name], cwd=deck_path.parent, capture_output=True,
+                                text=True)
+    except FileNotFoundError as caught:
+        raise error(f"{deck_path}: {simulator[0]} not found") from caught
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise error(f"{deck_path}: {simulator[0]} exited {result.returncode}; see {log}")
+    return text
+
+
+def error_lines(text):
+    return [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+
+
 def figures(text, names, where):
     """Values printed as 'name = number' for each of names; each must be printed once and be finite."""
     if not text.strip():

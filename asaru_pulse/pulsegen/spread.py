@@ -3,7 +3,6 @@ import math
 import os
 import shlex
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -13,7 +12,7 @@ import numpy as np
 
 from .. import SizingError, sizing as sizing_module
 from . import model, optimise, render, validate
-from ..spice import MODELS, SimulationError, corners as read_corners, figures
+from ..spice import MODELS, SimulationError, batch, corners as read_corners, error_lines, figures
 
 CORNERS = ("ss_m40_1v08", "ss_85_1v08", "ff_m40_1v32", "ff_85_1v32")
 SAMPLES = 30
@@ -182,15 +181,8 @@ def simulate(job, root, simulator=("ngspice",)):
     deck_path.write_text(job["deck"])
     started = time.monotonic()
 
-    try:
-        result = subprocess.run([*simulator, "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SpreadError(f"{deck_path}: {simulator[0]} not found") from error
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise SpreadError(f"{deck_path}: {simulator[0]} exited {result.returncode}; see {log}")
-    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    text = batch(deck_path, simulator, SpreadError)
+    errors = error_lines(text)
     if errors:
         raise SpreadError(f"{deck_path}: {errors[0]}; see {log}")
     return widths(text, job["samples"], deck_path), time.monotonic() - started

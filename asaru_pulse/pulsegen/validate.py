@@ -16,7 +16,7 @@ from pathlib import Path
 from .. import SizingError, sizing as sizing_module
 from . import devices, model, render, wiring as wiring_module
 from .optimise import REACH_MIN, REFUSED
-from ..spice import FIGURE, MODELS, SimulationError, corners as read_corners, figures
+from ..spice import FIGURE, MODELS, SimulationError, batch, corners as read_corners, figures
 
 LIMITS = "signoff/pulsegen.limits.toml"
 CONFIG = "signoff/pulsegen.toml"
@@ -366,14 +366,7 @@ def simulate(job, root, simulator=("ngspice",)):
     for attempt in range(EXTENSIONS + 1):
         stop = job["window"] * 2 ** attempt
         deck_path.write_text(job["deck"](stop))
-        try:
-            result = subprocess.run([*simulator, "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-        except FileNotFoundError as error:
-            raise ValidationError(f"{deck_path}: {simulator[0]} not found") from error
-        text = result.stdout + result.stderr
-        log.write_text(text)
-        if result.returncode != 0:
-            raise ValidationError(f"{deck_path}: {simulator[0]} exited {result.returncode}; see {log}")
+        text = batch(deck_path, simulator, ValidationError)
         try:
             extremes = figures(text, [f"{node}_extreme" for node, _ in pairs(job["sizing"])], deck_path)
             allowed = vectors(loose_names(job["sizing"], swings(extremes, job["sizing"], job["vdd"])))
