@@ -17,7 +17,7 @@ MODEL_ERROR := $(wildcard data/model_error.json)
 MODULATOR := build/ook/ook_modulator.so
 
 .PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
-	validate-short validate-mismatch ook-step characterise-gaincell characterise-gaincell-check gaincell
+	validate-short validate-mismatch specs ook-step characterise-gaincell characterise-gaincell-check gaincell
 
 all: netlist layout ook gaincell array
 
@@ -133,6 +133,9 @@ validate-short: netlist
 		--workers $(WORKERS) --out build/validate-short
 
 # the mismatch term against 30 copies of each rendered sizing of the set at the four extreme corners; not in CI
+specs: all
+	$(TOOL) specs --workers $(WORKERS) --jobs 2 $(if $(DRAW),--draw $(DRAW))
+
 validate-mismatch: netlist
 	$(TOOL) spread --set --samples 30 --corners ss_m40_1v08 ss_85_1v08 ff_m40_1v32 ff_85_1v32 \
 		--workers $(WORKERS) --out build/spread

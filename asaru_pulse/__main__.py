@@ -149,6 +149,18 @@ def main(argv=None):
     spread_parser.add_argument("--misses", default="tests/cases/validation/spread_misses.toml",
                                help="sizings and corners whose term may read below the sampled sigma, with reasons")
 
+    specs_parser = commands.add_parser("specs", help="size, lay out and sign off each pulse specification of "
+                                       "tests/cases/specs, on a configuration of its own")
+    specs_parser.add_argument("--cases", nargs="+", metavar="NAME", help="cases to run (default: all)")
+    specs_parser.add_argument("--workers", type=int, default=2, help="cases at once")
+    specs_parser.add_argument("--jobs", type=int, default=2, help="signoff -j of each case")
+    specs_parser.add_argument("--draw", nargs="+", default=[], metavar="NAME",
+                              help="returned sizings to draw mismatch samples of at the two corners of their window")
+    specs_parser.add_argument("--draw-samples", type=int, default=300, help="samples of each draw")
+    specs_parser.add_argument("--out", default="build/specs", help="folder of the cases and the report")
+    specs_parser.add_argument("--search", nargs="+", metavar="NAME",
+                              help="instead, sign off the model's three nearest candidates of these refused cases")
+
     array_parser = commands.add_parser("array", help="render the 8x8 gain-cell array's netlist and schematic from "
                                        "a gain-cell sizing")
     array_parser.add_argument("sizing", help="sizing JSON, such as build/gaincell/sizing.json")
@@ -293,6 +305,17 @@ def main(argv=None):
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
         elif arguments.command == "spread":
             return spread_command(arguments, sys.argv[1:] if argv is None else list(argv))
+        elif arguments.command == "specs":
+            from .pulsegen import specs
+            if arguments.search:
+                results = specs.search(arguments.search, arguments.workers, arguments.jobs, arguments.out)
+                print(specs.search_markdown(results), end="")
+                print(Path(arguments.out) / "search.md")
+                return 0
+            results = specs.run(arguments.cases, arguments.workers, arguments.jobs, arguments.out,
+                                draws=arguments.draw, draw_samples=arguments.draw_samples)
+            print(specs.markdown(results), end="")
+            print(Path(arguments.out) / "report.md")
     except (SizingError, RuntimeError) as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1

@@ -41,6 +41,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | wiring | `make wiring` | `data/wiring.json`, the capacitance per micron of route of each kind of node, from the layout just built |
 | sign off | `signoff run signoff/pulsegen.toml` | `build/signoff/pulsegen/report.json` |
 | validate | `make validate` (never part of `make`) | `build/validate/report.md`, `build/validate/nodes.csv`, `build/validate/wiring.csv`, `data/model_error.json`; the specifications of `tests/cases/specs/` are sized into `build/validate/specs/` |
+| specification cases | `make specs` (never part of `make`), `DRAW="NAME ..."` for mismatch draws of returned sizings | `build/specs/NAME/`, `build/signoff/spec_NAME/` and `build/specs/report.md`: each case of `tests/cases/specs/` sized, laid out and signed off on a configuration of its own |
 | mismatch | `make validate-mismatch` (never part of `make`), or `python3 -m asaru_pulse spread SIZING.json ...` | `build/spread/spread.csv`, `build/spread/report.md`, the model's mismatch term against 30 copies of each rendered sizing at the four extreme corners |
 | ook step | `make ook-step` (never part of `make`) | `build/ook-step/`, the ook bench's pulses and peaks with its own maximum step and with 5 ps and gear integration, at tt_27_1v20 |
 | characterise the gain cell | `make characterise-gaincell` (never part of `make`) | `data/characterisation/gaincell_*.csv` |

@@ -140,6 +140,12 @@ On the default sizing the largest difference of any node's t50 is 59 ps on the r
 
 Both were measured with other work on the machine's remaining cores. A run of either 150 um driver took 50 s to 90 s, because the extracted driver has 30 fingers, and the doubled windows of three_three_large_driver took up to 180 s.
 
+## Specification cases
+
+`make specs` (never part of `make` or CI) runs `python3 -m asaru_pulse specs` on every case of `tests/cases/specs/`. Each case runs in its own folder `build/specs/NAME/`: `size` with its check sizes it into `size/`, and a returned sizing is rendered, given its bench window and laid out by Magic there. A configuration `build/specs/NAME/NAME.toml` includes the case's limits, names that folder's layout and netlist, carries the fwhm_mismatch row of `signoff/pulsegen.toml` with the case's FWHM window, the four benches, with the pulse bench's window and post script pointed at the case, and no fault, and `signoff run` signs it off into `build/signoff/spec_NAME/`. Since it includes no locked limits file, signoff takes its limits as its own. `--workers` cases run at once, each sign-off with `--jobs` ngspice runs. The report `build/specs/report.md` gives each case's changed rows, the tool's answer, the verdict, the area and the row nearest its bound with its corner, read from the sign-off report.
+
+`--draw NAME ...` draws mismatch samples of returned sizings, 300 by default, at the two corners that set the window: where the sizing's predicted FWHM at vctrl = 0 V is narrowest and widest. One deck holds that many copies of the rendered netlist, as the mismatch spread below does, and the score is the count of samples inside the case's FWHM window.
+
 ## Mismatch
 
 The model's mismatch term, the sigma over mean of the FWHM at vctrl = 0 V (the document "Sizing model and optimiser", section "Equations"), is held against a sampled sigma. `make validate-mismatch` runs `python3 -m asaru_pulse spread` on every sizing of the validation set with 30 samples at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32. It is not part of CI. Other sizings can be given to the command as sizing JSON files, each named by its file's stem, and `--set` adds the validation set to them.
