@@ -307,15 +307,23 @@ def main(argv=None):
             return spread_command(arguments, sys.argv[1:] if argv is None else list(argv))
         elif arguments.command == "specs":
             from .pulsegen import specs
+            misses = specs.read_misses()
             if arguments.search:
-                results = specs.search(arguments.search, arguments.workers, arguments.jobs, arguments.out)
-                print(specs.search_markdown(results), end="")
+                searched = specs.search(arguments.search, arguments.workers, arguments.jobs, arguments.out)
+                print(specs.search_markdown(searched), end="")
                 print(Path(arguments.out) / "search.md")
-                return 0
-            results = specs.run(arguments.cases, arguments.workers, arguments.jobs, arguments.out,
-                                draws=arguments.draw, draw_samples=arguments.draw_samples)
-            print(specs.markdown(results), end="")
-            print(Path(arguments.out) / "report.md")
+                unlisted = specs.judge([], searched, misses)
+            else:
+                results = specs.run(arguments.cases, arguments.workers, arguments.jobs, arguments.out,
+                                    draws=arguments.draw, draw_samples=arguments.draw_samples)
+                print(specs.markdown(results), end="")
+                print(Path(arguments.out) / "report.md")
+                unlisted = specs.judge(results, [], misses)
+            for name, entry in misses.items():
+                print(f"listed miss: {name}, {entry['kind']}: {entry['row']} at {entry['corner']} ({entry['reason']})")
+            for line in unlisted:
+                print(f"asaru_pulse: {line}", file=sys.stderr)
+            return 1 if unlisted else 0
     except (SizingError, RuntimeError) as error:
         print(f"asaru_pulse: {error}", file=sys.stderr)
         return 1

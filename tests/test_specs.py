@@ -144,3 +144,71 @@ def test_window_corners_are_the_narrowest_and_the_widest(tmp_path, order):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps({"predicted": {corner: {"pulse.fwhm0_ps": width} for corner, width in items}}))
     assert specs.window_corners(path) == ["ff_m40_1v32", "ss_85_1v08"]
+
+
+# the search behind a refusal
+
+def fake_size(least):
+    def size(case_path, tables, margin, wiring=None, recorded=None, report=None, delay_stages=(), buffer_stages=()):
+        assert margin == 0.0 and recorded is None
+        pair = (delay_stages[0], buffer_stages[0])
+        return {"sizing": {"same": least[pair][1]},
+                "margins": {("fwhm", "max", "ss_85_1v08"): least[pair][0]}, "failing": []}
+    return size
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_candidates_are_the_nearest_three_in_either_order(flip):
+    slacks = [-0.02, 0.01, -0.10, -0.05]
+    if flip:
+        slacks = slacks[::-1]
+    least = {pair: (slack, index) for index, (pair, slack) in enumerate(zip(specs.SEARCH_PAIRS, slacks))}
+    chosen = specs.candidates(CASES / "narrow_window.toml", size=fake_size(least))
+    got = [min(item["margins"].values()) for item in chosen]
+    assert got == sorted(slacks, reverse=True)[:3]
+
+
+def test_candidates_that_repeat_count_once_and_too_few_fail():
+    least = {pair: (-0.01 * index, 0 if index < 3 else 1) for index, pair in enumerate(specs.SEARCH_PAIRS)}
+    with pytest.raises(specs.SpecError, match="2 different candidates, fewer than 3"):
+        specs.candidates(CASES / "narrow_window.toml", size=fake_size(least))
+
+
+def test_failed_rows_of_a_report(tmp_path):
+    items = [{"name": "peak", "status": "fail", "text": "90 mV (at least 100) at ss_85_1v08"},
+             {"name": "fwhm", "status": "pass", "text": "200 ps (at least 150, at most 700) at ff_m40_1v32"}]
+    assert specs.failed_rows(report(tmp_path, items)) == ["peak"]
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(specs.SpecError):
+        specs.failed_rows(tmp_path / "bad.json")
+
+
+# listed misses
+
+def test_committed_miss_list_reads():
+    specs.read_misses(ROOT / "tests/cases/spec_misses.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[miss]]\nname = "a"\nkind = "other"\nrow = "peak"\ncorner = "x"\nreason = "r"\n', "kind 'other'"),
+    ('[[miss]]\nname = "a"\nkind = "refused"\nrow = "peak"\ncorner = "x"\n', "expected"),
+    ('[[miss]]\nname = "a"\nkind = "refused"\nrow = ""\ncorner = "x"\nreason = "r"\n', "empty field"),
+    ('[[miss]]\nname = "a"\nkind = "refused"\nrow = "p"\ncorner = "x"\nreason = "r"\n' * 2, "listed twice"),
+    ("[[miss]\n", ""),
+])
+def test_a_bad_miss_list_fails(tmp_path, text, message):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    with pytest.raises(specs.SpecError, match=message):
+        specs.read_misses(path)
+
+
+def test_judge_lists_unlisted_failures_and_spares_listed_ones():
+    results = [{"case": "a", "answer": "sized", "verdict": "FAIL"}, {"case": "b", "answer": "sized", "verdict": "PASS"},
+               {"case": "c", "answer": "refused"}, {"case": "d", "answer": "sized", "verdict": "FAIL"}]
+    searched = [{"case": "c", "verdict": "FAIL"}, {"case": "c", "verdict": "PASS"}, {"case": "e", "verdict": "FAIL"}]
+    misses = {"d": {"kind": "sign-off"}}
+    assert specs.judge(results, searched, misses) == [
+        "a: the returned sizing is not signed off (FAIL)", "c: refused, but the search signed off a candidate"]
+    assert specs.judge(results, searched, {"a": {"kind": "sign-off"}, "c": {"kind": "refused"},
+                                           "d": {"kind": "sign-off"}}) == []

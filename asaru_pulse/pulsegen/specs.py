@@ -4,6 +4,7 @@ import os
 import re
 import shlex
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -257,18 +258,20 @@ def cases(folder=CASES):
 
 
 def one_case(name, case_path, out, jobs):
+    """The case's answer, and its sign-off where the tool returns a sizing, with the time that it took."""
+    started = time.monotonic()
     folder = Path(out) / name
     answer, _ = validate.size_case(case_path, folder / "size")
     result = {"case": name, "changed": "; ".join(changed(case_path)), "log": answer["log"]}
     if "refused" in answer:
-        return {**result, "answer": "refused", "refusal": answer["refused"], "verdict": "-"}
+        return {**result, "answer": "refused", "refusal": answer["refused"], "verdict": "-"}, time.monotonic() - started
     config = build(name, case_path, answer["sizing"], folder)
     verdict = sign_off(config, jobs, folder / "signoff.log")
     report = Path("build/signoff") / f"spec_{name}" / "report.json"
     row, corner, slack = worst_row(report, case_path)
     area = json.loads((folder / "sizing.json").read_text())["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
     return {**result, "answer": "sized", "verdict": verdict, "area_um2": area, "worst_row": row,
-            "worst_corner": corner, "worst_slack": slack, "config": config}
+            "worst_corner": corner, "worst_slack": slack, "config": config}, time.monotonic() - started
 
 
 def run(names=None, workers=2, jobs=2, out=OUT, folder=CASES, draws=(), draw_samples=300, report=validate.progress):
@@ -382,6 +385,7 @@ def failed_rows(report_path):
 
 def search_candidate(name, index, case_path, result, out, jobs):
     from . import optimise
+    started = time.monotonic()
     label = f"{name}_c{index}"
     folder = Path(out) / name / "search" / f"c{index}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -395,7 +399,7 @@ def search_candidate(name, index, case_path, result, out, jobs):
     return {"case": name, "candidate": label, "stages": sizing["delay"]["stages"], "buffers": len(sizing["buffer"]),
             "area_um2": result["predicted"]["tt_27_1v20"]["pulsegen.area_um2"], "verdict": verdict,
             "failed": failed_rows(report), "worst_row": row, "worst_corner": corner, "worst_slack": slack,
-            "model_failing": result["failing"]}
+            "model_failing": result["failing"]}, time.monotonic() - started
 
 
 def search(names, workers=2, jobs=2, out=OUT, folder=CASES, report=validate.progress):
@@ -425,3 +429,51 @@ def search_markdown(results):
                      f"{item['worst_row']} | {item['worst_corner']} | {item['worst_slack']:+.1%} | "
                      f"{', '.join(item['model_failing']) or '-'} |")
     return "\n".join(lines) + "\n"
+
+
+# listed misses of the tool
+
+MISSES = "tests/cases/spec_misses.toml"
+MISS_KINDS = ("sign-off", "refused")
+
+
+def read_misses(path=MISSES):
+    """Cases where the tool is known wrong: a returned sizing that fails its sign-off, or a refused case for which
+    the search signed off a sizing; each with its row, corner and reason."""
+    path = Path(path)
+    try:
+        document = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpecError(f"{path}: {error}") from error
+    entries = document.get("miss", [])
+    if set(document) - {"miss"} or not isinstance(entries, list):
+        raise SpecError(f"{path}: expected only [[miss]] entries")
+    misses = {}
+    for index, entry in enumerate(entries, start=1):
+        keys = {"name", "kind", "row", "corner", "reason"}
+        if not isinstance(entry, dict) or set(entry) != keys:
+            raise SpecError(f"{path}: miss {index}: expected {', '.join(sorted(keys))}")
+        if entry["kind"] not in MISS_KINDS:
+            raise SpecError(f"{path}: miss {index}: kind {entry['kind']!r} is not one of {', '.join(MISS_KINDS)}")
+        if not all(isinstance(entry[key], str) and entry[key].strip() for key in keys):
+            raise SpecError(f"{path}: miss {index}: an empty field")
+        if entry["name"] in misses:
+            raise SpecError(f"{path}: miss {index}: {entry['name']} is listed twice")
+        misses[entry["name"]] = entry
+    return misses
+
+
+def judge(results, searched, misses):
+    """Unlisted failures of the tool, as lines: a returned sizing that is not signed off, and a refused case with a
+    searched candidate that is."""
+    unlisted = []
+    for item in results:
+        if item["answer"] == "sized" and item["verdict"] != "PASS":
+            listed = misses.get(item["case"], {}).get("kind") == "sign-off"
+            if not listed:
+                unlisted.append(f"{item['case']}: the returned sizing is not signed off ({item['verdict']})")
+    passing = sorted({item["case"] for item in searched if item["verdict"] == "PASS"})
+    for name in passing:
+        if misses.get(name, {}).get("kind") != "refused":
+            unlisted.append(f"{name}: refused, but the search signed off a candidate")
+    return unlisted

@@ -5,6 +5,9 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | Step | Runs | Wall time on 2 cores | CPU time |
 |---|---|---|---|
 | `.ci/run` on a fresh clone of 2c6ee21 with an empty HOME, `taskset -c 0,1` | install, build, typical characterisation of both blocks, tests, short validation, both sign-off runs | 2074 s | |
+| `.ci/run` on a fresh clone of 83cefad with an empty HOME, `taskset -c 0,1`, with a second CI run and a validation run on other cores | the same steps, with the check of `size` in the build | 1172 s | |
+| spec and faults of `signoff run signoff/pulsegen.toml` in that run | as below, on the sizing of 352.7 um2 | 508 s and 157 s | |
+| spec and faults of `signoff run signoff/edram.toml` in that run | as below | 60 s and 55 s | |
 | spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 5 ps maximum step), the energy, idle and ook benches | 730 s | |
 | faults of the same run | five faults, each with its own build and the rows it names | 191 s | |
 | spec of `signoff run signoff/edram.toml` in that run | the retention and pattern benches at 19 corners | 117 s | |
