@@ -157,6 +157,8 @@ def main(argv=None):
     specs_parser.add_argument("--draw", nargs="+", default=[], metavar="NAME",
                               help="returned sizings to draw mismatch samples of at the two corners of their window")
     specs_parser.add_argument("--draw-samples", type=int, default=300, help="samples of each draw")
+    specs_parser.add_argument("--draw-only", action="store_true",
+                              help="only the draws, on the sizings that an earlier run of the cases returned")
     specs_parser.add_argument("--out", default="build/specs", help="folder of the cases and the report")
     specs_parser.add_argument("--search", nargs="+", metavar="NAME",
                               help="instead, sign off the model's three nearest candidates of these refused cases")
@@ -315,7 +317,8 @@ def main(argv=None):
                 unlisted = specs.judge([], searched, misses)
             else:
                 results = specs.run(arguments.cases, arguments.workers, arguments.jobs, arguments.out,
-                                    draws=arguments.draw, draw_samples=arguments.draw_samples)
+                                    draws=arguments.draw, draw_samples=arguments.draw_samples,
+                                    draw_only=arguments.draw_only)
                 print(specs.markdown(results), end="")
                 print(Path(arguments.out) / "report.md")
                 unlisted = specs.judge(results, [], misses)

@@ -212,3 +212,14 @@ def test_judge_lists_unlisted_failures_and_spares_listed_ones():
         "a: the returned sizing is not signed off (FAIL)", "c: refused, but the search signed off a candidate"]
     assert specs.judge(results, searched, {"a": {"kind": "sign-off"}, "c": {"kind": "refused"},
                                            "d": {"kind": "sign-off"}}) == []
+
+
+@pytest.mark.parametrize("samples, decks", [(300, [(30, seed) for seed in range(1, 11)]), (31, [(30, 1), (1, 2)]),
+                                            (2, [(2, 1)])])
+def test_a_draw_is_split_into_decks_of_their_own_seed(samples, decks):
+    assert specs.draw_decks(samples) == decks
+
+
+def test_a_draw_of_one_sample_fails():
+    with pytest.raises(specs.SpecError, match="2 samples"):
+        specs.draw_decks(1)

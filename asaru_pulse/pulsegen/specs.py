@@ -228,15 +228,27 @@ def worst_row(report_path, case_path):
 
 # the mismatch draw
 
-def draw(name, netlist, corner, samples, stop, folder, root):
-    """FWHM at vctrl = 0 V of this many copies of the case's rendered netlist, each drawing its own mismatch."""
-    deck = spread.deck(f"mismatch draw of {name} at {corner['name']}, {samples} samples", netlist, corner, samples,
-                       stop)
+DRAW_COPIES = 30
+
+
+def draw(name, netlist, corner, samples, stop, folder, root, seed):
+    """FWHM at vctrl = 0 V of this many copies of the case's rendered netlist in one deck, each drawing its own
+    mismatch from the deck's seed."""
+    deck = spread.deck(f"mismatch draw of {name} at {corner['name']}, seed {seed}", netlist, corner, samples, stop,
+                       seed)
     job = {"folder": Path(folder), "deck": deck, "samples": samples}
     try:
         return spread.simulate(job, root)
     except spread.SpreadError as error:
         raise SpecError(str(error)) from None
+
+
+def draw_decks(samples, copies=DRAW_COPIES):
+    """Copies and seed of each deck of a draw: decks of at most the given copies, seeds 1, 2, ..., since one deck
+    of hundreds of copies shares one time step among all their edges."""
+    if samples < 2:
+        raise SpecError(f"a draw needs 2 samples or more, got {samples}")
+    return [(min(copies, samples - start), index + 1) for index, start in enumerate(range(0, samples, copies))]
 
 
 def score(widths, low, high):
@@ -262,60 +274,95 @@ def one_case(name, case_path, out, jobs):
     started = time.monotonic()
     folder = Path(out) / name
     answer, _ = validate.size_case(case_path, folder / "size")
-    result = {"case": name, "changed": "; ".join(changed(case_path)), "log": answer["log"]}
+    result = {"case": name, "changed": "; ".join(changed(case_path)), "log": str(answer["log"])}
     if "refused" in answer:
-        return {**result, "answer": "refused", "refusal": answer["refused"], "verdict": "-"}, time.monotonic() - started
+        return keep(folder, {**result, "answer": "refused", "refusal": answer["refused"], "verdict": "-"}), \
+            time.monotonic() - started
     config = build(name, case_path, answer["sizing"], folder)
     verdict = sign_off(config, jobs, folder / "signoff.log")
     report = Path("build/signoff") / f"spec_{name}" / "report.json"
     row, corner, slack = worst_row(report, case_path)
     area = json.loads((folder / "sizing.json").read_text())["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
-    return {**result, "answer": "sized", "verdict": verdict, "area_um2": area, "worst_row": row,
-            "worst_corner": corner, "worst_slack": slack, "config": config}, time.monotonic() - started
+    return keep(folder, {**result, "answer": "sized", "verdict": verdict, "area_um2": area, "worst_row": row,
+                         "worst_corner": corner, "worst_slack": slack, "config": str(config)}), \
+        time.monotonic() - started
 
 
-def run(names=None, workers=2, jobs=2, out=OUT, folder=CASES, draws=(), draw_samples=300, report=validate.progress):
+def keep(folder, result):
+    (Path(folder) / "result.json").write_text(json.dumps(result, indent=2, default=str) + "\n")
+    return result
+
+
+def run(names=None, workers=2, jobs=2, out=OUT, folder=CASES, draws=(), draw_samples=300, draw_only=False,
+        report=validate.progress):
+    """Each chosen case answered and signed off, each result kept in its folder; then the mismatch draws of the
+    given returned sizings; the report covers every case with a kept result."""
     found = cases(folder)
     chosen = list(names) if names else list(found)
-    unknown = [name for name in chosen if name not in found]
+    unknown = [name for name in [*chosen, *draws] if name not in found]
     if unknown:
         raise SpecError(f"no case {', '.join(unknown)} in {folder}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    tasks = [(f"{name}: size, lay out and sign off", one_case, (name, found[name], out, jobs)) for name in chosen]
-    try:
-        results = validate.pool(tasks, workers, report)
-    except validate.ValidationError as error:
-        raise SpecError(str(error)) from None
+    if not draw_only:
+        tasks = [(f"{name}: size, lay out and sign off", one_case, (name, found[name], out, jobs)) for name in chosen]
+        try:
+            validate.pool(tasks, workers, report)
+        except validate.ValidationError as error:
+            raise SpecError(str(error)) from None
+    if draws:
+        scored = draw_scores(draws, found, out, workers * jobs, draw_samples, report)
+        for name, scores in scored.items():
+            path = out / name / "result.json"
+            path.write_text(json.dumps({**json.loads(path.read_text()), "draw": scores}, indent=2) + "\n")
+    results = kept(found, out)
+    (out / "report.md").write_text(markdown(results))
+    return results
 
-    # the mismatch draw of the chosen returned sizings at the two corners that set the window
+
+def kept(found, out):
+    results = []
+    for name in found:
+        path = Path(out) / name / "result.json"
+        if path.exists():
+            try:
+                results.append(json.loads(path.read_text()))
+            except ValueError as error:
+                raise SpecError(f"{path}: {error}") from error
+    return results
+
+
+def draw_scores(draws, found, out, workers, samples, report):
+    """The draws of the returned sizings at the two corners that set each one's window, scored against its FWHM
+    window."""
     table = validate.read_corners(LOCKED)
     root = Path.cwd()
-    jobs_list, keys = [], []
+    tasks, keys = [], []
     for name in draws:
-        result = next((item for item in results if item["case"] == name), None)
-        if result is None or result["answer"] != "sized":
+        path = out / name / "result.json"
+        result = json.loads(path.read_text()) if path.exists() else {}
+        if result.get("answer") != "sized":
             raise SpecError(f"no returned sizing of {name} to draw")
-        low, high = fwhm_window(found[name])
-        netlist = out / name / "pulsegen.spice"
         sizing = sizing_module.load(out / name / "sizing.json")
         for corner in window_corners(out / name / "sizing.json"):
             stop = spread.predict(sizing, validate.device_corner(table, corner, validate.TABLES))["window"]
-            jobs_list.append((f"{name} {corner}: {draw_samples} samples", draw,
-                              (name, netlist, table[corner], draw_samples, stop, out / name / "draw" / corner, root)))
-            keys.append((name, corner, low, high))
+            for copies, seed in draw_decks(samples):
+                tasks.append((f"{name} {corner}: seed {seed}, {copies} samples", draw,
+                              (name, out / name / "pulsegen.spice", table[corner], copies, stop,
+                               out / name / "draw" / corner / f"seed{seed}", root, seed)))
+                keys.append((name, corner))
+    try:
+        drawn = validate.pool(tasks, workers, report)
+    except validate.ValidationError as error:
+        raise SpecError(str(error)) from None
+    widths = {}
+    for key, values in zip(keys, drawn):
+        widths.setdefault(key, []).extend(values)
     scores = {}
-    if jobs_list:
-        try:
-            drawn = validate.pool(jobs_list, workers * jobs, report)
-        except validate.ValidationError as error:
-            raise SpecError(str(error)) from None
-        for (name, corner, low, high), widths in zip(keys, drawn):
-            scores.setdefault(name, {})[corner] = score(widths, low, high)
-    for result in results:
-        result["draw"] = scores.get(result["case"], {})
-    (out / "report.md").write_text(markdown(results))
-    return results
+    for (name, corner), values in widths.items():
+        low, high = fwhm_window(found[name])
+        scores.setdefault(name, {})[corner] = score(values, low, high)
+    return scores
 
 
 def window_corners(sizing_path):

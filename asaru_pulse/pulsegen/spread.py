@@ -92,7 +92,7 @@ def names_of(samples):
     return names
 
 
-def deck(title, netlist, corner, samples, stop):
+def deck(title, netlist, corner, samples, stop, seed=1):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SpreadError("PDK_ROOT is not set")
@@ -120,7 +120,7 @@ def deck(title, netlist, corner, samples, stop):
         f".lib {Path(pdk) / MODELS} {corner['process']}_mm",
         f".param vdd={vdd}",
         f".temp {corner['temp']}",
-        ".option seed=1",
+        f".option seed={seed}",
         f".include {Path(netlist).resolve()}",
         "",
         *copies,
