@@ -223,3 +223,8 @@ def test_a_draw_is_split_into_decks_of_their_own_seed(samples, decks):
 def test_a_draw_of_one_sample_fails():
     with pytest.raises(specs.SpecError, match="2 samples"):
         specs.draw_decks(1)
+
+
+def test_a_draw_without_the_extracted_netlist_fails(tmp_path):
+    with pytest.raises(specs.SpecError, match="no extracted netlist of case"):
+        specs.extracted("case", tmp_path)

@@ -232,7 +232,7 @@ DRAW_COPIES = 30
 
 
 def draw(name, netlist, corner, samples, stop, folder, root, seed):
-    """FWHM at vctrl = 0 V of this many copies of the case's rendered netlist in one deck, each drawing its own
+    """FWHM at vctrl = 0 V of this many copies of the case's extracted netlist in one deck, each drawing its own
     mismatch from the deck's seed."""
     deck = spread.deck(f"mismatch draw of {name} at {corner['name']}, seed {seed}", netlist, corner, samples, stop,
                        seed)
@@ -241,6 +241,13 @@ def draw(name, netlist, corner, samples, stop, folder, root, seed):
         return spread.simulate(job, root)
     except spread.SpreadError as error:
         raise SpecError(str(error)) from None
+
+
+def extracted(name, signoff_folder="build/signoff"):
+    path = Path(signoff_folder) / f"spec_{name}" / "netlists" / "pulsegen.spice"
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SpecError(f"{path}: no extracted netlist of {name}; run its sign-off first")
+    return path
 
 
 def draw_decks(samples, copies=DRAW_COPIES):
@@ -344,11 +351,14 @@ def draw_scores(draws, found, out, workers, samples, report):
         if result.get("answer") != "sized":
             raise SpecError(f"no returned sizing of {name} to draw")
         sizing = sizing_module.load(out / name / "sizing.json")
+        # the extracted layout that the case's sign-off simulated: the rendered netlist has no wiring and gives
+        # pulses about a fifth narrower
+        netlist = extracted(name)
         for corner in window_corners(out / name / "sizing.json"):
             stop = spread.predict(sizing, validate.device_corner(table, corner, validate.TABLES))["window"]
             for copies, seed in draw_decks(samples):
                 tasks.append((f"{name} {corner}: seed {seed}, {copies} samples", draw,
-                              (name, out / name / "pulsegen.spice", table[corner], copies, stop,
+                              (name, netlist, table[corner], copies, stop,
                                out / name / "draw" / corner / f"seed{seed}", root, seed)))
                 keys.append((name, corner))
     try:
