@@ -6,6 +6,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 |---|---|---|---|
 | `.ci/run` on a fresh clone of 2c6ee21 with an empty HOME, `taskset -c 0,1` | install, build, typical characterisation of both blocks, tests, short validation, both sign-off runs | 2074 s | |
 | `.ci/run` on a fresh clone of 83cefad with an empty HOME, `taskset -c 0,1`, with a second CI run and a validation run on other cores | the same steps, with the check of `size` in the build | 1172 s | |
+| `.ci/run` on a fresh clone of 542d89b with an empty HOME, `taskset -c 6,7`, with 300-sample draws on six other cores | the same steps; spec and faults of the pulse generator's sign-off 489 s and 162 s, of the gain cell's 56 s and 49 s | 1214 s | |
 | spec and faults of `signoff run signoff/pulsegen.toml` in that run | as below, on the sizing of 352.7 um2 | 508 s and 157 s | |
 | spec and faults of `signoff run signoff/edram.toml` in that run | as below | 60 s and 55 s | |
 | spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 5 ps maximum step), the energy, idle and ook benches | 730 s | |
@@ -28,7 +29,7 @@ The pulse bench holds a 5 ps maximum step, which at ss_85_1v08 on the extracted 
 
 The ook bench row is `taskset -c 4,5 signoff sim signoff/pulsegen.toml ook` on the extracted layout of the tool's sizing that `make` built at 5a67213, on a build machine shared with other jobs. The slower of two runs is given. The other, before the deck's `save v(out)` line was added and with a load average of 5 to 7 on the 8 cores, took 146 s and 275 s of CPU time, with the same figures. A corner takes 14 s to 18 s of CPU time. The `make ook` row is the rebuild that `make` runs when `rtl/ook_modulator.v` is newer than the library, and `make clean all` in `.ci/run` always runs it.
 
-Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=6`, seven specifications sized with their check, 18 sizings built and 230 runs (each sizing at five corners and both settings, and the tool's own five again with the wiring estimate), 10 min 26 s. The check adds 23 s on 2 cores to the `make clean all` of CI, which sizes once; no fault build sizes. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine.
+Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phases), took about 29 minutes with other work on the machine, and `make validate WORKERS=6`, seven specifications sized with their check, 18 sizings built and 230 runs (each sizing at five corners and both settings, and the tool's own five again with the wiring estimate), 10 min 26 s. The check adds 23 s on 2 cores to the `make clean all` of CI, which sizes once; no fault build sizes. `python3 -m asaru_pulse specs --workers 3 --jobs 2` signed off high_tuning in 804 s and wide_window in 731 s, and each candidate of `--search` took 682 s to 1091 s, on a machine loaded with about ten runs for eight cores. A draw deck of 30 copies of the extracted layout took 470 s to 510 s at ff_m40_1v32 and 740 s to 860 s at ss_85_1v08 on high_tuning, six at a time. `make characterise-gaincell WORKERS=3`, all 19 corners (152 decks), took 9 min 24 s and 27 min of CPU time, without `taskset` on a shared machine.
 
 The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
 

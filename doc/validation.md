@@ -152,8 +152,8 @@ Both were measured with other work on the machine's remaining cores. A run of ei
 
 | Case | Changed rows | Tool's answer | Verdict | Area | Row nearest its bound | Mismatch draw, 300 samples |
 |---|---|---|---|---|---|---|
-| high_tuning | tuning_ratio at least 2.5 | sized, no row missed in the check | SIGNOFF PASS | 529.0 um2 | fwhm_mismatch, 18.4 % inside | DRAW_HIGH_TUNING |
-| wide_window | fwhm 100 ps to 1000 ps | sized, no row missed in the check | SIGNOFF PASS | 316.2 um2 | fwhm_mismatch, 20.6 % inside | DRAW_WIDE_WINDOW |
+| high_tuning | tuning_ratio at least 2.5 | sized, no row missed in the check | SIGNOFF PASS | 529.0 um2 | fwhm_mismatch, 18.4 % inside | ff_m40_1v32: 300 of 300 inside, 202 ps to 238 ps; ss_85_1v08: 300 of 300, 454 ps to 573 ps |
+| wide_window | fwhm 100 ps to 1000 ps | sized, no row missed in the check | SIGNOFF PASS | 316.2 um2 | fwhm_mismatch, 20.6 % inside | ff_m40_1v32: 300 of 300 inside, 248 ps to 295 ps; ss_85_1v08: 300 of 300, 665 ps to 833 ps |
 | high_peak | peak at least 150 mV | refused by the check: fwhm_prediction, 23.3 % at ss_m40_1v08 with vctrl at 1.2 V against 13.3 % | listed miss | | | |
 | low_peak | peak at least 60 mV | refused by the check: fwhm_prediction, 19.5 % at ss_m40_1v08 with vctrl at 1.2 V | listed miss | | | |
 | narrow_window | fwhm 200 ps to 650 ps | refused by the model: fwhm maximum at ss_85_1v08, tuning_ratio at ff_m40_1v32, peak at ss_85_1v08 | listed miss | | | |
