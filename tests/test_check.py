@@ -157,7 +157,38 @@ def test_wired_netlist_adds_the_estimate_inside_the_cell(tmp_path):
     ends = next(index for index, line in enumerate(lines) if line.startswith(".ends"))
     added = [line for line in lines if line.startswith("cwire_")]
     estimate = wiring.estimate(coefficients, SIZING)
-    assert len(added) == len([value for value in estimate.values() if value > 0])
     assert all(lines.index(line) < ends for line in added)
-    g = next(line for line in added if line.startswith("cwire_g "))
-    assert float(g.split()[-1]) == pytest.approx(estimate["g"], rel=1e-5)
+    routed = {node for node, ohms in wiring.resistances(coefficients["resistance"], SIZING)["routes"].items()
+              if ohms > 0}
+    farad = {}
+    for line in added:
+        node = line.split()[1]
+        farad[node.removesuffix("_far")] = farad.get(node.removesuffix("_far"), 0.0) + float(line.split()[-1])
+    assert set(farad) == {node for node, value in estimate.items() if value > 0}
+    assert farad["g"] == pytest.approx(estimate["g"], rel=1e-5)
+    assert len(added) == len(farad) + len(routed & set(farad))
+
+
+def test_wired_netlist_puts_the_resistance_at_each_terminal(tmp_path):
+    from asaru_pulse.pulsegen import wiring
+    coefficients = wiring.load(ROOT / "data/wiring.json")
+    coefficients["resistance"] = {**coefficients["resistance"], "route_ohm_per_um": 1.0}
+    lines = render.render_wired(SIZING, tmp_path, coefficients).read_text().splitlines()
+    series = wiring.resistances(coefficients["resistance"], SIZING)
+    driver = next(line.split() for line in lines if line.startswith("Xmdrv "))
+    assert driver[1:4] == ["vdd_mdrv_d", "g_mdrv_g", "out_mdrv_s"]
+    gate = next(line.split() for line in lines if line.startswith("rg_mdrv "))
+    assert gate[1:3] == ["g_far", "g_mdrv_g"] and float(gate[3]) == pytest.approx(series["devices"]["mdrv"]["g"],
+                                                                                  rel=1e-5)
+    route = next(line.split() for line in lines if line.startswith("rroute_g "))
+    assert route[1:3] == ["g", "g_far"] and float(route[3]) == pytest.approx(wiring.routes(SIZING)["g"], rel=1e-5)
+    source = next(line.split() for line in lines if line.startswith("rs_mdrv "))
+    assert source[1:3] == ["out", "out_mdrv_s"]
+
+
+def test_wired_netlist_leaves_out_a_route_of_no_resistance(tmp_path):
+    from asaru_pulse.pulsegen import wiring
+    coefficients = wiring.load(ROOT / "data/wiring.json")
+    coefficients["resistance"] = {**coefficients["resistance"], "route_ohm_per_um": 0.0}
+    text = render.render_wired(SIZING, tmp_path, coefficients).read_text()
+    assert "rroute_" not in text and "_far" not in text

@@ -83,6 +83,37 @@ def test_follower_balances_the_load(typical, hand):
     assert out / model.LOAD_OHMS == pytest.approx(current, rel=1e-6)
 
 
+def test_follower_source_resistance_against_a_longer_load(typical, hand, monkeypatch):
+    # 10 ohm at the source into 50 ohm is the plain follower into 60 ohm, divided down to the load
+    out = model.follower_output(typical, hand["driver"], typical.vdd, (10.0, 0.0))
+    monkeypatch.setattr(model, "LOAD_OHMS", 60.0)
+    fresh = devices.load({"tt_27_1v20": corners(LIMITS)["tt_27_1v20"]}, ROOT / "data/characterisation")
+    source = model.follower_output(fresh, hand["driver"], fresh.vdd)
+    assert out == pytest.approx(source * 50.0 / 60.0, rel=1e-4)
+
+
+def test_follower_drain_resistance_lowers_the_peak(typical, hand):
+    plain = model.follower_output(typical, hand["driver"], typical.vdd)
+    assert model.follower_output(typical, hand["driver"], typical.vdd, (0.0, 20.0)) < plain
+
+
+def test_wiring_resistance_slows_an_edge_by_its_share(typical, hand):
+    from asaru_pulse.pulsegen import wiring
+    series = {"rail_ohm_um": {"n": 150.0, "p": 400.0}, "node_ohm_um": {"n": 250.0, "p": 600.0},
+              "driver_ohm_um": {"drain": 180.0, "source": 160.0}, "gate_ohm_per_square": 40.0,
+              "route_ohm_per_um": 0.0}
+    stage = hand["buffer"][0]
+    ohms = model._wire_ohms({**series, "routes": {}}, stage, "fall", "b1", [hand["buffer"][1]], 0.5)
+    gates = [model._gate_ohms(series, hand["buffer"][1][role]) for role in "np"]
+    assert ohms == pytest.approx(400.0 / stage["n"]["w"] + 0.5 / sum(1 / value for value in gates))
+    nand = model._wire_ohms({**series, "routes": {"nd": 7.0}}, hand["nand"], "fall", "nd", [stage], 0.0, 2)
+    assert nand == pytest.approx(2 * 400.0 / hand["nand"]["n"]["w"] + 7.0)
+    plain = model.pulse(hand, typical, 0.0)
+    wired = model.pulse(hand, typical, 0.0, {"series": {**series, "routes": {}}})
+    assert wired["nodes"][0]["t50"] > plain["nodes"][0]["t50"]
+    assert wired["peak"] < plain["peak"]
+
+
 def test_wider_capacitor_setting_widens_the_pulse(typical, hand):
     assert model.pulse(hand, typical, 1.2)["fwhm"] > 1.5 * model.pulse(hand, typical, 0.0)["fwhm"]
 

@@ -204,3 +204,18 @@ def test_refusal_leaves_an_earlier_sizing_in_place(smallest, tmp_path):
                             cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": "."})
     assert result.returncode == optimise.REFUSED
     assert out.read_text() == "earlier sizing\n"
+
+
+def test_front_devices_split_just_past_two_microns():
+    assert optimise.fingers(2.0, split=True) == 1
+    assert optimise.fingers(2.01, split=True) == 2
+    assert optimise.fingers(2.01) == 1
+    assert optimise.fingers(12.0, split=True) == 3
+    assert optimise.device(2.6, 0.35, snap=True, split=True) == {"w": 2.6, "l": 0.35, "nf": 2}
+
+
+def test_sized_nand_and_buffers_keep_fingers_of_two_microns_or_less(smallest):
+    result = smallest["sizing"]
+    parts = [result["nand"]["n"], result["nand"]["p"]] + [stage[role] for stage in result["buffer"] for role in "np"]
+    for part in parts:
+        assert part["nf"] == 1 and part["w"] <= optimise.SPLIT_WIDTH or part["nf"] >= 2, part

@@ -426,6 +426,27 @@ def test_wiring_difference_takes_the_worst_and_leaves_runts_out(order):
     assert validate.worst_wiring([]) is None
 
 
+@pytest.mark.parametrize("order", [True, False])
+def test_wiring_line_names_the_greatest_difference(order):
+    rows = [{"sizing": "a", "corner": "tt_27_1v20", "vctrl_v": 0.0, "difference_pct": 4.0},
+            {"sizing": "b", "corner": "ff_m40_1v32", "vctrl_v": 1.2, "difference_pct": -4.5}]
+    line = validate.wiring_line(rows if order else rows[::-1])
+    assert "-4.5 %" in line and "b at ff_m40_1v32" in line
+    assert "No run" in validate.wiring_line([])
+
+
+def test_node_rows_gain_the_wired_run():
+    rows = [{"node": "g", "edge": "rise", "sim_t50_ps": 500.0}, {"node": "g", "edge": "fall", "sim_t50_ps": ""},
+            {"node": "out", "edge": "rise", "sim_t50_ps": 520.0}]
+    wired = {"edges": [{"node": "g", "edge": "rise", "t50": 480e-12}, {"node": "g", "edge": "fall", "t50": 900e-12}],
+             "out": {"rise": 530e-12, "fall": 1000e-12}}
+    beside = validate.beside(rows, wired)
+    assert beside[0]["wired_t50_ps"] == pytest.approx(480.0) and beside[0]["wired_diff_ps"] == pytest.approx(-20.0)
+    assert beside[1]["wired_t50_ps"] == pytest.approx(900.0) and beside[1]["wired_diff_ps"] == ""
+    assert beside[2]["wired_diff_ps"] == pytest.approx(10.0)
+    assert all(row["wired_t50_ps"] == "" for row in validate.beside(rows, None))
+
+
 def test_the_runt_is_read_at_the_drivers_gate():
     # b2 short of the rail while g swings fully is a pulse; g short of it is a runt whatever b2 does
     assert validate.gate_swing({"swing": {"nd": 0.99, "b2": 0.85, "g": 0.97}}) == 0.97

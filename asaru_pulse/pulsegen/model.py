@@ -56,17 +56,18 @@ def inverter_drain(corners, stage):
     return corners.drain_capacitance("n", stage["n"]) + corners.drain_capacitance("p", stage["p"])
 
 
-def stage_rc(corners, stage, edge, vctrl, parts, load):
+def stage_rc(corners, stage, edge, vctrl, parts, load, series=0.0):
     """Resistance of the device that drives the edge, and the node's plain and whole capacitance.
 
     The plain capacitance holds the stage's own drains and the load beyond them. A delay stage adds its
     shunt's drain, and with vctrl high the whole MOS capacitor, which the stage table then corrects for
-    the part that the shunt hides. The NAND's series pair pulls down through twice one device's resistance."""
+    the part that the shunt hides. The NAND's series pair pulls down through twice one device's resistance.
+    series is the wiring's resistance in ohm, added to the device's."""
     nand = stage == "nand"
     if edge == "fall":
-        resistance = corners.switching_resistance("n", parts["n"]) * (2 if nand else 1)
+        resistance = corners.switching_resistance("n", parts["n"]) * (2 if nand else 1) + series
     else:
-        resistance = corners.switching_resistance("p", parts["p"])
+        resistance = corners.switching_resistance("p", parts["p"]) + series
     plain = (corners.drain_capacitance("n", parts["n"]) + (2 if nand else 1) * corners.drain_capacitance("p", parts["p"])
              + load)
     total = plain
@@ -76,13 +77,13 @@ def stage_rc(corners, stage, edge, vctrl, parts, load):
     return resistance, plain, total
 
 
-def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0, ranges=None):
+def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0, ranges=None, series=0.0):
     """Step term, its correction from the stage table, the output slew and, for a delay stage's falling
     output, the share of vdd where it dwells, for one edge through one stage. floor is the share of vdd
     where a falling input stops. A line stage is a delay stage driven by the one before it, whose edge its
     table holds, so it takes no input slew; its table's load is what lies beyond that next stage's gates."""
     line = stage == "line"
-    resistance, plain, total = stage_rc(corners, "delay" if line else stage, edge, vctrl, parts, load)
+    resistance, plain, total = stage_rc(corners, "delay" if line else stage, edge, vctrl, parts, load, series)
     width = parts["n"]["w"]
     coordinates = [parts["n"]["w"] / parts["n"]["nf"]]
     if stage in ("delay", "line"):
@@ -135,35 +136,69 @@ def _kept(corners, name, width, level, solve):
     return memo[key]
 
 
-def follower_output(corners, driver, gate):
-    """Source voltage of the follower with its gate at the given level, into the 50 ohm load."""
+def follower_output(corners, driver, gate, ohms=(0.0, 0.0)):
+    """Source voltage of the follower with its gate at the given level, into the 50 ohm load, with the
+    wiring's (source, drain) ohms in series with the device."""
     vdd = corners.vdd
     gate = np.ascontiguousarray(np.broadcast_to(np.asarray(gate, dtype=float), vdd.shape))
-    return _kept(corners, "follower_output", driver["w"], gate, lambda: _follower_output(corners, driver, gate))
+    return _kept(corners, "follower_output", (driver["w"], *ohms), gate,
+                 lambda: _follower_output(corners, driver, gate, ohms))
 
 
-def _follower_output(corners, driver, gate):
+def _terminals(out, ohms, vdd):
+    """The follower's own source and drain levels when out carries the load's current."""
+    current = out / LOAD_OHMS
+    return out + current * ohms[0], vdd - current * ohms[1]
+
+
+def _follower_output(corners, driver, gate, ohms):
     vdd = corners.vdd
 
     def balance(out):
-        return out / LOAD_OHMS - driver["w"] * corners.driver_current(gate - out, vdd - out, out)
+        source, drain = _terminals(out, ohms, vdd)
+        return out / LOAD_OHMS - driver["w"] * corners.driver_current(gate - source, drain - source, source)
     out = _bisect(balance, np.zeros_like(vdd), np.maximum(gate, 0.0))
     return np.nan_to_num(out)
 
 
-def follower_gate(corners, driver, out):
+def follower_gate(corners, driver, out, ohms=(0.0, 0.0)):
     """Gate level that holds the follower's source at out, or nan where no level up to vdd does."""
     vdd = corners.vdd
     out = np.ascontiguousarray(np.broadcast_to(np.asarray(out, dtype=float), vdd.shape))
-    return _kept(corners, "follower_gate", driver["w"], out, lambda: _follower_gate(corners, driver, out))
+    return _kept(corners, "follower_gate", (driver["w"], *ohms), out,
+                 lambda: _follower_gate(corners, driver, out, ohms))
 
 
-def _follower_gate(corners, driver, out):
+def _follower_gate(corners, driver, out, ohms):
     vdd = corners.vdd
+    source, drain = _terminals(out, ohms, vdd)
 
     def balance(gate):
-        return driver["w"] * corners.driver_current(gate - out, vdd - out, out) - out / LOAD_OHMS
-    return _bisect(balance, out, vdd)
+        return driver["w"] * corners.driver_current(gate - source, drain - source, source) - out / LOAD_OHMS
+    return _bisect(balance, source, vdd)
+
+
+def _gate_ohms(series, device):
+    fingers = device["nf"]
+    return series["gate_ohm_per_square"] * device["w"] / fingers / device["l"] / fingers
+
+
+def _wire_ohms(series, parts, edge, node, loads, gate_share, pair=1):
+    """Wiring resistance of one edge: the driving device's source and drain (each of a series pair), the
+    route, and the poly of the gates it drives in parallel, weighted by their share of the node's load."""
+    if not series:
+        return 0.0
+    kind = "n" if edge == "fall" else "p"
+    terminals = pair * (series["rail_ohm_um"][kind] + series["node_ohm_um"][kind]) / parts[kind]["w"]
+    gates = [_gate_ohms(series, stage[role]) for stage in loads for role in ("n", "p") if role in stage]
+    gate = 1.0 / sum(1.0 / ohms for ohms in gates)
+    return terminals + series["routes"].get(node, 0.0) + gate * gate_share
+
+
+def _driver_ohms(series, driver):
+    if not series:
+        return (0.0, 0.0)
+    return (series["driver_ohm_um"]["source"] / driver["w"], series["driver_ohm_um"]["drain"] / driver["w"])
 
 
 def _ramp(slew):
@@ -206,6 +241,10 @@ def pulse(sizing, corners, vctrl, wiring=None):
     stages = delay["stages"]
     zero = np.zeros(len(corners))
     nodes, arcs, ranges = [], [], []
+    series = wiring.get("series")
+
+    def wire(parts, edge, node, loads, following, load, pair=1):
+        return _wire_ohms(series, parts, edge, node, loads, following / load, pair)
 
     def driven(parts, edge, delay, slew_in, count=1, stage=None):
         device = parts["n"] if edge == "fall" else parts["p"]
@@ -220,23 +259,28 @@ def pulse(sizing, corners, vctrl, wiring=None):
         load = following + wiring.get(name, 0.0)
         kind = "delay" if index == 1 else "line"
         slew_in = slew
-        step, excess, slew, dwell = arc(corners, kind, edge, vctrl, _cell(delay), load, slew, dwell, ranges)
+        ohms = wire(delay, edge, name, [delay if index < stages else nand], following, load)
+        step, excess, slew, dwell = arc(corners, kind, edge, vctrl, _cell(delay), load, slew, dwell, ranges, ohms)
         time, steps = time + step + excess, steps + step
         driven(delay, edge, step + excess, slew_in)
         nodes.append({"name": name, "edge": edge, "t50": time, "slew": slew, "load": stage_rc(
-            corners, "delay", edge, vctrl, _cell(delay), load)[2]})
+            corners, "delay", edge, vctrl, _cell(delay), load, ohms)[2]})
 
     # nd falls on in and rises on the last line node
     parts = {"n": nand["n"], "p": nand["p"]}
-    load = inverter_gate(corners, buffer[0]) + wiring.get("nd", 0.0)
+    following = inverter_gate(corners, buffer[0])
+    load = following + wiring.get("nd", 0.0)
+    lead_ohms = wire(parts, "fall", "nd", [buffer[0]], following, load, 2)
+    trail_ohms = wire(parts, "rise", "nd", [buffer[0]], following, load)
     lead_step, lead_excess, lead_slew, _ = arc(corners, "nand", "fall", 0.0, parts, load, zero + INPUT_SLEW,
-                                               ranges=ranges)
-    trail_step, trail_excess, trail_slew, _ = arc(corners, "nand", "rise", 0.0, parts, load, slew, dwell, ranges)
+                                               ranges=ranges, series=lead_ohms)
+    trail_step, trail_excess, trail_slew, _ = arc(corners, "nand", "rise", 0.0, parts, load, slew, dwell, ranges,
+                                                  trail_ohms)
     driven(parts, "fall", lead_step + lead_excess, zero + INPUT_SLEW, 2)
     driven(parts, "rise", trail_step + trail_excess, slew)
     edge = {"name": "nd", "lead": lead_step + lead_excess, "lead_slew": lead_slew, "lead_step": lead_step,
             "trail": time + trail_step + trail_excess, "trail_slew": trail_slew, "trail_step": steps + trail_step,
-            "falling": True, "load": stage_rc(corners, "nand", "rise", 0.0, parts, load)[2]}
+            "falling": True, "load": stage_rc(corners, "nand", "rise", 0.0, parts, load, trail_ohms)[2]}
     pairs = [edge]
 
     # buffer: each stage moves both edges
@@ -247,24 +291,29 @@ def pulse(sizing, corners, vctrl, wiring=None):
         load = following + wiring.get(name, 0.0)
         lead_in, trail_in = _narrowed(edge)
         lead_output, trail_output = ("rise", "fall") if edge["falling"] else ("fall", "rise")
+        loads = [{"n": driver}] if last else [buffer[index]]
+        lead_ohms = wire(stage, lead_output, name, loads, following, load)
+        trail_ohms = wire(stage, trail_output, name, loads, following, load)
         lead_step, lead_excess, lead_slew, _ = arc(corners, "inverter", lead_output, 0.0, stage, load,
-                                                   edge["lead_slew"], ranges=ranges)
+                                                   edge["lead_slew"], ranges=ranges, series=lead_ohms)
         trail_step, trail_excess, trail_slew, _ = arc(corners, "inverter", trail_output, 0.0, stage, load,
-                                                      edge["trail_slew"], ranges=ranges)
+                                                      edge["trail_slew"], ranges=ranges, series=trail_ohms)
         driven(stage, lead_output, lead_step + lead_excess, edge["lead_slew"], stage=name)
         driven(stage, trail_output, trail_step + trail_excess, edge["trail_slew"], stage=name)
         edge = {"name": name, "lead": lead_in + lead_step + lead_excess, "lead_slew": lead_slew,
                 "lead_step": edge["lead_step"] + lead_step, "trail": trail_in + trail_step + trail_excess,
                 "trail_slew": trail_slew, "trail_step": edge["trail_step"] + trail_step,
-                "falling": not edge["falling"], "load": stage_rc(corners, "inverter", "rise", 0.0, stage, load)[2]}
+                "falling": not edge["falling"], "load": stage_rc(corners, "inverter", "rise", 0.0, stage, load,
+                                                                 lead_ohms)[2]}
         pairs.append(edge)
 
     # the output follows the gate through the driver; its half-peak crossings lie where the gate's
     # ramps pass the level that holds half the peak
     vdd = corners.vdd
     gate_peak = vdd * _reach(edge)
-    peak = follower_output(corners, driver, gate_peak)
-    half_gate = follower_gate(corners, driver, peak / 2)
+    ohms = _driver_ohms(series, driver)
+    peak = follower_output(corners, driver, gate_peak, ohms)
+    half_gate = follower_gate(corners, driver, peak / 2, ohms)
     above = np.nan_to_num(half_gate / vdd - 0.5, nan=0.0)
     rise = edge["lead"] + above * _ramp(edge["lead_slew"])
     fall = edge["trail"] - above * _ramp(edge["trail_slew"])

@@ -9,7 +9,7 @@ from scipy.optimize import minimize
 from .. import SizingError, sizing as sizing_module
 from . import area, devices, model
 from ..spice import corners as read_corners, read_limits
-from .wiring import estimate as wiring_estimate
+from .wiring import for_model as wiring_estimate
 
 MODELLED = {"pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv", "energy.energy_pj", "idle.idle_ua",
             "pulsegen.area_um2"}
@@ -19,6 +19,9 @@ SIGNOFF_ONLY = {"pulse.fwhm_error_pct": "the model's own error against ngspice",
 DELAY_STAGES = (3, 5)
 BUFFER_STAGES = (1, 3)
 MAX_FINGER = 5.0
+# a NAND or buffer device wider than this is drawn in two fingers at least, because Magic's resistance
+# extraction feeds a wide single finger from one point of its diffusion (R27)
+SPLIT_WIDTH = 2.0
 SNAP = 0.01
 ITERATIONS = 400
 MARGIN = 0.10
@@ -69,12 +72,13 @@ def read_rows(limits_path):
     return binding, skipped
 
 
-def fingers(width):
-    return max(1, math.ceil(width / MAX_FINGER - 1e-9))
+def fingers(width, split=False):
+    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+    return max(2, count) if split and width > SPLIT_WIDTH + 1e-9 else count
 
 
-def device(width, length, snap=False):
-    count = fingers(width)
+def device(width, length, snap=False, split=False):
+    count = fingers(width, split)
     finger = width / count
     if snap:
         # the nearest 10 nm, or with snap "up" the next 10 nm of width, never below the floors, which lie on the grid
@@ -99,8 +103,8 @@ def build(x, stages, buffers, typical, snap=False):
     buffer = []
     for index in range(buffers):
         width = first_n * factor ** index
-        buffer.append({"n": device(width, sizing_module.L_MIN, snap),
-                       "p": device(model.pmos_width(width, short_ratio, 1.0), sizing_module.L_MIN, snap)})
+        buffer.append({"n": device(width, sizing_module.L_MIN, snap, split=True),
+                       "p": device(model.pmos_width(width, short_ratio, 1.0), sizing_module.L_MIN, snap, split=True)})
     return {
         "cell": "pulsegen",
         "origin": "python3 -m asaru_pulse size",
@@ -109,8 +113,8 @@ def build(x, stages, buffers, typical, snap=False):
                   "shunt": device(shunt, sizing_module.L_MIN, snap),
                   "cap": device(side, side, snap)},
         # the series pair of the NAND is twice as wide as the inverter it stands for; its pMOS are in parallel
-        "nand": {"n": device(nand_n, sizing_module.L_MIN, snap),
-                 "p": device(model.pmos_width(nand_n / 2, short_ratio, 1.0), sizing_module.L_MIN, snap)},
+        "nand": {"n": device(nand_n, sizing_module.L_MIN, snap, split=True),
+                 "p": device(model.pmos_width(nand_n / 2, short_ratio, 1.0), sizing_module.L_MIN, snap, split=True)},
         "buffer": buffer,
         "driver": driver,
     }

@@ -4,7 +4,7 @@ from pathlib import Path
 from .. import sizing as sizing_module
 from . import devices, model
 from ..spice import SimulationError, corners as read_corners, figures, simulated_netlist
-from .wiring import estimate as estimate_wiring, load as load_wiring
+from .wiring import for_model as estimate_wiring, load as load_wiring
 
 SCHEMATIC = "build/pulsegen/pulsegen.spice"
 
@@ -53,7 +53,8 @@ def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_p
         wiring = None
     predicted = {key.split(".")[1]: value for key, value in model.figures(sizing, device_corner, wiring).items()}
     # signoff keeps numbers only, so the wiring added is printed as a figure, 0 on a schematic run
-    lines = [f"wiring_ff = {sum(wiring.values()) * 1e15 if wiring else 0:.6g}",
+    farad = sum(value for node, value in wiring.items() if node != "series") if wiring else 0
+    lines = [f"wiring_ff = {farad * 1e15:.6g}",
              f"predicted_fwhm0_ps = {predicted['fwhm0_ps']:.6g}", f"predicted_fwhm1_ps = {predicted['fwhm1_ps']:.6g}",
              f"fwhm_error_pct = {error_pct(predicted, simulated):.6g}"]
     return "\n".join(lines)

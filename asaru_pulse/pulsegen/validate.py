@@ -54,7 +54,8 @@ EXTENSIONS = 3
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 NODE_COLUMNS = ["sizing", "corner", "vctrl_v", "node", "edge", "model_t50_ps", "sim_t50_ps", "t50_diff_ps",
-                "model_slew_ps", "sim_slew_ps", "slew_diff_ps", "model_swing", "sim_swing"]
+                "model_slew_ps", "sim_slew_ps", "slew_diff_ps", "model_swing", "sim_swing", "wired_t50_ps",
+                "wired_diff_ps"]
 WIRING_COLUMNS = ["sizing", "corner", "vctrl_v", "extracted_fwhm_ps", "wired_fwhm_ps", "difference_pct"]
 FIGURE_COLUMNS = ["sizing", "corner", "vctrl_v", "model_fwhm_ps", "sim_fwhm_ps", "fwhm_error_pct",
                   "model_peak_mv", "sim_peak_mv", "peak_error_pct", "model_swing", "sim_swing", "beyond", "verdict",
@@ -144,7 +145,7 @@ def device_corner(table, name, tables=TABLES):
 
 
 def predict(sizing, corner, vctrl, wiring):
-    result = model.trace(sizing, corner, vctrl, wiring_module.estimate(wiring, sizing) if wiring else None)
+    result = model.trace(sizing, corner, vctrl, wiring_module.for_model(wiring, sizing) if wiring else None)
     order = [(edge["node"], edge["edge"]) for edge in result["edges"]]
     if order != probes(sizing):
         raise ValidationError(f"model.trace gave the edges {order}, not {probes(sizing)}")
@@ -734,6 +735,36 @@ def wiring_differences(results, wired_keys):
     return rows
 
 
+def beside(node_rows, wired):
+    """Node rows with the same edge of the run on the netlist with estimated wiring, and its difference from
+    the extracted layout's; empty where there is no such run or the edge never crossed."""
+    crossings = {}
+    if wired is not None:
+        crossings = {(edge["node"], edge["edge"]): edge["t50"] for edge in wired["edges"]}
+        if wired["out"] is not None:
+            crossings.update({("out", edge): wired["out"][edge] for edge in ("rise", "fall")})
+    rows = []
+    for row in node_rows:
+        time = crossings.get((row["node"], row["edge"]))
+        extra = {"wired_t50_ps": "", "wired_diff_ps": ""}
+        if time is not None:
+            extra["wired_t50_ps"] = time * 1e12
+            if row["sim_t50_ps"] != "":
+                extra["wired_diff_ps"] = time * 1e12 - row["sim_t50_ps"]
+        rows.append({**row, **extra})
+    return rows
+
+
+def wiring_line(rows):
+    """The greatest FWHM difference of the estimate over the set, with its run."""
+    if not rows:
+        return "\nNo run compared the rendered netlist with estimated wiring against the extracted layout.\n"
+    row = max(rows, key=lambda item: (abs(item["difference_pct"]), item["sizing"], item["corner"]))
+    return (f"\nThe rendered netlist with estimated wiring differs from the extracted layout in FWHM by "
+            f"{row['difference_pct']:+.1f} % at most over the set ({row['sizing']} at {row['corner']}, "
+            f"{vctrl_label(row['vctrl_v'])}).\n")
+
+
 def worst_wiring(rows):
     """The greatest difference magnitude, or None where no run compared."""
     return max((abs(row["difference_pct"]) for row in rows), default=None)
@@ -825,10 +856,10 @@ def validate(names=None, corner_names=None, workers=2, out=OUT, limits=LIMITS, t
                        "deck": functools.partial(deck, title, extracted[name], sizings[name], table[corner], vctrl)}
                 jobs.append((f"{name} {label}", simulate, (job, root)))
                 keys.append((name, corner, vctrl))
-    # the tool's own sizings again on the rendered netlist with the wiring estimate, as the size command's check
-    # simulates them, to measure what the estimate leaves out
+    # every sizing again on the rendered netlist with the wiring estimate, as the size command's check
+    # simulates the tool's own, to measure what the estimate leaves out
     own = [name for name in chosen if name == "default" or name in cases]
-    for name in own:
+    for name in chosen:
         stop = window([predictions[(name, corner, VCTRL[-1])] for corner in corner_list])
         netlist = render.render_wired(sizings[name], out / name / "wired", wiring_table)
         for corner in corner_list:
@@ -848,14 +879,15 @@ def validate(names=None, corner_names=None, workers=2, out=OUT, limits=LIMITS, t
     node_rows, figure_rows = [], []
     for name, corner, vctrl in keys:
         nodes, figure = compare(name, corner, vctrl, predictions[(name, corner, vctrl)], results[(name, corner, vctrl)])
-        node_rows += nodes
+        node_rows += beside(nodes, results.get((name, corner, vctrl, "wired")))
         figure_rows.append(figure)
     wiring_rows = wiring_differences(results, wired_keys)
+    own_rows = [row for row in wiring_rows if row["sizing"] in own]
     write_csv(out / "wiring.csv", WIRING_COLUMNS, wiring_rows)
     write_csv(out / "nodes.csv", NODE_COLUMNS, node_rows)
     write_csv(out / "figures.csv", FIGURE_COLUMNS, figure_rows)
     summaries = summary(figure_rows)
-    (out / "report.md").write_text(markdown(summaries, sizings, command_text))
+    (out / "report.md").write_text(markdown(summaries, sizings, command_text) + wiring_line(wiring_rows))
 
     # a listed miss that lies outside the optimiser's space is run and reported, but the optimiser can never
     # return it, so its error does not enter the margin
@@ -863,7 +895,7 @@ def validate(names=None, corner_names=None, workers=2, out=OUT, limits=LIMITS, t
     if whole and len(corner_list) == len(CORNERS):
         inside, rows = recorded_rows(figure_rows, chosen, listed)
         written = write_record(record, corner_errors(rows), inside, command_text, peak_errors(rows),
-                               worst_wiring(wiring_rows))
+                               worst_wiring(own_rows))
 
     worst_errors = {name: entry["fwhm"][0] for name, entry in summaries.items() if entry["fwhm"]}
     misread = [name for name, entry in summaries.items() if entry["verdicts"]["runt read as a pulse"]]

@@ -7,7 +7,7 @@ import numpy as np
 from .. import sizing as sizing_module
 from . import devices, model
 from ..spice import SimulationError, corners as read_corners
-from .wiring import estimate as estimate_wiring, load as load_wiring
+from .wiring import for_model as estimate_wiring, load as load_wiring
 
 VCTRL = 1.2
 

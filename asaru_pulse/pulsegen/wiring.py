@@ -3,6 +3,9 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+from scipy import optimize
+
 from .. import SizingError, sizing as sizing_module
 from . import area
 from .area import GAP, MARGIN, finger, pair, pitch, span
@@ -235,8 +238,10 @@ def fit(extracted, sizing):
 
 
 def write(extracted, sizing_path, out, command):
+    sizing = sizing_module.load(sizing_path)
     document = {"written_by": command, "extracted": Path(extracted).as_posix(),
-                "sizing": Path(sizing_path).as_posix(), **fit(extracted, sizing_module.load(sizing_path))}
+                "sizing": Path(sizing_path).as_posix(), **fit(extracted, sizing),
+                "resistance": fit_resistance(extracted, sizing)}
     Path(out).write_text(json.dumps(document, indent=2) + "\n")
     return Path(out)
 
@@ -270,6 +275,7 @@ def load(path):
         raise SimulationError(f"{path}: f_per_um must give exactly the kinds {', '.join(KINDS)}")
     coefficients = {kind: _positive(f"{path}: {kind}", per_um[kind]) for kind in KINDS}
     coefficients["finger"] = _positive(f"{path}: finger_f_per_um", finger_f)
+    coefficients["resistance"] = load_resistance(path)
     return coefficients
 
 
@@ -323,3 +329,199 @@ def check(coefficients, fixture_path, root="."):
     total = sum(estimated.values()) / sum(totals[name] for name in estimated)
     return {"case": fixture_path.stem, "node": node, "ratio": ratio, "kinds": kinds, "total": total,
             "holds": within(ratio, NODE_LIMIT) and within(total, TOTAL_LIMIT)}
+
+
+# resistance of the estimate: each device's source and drain as ohm times micron of width, each gate
+# finger as ohm per square of poly, and each route as ohm per micron, fitted from an extracted layout
+
+RAILS = ("vdd", "vss", "out")
+RESISTANCE_KEYS = ("rail_ohm_um", "node_ohm_um", "driver_ohm_um", "gate_ohm_per_square", "route_ohm_per_um")
+
+
+def _network(path):
+    """Resistors and device fingers of a flat extracted netlist."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from error
+    resistors, fingers = [], []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Rr":
+            value = float(words[3]) if len(words) == 4 and VALUE.match(words[3]) else math.nan
+            if not math.isfinite(value) or value <= 0:
+                raise SimulationError(f"{path}: unreadable resistor {line.strip()!r}")
+            resistors.append((words[1], words[2], value))
+        elif words[0][0] in "Xx":
+            parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            try:
+                fingers.append({"d": words[1], "g": words[2], "s": words[3], "model": words[5],
+                                "w": float(parameters["w"]), "l": float(parameters["l"])})
+            except (IndexError, KeyError, ValueError):
+                raise SimulationError(f"{path}: unreadable device {line.strip()!r}") from None
+    if not resistors:
+        raise SimulationError(f"{path}: no resistor; is it an extraction with resistance?")
+    return resistors, fingers
+
+
+def effective(resistors, first, second):
+    """Ohm between two groups of nodes, each group tied together, through the given resistors."""
+    first, second = set(first), set(second)
+    index = {}
+    for a, b, _ in resistors:
+        for node in (a, b):
+            key = "first" if node in first else "second" if node in second else node
+            index.setdefault(key, len(index))
+    if "first" not in index or "second" not in index:
+        raise SimulationError(f"no resistor reaches {sorted(first)[0] if 'first' not in index else sorted(second)[0]}")
+    size = len(index)
+    laplacian = np.zeros((size, size))
+    for a, b, value in resistors:
+        i = index["first" if a in first else "second" if a in second else a]
+        j = index["first" if b in first else "second" if b in second else b]
+        if i == j:
+            continue
+        conductance = 1.0 / value
+        laplacian[i, i] += conductance
+        laplacian[j, j] += conductance
+        laplacian[i, j] -= conductance
+        laplacian[j, i] -= conductance
+    keep = [position for position in range(size) if position != index["second"]]
+    current = np.zeros(len(keep))
+    current[keep.index(index["first"])] = 1.0
+    try:
+        voltage = np.linalg.solve(laplacian[np.ix_(keep, keep)], current)
+    except np.linalg.LinAlgError:
+        raise SimulationError(f"{sorted(first)[0]} is not connected to {sorted(second)[0]}") from None
+    return float(voltage[keep.index(index["first"])])
+
+
+def _device_key(gate, model, nets):
+    return gate, model, frozenset(nets)
+
+
+def fit_resistance(extracted, sizing):
+    """Resistance coefficients from one extracted layout and its sizing.
+
+    A terminal on a rail or on out is measured to the port. A terminal on a switched node is measured to
+    each gate finger that the node drives, which holds its own resistance, the route and the gate's poly,
+    and the three are parted by least squares over every such pair."""
+    resistors, fingers = _network(extracted)
+    by_net = {}
+    for resistor in resistors:
+        by_net.setdefault(net_of(resistor[0]), []).append(resistor)
+    rows = sizing_module.devices(sizing)
+    keys = {_device_key(row["g"], row["model"], (row["d"], row["s"])): row for row in rows}
+    members = {row["name"]: [] for row in rows}
+    for finger in fingers:
+        key = _device_key(net_of(finger["g"]), finger["model"], (net_of(finger["d"]), net_of(finger["s"])))
+        if key not in keys:
+            raise SimulationError(f"{extracted}: a device on {sorted(key[2])} with its gate on {key[0]} is not in "
+                                  f"the sizing; is it the layout of this sizing?")
+        members[keys[key]["name"]].append(finger)
+    empty = [name for name, found in members.items() if not found]
+    if empty:
+        raise SimulationError(f"{extracted}: no device for {', '.join(empty)}")
+
+    lengths = routes(sizing)
+    rail = {"n": [], "p": []}
+    driver = {}
+    pairs, measured = [], []
+    for row in rows:
+        kind = "n" if row["model"].endswith("nfet_01v8_lvt") else "p"
+        width = row["w"]
+        for net in {row["d"], row["s"]}:
+            terminals = {finger[role] for finger in members[row["name"]] for role in ("d", "s")
+                         if net_of(finger[role]) == net}
+            if row["name"] == "mdrv":
+                driver[net] = effective(by_net.get(net, []), terminals, {net}) * width
+            elif row["name"].startswith("mcap"):
+                continue
+            elif net in RAILS:
+                rail[kind].append(effective(by_net.get(net, []), terminals, {net}) * width)
+            elif net in lengths:
+                for load in rows:
+                    if load["g"] != net:
+                        continue
+                    gate = members[load["name"]][0]["g"]
+                    if gate == net:
+                        continue
+                    ohms = effective(by_net[net], terminals, {gate})
+                    finger_width = load["w"] / load["nf"]
+                    pairs.append([1 / width if kind == "n" else 0.0, 1 / width if kind == "p" else 0.0,
+                                  lengths[net], finger_width / load["l"]])
+                    measured.append(ohms)
+    if not rail["n"] or not rail["p"] or set(driver) != {"vdd", "out"} or len(pairs) < 4:
+        raise SimulationError(f"{extracted}: too few terminals to fit the resistance")
+    # the route and the terminals part poorly on one layout, so the fit keeps every coefficient at zero or
+    # above; only the route may end at zero
+    solution = optimize.nnls(np.array(pairs), np.array(measured))[0]
+    if not np.all(solution[[0, 1, 3]] > 0):
+        raise SimulationError(f"{extracted}: the resistance fit left a terminal or gate coefficient at zero")
+    fitted = np.array(pairs) @ solution
+    worst = float(np.max(np.abs(fitted / np.array(measured) - 1)))
+    return {"rail_ohm_um": {kind: float(f"{np.mean(values):.4g}") for kind, values in rail.items()},
+            "node_ohm_um": {"n": float(f"{solution[0]:.4g}"), "p": float(f"{solution[1]:.4g}")},
+            "driver_ohm_um": {"drain": float(f"{driver['vdd']:.4g}"), "source": float(f"{driver['out']:.4g}")},
+            "gate_ohm_per_square": float(f"{solution[3]:.4g}"),
+            "route_ohm_per_um": float(f"{solution[2]:.4g}"),
+            "fit_pairs": len(measured), "fit_worst": round(worst, 4)}
+
+
+def load_resistance(path):
+    """The resistance coefficients of a wiring table."""
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+        table = document["resistance"]
+        values = {key: table[key] for key in RESISTANCE_KEYS}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SimulationError(f"{path}: no resistance coefficients ({error})") from error
+    result = {}
+    for key, value in values.items():
+        if isinstance(value, dict):
+            result[key] = {part: _positive(f"{path}: {key}.{part}", number) for part, number in value.items()}
+        elif key == "route_ohm_per_um" and value == 0:
+            result[key] = 0.0
+        else:
+            result[key] = _positive(f"{path}: {key}", value)
+    for key, parts in (("rail_ohm_um", {"n", "p"}), ("node_ohm_um", {"n", "p"}),
+                       ("driver_ohm_um", {"drain", "source"})):
+        if not isinstance(result[key], dict) or set(result[key]) != parts:
+            raise SimulationError(f"{path}: {key} must give exactly {', '.join(sorted(parts))}")
+    return result
+
+
+def resistances(resistance, sizing):
+    """Ohm at every device terminal (d, g, s) and along every route of the sizing."""
+    devices = {}
+    for row in sizing_module.devices(sizing):
+        kind = "n" if row["model"].endswith("nfet_01v8_lvt") else "p"
+        width, fingers = row["w"], row["nf"]
+        terminal = {}
+        for role in ("d", "s"):
+            net = row[role]
+            if row["name"] == "mdrv":
+                terminal[role] = resistance["driver_ohm_um"]["drain" if net == "vdd" else "source"] / width
+            elif net in RAILS:
+                terminal[role] = resistance["rail_ohm_um"][kind] / width
+            else:
+                terminal[role] = resistance["node_ohm_um"][kind] / width
+        terminal["g"] = resistance["gate_ohm_per_square"] * width / fingers / row["l"] / fingers
+        devices[row["name"]] = terminal
+    lengths = {node: resistance["route_ohm_per_um"] * length for node, length in routes(sizing).items()
+               if node != "out"}
+    return {"devices": devices, "routes": lengths}
+
+
+def for_model(coefficients, sizing):
+    """The wiring that the model takes: farad on each node and the resistance coefficients, where the table
+    has them."""
+    nodes = estimate(coefficients, sizing)
+    resistance = coefficients.get("resistance")
+    if resistance is not None:
+        nodes["series"] = {**resistance, "routes": resistances(resistance, sizing)["routes"]}
+    return nodes
