@@ -370,9 +370,11 @@ def validate_command(arguments, given):
         print(f"listed miss within {validate.LIMIT_PCT:g} % at the corners run: {name} at "
               f"{abs(result['worst'][name]):.1f} %; after a run at every corner, narrow {validate.MISSES}")
     worst = validate.worst_wiring(result["wiring"])
+    own = validate.worst_wiring(result["own_wiring"])
     if worst is not None:
-        print(f"wiring estimate against extraction, the tool's own sizings: FWHM within {worst:.1f} % "
-              f"({out / 'wiring.csv'})")
+        print(f"wiring estimate against extraction: FWHM within {worst:.1f} % over the set"
+              + (f" and {own:.1f} % over the tool's own sizings" if own is not None else "")
+              + f" ({out / 'wiring.csv'})")
     for name, said in result["refused"].items():
         print(f"refused by the tool, so not run: {name} ({said})")
     for name in result["misread"]:

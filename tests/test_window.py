@@ -9,7 +9,7 @@ from asaru_pulse import sizing
 
 from asaru_pulse.pulsegen import devices, model, render, window
 from asaru_pulse.spice import SimulationError, corners, run_deck
-from asaru_pulse.pulsegen.wiring import estimate, load as load_wiring
+from asaru_pulse.pulsegen.wiring import for_model as estimate, load as load_wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"

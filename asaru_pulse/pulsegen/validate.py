@@ -902,4 +902,5 @@ def validate(names=None, corner_names=None, workers=2, out=OUT, limits=LIMITS, t
     failed, missed, passing = judge(worst_errors, listed, misread=misread)
     return {"figure_rows": figure_rows, "node_rows": node_rows, "summaries": summaries, "sizings": sizings,
             "worst": worst_errors, "failed": failed, "missed": missed, "passing": passing, "listed": listed,
-            "record": written, "out": out, "refused": refused, "misread": misread, "wiring": wiring_rows}
+            "record": written, "out": out, "refused": refused, "misread": misread, "wiring": wiring_rows,
+            "own_wiring": own_rows}

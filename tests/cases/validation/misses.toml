@@ -3,6 +3,6 @@
 
 [[miss]]
 name = "runt_small_buffer"
-fwhm_error_pct = 27.3
+fwhm_error_pct = 29.0
 outside = true
-reason = "a runt at six of ten runs; the model reads the FWHM 27.3 % wide at ff_m40_1v32 and 25.3 % wide at ss_m40_1v08, both with vctrl at 1.2 V, where the driver's gate swings fully, and the model's swing at ff_85_1v32 with vctrl at 0 V is 0.894, below the optimiser's bound of 0.975, so the optimiser never returns it"
+reason = "a runt at six of ten runs; the model reads the FWHM 29.0 % wide at ss_m40_1v08 with vctrl at 1.2 V, where the driver's gate swings fully, and the model's swing at ff_85_1v32 with vctrl at 0 V is 0.878, below the optimiser's bound of 0.975, so the optimiser never returns it"

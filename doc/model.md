@@ -45,19 +45,19 @@ The free sizes are the delay-line nMOS width, the shunt width, the side of the s
 | first buffer nMOS | 0.42 um to 6 um |
 | driver | 4 um to 200 um |
 
-Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. The peak row's margin is at least the share by which validation recorded the model reading the peak high at that corner. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97.5 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The bound was 97 % until the validation run of the whole box, where runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V read a swing of 0.971 and its driver's gate reached 0.868 of the supply; no run that the model read at 0.975 or more gave a runt (R19). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins.
+Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. The peak row's margin is at least the share by which validation recorded the model reading the peak high at that corner. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97.5 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The bound was 97 % until the validation run of the whole box, where runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V read a swing of 0.971 and its driver's gate reached 0.868 of the supply; no run that the model read at 0.975 or more gave a runt (R19). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um, a NAND or buffer device wider than 2 um takes two fingers at least (section "Resistance" below), and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins.
 
 A specification that no pair holds is refused with exit code 3, and nothing is written over an earlier sizing. The refusal names each bound that the nearest sizing misses, once per row at its worst corner, with the figure that it reached and the margin that it carried, split into the design margin, the recorded model error and the mismatch term. The three constraints above are named by what they stand for, such as "the swing of every NAND and buffer node, at least 97 % of the supply".
 
 ### Check by simulation
 
-Before it returns a sizing, `size` checks it (R20). The sizing is rendered with the wiring estimate of each node added as a capacitor (`render.render_wired`), and the pulse bench of the document "Model validation" is run at tt_27_1v20 and the four extreme corners with vctrl at 0 V and 1.2 V, ten ngspice runs, `--workers` at once, each in its own folder under `check/roundN/` beside the sizing. A progress line names the round, the corner and the setting of each run. The simulated fwhm, tuning_ratio and peak are held against each row's bound with the mismatch term as the only margin. Where one misses, the model's figure of that row at each corner that missed is corrected by the relative difference of simulation and model, and the optimiser sizes again from scratch with the corrected figures, at most three rounds after the first. The corrections are kept in `sizing.json` under `check`, with each round's model, corrected and simulated figures; they steer the sizing only. A run that fails, a missing or unreadable value and a deck that ngspice rejects stop the command with the deck's path.
+Before it returns a sizing, `size` checks it (R20). The sizing is rendered with the wiring estimate of each node added as a capacitor and its resistance at every device terminal and along every route (`render.render_wired`), and the pulse bench of the document "Model validation" is run at tt_27_1v20 and the four extreme corners with vctrl at 0 V and 1.2 V, ten ngspice runs, `--workers` at once, each in its own folder under `check/roundN/` beside the sizing. A progress line names the round, the corner and the setting of each run. The simulated fwhm, tuning_ratio and peak are held against each row's bound with the mismatch term as the only margin. Where one misses, the model's figure of that row at each corner that missed is corrected by the relative difference of simulation and model, and the optimiser sizes again from scratch with the corrected figures, at most three rounds after the first. The corrections are kept in `sizing.json` under `check`, with each round's model, corrected and simulated figures; they steer the sizing only. A run that fails, a missing or unreadable value and a deck that ngspice rejects stop the command with the deck's path.
 
 The check also takes the uncorrected model's FWHM error at each checked corner and setting. A sizing whose worst error there exceeds 25 % less the measured difference between the wiring estimate and extraction (`wiring_fwhm_pct` of `data/model_error.json`, from `make validate`) is refused with fwhm_prediction named (R24). A runt in the check counts as an error of 100 %. `--no-check` returns the model's sizing unsimulated and says so in the sizing.
 
 
 
-The validation set spans the box of the bounds table with its corners (the document "Model validation", section "Validation set"). The box that remains searched is that table narrowed by the three constraints: the widest NAND and first buffer, 6 um behind a 200 um driver, lie past the stage tables; the largest driver behind the smallest NAND and first buffer, and a 1.4 um first buffer behind a 150 um driver, read a swing below 97.5 % at some corner; and the shortest line of 2 um delay inverters with the smallest cell reads a swing below it with vctrl at 0 V. Every judged run of a sizing inside that box was within 25 %, the worst 16.8 %.
+The validation set spans the box of the bounds table with its corners (the document "Model validation", section "Validation set"). The box that remains searched is that table narrowed by the three constraints: the widest NAND and first buffer, 6 um behind a 200 um driver, lie past the stage tables; the largest driver behind the smallest NAND and first buffer, and a 1.4 um first buffer behind a 150 um driver, read a swing below 97.5 % at some corner; and the shortest line of 2 um delay inverters with the smallest cell reads a swing below it with vctrl at 0 V. Every judged run of a sizing inside that box was within 25 %, the worst 18.7 % in the run of the document "Model validation", section "Results". The large-front cases of design review R27 lie inside it.
 
 The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %.
 
@@ -74,26 +74,26 @@ The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Ove
 
 ## Results on the default specification
 
-`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients and the record of the validation run of the document "Model validation", section "Results", returned three delay stages and three buffer stages in 352.7 um2, with no row missed in the first round of the check. The delay inverters are 1.06 um and 2.03 um, the shunt 1.21 um and the capacitor 2.93 um square, the NAND's nMOS 2.61 um, the buffer's nMOS 1.52 um, 3.45 um and 7.82 um, and the driver 47.1 um in 10 fingers. The model predicted a FWHM of 218 ps at ff_m40_1v32 to 520 ps at ss_85_1v08, a tuning ratio of at least 1.88 and a peak of at least 118 mV. The check simulated 213 ps to 490 ps, and its uncorrected model error was at most 9.5 % (ss_m40_1v08, vctrl at 0 V).
+`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients (capacitance and resistance) and the record of the validation run of the document "Model validation", section "Results", returned three delay stages and three buffer stages in 389.4 um2, with no row missed in the first round of the check. The delay inverters are 0.87 um and 1.67 um, the shunt 0.81 um and the capacitor 2.9 um square, the NAND's nMOS 2.08 um in two fingers, the buffer's nMOS 1.32 um, 3.1 um and 7.28 um, and the driver 45.4 um in 10 fingers. The model predicted a FWHM of 227 ps at ff_m40_1v32 to 481 ps at ss_85_1v08, a tuning ratio of at least 1.93 and a peak of at least 111 mV. The check simulated 214 ps to 476 ps on the rendered netlist with the estimate.
 
-`signoff run signoff/pulsegen.toml -j 6` on its layout gave SIGNOFF PASS with these figures after extraction, beside those of the sizing that the tool returned before this model (322.3 um2, from the run that closed the previous model).
+`signoff run signoff/pulsegen.toml -j 6` on its layout gave SIGNOFF PASS with these figures after extraction, beside those of the sizing that 2e0b400 signed off, before the estimate carried resistance.
 
-| Row | Tool sizing | Former tool sizing | Limit |
+| Row | Tool sizing | Sizing of 2e0b400 | Limit |
 |---|---|---|---|
-| fwhm | 193 ps (ff_m40_1v32) to 461 ps | 231 ps (ff_m40_1v32) to 538 ps | 150 ps to 700 ps |
-| tuning_ratio | 1.98 (ss_85_1v32) | 1.96 (tt_85_1v32) | at least 1.5 |
-| peak | 128 mV (ss_85_1v08) | 120 mV (ss_85_1v08) | at least 100 mV |
-| energy | 9.67 pJ (ff_85_1v32) | 8.16 pJ (ff_85_1v32) | at most 20 pJ |
-| idle_current | 0.047 uA | 0.032 uA | at most 2 uA |
-| area | 352.7 um2 | 322.3 um2 | at most 6000 um2 |
-| fwhm_prediction | 11.3 % to 16.5 % (ss_m40_1v08) | 4.2 % to 12.0 % (ss_m40_1v08) | at most 25 % |
-| fwhm_mismatch, 30 samples at each of the four extreme corners | 183 ps (ff_m40_1v32) to 492 ps | 223 ps (ff_m40_1v32) to 597 ps | 150 ps to 700 ps on every sample |
-| fwhm_spread | 0.032 | 0.029 | at most 0.10 (stretch) |
-| band_share | 0.53 to 0.83 | 0.33 to 0.84 | stretch |
+| fwhm | 203 ps (ff_m40_1v32) to 439 ps | 193 ps (ff_m40_1v32) to 461 ps | 150 ps to 700 ps |
+| tuning_ratio | 1.90 (tt_85_1v32) | 1.98 (ss_85_1v32) | at least 1.5 |
+| peak | 120 mV (ss_85_1v08) | 128 mV (ss_85_1v08) | at least 100 mV |
+| energy | 8.33 pJ (ff_85_1v32) | 9.67 pJ (ff_85_1v32) | at most 20 pJ |
+| idle_current | 0.030 uA | 0.047 uA | at most 2 uA |
+| area | 389.4 um2 | 352.7 um2 | at most 6000 um2 |
+| fwhm_prediction | 7.3 % to 14.7 % (ss_m40_1v08) | 11.3 % to 16.5 % (ss_m40_1v08) | at most 25 % |
+| fwhm_mismatch, 30 samples at each of the four extreme corners | 190 ps (ff_m40_1v32) to 481 ps | 183 ps (ff_m40_1v32) to 492 ps | 150 ps to 700 ps on every sample |
+| fwhm_spread | 0.036 | 0.032 | at most 0.10 (stretch) |
+| band_share | 0.51 to 0.80 | 0.53 to 0.83 | stretch |
 
-The area grew by 9.4 %: the first buffer is wider (1.52 um against 0.95 um) and the capacitor larger (2.93 um against 1.97 um square). The swing bound, the mismatch term and the recorded error all changed together, and which of them set each size was not separated. The narrowest sample lies 22 % above the FWHM minimum. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at 46 % to 89 % at every corner and `driver_quarter` by the peak at 45 mV.
+The area grew by 10.4 %. The model now reads every edge slower by the resistance of its terminals and the follower's peak lower by its source and drain, so the optimiser holds the peak with a 45.4 um driver behind a 2.08 um NAND in two fingers, where it took 47.1 um behind a 2.61 um NAND in one. Which size moved for which row was not separated. The narrowest sample lies 27 % above the FWHM minimum. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at 56 % to 100 % at every corner, `driver_quarter` by the peak at 43 mV, `shunt_open` by the tuning ratio at 1.16 and `metal_spacing` by DRC.
 
-On this sizing's rendered netlist, 30 copies with their own mismatch at each extreme corner (`python3 -m asaru_pulse spread`) gave a sigma over mean of 0.0404, 0.0298, 0.0213 and 0.0208 at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, against 0.0420, 0.0325, 0.0230 and 0.0215 from the mismatch term without wiring. On the former sizing's extracted layout the term gives 0.0530, 0.0402, 0.0294 and 0.0274 against 0.0436, 0.0341, 0.0244 and 0.0245 from the 30 samples of its fwhm_mismatch row (`tests/test_model.py`, with the samples in `tests/cases/mismatch/`).
+On the rendered netlist of the sizing of 2e0b400, 30 copies with their own mismatch at each extreme corner (`python3 -m asaru_pulse spread`) gave a sigma over mean of 0.0404, 0.0298, 0.0213 and 0.0208 at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, against 0.0420, 0.0325, 0.0230 and 0.0215 from the mismatch term without wiring. On the former sizing's extracted layout the term gives 0.0530, 0.0402, 0.0294 and 0.0274 against 0.0436, 0.0341, 0.0244 and 0.0245 from the 30 samples of its fwhm_mismatch row (`tests/test_model.py`, with the samples in `tests/cases/mismatch/`).
 
 ## Sizing run
 
@@ -113,30 +113,67 @@ The wiring of a node is its routed length times a capacitance per micron of its 
 | Kind | Nodes | fF per um of route |
 |---|---|---|
 | delay | d1 to dN | 0.136 |
-| capacitor | c1 to cN | 0.399 |
-| nd | nd | 0.199 |
-| nm | nm | 0.145 |
-| buffer | b1 to b(k-1) | 0.169 |
-| g | g | 0.175 |
-| out | out | 0.344 |
-| in | in | 0.121 |
-| vctrl | vctrl | 0.119 |
-| gate finger, every kind | micron of gate width driven | 0.0945 |
+| capacitor | c1 to cN | 0.402 |
+| nd | nd | 0.182 |
+| nm | nm | 0.175 |
+| buffer | b1 to b(k-1) | 0.178 |
+| g | g | 0.185 |
+| out | out | 0.345 |
+| in | in | 0.120 |
+| vctrl | vctrl | 0.120 |
+| gate finger, every kind | micron of gate width driven | 0.0941 |
 
-`make wiring` runs `signoff extract` on the layout just built and `python3 -m asaru_pulse wiring`, which fits these coefficients and writes them to `data/wiring.json` with the command, the sizing, and each node's route, gate width and extracted wiring. The gate-finger coefficient is twice the coupling between g and out per micron of driver width, because no wire of g runs near out and each finger has a contact strip on both sides. Each kind's coefficient is its nodes' extracted wiring, less the finger term, over their routed length. A kind that the layout lacks takes the coefficient of the kind routed in the same way, and the table names it (a layout with one buffer stage has no b nodes and gives buffer the coefficient of nd). A netlist whose nets are not those of the sizing is refused. The committed table was fitted to the layout of a three-stage, three-buffer tool sizing.
+`make wiring` runs `signoff extract` on the layout just built and `python3 -m asaru_pulse wiring`, which fits these coefficients and writes them to `data/wiring.json` with the command, the sizing, and each node's route, gate width and extracted wiring. The gate-finger coefficient is twice the coupling between g and out per micron of driver width, because no wire of g runs near out and each finger has a contact strip on both sides. Each kind's coefficient is its nodes' extracted wiring, less the finger term, over their routed length. A kind that the layout lacks takes the coefficient of the kind routed in the same way, and the table names it (a layout with one buffer stage has no b nodes and gives buffer the coefficient of nd). A netlist whose nets are not those of the sizing is refused. The committed table was fitted to the layout of a three-stage, three-buffer tool sizing of the run before the one of section "Results on the default specification".
 
 `make wiring-cases` lays out and extracts other sizings, each in its own copy of the project, writes the wiring of each net to `tests/cases/wiring/`, and prints the table below with `python3 -m asaru_pulse wiring-check`. Each entry is the estimate over the extracted wiring at the node of its kind farthest from 1, and the last column is the ratio summed over all nodes. `tests/test_wiring.py` requires every node within a factor of 1.5 and the sum within 1.15, and checks that doubling or halving the coefficients fails it.
 
 | Sizing | delay | capacitor | nd | nm | buffer | g | out | in | vctrl | all nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| five_stages | 1.03 | 1.04 | 1.02 | 1.17 | 0.98 | 1.01 | 0.95 | 1.06 | 1.08 | 1.02 |
-| wide_driver (240 um) | 1.03 | 1.06 | 1.02 | 1.41 | 0.98 | 1.18 | 0.92 | 1.03 | 1.17 | 1.03 |
-| wide_cell (2.5 um shunt, 5 um capacitor) | 1.03 | 0.92 | 1.02 | 1.32 | 0.98 | 1.05 | 0.95 | 1.10 | 1.02 | 1.00 |
-| floor (one buffer stage) | 0.91 | 0.93 | 1.03 | 0.94 | | 1.24 | 1.35 | 0.85 | 0.92 | 0.95 |
-| long_devices (L = 1 um) | 0.92 | 1.03 | 1.02 | 1.43 | 0.82 | 0.79 | 1.08 | 0.94 | 0.90 | 0.92 |
-| large_capacitor (24 um x 8 um) | 1.28 | 0.75 | 1.02 | 1.54 | 0.98 | 1.12 | 0.95 | 1.14 | 0.86 | 0.96 |
+| five_stages | 1.03 | 1.04 | 0.95 | 1.41 | 1.01 | 1.04 | 0.96 | 1.06 | 1.09 | 1.03 |
+| wide_driver (240 um) | 1.03 | 1.07 | 0.95 | 1.70 | 1.01 | 1.19 | 0.93 | 1.02 | 1.17 | 1.04 |
+| wide_cell (2.5 um shunt, 5 um capacitor) | 1.03 | 0.93 | 0.95 | 1.59 | 1.02 | 1.08 | 0.96 | 1.09 | 1.03 | 1.02 |
+| floor (one buffer stage) | 0.91 | 0.94 | 0.94 | 1.13 | | 1.31 | 1.35 | 0.85 | 0.92 | 0.96 |
+| long_devices (L = 1 um) | 0.92 | 1.04 | 0.94 | 1.71 | 0.85 | 0.82 | 1.09 | 0.94 | 0.91 | 0.94 |
+| large_capacitor (24 um x 8 um) | 1.28 | 0.76 | 0.95 | 1.85 | 1.02 | 1.16 | 0.96 | 1.13 | 0.86 | 0.97 |
+
+The table was fitted on a default sizing whose NAND nMOS is drawn in two fingers, and its nm coefficient (0.175 fF per um, against 0.145 fF per um from the single-finger NAND of the table before) reads the single-finger NANDs of wide_driver, wide_cell and long_devices 1.59 to 1.71 high, past the factor of 1.5. `tests/test_wiring.py` lists the three as misses with large_capacitor, and the model does not read nm.
 
 The terms of the route were written from the layout generator and then compared with these extractions, so the table is not an independent test of them. Two terms were added after the comparison: the gate-finger coupling, without which g of the 240 um driver read 0.56, and the strips of nm down to the bottom track, which grow with the depth of the n row. nm is the worst node of most sizings, because its strips cost about half as much per micron as the series bar that dominates its fit. The model does not read nm. large_capacitor stays in the test as a listed miss at nm. Its capacitor nodes read low because the vctrl drops run over the 16 um capacitor, and its delay nodes read high because their link across the capacitor's 16 um tail costs less per micron than the rest of the node. long_devices reads low on the buffer nodes and g, most likely because the gate poly beyond each finger grows with L and is not counted. The capacitor and long-L sizings lie outside the optimiser's space, which keeps the characterised delay cell and L of at most 0.6 um.
+
+### Resistance
+
+The estimate carries the resistance that `signoff extract` gives the layout. Magic models each diffusion contact column as a ladder of 185 ohm (n) or 585 ohm (p) cuts joined by the diffusion, fed from one point at the middle of the gate edge, so a terminal's resistance falls with the finger's width and not with the metal over it. The coefficients are fitted per micron of device width, and a device of width W and nf fingers gets the following resistors in the rendered netlist.
+
+| Resistor | Value | Fitted from |
+|---|---|---|
+| source or drain on vdd, vss | rail coefficient of its type / W | each device's terminals to the port, all fingers tied |
+| source or drain on a switched node | node coefficient of its type / W | each driving device's terminals to every gate finger the node drives, by least squares with the two terms below |
+| route of the node | route coefficient x routed length | the same least squares; the gates hang from the route's far end |
+| gate | gate coefficient x (W / nf) / L / nf | the same least squares, per square of one finger |
+| driver drain and source | driver coefficients / W | the driver's terminals to the vdd and out ports |
+
+`python3 -m asaru_pulse wiring` writes them under `resistance` in `data/wiring.json`, with the number of pairs fitted and the worst relative misfit. The fit holds every coefficient at zero or above (SciPy's `nnls`), because on one layout the route and the terminals part poorly, and only the route may end at zero. The committed table was fitted on the layout of the default sizing of the run before the one below, and gives 142.9 ohm um (n) and 384.3 ohm um (p) on the rails, 261.5 ohm um and 602.1 ohm um on switched nodes, 156.3 ohm um and 150.9 ohm um at the driver's drain and source, 40.89 ohm per square of gate and no route resistance, over 23 pairs with a worst misfit of 16.2 %. Source and drain together are 404 ohm um (n) and 986 ohm um (p), 5 % and 6 % of the characterised switching resistance at tt_27_1v20 (8.0 kohm um and 15.7 kohm um at 2 um).
+
+By hand, a driver finger of 4.93 um at L = 0.35 um is 14.1 squares of the kit's 48.2 ohm per square poly. Contacted at one end with the extraction's gate terminal at the middle, it is 340 ohm of poly plus half of a 152 ohm poly contact shared by the pad's two cuts, 416 ohm against 576 ohm from the fitted coefficient (`tests/test_wiring.py` holds the two within a factor of 1.5).
+
+The model adds the same resistance to each edge: the driving device's source and drain (both devices of the NAND's series pair on its falling edge), the node's route, and the parallel gate resistance of the stage it drives, weighted by the gate's share of the node's load. The follower's source and drain resistance enter its balance with the 50 ohm load. A route of no resistance is left out of the netlist, because a zero-ohm resistor stalled ngspice in the check.
+
+On the sizing of design review R27 (`tests/cases/validation/large_front_large_driver.json`), the rendered netlist with the estimate came within 2 % of the extracted layout in FWHM and within 1.4 % in peak at ff_m40_1v32 and ss_85_1v08 with both vctrl settings. The figures of the validation run are in the document "Model validation", section "Results".
+
+#### Layout choices
+
+Each choice was measured on the R27 sizing with its pulse deck at ff_m40_1v32 and vctrl at 0 V, on variants of its extracted netlist. The rendered netlist without resistance gave 246.0 ps and 438 mV.
+
+| Choice | FWHM after extraction | Peak | Area | Taken |
+|---|---|---|---|---|
+| as drawn at 2e0b400, NAND and first buffer in one finger | 184.6 ps | 376 mV | 43.70 um x 13.43 um, 586.9 um2 | |
+| NAND and first buffer in two fingers | 239.7 ps | 414 mV | 45.62 um x 13.17 um, 600.8 um2 | yes |
+| also the delay pMOS in two fingers | 259.9 ps | 420 mV | | no, the delay line slows by 20 ps |
+| also the second and third buffers in fingers of 2.5 um at most | 242.5 ps | 412 mV | 52.66 um x 10.93 um, 575.6 um2 | no, no gain in peak |
+| the driver's gate contacted at both ends, measured by shorting its gate resistors | 243.4 ps | 419 mV | a second gate bar over the drains' metal1, not drawn | no, 5 mV |
+| the driver's source and drain as drawn, measured by shorting their resistors | 239.3 ps | 421 mV | | the rails stand, 7 mV |
+
+In two fingers the NAND's nMOS pair falls from 97 ohm at its vss terminal to 61 ohm and from 326 ohm to 138 ohm between its drains and the first buffer's gates, and the first buffer's pMOS from 198 ohm at its vdd terminal to 96 ohm and from 303 ohm to 154 ohm at its drains. A single finger over 2 um lost most against that ladder: at 5 um the pMOS source read 198 ohm where the same ladder over several fingers reads about 51 ohm per 4.74 um finger. The first buffer's nMOS rose from 40 ohm to 77 ohm at vss, the one place where the split costs.
 
 ## Pulse bench window
 

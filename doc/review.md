@@ -1,6 +1,6 @@
 # Design-review findings
 
-The design review of the plan lists thirteen findings, R1 to R13, and the review of the revised plan five more, R14 to R18. The table gives, for each, the test or run that covers it now, or the step of the plan where it will be covered. A finding with a planned step is not covered yet.
+The design review of the plan lists thirteen findings, R1 to R13, the review of the revised plan five more, R14 to R18, and later reviews R19 to R33. The table gives, for each, the test or run that covers it now, or the step of the plan where it will be covered. A finding with a planned step is not covered yet.
 
 | Id | Finding | Covered by |
 |---|---|---|
@@ -26,3 +26,4 @@ The design review of the plan lists thirteen findings, R1 to R13, and the review
 | R20 | a sizing right by the model misses after extraction | `asaru_pulse/pulsegen/check.py`: `size` simulates its sizing with the wiring estimate at tt_27_1v20 and the four extreme corners at both vctrl settings, corrects the model where a row misses and sizes again, at most three rounds, and keeps the corrections and each round's figures in `sizing.json`; `tests/test_check.py` covers a round with no miss, unequal differences at two corners in both orders, an overshooting correction, the round limit, a runt, and a missing or garbled run. On the default specification and the four specification cases that the model sizes, the first round missed no row |
 | R21 | fault builds re-size, so the check sizes around a planted fault | every fault build of `signoff/pulsegen.toml` and `signoff/edram.toml` holds the built sizing as old with `make -o`; `tests/test_fault_builds.py` dry-runs each fault build in a patched copy and finds no size run, and a build without `-o` does size; `signoff run signoff/pulsegen.toml` caught all five faults, `driver_quarter` by the peak at 45 mV and `delay_coefficient` by fwhm_prediction at 46 % to 89 % |
 | R24 | the check's corrections steer into sizings that fail fwhm_prediction | the check takes the uncorrected model's FWHM error at each checked corner and setting and refuses with fwhm_prediction named where it exceeds 25 % less `wiring_fwhm_pct` of `data/model_error.json`, 11.66 % from the validation run; `tests/test_check.py` holds the bound either side of the wiring difference and fails a garbled one. With that record the high_peak and low_peak cases of `tests/cases/specs/` are refused this way, at 23.3 % and 19.5 % at ss_m40_1v08 with vctrl at 1.2 V |
+| R27 | the check on the rendered netlist is blind to the layout | the resistance part: the wiring estimate carries each device's source, drain and gate resistance and each route's, fitted from `signoff extract` (`asaru_pulse/pulsegen/wiring.py`, `tests/test_wiring.py` recovers known coefficients from a miniature extraction and holds the gate coefficient against the poly sheet resistance), and the rendered netlist and the model both use it (`tests/test_check.py`, `tests/test_model.py`). NAND and buffer devices over 2 um are drawn in two fingers at least (`tests/test_optimise.py`). The R27 sizing is `large_front_large_driver` of the validation set, with two more large-front cases; `make validate` on bdd2e10 with its working tree put the rendered netlist with the estimate within 4.4 % of the extracted layout in FWHM and 1.4 % in peak at ff_m40_1v32 and ss_85_1v08 with both settings, and the model within 15.7 % (the document "Model validation", section "Results"). The check on the extracted layout is issue 26 |

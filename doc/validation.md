@@ -27,6 +27,14 @@ Six cases stand at the corners of the box of free sizes that the optimiser searc
 | box_long_line | the longest delay line: five stages of the narrowest delay nMOS, 0.42 um, with the largest delay cell |
 | runt_small_buffer | a 1.4 um first buffer nMOS behind a 150 um driver, as in the runt candidates of design review R19 |
 
+Three cases stand for a large front behind a large driver, where the extracted layout's resistance shortened the pulse by a quarter (design review R27). Each draws its NAND and buffer devices over 2 um in two fingers at least, as the size command now does.
+
+| Case | What it stands for |
+|---|---|
+| large_front_large_driver | the sizing of R27: three 0.82 um delay stages, a 2.74 um NAND, a 2.6 um first buffer and three buffer stages to a 142.97 um driver in 29 fingers |
+| large_front_five_stages | five of the same delay stages, a 3 um NAND and a 3.6 um first buffer, three buffer stages to a 125 um driver |
+| large_front_one_buffer | three of the same delay stages, a 3.5 um NAND and a single 4 um buffer stage before a 110 um driver |
+
 | Sizing | Delay stages | Delay inverter nMOS | Delay cell shunt and capacitor | Buffer stages, first nMOS | Driver |
 |---|---|---|---|---|---|
 | default, as sized for the run below | 3 | 0.52 um, L = 0.36 um | 0.84 um, 2.5 um x 2.5 um | 3, 1.07 um | 41.58 um in 9 fingers |
@@ -91,51 +99,68 @@ Only judged runs enter the FWHM and peak errors and the record. A node that swin
 | File | Contents |
 |---|---|
 | `build/validate/report.md` | one row per sizing: worst FWHM error at each vctrl setting with its corner, and worst peak error |
-| `build/validate/nodes.csv` | every node and edge of every run, model and ngspice t50, slew and swing, and out's two crossings |
+| `build/validate/nodes.csv` | every node and edge of every run, model and ngspice t50, slew and swing, and out's two crossings, with the t50 of the same edge on the rendered netlist with the wiring estimate and its difference from the extracted layout's |
 | `build/validate/figures.csv` | FWHM, peak and least swing of every run, model and ngspice, with the verdict and the run's window |
-| `build/validate/wiring.csv` | the FWHM of the tool's own sizings (default and spec_NAME) on the rendered netlist with the wiring estimate, as the size command's check simulates them, beside the extracted run, and their difference |
-| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, the model error that the optimiser's margin must cover (design review R18), with `wiring_fwhm_pct`, the greatest difference of `wiring.csv`, which the check takes off the fwhm_prediction bound (R24); written only by a run of the whole set at all five corners |
+| `build/validate/wiring.csv` | the FWHM of every sizing on the rendered netlist with the wiring estimate, capacitance and resistance, as the size command's check simulates the tool's own, beside the extracted run, and their difference; `report.md` ends with the greatest difference over the set |
+| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, the model error that the optimiser's margin must cover (design review R18), with `wiring_fwhm_pct`, the greatest difference of `wiring.csv` over the tool's own sizings (default and spec_NAME), which the check takes off the fwhm_prediction bound (R24); written only by a run of the whole set at all five corners |
 
 `tests/cases/validation/misses.toml` lists the sizings that miss 25 %, each with `name`, the measured `fwhm_error_pct` and a `reason`. Validation exits non-zero when a sizing misses 25 % and is not listed. It prints each listed miss with its figure now, and each listed miss that came within 25 %, so that the list can be narrowed after a run at every corner.
 
 ## Results
 
-`make validate WORKERS=6` on commit fd2d090 with the changes of this working tree (the whole box, the spec cases, the swing verdicts, the mismatch term with its slew share and the swing bound at 97.5 %) ran 230 runs and gave the table below (`build/validate/report.md`). The default sizing is the tool's sizing as `make netlist` built it for that run, three delay stages and three buffer stages in 352.4 um2, and the spec cases were sized in the same run. Both were sized against the record of the run before, which held 18.7 % at ss_m40_1v08.
+`make validate WORKERS=7` on commit bdd2e10 with the changes of this working tree (resistance in the wiring estimate and the model, NAND and buffer devices over 2 um in two fingers, the three large-front cases) ran 380 runs in 17 minutes and gave the table below (`build/validate/report.md`). The default sizing is the tool's sizing as `make netlist` built it for that run, three delay stages and three buffer stages in 386.6 um2, sized against the record of the run before. The spec cases were sized in the same run, and five of the seven were refused by the optimiser's margins (design review R26): high_peak, high_tuning, low_energy and narrow_high_peak on the FWHM or tuning bound with margins of 25 % to 37 %, narrow_window on the peak.
 
 | Sizing | Delay stages | Buffer stages | Driver | FWHM error at 0 V | Corner | FWHM error at 1.2 V | Corner | Peak error | Corner | Runs judged | Outside | Runts predicted | Runts read as pulses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| default | 3 | 3 | 43.11 um | +5.7 % | ss_85_1v08 | +14.6 % | ss_m40_1v08 | -12.9 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
-| hand | 3 | 3 | 40 um | +6.9 % | ss_85_1v08 | -6.9 % | ff_m40_1v32 | -13.8 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
-| box_long_line | 5 | 3 | 40 um | -13.9 % | ff_m40_1v32 | -11.8 % | ss_85_1v08 | -12.6 % | ss_m40_1v08, 0 V | 7 | 3 | 0 | 0 |
-| box_runt | 3 | 3 | 200 um | - | - | +4.6 % | ss_m40_1v08 | -7.6 % | ss_m40_1v08, 1.2 V | 2 | 0 | 8 | 0 |
-| box_short_line | 3 | 3 | 40 um | - | - | +10.1 % | ss_m40_1v08 | +16.3 % | ss_85_1v08, 1.2 V | 2 | 2 | 6 | 0 |
+| default | 3 | 3 | 50.05 um | +16.5 % | ss_m40_1v08 | +11.5 % | ff_85_1v32 | -16.1 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| hand | 3 | 3 | 40 um | +9.9 % | tt_27_1v20 | +8.1 % | ss_m40_1v08 | -16.4 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| box_long_line | 5 | 3 | 40 um | -9.7 % | ss_m40_1v08 | -8.4 % | ss_85_1v08 | -15.2 % | ss_m40_1v08, 0 V | 7 | 3 | 0 | 0 |
+| box_runt | 3 | 3 | 200 um | - | - | +6.5 % | ss_85_1v08 | -9.0 % | ss_m40_1v08, 1.2 V | 2 | 0 | 8 | 0 |
+| box_short_line | 3 | 3 | 40 um | - | - | - | - | - | - | 0 | 4 | 6 | 0 |
 | box_wide_front | 3 | 3 | 200 um | - | - | - | - | - | - | 0 | 10 | 0 | 0 |
 | box_wide_front_one | 5 | 1 | 200 um | - | - | - | - | - | - | 0 | 9 | 1 | 0 |
-| five_one_large_cell | 5 | 1 | 20 um | -7.3 % | ff_85_1v32 | -12.2 % | ff_m40_1v32 | -9.9 % | ss_m40_1v08, 0 V | 9 | 1 | 0 | 0 |
-| five_three_large_driver | 5 | 3 | 150 um | -7.2 % | ss_m40_1v08 | -12.8 % | ff_m40_1v32 | -11.0 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
-| five_three_long_delay | 5 | 3 | 40 um | -2.2 % | ss_m40_1v08 | -13.2 % | ss_m40_1v08 | -12.8 % | ss_m40_1v08, 0 V | 2 | 8 | 0 | 0 |
-| runt_small_buffer | 3 | 3 | 150 um | - | - | +27.3 % | ff_m40_1v32 | -10.5 % | ss_m40_1v08, 1.2 V | 4 | 0 | 6 | 0 |
-| three_one_small_driver | 3 | 1 | 4 um | +3.2 % | ss_m40_1v08 | +14.0 % | ss_m40_1v08 | -9.3 % | ss_m40_1v08, 1.2 V | 9 | 1 | 0 | 0 |
-| three_three_large_driver | 3 | 3 | 150 um | -6.9 % | ss_m40_1v08 | -12.2 % | ss_85_1v08 | -12.7 % | ss_m40_1v08, 0 V | 7 | 3 | 0 | 0 |
-| three_three_small_driver | 3 | 3 | 4 um | -2.2 % | ff_m40_1v32 | +7.4 % | ss_m40_1v08 | -16.2 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
-| spec_high_peak | 3 | 3 | 86.76 um | +16.8 % | ss_m40_1v08 | +6.9 % | ff_m40_1v32 | -14.6 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
-| spec_high_tuning | 3 | 3 | 43.29 um | -10.0 % | ff_m40_1v32 | -13.2 % | ff_m40_1v32 | -11.8 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
-| spec_low_peak | 3 | 3 | 31.43 um | +9.6 % | ss_85_1v08 | +6.7 % | ff_m40_1v32 | -13.8 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
-| spec_wide_window | 3 | 3 | 42.48 um | -5.5 % | ff_m40_1v32 | +9.0 % | ss_m40_1v08 | -12.3 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
+| five_one_large_cell | 5 | 1 | 20 um | -0.7 % | ss_m40_1v08 | -5.7 % | ss_85_1v08 | -13.5 % | ss_m40_1v08, 0 V | 9 | 1 | 0 | 0 |
+| five_three_large_driver | 5 | 3 | 150 um | -5.0 % | ss_m40_1v08 | -6.8 % | tt_27_1v20 | -12.4 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
+| five_three_long_delay | 5 | 3 | 40 um | -0.9 % | ss_m40_1v08 | -11.8 % | ss_m40_1v08 | -15.4 % | ss_m40_1v08, 0 V | 2 | 8 | 0 | 0 |
+| large_front_five_stages | 5 | 3 | 125 um | +3.5 % | ff_m40_1v32 | +10.5 % | ss_m40_1v08 | -16.4 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
+| large_front_large_driver | 3 | 3 | 142.97 um | +12.4 % | ff_m40_1v32 | +15.7 % | ss_m40_1v08 | -14.7 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
+| large_front_one_buffer | 3 | 1 | 110 um | - | - | - | - | - | - | 0 | 5 | 5 | 0 |
+| runt_small_buffer | 3 | 3 | 150 um | - | - | +29.0 % | ss_m40_1v08 | -11.8 % | ss_m40_1v08, 1.2 V | 3 | 1 | 6 | 0 |
+| three_one_small_driver | 3 | 1 | 4 um | +5.3 % | ff_m40_1v32 | +16.1 % | ss_m40_1v08 | -14.1 % | ss_m40_1v08, 1.2 V | 9 | 1 | 0 | 0 |
+| three_three_large_driver | 3 | 3 | 150 um | -4.8 % | ss_m40_1v08 | -8.8 % | ss_85_1v08 | -13.9 % | ss_m40_1v08, 0 V | 7 | 3 | 0 | 0 |
+| three_three_small_driver | 3 | 3 | 4 um | +3.3 % | ff_85_1v32 | +9.4 % | ss_m40_1v08 | -20.7 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
+| spec_low_peak | 3 | 3 | 30.03 um | +18.7 % | ss_m40_1v08 | +15.5 % | ff_m40_1v32 | -15.7 % | ss_m40_1v08, 1.2 V | 10 | 0 | 0 | 0 |
+| spec_wide_window | 3 | 3 | 48.3 um | +4.1 % | ff_85_1v32 | +9.9 % | ss_m40_1v08 | -14.7 % | ss_m40_1v08, 0 V | 10 | 0 | 0 | 0 |
 
-Of 180 runs of the set on the extracted layouts, 122 were judged, 37 lay outside the optimiser's space and 21 were runts that the model predicted as runts; no runt was read as a pulse. Every judged run of a sizing that the optimiser can return is within 25 %. The worst is spec_high_peak, the tool's own sizing of the high_peak case, at +16.8 % at ss_m40_1v08 with vctrl at 0 V. runt_small_buffer is a listed miss at 27.3 % (ff_m40_1v32, vctrl at 1.2 V): its driver's gate swings fully in those runs, but at ff_85_1v32 with vctrl at 0 V the model reads its swing at 0.894, below the optimiser's bound, so the optimiser never returns it and its error is kept out of the record. box_wide_front and box_wide_front_one have no judged run: behind a 6 um NAND and first buffer their loads lie past the stage tables at every corner, and the second's swing is also read below the bound at vctrl = 0 V, so the table-range constraint keeps the optimiser out of that corner of the box. The recorded model error is 13.5 % at tt_27_1v20, 16.8 % at ss_m40_1v08, 13.6 % at ss_85_1v08, 15.9 % at ff_m40_1v32 and 15.1 % at ff_85_1v32, and the model read the peak high by at most 16.3 % (box_short_line at ss_85_1v08, vctrl at 1.2 V).
+Of 190 runs of the set on the extracted layouts, 119 were judged, 45 lay outside the optimiser's space and 26 were runts that the model predicted as runts; no runt was read as a pulse. Every judged run of a sizing that the optimiser can return is within 25 %. runt_small_buffer is a listed miss at 29.0 % (ss_m40_1v08, vctrl at 1.2 V), outside the optimiser's space as before. large_front_one_buffer has no judged run: its single 4 um buffer stage leaves the 110 um driver's gate short of the rail with vctrl at 0 V, which the model reads as a runt, and its runs at 1.2 V lie past the stage tables. box_short_line lost its two judged runs of the run before to the same swing bound. The worst judged error at each corner, before (the record of the run on fd2d090, on which 2e0b400 was sized) and after:
 
-The swing verdict is taken at the driver's gate. In the run before, it was taken on the least swing of any NAND and buffer node, and spec_high_peak at ff_85_1v32 with vctrl at 0 V counted as a runt read as a pulse: b2 reached 0.897 of the supply while g reached 0.974, the peak was 291 mV against 301 mV read by the model and the FWHM 259 ps against 283 ps. The same run showed runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V with g at 0.868 of the supply where the model read 0.971, which raised the optimiser's swing bound from 97 % to 97.5 %.
+| Corner | Before | Sizing | After | Sizing |
+|---|---|---|---|---|
+| tt_27_1v20 | 13.5 % | not kept | +14.7 % | spec_low_peak, 0 V |
+| ss_m40_1v08 | 16.8 % | spec_high_peak, 0 V | +18.7 % | spec_low_peak, 0 V |
+| ss_85_1v08 | 13.6 % | not kept | +13.2 % | default, 0 V |
+| ff_m40_1v32 | 15.9 % | not kept | +16.1 % | spec_low_peak, 0 V |
+| ff_85_1v32 | 15.1 % | not kept | +14.6 % | spec_low_peak, 1.2 V |
 
-The wiring estimate on the rendered netlist gave a FWHM within 11.7 % of the extracted layout's over the tool's own five sizings (`build/validate/wiring.csv`, spec_high_peak at ff_m40_1v32 with vctrl at 0 V), so the check holds its uncorrected model within 13.3 %.
+The run before kept only each sizing's worst, so the sizing behind a corner's worst is named only where that table shows it. The model no longer reads the peak high anywhere in the set (`peak_high_pct` is 0 at every corner, against up to 16.3 % before), because the follower's source and drain resistance now lowers its peak.
 
-On the default sizing the largest difference of any node's t50 is 59 ps on the rise of b1 at ss_m40_1v08 with vctrl at 0 V, which is 16 % of that node's arrival time, and the largest in picoseconds is 203 ps, on the fall of g at 2.69 ns at ss_85_1v08 with vctrl at 1.2 V. At ss_m40_1v08 with vctrl at 1.2 V the model gives nd's rising edge a 20 % to 80 % time about twice the simulated one, 522 ps against 239 ps in the run before on the default sizing, because the NAND's table holds its falling input at the dwell level for the whole edge. That makes b1 fall late and is the largest part of the model's error at that corner.
+The rendered netlist with the wiring estimate, capacitance and resistance, came within 11.4 % of the extracted layout in FWHM over the tool's own sizings (spec_low_peak at ss_m40_1v08 with vctrl at 0 V; 11.7 % before) and within 27.0 % over the whole set (runt_small_buffer at ff_m40_1v32 with vctrl at 1.2 V, where its driver's gate reaches 0.94 of the supply). The three large-front cases came within 5.5 %. On the sizing of R27 at the corners of design review R27's table:
+
+| Corner, vctrl | Extracted FWHM | Wired FWHM | Difference | Extracted peak | Wired peak | Difference |
+|---|---|---|---|---|---|---|
+| ff_m40_1v32, 0 V | 239.7 ps | 250.4 ps | +4.4 % | 413.6 mV | 419.4 mV | +1.4 % |
+| ff_m40_1v32, 1.2 V | 519.4 ps | 525.9 ps | +1.3 % | 433.9 mV | 433.3 mV | -0.1 % |
+| ss_85_1v08, 0 V | 560.0 ps | 577.5 ps | +3.1 % | 234.2 mV | 236.5 mV | +1.0 % |
+| ss_85_1v08, 1.2 V | 1783.4 ps | 1766.3 ps | -1.0 % | 241.1 mV | 241.3 mV | +0.1 % |
+
+At 2e0b400, with the NAND and first buffer in one finger and no resistance in the estimate, the same deck gave 184.5 ps extracted against 250.7 ps wired at ff_m40_1v32 with vctrl at 0 V. The R27 sizing's layout was also signed off against the locked limits on a configuration of its own, made as `python3 -m asaru_pulse specs` makes a case's (`asaru_pulse.pulsegen.specs.build` on this sizing in `build/specs/r27/`, then `signoff run build/specs/r27/r27.toml -j 2`). It gave SIGNOFF PASS with fwhm_prediction at 7.6 % to 15.7 % (ss_m40_1v08) over the 19 corners, where 2e0b400 failed it at 18.9 % to 38.6 %, FWHM 240 ps to 560 ps, peak at least 234 mV, energy at most 18.0 pJ and an area of 602.2 um2 (586.9 um2 in one finger). On the default sizing the estimate still reads the pulse wide by up to 9.3 % (ss_m40_1v08, vctrl at 0 V); where that difference arises was not traced.
 
 ## Cost
 
 | Command | Runs | Wall time | CPU time |
 |---|---|---|---|
 | `make validate WORKERS=3` | 8 builds and 80 runs, with the sizing step of `make netlist` | 18 min 58 s | 52 min |
+| `make validate WORKERS=7`, on commit bdd2e10 with the working tree of the results above | seven spec cases sized with their check, 19 builds and 380 runs (190 extracted, 190 on the rendered netlist with the wiring estimate) | 17 min | |
 | `make validate-short WORKERS=2` | default and three_one_small_driver at tt_27_1v20 and ss_85_1v08, 8 runs | 76 s | 139 s |
 
 Both were measured with other work on the machine's remaining cores. A run of either 150 um driver took 50 s to 90 s, because the extracted driver has 30 fingers, and the doubled windows of three_three_large_driver took up to 180 s.
