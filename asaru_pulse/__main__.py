@@ -35,11 +35,11 @@ def main(argv=None):
     size_parser.add_argument("--out", help="sizing JSON to write (default build/pulsegen/sizing.json, or "
                              "build/gaincell/sizing.json for a gain-cell limits file)")
     size_parser.add_argument("--margin", type=float, default=None,
-                             help="design margin on every bound, as a fraction (default 0.10, and 0.25 on the gain "
-                             "cell's retention); the FWHM rows take at least the model's recorded error, and a margin "
-                             "below it is refused")
+                             help="design margin on every bound, as a fraction (default 0.03, and 0.25 on the gain "
+                             "cell's retention); the FWHM row adds three times the mismatch term")
     size_parser.add_argument("--error", default="data/model_error.json",
-                             help="the model's FWHM error recorded by make validate, or none")
+                             help="the model's FWHM error recorded by make validate, which chooses the check's "
+                             "corners, or none")
     size_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
     size_parser.add_argument("--wiring", default="data/wiring.json",
                              help="wiring coefficients of each kind of node from an extracted layout, or none")
@@ -216,8 +216,7 @@ def main(argv=None):
             recorded = None if arguments.error == "none" else arguments.error
             out = arguments.out or "build/pulsegen/sizing.json"
             if arguments.no_check:
-                result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring,
-                                       recorded=recorded)
+                result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring)
                 result["check"] = "skipped by --no-check: the sizing was not simulated before it was returned"
             else:
                 result = check.checked_size(arguments.limits, Path(out).parent / "check", arguments.workers,

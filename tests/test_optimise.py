@@ -47,7 +47,7 @@ def test_default_rows_are_held(smallest):
 
 def test_area_just_inside_is_sized(smallest, tmp_path):
     area = smallest["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
-    result = run(limits(tmp_path, "inside", round(area * 1.02 / 0.9, 1)))
+    result = run(limits(tmp_path, "inside", round(area * 1.02 / (1 - optimise.MARGIN), 1)))
     assert not result["failing"]
 
 
@@ -56,10 +56,10 @@ def test_area_row_is_judged_on_the_drawn_estimate_just_past_its_limit(smallest, 
     # the area is the objective and not a constraint, and the estimate steps where a finger is added, so a
     # tighter limit can meet a smaller sizing; the row must fail exactly where the result lies past it
     area = smallest["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
-    limit = round(area * share / 0.9, 1)
+    limit = round(area * share / (1 - optimise.MARGIN), 1)
     result = run(limits(tmp_path, "past", limit))
     drawn = result["predicted"]["tt_27_1v20"]["pulsegen.area_um2"]
-    assert ("area" in result["failing"]) == (drawn > limit * 0.9 * (1 + 1e-3))
+    assert ("area" in result["failing"]) == (drawn > limit * (1 - optimise.MARGIN) * (1 + 1e-3))
 
 
 def test_unknown_figure_fails(tmp_path):
@@ -134,10 +134,28 @@ def test_missing_record_leaves_the_design_margin_and_says_so(tmp_path, capsys):
     assert "no model error is recorded" in capsys.readouterr().err
 
 
-def test_width_rows_take_the_recorded_error_and_the_spread():
-    table = optimise.margins(ROWS, NAMES, 0.10, [0.04, 0.15, 0.10], [0.02, 0.03, 0.0])
-    assert list(table["fwhm"]) == pytest.approx([0.12, 0.18, 0.10])
-    assert list(table["peak"]) == pytest.approx([0.10, 0.10, 0.10])
+def test_only_the_fwhm_row_takes_the_spread():
+    rows = ROWS + [{"name": "tuning_ratio", "figure": "pulse.tuning_ratio", "min": 1.5}]
+    table = optimise.margins(rows, NAMES, 0.03, [0.06, 0.09, 0.0])
+    assert list(table["fwhm"]) == pytest.approx([0.09, 0.12, 0.03])
+    assert list(table["tuning_ratio"]) == pytest.approx([0.03, 0.03, 0.03])
+    assert list(table["peak"]) == pytest.approx([0.03, 0.03, 0.03])
+
+
+@pytest.mark.parametrize("value, sign", [(1.5 * 1.03, 0), (1.5 * 1.03 - 1e-4, -1), (1.5 * 1.03 + 1e-4, 1)])
+def test_tuning_ratio_just_past_the_design_margin_alone(value, sign):
+    rows = [{"name": "tuning_ratio", "figure": "pulse.tuning_ratio", "min": 1.5}]
+    table = optimise.margins(rows, NAMES, 0.03, [0.06, 0.06, 0.06])
+    result = optimise.slack(rows, {"pulse.tuning_ratio": np.full(3, value)}, NAMES, table)
+    assert np.sign(round(result[("tuning_ratio", "min", "ss_85_1v08")], 9)) == sign
+
+
+@pytest.mark.parametrize("value, sign", [(103.0, 0), (102.99, -1), (103.01, 1)])
+def test_peak_just_past_the_design_margin_alone(value, sign):
+    table = optimise.margins(ROWS, NAMES, 0.03, [0.06, 0.06, 0.06])
+    predicted = {"pulse.fwhm0_ps": np.full(3, 400.0), "pulse.peak_mv": np.full(3, value), "idle.idle_ua": np.full(3, 0.1)}
+    result = optimise.slack(ROWS, predicted, NAMES, table)
+    assert np.sign(round(result[("peak", "min", "ff_m40_1v32")], 9)) == sign
 
 
 @pytest.mark.parametrize("value, sign", [(165.0, 0), (164.9, -1), (165.1, 1)])
@@ -157,22 +175,51 @@ def test_slack_just_past_an_upper_bound(value, sign):
     assert np.sign(round(result[("fwhm", "max", "ss_85_1v08")], 9)) == sign
 
 
-def test_margin_below_the_recorded_error_is_refused(tmp_path):
-    path = limits(tmp_path, "refused")
-    error = record(tmp_path, {"ss_85_1v08": 12.0})
-    with pytest.raises(SizingError, match="below the model.s recorded FWHM error of 0.12 at"):
-        optimise.size(path, ROOT / "data/characterisation", margin=0.119, recorded=error, report=lambda line: None,
-                      delay_stages=(3,), buffer_stages=(1,), iterations=1)
-    optimise.size(path, ROOT / "data/characterisation", margin=0.12, recorded=error, report=lambda line: None,
-                  delay_stages=(3,), buffer_stages=(1,), iterations=1)
+def test_a_margin_below_the_recorded_error_is_sized(tmp_path):
+    path = limits(tmp_path, "below")
+    result = optimise.size(path, ROOT / "data/characterisation", margin=0.01, report=lambda line: None,
+                           delay_stages=(3,), buffer_stages=(1,), iterations=1)
+    assert result["margin"] == 0.01
 
 
-def test_peak_row_takes_the_recorded_share_read_high():
-    table = optimise.margins(ROWS, NAMES, 0.10, peak=[0.05, 0.30, 0.0])
-    assert list(table["peak"]) == pytest.approx([0.10, 0.30, 0.10])
+@pytest.mark.parametrize("margin", [-0.01, float("nan")])
+def test_a_negative_or_garbled_margin_fails(tmp_path, margin):
+    with pytest.raises(SizingError, match="design margin"):
+        optimise.size(limits(tmp_path, "bad"), ROOT / "data/characterisation", margin=margin,
+                      report=lambda line: None, delay_stages=(3,), buffer_stages=(1,), iterations=1)
 
 
-def test_record_without_a_peak_leaves_the_peak_margin(tmp_path):
+@pytest.mark.parametrize("sampled, fwhm_margin", [(None, 0.03 + 3 * 0.02), ({"ss_85_1v08": 0.05}, 0.03 + 3 * 0.05)])
+def test_a_sampled_spread_widens_the_fwhm_margin_at_its_corner(sampled, fwhm_margin, monkeypatch, tmp_path):
+    seen = {}
+
+    def predict(candidate, corners, wiring=None):
+        values = {figure: np.full(len(corners.names), value) for figure, value in (
+            ("pulse.fwhm0_ps", 400.0), ("pulse.fwhm1_ps", 800.0), ("pulse.tuning_ratio", 2.0), ("pulse.peak_mv", 200.0),
+            ("energy.energy_pj", 5.0), ("idle.idle_ua", 0.1), ("pulsegen.area_um2", 300.0),
+            (optimise.TABLE_RANGE, 0.0), (optimise.REACH, 1.0))}
+        return values, np.full(len(corners.names), 0.02)
+
+    real = optimise.margins
+
+    def margins(rows, names, margin, spread=None):
+        seen["fwhm"] = dict(zip(names, real(rows, names, margin, spread)["fwhm"]))
+        return real(rows, names, margin, spread)
+    monkeypatch.setattr(optimise, "predict", predict)
+    monkeypatch.setattr(optimise, "margins", margins)
+    optimise.size(limits(tmp_path, "sampled"), ROOT / "data/characterisation", report=lambda line: None,
+                  delay_stages=(3,), buffer_stages=(1,), iterations=1, sampled=sampled)
+    assert seen["fwhm"]["ss_85_1v08"] == pytest.approx(fwhm_margin)
+    assert seen["fwhm"]["tt_27_1v20"] == pytest.approx(0.03 + 3 * 0.02)
+
+
+def test_a_sampled_spread_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(SizingError, match="nokit_corner"):
+        optimise.size(limits(tmp_path, "unknown_corner"), ROOT / "data/characterisation", report=lambda line: None,
+                      delay_stages=(3,), buffer_stages=(1,), iterations=1, sampled={"nokit_corner": 0.05})
+
+
+def test_record_without_a_peak_reads_none_where_not_required(tmp_path):
     path = record(tmp_path, {"tt_27_1v20": 4.0})
     assert list(optimise.recorded_error(path, NAMES, "peak_high_pct", required=False)) == [0.0, 0.0, 0.0]
     with pytest.raises(SizingError, match="no recorded model error"):
@@ -182,16 +229,15 @@ def test_record_without_a_peak_leaves_the_peak_margin(tmp_path):
 def test_refusal_names_each_bound_and_the_constraints_by_what_they_stand_for():
     result = {"failing": ["fwhm", optimise.REACH], "margin": 0.1, "binding": [
         {"row": "fwhm", "what": "fwhm", "bound": "max", "limit": 650, "unit": "ps", "corner": "ss_m40_1v08",
-         "value": 476.5, "slack": -0.05, "design_margin": 0.1, "model_error": 0.187, "mismatch": 0.084,
-         "margin": 0.271},
+         "value": 476.5, "slack": -0.05, "design_margin": 0.03, "mismatch": 0.084, "margin": 0.114},
         {"row": optimise.REACH, "what": optimise.CONSTRAINTS[optimise.REACH], "bound": "min",
          "corner": "ff_85_1v32", "value": 0.912, "slack": -0.06}]}
     text = optimise.refusal(result)
     first = text.splitlines()[0]
     assert "no sizing holds fwhm, within the swing of every NAND and buffer node" in first
     assert optimise.REACH not in first.replace("reaches", "")
-    assert ("fwhm max 650 ps at ss_m40_1v08: 476.5 ps reached, with a margin of 27.1%: the greater of the design "
-            "margin 10.0% and the recorded model error 18.7%, plus 8.4% for mismatch") in text
+    assert ("fwhm max 650 ps at ss_m40_1v08: 476.5 ps reached, with a margin of 11.4%: the design margin 3.0%, "
+            "plus 8.4% for mismatch") in text
     assert f"at least {optimise.REACH_MIN:.1%} of the supply: 0.912 at ff_85_1v32" in text
 
 

@@ -9,6 +9,8 @@ from asaru_pulse import SizingError, sizing
 from asaru_pulse.pulsegen import render
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+WIRED_SIZING = sizing.load(CASES / "validation/three_one_small_driver.json")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -70,3 +72,48 @@ def test_netlist_reads_in_ngspice(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     assert "supply_ua = " in result.stdout
     assert "error" not in result.stdout.lower()
+
+
+def test_wired_netlist_adds_the_estimate_inside_the_cell(tmp_path):
+    from asaru_pulse.pulsegen import wiring
+    coefficients = wiring.load(ROOT / "data/wiring.json")
+    path = render.render_wired(WIRED_SIZING, tmp_path, coefficients)
+    lines = path.read_text().splitlines()
+    ends = next(index for index, line in enumerate(lines) if line.startswith(".ends"))
+    added = [line for line in lines if line.startswith("cwire_")]
+    estimate = wiring.estimate(coefficients, WIRED_SIZING)
+    assert all(lines.index(line) < ends for line in added)
+    routed = {node for node, ohms in wiring.resistances(coefficients["resistance"], WIRED_SIZING)["routes"].items()
+              if ohms > 0}
+    farad = {}
+    for line in added:
+        node = line.split()[1]
+        farad[node.removesuffix("_far")] = farad.get(node.removesuffix("_far"), 0.0) + float(line.split()[-1])
+    assert set(farad) == {node for node, value in estimate.items() if value > 0}
+    assert farad["g"] == pytest.approx(estimate["g"], rel=1e-5)
+    assert len(added) == len(farad) + len(routed & set(farad))
+
+
+def test_wired_netlist_puts_the_resistance_at_each_terminal(tmp_path):
+    from asaru_pulse.pulsegen import wiring
+    coefficients = wiring.load(ROOT / "data/wiring.json")
+    coefficients["resistance"] = {**coefficients["resistance"], "route_ohm_per_um": 1.0}
+    lines = render.render_wired(WIRED_SIZING, tmp_path, coefficients).read_text().splitlines()
+    series = wiring.resistances(coefficients["resistance"], WIRED_SIZING)
+    driver = next(line.split() for line in lines if line.startswith("Xmdrv "))
+    assert driver[1:4] == ["vdd_mdrv_d", "g_mdrv_g", "out_mdrv_s"]
+    gate = next(line.split() for line in lines if line.startswith("rg_mdrv "))
+    assert gate[1:3] == ["g_far", "g_mdrv_g"] and float(gate[3]) == pytest.approx(series["devices"]["mdrv"]["g"],
+                                                                                  rel=1e-5)
+    route = next(line.split() for line in lines if line.startswith("rroute_g "))
+    assert route[1:3] == ["g", "g_far"] and float(route[3]) == pytest.approx(wiring.routes(WIRED_SIZING)["g"], rel=1e-5)
+    source = next(line.split() for line in lines if line.startswith("rs_mdrv "))
+    assert source[1:3] == ["out", "out_mdrv_s"]
+
+
+def test_wired_netlist_leaves_out_a_route_of_no_resistance(tmp_path):
+    from asaru_pulse.pulsegen import wiring
+    coefficients = wiring.load(ROOT / "data/wiring.json")
+    coefficients["resistance"] = {**coefficients["resistance"], "route_ohm_per_um": 0.0}
+    text = render.render_wired(WIRED_SIZING, tmp_path, coefficients).read_text()
+    assert "rroute_" not in text and "_far" not in text

@@ -148,12 +148,14 @@ def test_window_corners_are_the_narrowest_and_the_widest(tmp_path, order):
 
 # the search behind a refusal
 
-def fake_size(least):
-    def size(case_path, tables, margin, wiring=None, recorded=None, report=None, delay_stages=(), buffer_stages=()):
-        assert margin == 0.0 and recorded is None
+def fake_size(least, other=None):
+    def size(case_path, tables, margin, wiring=None, report=None, delay_stages=(), buffer_stages=()):
+        assert margin == 0.0
         pair = (delay_stages[0], buffer_stages[0])
-        return {"sizing": {"same": least[pair][1]},
-                "margins": {("fwhm", "max", "ss_85_1v08"): least[pair][0]}, "failing": []}
+        margins = {("fwhm", "max", "ss_85_1v08"): least[pair][0]}
+        if other:
+            margins[("peak", "min", "ss_85_1v08")] = other[pair]
+        return {"sizing": {"same": least[pair][1]}, "margins": margins, "failing": []}
     return size
 
 
@@ -165,6 +167,20 @@ def test_candidates_are_the_nearest_three_in_either_order(flip):
     least = {pair: (slack, index) for index, (pair, slack) in enumerate(zip(specs.SEARCH_PAIRS, slacks))}
     chosen = specs.candidates(CASES / "narrow_window.toml", size=fake_size(least))
     got = [min(item["margins"].values()) for item in chosen]
+    assert got == sorted(slacks, reverse=True)[:3]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_candidates_rank_by_the_least_slack_of_their_bounds(flip):
+    # each candidate's peak lies far inside, so only its least slack, the fwhm's, may rank it
+    slacks = [-0.02, 0.01, -0.10, -0.05]
+    others = [0.50, 0.05, 0.90, 0.30]
+    if flip:
+        slacks, others = slacks[::-1], others[::-1]
+    least = {pair: (slack, index) for index, (pair, slack) in enumerate(zip(specs.SEARCH_PAIRS, slacks))}
+    other = dict(zip(specs.SEARCH_PAIRS, others))
+    chosen = specs.candidates(CASES / "narrow_window.toml", size=fake_size(least, other))
+    got = [item["margins"][("fwhm", "max", "ss_85_1v08")] for item in chosen]
     assert got == sorted(slacks, reverse=True)[:3]
 
 

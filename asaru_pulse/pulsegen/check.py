@@ -2,35 +2,73 @@ import functools
 import json
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from .. import SizingError
-from . import model, optimise, render, validate
+from ..spice import SimulationError, batch, corner_header, error_lines, figures as read_figures, read_limits
+from . import model, optimise, spread as spread_module, validate
 
 CORNERS = validate.CORNERS
+EXTREMES = ("ss_m40_1v08", "ss_85_1v08", "ff_m40_1v32", "ff_85_1v32")
 ROUNDS = 3
-# the rows that the pulse bench judges, and so the figures that a check can correct
-CHECKED = ("pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv")
-PREDICTION_PCT = 25.0
+PULSE = ("pulse.fwhm0_ps", "pulse.tuning_ratio", "pulse.peak_mv")
+ENERGY = "energy.energy_pj"
+# the rows that the check simulates, and so the figures that it can correct
+CHECKED = (*PULSE, ENERGY)
+FWHM = "pulse.fwhm0_ps"
+ACCEPT_MARGIN = 0.01
+GUARD_LESS_PCT = 1.0
+DRAW_SAMPLES = 30
+DRAW_STEP = 5e-12
+ENERGY_DECK = Path(__file__).resolve().parents[2] / "benches" / "energy.sp"
 
 
 class CheckError(SizingError):
     pass
 
 
+def progress(done, total, label, elapsed):
+    print(f"check [{done:>{len(str(total))}}/{total}] {label} {elapsed:.1f} s", file=sys.stderr, flush=True)
+
+
+def pool(jobs, workers, report):
+    try:
+        return validate.pool(jobs, workers, report)
+    except (validate.ValidationError, spread_module.SpreadError, SimulationError) as error:
+        raise CheckError(f"check: {error}") from None
+
+
+# layout and extraction
+
+def build(sizing, folder, label, report=progress):
+    """The extracted netlist of the sizing, laid out with the Magic command line of make layout and extracted by
+    signoff extract as validation does."""
+    folder = Path(folder)
+    source = folder.parent / f"{folder.name}.json"
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    source.write_text(json.dumps(sizing, indent=2) + "\n")
+    try:
+        started = time.monotonic()
+        netlist, gds = validate.lay_out(label, source, folder)
+        report(1, 2, f"{label} layout", time.monotonic() - started)
+        started = time.monotonic()
+        extracted = validate.extract(folder, gds, netlist)
+        report(2, 2, f"{label} extraction", time.monotonic() - started)
+    except validate.ValidationError as error:
+        raise CheckError(f"check: {error}") from None
+    return extracted
+
+
 # simulation
 
-def simulate(sizing, table, folder, wiring, workers, label, corner_names=CORNERS, tables=validate.TABLES,
-             report=None):
-    """The pulse at each corner and both vctrl settings on the netlist with its estimated wiring."""
+def pulses(sizing, table, extracted, folder, workers, label, corner_names, tables=validate.TABLES, report=progress):
+    """The pulse at each corner and both vctrl settings on the extracted netlist."""
     folder = Path(folder)
-    netlist = render.render_wired(sizing, folder, wiring)
-    predictions = []
-    for name in corner_names:
-        corner = validate.device_corner(table, name, tables)
-        predictions.append(validate.predict(sizing, corner, model.VCTRL[-1], wiring))
+    predictions = [validate.predict(sizing, validate.device_corner(table, name, tables), model.VCTRL[-1], None)
+                   for name in corner_names]
     stop = validate.window(predictions)
     jobs, keys = [], []
     for name in corner_names:
@@ -39,24 +77,80 @@ def simulate(sizing, table, folder, wiring, workers, label, corner_names=CORNERS
             title = f"check of {validate.CELL} before it is returned: {name}, vctrl = {vctrl:g} V"
             job = {"folder": folder / "runs" / run, "sizing": sizing, "names": validate.names_of(sizing),
                    "window": stop, "vdd": float(table[name]["vdd"]),
-                   "deck": functools.partial(validate.deck, title, netlist, sizing, table[name], vctrl)}
-            jobs.append((f"{label} {name} vctrl {vctrl:g} V", validate.simulate, (job, Path.cwd())))
+                   "deck": functools.partial(validate.deck, title, extracted, sizing, table[name], vctrl)}
+            jobs.append((f"{label} corner {name} vctrl {vctrl:g} V", validate.simulate, (job, Path.cwd())))
             keys.append((name, vctrl))
+    return dict(zip(keys, pool(jobs, workers, report)))
+
+
+def energy_deck(title, netlist, corner, source=ENERGY_DECK):
+    """The energy bench with the corner's models and the extracted netlist, as signoff runs it."""
     try:
-        results = validate.pool(jobs, workers, report or progress)
-    except validate.ValidationError as error:
-        raise CheckError(f"check: {error}") from None
-    return dict(zip(keys, results))
+        body = Path(source).read_text().splitlines()[1:]
+    except OSError as error:
+        raise CheckError(f"{source}: {error.strerror}") from error
+    try:
+        head = [title, corner_header(corner).rstrip(), f".include {Path(netlist).resolve()}"]
+    except SimulationError as error:
+        raise CheckError(str(error)) from None
+    return "\n".join(head + body) + "\n"
 
 
-def progress(done, total, label, elapsed):
-    print(f"check [{done:>{len(str(total))}}/{total}] {label} {elapsed:.1f} s", file=sys.stderr, flush=True)
+def run_energy(job, root, simulator=("ngspice",)):
+    """Energy per pulse of one corner, the greater of the two vctrl settings, in pJ."""
+    folder = Path(job["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    (folder / ".spiceinit").write_text(validate.spiceinit(root))
+    deck.write_text(job["deck"])
+    started = time.monotonic()
+    text = batch(deck, simulator, CheckError)
+    errors = error_lines(text)
+    if errors:
+        raise CheckError(f"{deck}: {errors[0]}; see {folder / 'run.log'}")
+    try:
+        value = read_figures(text, ["energy_pj"], deck)["energy_pj"]
+    except SimulationError as error:
+        raise CheckError(str(error)) from None
+    if not value > 0:
+        raise CheckError(f"{deck}: energy per pulse of {value} pJ")
+    return value, time.monotonic() - started
+
+
+def energies(table, extracted, folder, workers, label, corner_names, report=progress):
+    jobs = []
+    for name in corner_names:
+        title = f"energy check of {validate.CELL} before it is returned: {name}"
+        job = {"folder": Path(folder) / "energy" / name, "deck": energy_deck(title, extracted, table[name])}
+        jobs.append((f"{label} energy at {name}", run_energy, (job, Path.cwd())))
+    return dict(zip(corner_names, pool(jobs, workers, report)))
+
+
+def draw(sizing, table, extracted, folder, workers, label, corner_names, samples=DRAW_SAMPLES,
+         tables=validate.TABLES, report=progress):
+    """FWHM at vctrl = 0 V of the given number of mismatch samples at each corner, one ngspice run a sample
+    with seeds 1, 2, ..., at the pulse bench's maximum step; in ps."""
+    jobs, keys = [], []
+    for name in corner_names:
+        corner = {**table[name], "name": name}
+        stop = validate.window([validate.predict(sizing, validate.device_corner(table, name, tables),
+                                                 model.VCTRL[0], None)])
+        for seed in range(1, samples + 1):
+            title = f"mismatch draw of the check of {validate.CELL}: {name}, seed {seed}"
+            deck = spread_module.deck(title, extracted, corner, 1, stop, seed, step=DRAW_STEP, least=1)
+            job = {"folder": Path(folder) / "draw" / name / f"seed{seed}", "deck": deck, "samples": 1}
+            jobs.append((f"{label} draw at {name} seed {seed}", spread_module.simulate, (job, Path.cwd())))
+            keys.append(name)
+    widths = {name: [] for name in corner_names}
+    for name, values in zip(keys, pool(jobs, workers, report)):
+        widths[name].append(float(values[0]) * 1e12)
+    return {name: np.array(values) for name, values in widths.items()}
 
 
 def figures(results, corner_names):
     """The pulse rows' figures at each corner from the runs, in the units of the rows. A runt has no FWHM and
     counts as a pulse of zero width and no peak."""
-    values = {figure: [] for figure in CHECKED}
+    values = {figure: [] for figure in PULSE}
     widths = {vctrl: [] for vctrl in model.VCTRL}
     for name in corner_names:
         peaks = []
@@ -75,38 +169,97 @@ def figures(results, corner_names):
     return {"pulse.fwhm1_ps": high, **values}
 
 
-# corrections
+# corners
 
-def pulse_rows(rows):
-    return [row for row in rows if row["figure"] in CHECKED]
+def chosen_corners(slacks, rows, names, error, always=CORNERS):
+    """Corners to simulate for the pulse rows and for energy: the given five, and for every row each corner whose
+    corrected slack lies within the recorded model error there of that row's least slack."""
+    figure_of = {row["name"]: row["figure"] for row in rows}
+    error = dict(zip(names, np.asarray(error, dtype=float)))
+    by_bound = {}
+    for (row, bound, corner), value in slacks.items():
+        if figure_of.get(row) in CHECKED:
+            by_bound.setdefault((row, bound), {})[corner] = value
+    pulse, energy = [name for name in always if name in names], []
+    for (row, _), values in sorted(by_bound.items()):
+        least = min(values.values())
+        near = [corner for corner, value in values.items() if value - least <= error[corner] + 1e-12]
+        chosen = energy if figure_of[row] == ENERGY else pulse
+        chosen += [corner for corner in near if corner not in chosen]
+    order = {name: index for index, name in enumerate(names)}
+    return sorted(pulse, key=order.get), sorted(energy, key=order.get)
 
 
-def misses(rows, simulated, spread, names):
-    """Rows that the simulation misses with the mismatch term as their only margin, as (row, bound, corner)."""
-    width = {figure: np.asarray(spread) for figure in optimise.WIDTH_FIGURES}
-    margins = {row["name"]: width.get(row["figure"], np.zeros(len(names))) for row in pulse_rows(rows)}
-    slacks = optimise.slack(pulse_rows(rows), simulated, names, margins)
-    return sorted(key for key, value in slacks.items() if value < 0)
+def draw_corners(rows, simulated, names):
+    """The simulated corners where the FWHM lies nearest its minimum and nearest its maximum, by relative slack."""
+    row = next((row for row in rows if row["figure"] == FWHM), None)
+    if row is None:
+        return []
+    values = dict(zip(names, np.asarray(simulated[FWHM], dtype=float)))
+    chosen = []
+    if "min" in row:
+        chosen.append(min(names, key=lambda name: (values[name] / row["min"] - 1, name)))
+    if "max" in row:
+        corner = min(names, key=lambda name: (1 - values[name] / row["max"], name))
+        if corner not in chosen:
+            chosen.append(corner)
+    return chosen
+
+
+# acceptance
+
+def acceptance(rows, simulated, spread, draws=None, margin=ACCEPT_MARGIN):
+    """Bounds that the simulated sizing misses, as (row, bound, corner, value): every simulated row with the
+    margin; the FWHM at each simulated extreme corner also with three times the larger of the model's mismatch
+    term and the sampled sigma over mean there; and each drawn sample outside the FWHM window.
+
+    simulated maps each figure to {corner: value}, spread each corner to the model's sigma over mean, and
+    draws each drawn corner to its widths."""
+    draws = draws or {}
+    missed = []
+    for row in rows:
+        values = simulated.get(row["figure"], {})
+        for corner, value in sorted(values.items()):
+            if row.get("corners") and corner not in row["corners"]:
+                continue
+            share = margin
+            if row["figure"] == FWHM and corner in EXTREMES:
+                sampled = spread_module.sampled_spread(draws[corner]) if corner in draws else 0.0
+                share += model.MISMATCH_SIGMAS * max(spread.get(corner, 0.0), sampled)
+            if "min" in row and not value >= row["min"] * (1 + share):
+                missed.append((row["name"], "min", corner, float(value)))
+            if "max" in row and not value <= row["max"] * (1 - share):
+                missed.append((row["name"], "max", corner, float(value)))
+        if row["figure"] == FWHM:
+            for corner, widths in sorted(draws.items()):
+                outside = [float(width) for width in widths
+                           if ("min" in row and width < row["min"]) or ("max" in row and width > row["max"])]
+                if outside:
+                    missed.append((row["name"], "samples", corner, min(outside) if "min" in row and
+                                   min(outside) < row["min"] else max(outside)))
+    return missed
 
 
 def corrections(missed, rows, predicted, simulated, names, earlier=None):
     """The relative difference of simulation and model of each missed row's figure at each corner where it
-    missed, with the corrections of earlier rounds measured again on this sizing."""
+    missed, with the corrections of earlier rounds measured again on this sizing. predicted holds the model's
+    figures at every corner of names, simulated those at the simulated corners."""
     figures_of = {row["name"]: row["figure"] for row in rows}
     wanted = {figure: set(corners) for figure, corners in (earlier or {}).items()}
-    for row, _, corner in missed:
+    for row, _, corner, *_ in missed:
         wanted.setdefault(figures_of[row], set()).add(corner)
     result = {}
     for figure, corners in sorted(wanted.items()):
         result[figure] = {}
         for corner in sorted(corners):
-            index = names.index(corner)
-            model_value = float(predicted[figure][index])
+            if corner not in simulated.get(figure, {}):
+                continue
+            model_value = float(np.asarray(predicted[figure])[names.index(corner)])
             if not math.isfinite(model_value) or model_value <= 0:
                 raise CheckError(f"check: the model gives {figure} = {model_value} at {corner}, which no "
                                  "simulation can correct")
-            result[figure][corner] = float(simulated[figure][index]) / model_value - 1
-    return result
+            result[figure][corner] = float(simulated[figure][corner]) / model_value - 1
+    return {figure: values for figure, values in result.items() if values}
 
 
 def prediction_errors(results, predicted_widths, corner_names):
@@ -124,123 +277,207 @@ def prediction_errors(results, predicted_widths, corner_names):
     return errors
 
 
-def prediction_bound(record_path):
-    """The fwhm_prediction bound less the measured difference between the wiring estimate and extraction."""
-    path = Path(record_path) if record_path else None
-    if path is None or not path.exists():
-        return PREDICTION_PCT, None
-    try:
-        document = json.loads(path.read_text())
-        wiring = document.get("wiring_fwhm_pct")
-    except (OSError, ValueError, AttributeError) as error:
-        raise CheckError(f"{path}: {error}") from error
-    if wiring is None:
-        return PREDICTION_PCT, None
-    if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not math.isfinite(wiring) or wiring < 0:
-        raise CheckError(f"{path}: wiring_fwhm_pct of {wiring!r} is not a measured difference")
-    return PREDICTION_PCT - float(wiring), float(wiring)
+def prediction_bound(limits_path):
+    """The limits file's fwhm_prediction bound less 1 %, or None where the file has no such row."""
+    table = read_limits(Path(limits_path), CheckError)
+    rows = [row for row in table.get("spec", []) if row.get("name") == "fwhm_prediction"]
+    if not rows:
+        return None
+    bound = rows[0].get("max")
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound) or bound <= 0:
+        raise CheckError(f"{limits_path}: fwhm_prediction has no upper bound in percent")
+    return float(bound) - GUARD_LESS_PCT
+
+
+class Simulator:
+    """The check's steps on the extracted layout; a test gives its own."""
+
+    def __init__(self, table, workers, tables=validate.TABLES):
+        self.table, self.workers, self.tables = table, workers, tables
+
+    def build(self, sizing, folder, label):
+        return build(sizing, folder, label)
+
+    def pulses(self, sizing, extracted, folder, label, corner_names):
+        return pulses(sizing, self.table, extracted, folder, self.workers, label, corner_names, self.tables)
+
+    def energies(self, extracted, folder, label, corner_names):
+        return energies(self.table, extracted, folder, self.workers, label, corner_names)
+
+    def draw(self, sizing, extracted, folder, label, corner_names):
+        return draw(sizing, self.table, extracted, folder, self.workers, label, corner_names, tables=self.tables)
+
+
+# one pair of stage counts
+
+def check_pair(pair, setting, simulator):
+    """Rounds of layout, extraction, simulation and correction of one pair of stage counts: the accepted
+    result and None, or the last result and why the pair was refused."""
+    found, sampled, history = {}, {}, []
+    stages, buffers = pair
+    label = f"{stages} stages, {buffers} buffers"
+    size, names, error, bound, rounds, report = (setting[key] for key in
+                                                 ("size", "names", "error", "bound", "rounds", "report"))
+    for round_number in range(1, rounds + 2):
+        result = size(setting["limits"], setting["tables"], setting["margin"], wiring=setting["wiring"],
+                      report=lambda line: None, delay_stages=(stages,), buffer_stages=(buffers,),
+                      corrections=found or None, sampled=sampled or None)
+        if result["failing"]:
+            return result, {"pair": label, "round": round_number, "why": "the model holds no sizing",
+                            "missed": [], "rounds": history}
+        sizing = result["sizing"]
+        step = f"round {round_number} ({label}):"
+        folder_round = Path(setting["folder"]) / f"{stages}_{buffers}_round{round_number}"
+        pulse_corners, energy_corners = chosen_corners(result["margins"], result["rows"], names, error)
+        report(f"check {step} layout, extraction, pulse at {', '.join(pulse_corners)}"
+               + (f", energy at {', '.join(energy_corners)}" if energy_corners else ""))
+        extracted = simulator.build(sizing, folder_round / "layout", step)
+        results = simulator.pulses(sizing, extracted, folder_round, step, pulse_corners)
+        simulated = {figure: dict(zip(pulse_corners, values))
+                     for figure, values in figures(results, pulse_corners).items()}
+        if energy_corners:
+            simulated[ENERGY] = dict(simulator.energies(extracted, folder_round, step, energy_corners))
+        raw = result["raw"]
+        widths = {(name, vctrl): float(np.asarray(raw[FWHM if vctrl == model.VCTRL[0] else "pulse.fwhm1_ps"])
+                                       [names.index(name)]) * 1e-12
+                  for name in pulse_corners for vctrl in model.VCTRL}
+        errors = prediction_errors(results, widths, pulse_corners)
+        spread = {name: float(value) for name, value in zip(names, np.asarray(result["spread"]))}
+        missed = acceptance(result["rows"], simulated, spread)
+        entry = {"round": round_number, "pair": label, "corrections": found, "sampled": dict(sampled),
+                 "corners": pulse_corners, "energy_corners": energy_corners,
+                 "model": tabulate(raw, names, pulse_corners, energy_corners),
+                 "corrected": tabulate(result["values"], names, pulse_corners, energy_corners),
+                 "simulated": simulated_table(simulated),
+                 "fwhm_error_pct": {f"{name} {vctrl:g}": round(value, 2) for (name, vctrl), value in errors.items()},
+                 "missed": [list(item) for item in missed], "draws": {}}
+        history.append(entry)
+        worst = max(errors, key=lambda key: (errors[key], key))
+        if not missed and bound is not None and errors[worst] > bound:
+            return result, {"pair": label, "round": round_number, "rounds": history, "missed": [],
+                            "why": f"the uncorrected model reads the FWHM {errors[worst]:.1f} % off the extracted "
+                                   f"layout at {worst[0]} with vctrl = {worst[1]:g} V, past fwhm_prediction's bound "
+                                   f"less 1 %, {bound:g} %", "prediction": {"corner": worst[0], "vctrl": worst[1],
+                                                                          "error_pct": errors[worst]}}
+        if not missed:
+            corners = draw_corners(result["rows"], {FWHM: [simulated[FWHM][name] for name in pulse_corners]},
+                                   pulse_corners)
+            report(f"check {step} draw of {DRAW_SAMPLES} samples at {', '.join(corners)}")
+            draws = simulator.draw(sizing, extracted, folder_round, step, corners)
+            entry["draws"] = {name: summary(values, spread.get(name, 0.0)) for name, values in draws.items()}
+            missed = acceptance(result["rows"], simulated, spread, draws)
+            entry["missed"] = [list(item) for item in missed]
+            if not missed:
+                result["check"] = {"rounds": history, "corrections": found, "prediction_bound_pct": bound,
+                                   "pair": label}
+                return result, None
+            for name, values in draws.items():
+                sampled[name] = max(sampled.get(name, 0.0), spread_module.sampled_spread(values))
+        if round_number > rounds:
+            break
+        found = corrections(missed, result["rows"], raw, simulated, names, found)
+    return result, {"pair": label, "round": len(history), "rounds": history, "missed": history[-1]["missed"],
+                    "why": f"after {rounds} rounds of correction the extracted layout still misses"}
+
+
+def summary(widths, term):
+    widths = np.asarray(widths, dtype=float)
+    return {"samples": int(widths.size), "least_ps": round(float(widths.min()), 2),
+            "greatest_ps": round(float(widths.max()), 2),
+            "sigma_over_mean": round(spread_module.sampled_spread(widths), 5), "model_term": round(term, 5)}
 
 
 # the checked sizing
 
 def checked_size(limits_path, folder, workers, wiring=None, recorded=None, margin=None, rounds=ROUNDS,
-                 tables=validate.TABLES, size=optimise.size, run=simulate, report=print):
-    """Sizes by the model, simulates the sizing at the checked corners, and sizes again with the model's
-    figures corrected by the simulated difference where a row misses, at most the given number of rounds."""
-    table = validate.read_corners(limits_path)
-    names = [name for name in CORNERS if name in table]
-    if not names:
-        raise CheckError(f"{limits_path}: none of the checked corners {', '.join(CORNERS)} is in the limits file")
-    bound, wiring_pct = prediction_bound(recorded)
-    folder = Path(folder)
-    found = {}
-    history = []
-    for round_number in range(1, rounds + 2):
-        result = size(limits_path, tables, margin, wiring=wiring, recorded=recorded, report=report,
-                      corrections=found or None)
-        if result["failing"]:
-            result["check"] = {"rounds": history, "corrections": found, "refused_in_round": round_number}
+                 tables=validate.TABLES, size=optimise.size, report=print, simulator=None):
+    """Sizes by the model, and checks the best sizing of each pair of stage counts in order of area on its
+    extracted layout, correcting the model where a row misses, until one is accepted or every pair is
+    refused."""
+    simulator = simulator or Simulator(validate.read_corners(limits_path), workers, tables)
+    first = size(limits_path, tables, margin, wiring=wiring, report=report)
+    names = first["names"]
+    bound = prediction_bound(limits_path)
+    pairs = [(pair["stages"], pair["buffers"]) for pair in first["pairs"] if pair["feasible"]]
+    if not pairs:
+        first["check"] = {"rounds": [], "refused": [], "prediction_bound_pct": bound}
+        return first
+    setting = {"limits": limits_path, "tables": tables, "margin": margin, "wiring": wiring, "size": size,
+               "names": names, "error": optimise.recorded_error(recorded, names), "bound": bound, "rounds": rounds,
+               "report": report, "folder": folder}
+    refused = []
+    for pair in pairs:
+        result, why = check_pair(pair, setting, simulator)
+        if why is None:
+            result["check"]["refused"] = refused
             return result
-        sizing = result["sizing"]
-        report(f"check round {round_number}: simulating at {', '.join(names)}, both vctrl settings")
-        results = run(sizing, table, folder / f"round{round_number}", wiring, workers, f"round {round_number}:",
-                      names, tables)
-        simulated = figures(results, names)
-        index = [result["names"].index(name) for name in names]
-        raw = {figure: np.asarray(values)[index] for figure, values in result["raw"].items()}
-        corrected = {figure: np.asarray(values)[index] for figure, values in result["values"].items()}
-        spread = model.MISMATCH_SIGMAS * np.asarray(result["spread"])[index]
-        missed = misses(result["rows"], simulated, spread, names)
-        widths = {(name, vctrl): float(raw["pulse.fwhm0_ps" if vctrl == model.VCTRL[0] else "pulse.fwhm1_ps"][i]) * 1e-12
-                  for i, name in enumerate(names) for vctrl in model.VCTRL}
-        errors = prediction_errors(results, widths, names)
-        history.append({"round": round_number, "corrections": found, "missed": [list(key) for key in missed],
-                        "model": tabulate(raw, names), "corrected": tabulate(corrected, names),
-                        "simulated": tabulate(simulated, names),
-                        "fwhm_error_pct": {f"{name} {vctrl:g}": round(value, 2)
-                                           for (name, vctrl), value in errors.items()}})
-        if not missed:
-            worst = max(errors, key=lambda key: (errors[key], key))
-            result["check"] = {"rounds": history, "corrections": found, "prediction_bound_pct": bound,
-                               "wiring_fwhm_pct": wiring_pct}
-            if errors[worst] > bound:
-                result["failing"] = ["fwhm_prediction"]
-                result["prediction"] = {"corner": worst[0], "vctrl": worst[1], "error_pct": errors[worst],
-                                        "bound_pct": bound}
-            return result
-        if round_number > rounds:
-            break
-        found = corrections(missed, result["rows"], raw, simulated, names, found)
-    result["failing"] = sorted({key[0] for key in missed})
-    result["check"] = {"rounds": history, "corrections": found, "unmet_after": rounds}
-    result["missed"] = missed
+        refused.append(why)
+        report(f"check: {why['pair']} refused in round {why['round']}, {why['why']}; next pair")
+    result["failing"] = sorted({item[0] for why in refused for item in why["missed"]} |
+                               ({"fwhm_prediction"} if any("prediction" in why for why in refused) else set()))
+    if not result["failing"]:
+        result["failing"] = first["failing"] or ["the check"]
+    result["check"] = {"rounds": [entry for why in refused for entry in why["rounds"]], "refused": refused,
+                       "prediction_bound_pct": bound}
     return result
 
 
-def tabulate(values, names):
+def tabulate(values, names, corners, energy_corners=()):
+    wanted = set(corners) | set(energy_corners)
     return {name: {figure: round(float(np.asarray(series)[index]), 4) for figure, series in values.items()
                    if figure in CHECKED or figure == "pulse.fwhm1_ps"}
-            for index, name in enumerate(names)}
+            for index, name in enumerate(names) if name in wanted}
+
+
+def simulated_table(simulated):
+    table = {}
+    for figure, values in simulated.items():
+        for corner, value in values.items():
+            table.setdefault(corner, {})[figure] = round(float(value), 4)
+    return table
 
 
 def table(result):
-    """The model's, the corrected and the simulated figure of each checked row at each checked corner, round by
-    round."""
+    """The model's, the corrected and the simulated figure of each checked row at each checked corner, and each
+    draw's range and sigma, round by round."""
     lines = []
-    for entry in result.get("check", {}).get("rounds", []):
-        lines.append(f"check round {entry['round']}: " + ("no row missed" if not entry["missed"] else
-                     "missed " + ", ".join(f"{row} {bound} at {corner}" for row, bound, corner in entry["missed"])))
+    check = result.get("check", {})
+    for entry in check.get("rounds", []):
+        missed = entry["missed"]
+        lines.append(f"check round {entry['round']} ({entry['pair']}): " + ("no row missed" if not missed else
+                     "missed " + ", ".join(f"{row} {bound} at {corner}" for row, bound, corner, *_ in missed)))
         lines.append(f"  {'row':<14} {'corner':<12} {'model':>9} {'corrected':>10} {'simulated':>10}")
-        for row in pulse_rows(result["rows"]):
-            for corner, figures_at in entry["model"].items():
-                lines.append(f"  {row['name']:<14} {corner:<12} {figures_at[row['figure']]:>9.4g} "
+        for row in result["rows"]:
+            if row["figure"] not in CHECKED:
+                continue
+            for corner, figures_at in entry["simulated"].items():
+                if row["figure"] not in figures_at:
+                    continue
+                lines.append(f"  {row['name']:<14} {corner:<12} {entry['model'][corner][row['figure']]:>9.4g} "
                              f"{entry['corrected'][corner][row['figure']]:>10.4g} "
-                             f"{entry['simulated'][corner][row['figure']]:>10.4g}")
+                             f"{figures_at[row['figure']]:>10.4g}")
+        for corner, draw_summary in entry.get("draws", {}).items():
+            lines.append(f"  draw at {corner}: {draw_summary['samples']} samples, {draw_summary['least_ps']:.1f} ps "
+                         f"to {draw_summary['greatest_ps']:.1f} ps, sigma over mean "
+                         f"{draw_summary['sigma_over_mean']:.4f} (model {draw_summary['model_term']:.4f})")
     return "\n".join(lines)
 
 
 def refusal(result):
-    """Why the checked sizing is refused: a bound that no sizing holds by the model, a row that the simulation
-    still misses after the last round, or the uncorrected model's FWHM error past what fwhm_prediction allows."""
+    """Why the checked sizing is refused: a bound that no sizing holds by the model, or, for every pair of stage
+    counts that the model holds, the guard or the simulated figures that still missed."""
     check = result.get("check")
-    if isinstance(check, dict) and "prediction" in result:
-        item = result["prediction"]
-        wiring = check.get("wiring_fwhm_pct")
-        less = f" less the wiring estimate's measured {wiring:g} %" if wiring is not None else ""
-        return (f"asaru_pulse: no sizing holds fwhm_prediction: the checked sizing's uncorrected model reads the "
-                f"FWHM {item['error_pct']:.1f} % off the simulation at {item['corner']} with vctrl = "
-                f"{item['vctrl']:g} V, past the bound of {PREDICTION_PCT:g} %{less}, "
-                f"{item['bound_pct']:.1f} %")
-    if isinstance(check, dict) and "unmet_after" in check:
-        last = check["rounds"][-1]
-        lines = [f"asaru_pulse: no sizing holds {', '.join(result['failing'])}: after {check['unmet_after']} rounds "
-                 "of correction the simulation still misses, with the mismatch term as the only margin:"]
-        rows = {row["name"]: row for row in result["rows"]}
-        for name, bound, corner in last["missed"]:
+    if not isinstance(check, dict) or not check.get("refused"):
+        return optimise.refusal(result)
+    rows = {row["name"]: row for row in result["rows"]}
+    lines = [f"asaru_pulse: no sizing holds {', '.join(result['failing'])} on its extracted layout; each pair of "
+             "stage counts that the model holds was refused:"]
+    for why in check["refused"]:
+        lines.append(f"  {why['pair']}, round {why['round']}: {why['why']}")
+        for name, bound, corner, value in why["missed"]:
             row = rows[name]
             unit = f" {row['unit']}" if row.get("unit") else ""
-            lines.append(f"  {name} {bound} {row[bound]:g}{unit} at {corner}: simulated "
-                         f"{last['simulated'][corner][row['figure']]:.4g}{unit}, model "
-                         f"{last['model'][corner][row['figure']]:.4g}{unit}")
-        return "\n".join(lines)
-    return optimise.refusal(result)
+            limit = f"{bound} {row[bound]:g}{unit}" if bound in row else \
+                f"the window {row.get('min', '-')} to {row.get('max', '-')}{unit}"
+            lines.append(f"    {name} {limit} at {corner}: simulated {value:.4g}{unit}")
+    return "\n".join(lines)

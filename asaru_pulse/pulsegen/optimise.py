@@ -24,7 +24,7 @@ MAX_FINGER = 5.0
 SPLIT_WIDTH = 2.0
 SNAP = 0.01
 ITERATIONS = 400
-MARGIN = 0.10
+MARGIN = 0.03
 # exit code of the size command when no sizing holds the specification
 REFUSED = 3
 # the search keeps this much slack, so that sizes rounded up to the grid still hold every row
@@ -46,8 +46,8 @@ CELL_RATIO_MIN = 1.0 / 0.42
 # 130 mV), and every sizing that validation holds within its bounds reaches 97 %
 REACH = "reach"
 REACH_MIN = 0.975
-# figures whose margin holds the model's recorded error and the spread that mismatch adds
-WIDTH_FIGURES = ("pulse.fwhm0_ps", "pulse.tuning_ratio")
+# the fwhm row carries the spread that mismatch adds; the specification holds the tuning ratio at nominal
+WIDTH_FIGURES = ("pulse.fwhm0_ps",)
 # what each internal constraint stands for, as a refusal names it
 CONSTRAINTS = {TABLE_RANGE: "the load and input slew of every stage within its characterised table",
                REACH: f"the swing of every NAND and buffer node, at least {REACH_MIN:.1%} of the supply",
@@ -138,19 +138,14 @@ def predict(sizing, corners, wiring=None):
     return values, np.broadcast_to(np.asarray(spread, dtype=float), (len(corners),))
 
 
-def margins(rows, names, margin, recorded=None, spread=None, peak=None):
-    """Margin of each bound of each row at each corner: the design margin, on the FWHM rows at least the
-    model's recorded error there, plus the spread that mismatch adds, and on the peak row at least the share
-    by which the model was recorded reading the peak high."""
-    recorded = np.zeros(len(names)) if recorded is None else np.asarray(recorded, dtype=float)
+def margins(rows, names, margin, spread=None):
+    """Margin of each bound of each row at each corner: the design margin, and on the FWHM row also the spread
+    that mismatch adds there."""
     spread = np.zeros(len(names)) if spread is None else np.asarray(spread, dtype=float)
-    peak = np.zeros(len(names)) if peak is None else np.asarray(peak, dtype=float)
     table = {}
     for row in rows:
         if row["figure"] in WIDTH_FIGURES:
-            table[row["name"]] = np.maximum(margin, recorded) + spread
-        elif row["figure"] == "pulse.peak_mv":
-            table[row["name"]] = np.maximum(margin, peak)
+            table[row["name"]] = margin + spread
         else:
             table[row["name"]] = np.full(len(names), margin)
     return table
@@ -227,29 +222,32 @@ def corrected(predicted, names, corrections):
 
 
 def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIONS, report=print,
-         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, recorded=None, corrections=None):
+         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, corrections=None, sampled=None):
+    """The smallest sizing by the model. sampled gives, at some corners, a sigma over mean of the FWHM that a
+    draw measured; the FWHM row's mismatch margin there takes the larger of it and the model's term."""
     rows, skipped = read_rows(limits_path)
     corners = devices.load(read_corners(limits_path), tables)
     names = corners.names
     typical = corners["tt_27_1v20"] if "tt_27_1v20" in names else corners[names[0]]
-    error = recorded_error(recorded, names)
-    peak = recorded_error(recorded, names, "peak_high_pct", required=False) if recorded is not None and \
-        Path(recorded).exists() else np.zeros(len(names))
     if margin is None:
         margin = MARGIN
-    elif margin < error.max() - 1e-12:
-        worst = names[int(error.argmax())]
-        raise SizingError(f"a margin of {margin:g} is below the model's recorded FWHM error of "
-                          f"{error.max():.3g} at {worst}; give at least that")
+    if not math.isfinite(margin) or margin < 0:
+        raise SizingError(f"a design margin of {margin!r} is not a fraction of zero or more")
+    floor = np.zeros(len(names))
+    for corner, value in (sampled or {}).items():
+        if corner not in names:
+            raise SizingError(f"a sampled spread names {corner}, which is not a corner of the limits file")
+        floor[names.index(corner)] = value
     area_rows = {row["name"] for row in rows if row["figure"] == "pulsegen.area_um2"}
     evaluations = 0
     best = None
+    pairs = []
 
     def judge(candidate, everything=False):
         raw, spread = predict(candidate, corners, wiring)
+        spread = np.maximum(spread, floor)
         predicted = corrected(raw, names, corrections)
-        slacks = slack(rows, predicted, names, margins(rows, names, margin, error, model.MISMATCH_SIGMAS * spread,
-                                                              peak))
+        slacks = slack(rows, predicted, names, margins(rows, names, margin, model.MISMATCH_SIGMAS * spread))
         # the model holds only inside its tables, so a stage's load or input slew past the last
         # characterised value counts as a row that fails
         beyond = predicted.pop(TABLE_RANGE)
@@ -298,6 +296,8 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
             box = area.bounding_box(candidate)["area_um2"]
             report(f"stages {stages}, buffers {buffers}: area {box:.1f} um2, least slack {worst:+.3f}")
             feasible = worst >= -1e-3
+            pairs.append({"stages": stages, "buffers": buffers, "area_um2": box, "feasible": feasible,
+                          "least_slack": worst})
             rank = (not feasible, box if feasible else -worst)
             if best is None or rank < best[0]:
                 best = (rank, candidate, predicted, slacks, more)
@@ -306,13 +306,19 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
     failing = sorted({key[0] for key, value in slacks.items() if value < -1e-3})
     by_corner = {name: {figure: float(values[index]) for figure, values in predicted.items()}
                  for index, name in enumerate(names)}
-    parts = {"design": margin, "recorded": error, "peak": peak, "mismatch": model.MISMATCH_SIGMAS * more["spread"]}
+    parts = {"design": margin, "mismatch": model.MISMATCH_SIGMAS * np.maximum(more["spread"], floor)}
     binding = [bound_detail(key, value, rows, predicted, names, parts, more["constraints"])
                for key, value in sorted(slacks.items(), key=lambda item: item[1]) if value < -1e-3]
     return {"sizing": candidate, "predicted": by_corner, "margins": slacks, "rows": rows, "skipped": skipped,
             "evaluations": evaluations, "failing": failing, "margin": margin, "names": names,
             "values": predicted, "raw": more["raw"], "spread": more["spread"], "binding": binding,
-            "corrections": corrections or {}}
+            "corrections": corrections or {}, "pairs": ranked(pairs)}
+
+
+def ranked(pairs):
+    """Pairs of stage counts that the model holds, smallest area first, then those it does not, nearest first."""
+    return sorted(pairs, key=lambda pair: (not pair["feasible"], pair["area_um2"] if pair["feasible"]
+                                           else -pair["least_slack"], pair["stages"], pair["buffers"]))
 
 
 def bound_detail(key, value, rows, predicted, names, parts, constraints):
@@ -326,15 +332,10 @@ def bound_detail(key, value, rows, predicted, names, parts, constraints):
     row = next(item for item in rows if item["name"] == name)
     index = names.index(corner)
     design = parts["design"]
-    if row["figure"] in WIDTH_FIGURES:
-        recorded = float(parts["recorded"][index])
-    else:
-        recorded = float(parts["peak"][index]) if row["figure"] == "pulse.peak_mv" else 0.0
     mismatch = float(parts["mismatch"][index]) if row["figure"] in WIDTH_FIGURES else 0.0
     return {"row": name, "what": row.get("about", name), "bound": bound, "limit": row[bound], "corner": corner,
             "value": float(predicted[row["figure"]][index]), "unit": row.get("unit", ""), "slack": value,
-            "design_margin": design, "model_error": recorded, "mismatch": mismatch,
-            "margin": max(design, recorded) + mismatch}
+            "design_margin": design, "mismatch": mismatch, "margin": design + mismatch}
 
 
 def refusal(result):
@@ -355,10 +356,10 @@ def refusal(result):
             lines.append(f"  {item['what']}: {item['value']:.3g} at {where}")
             continue
         unit = f" {item['unit']}" if item["unit"] else ""
+        mismatch = f", plus {item['mismatch']:.1%} for mismatch" if item["mismatch"] else ""
         lines.append(f"  {item['row']} {item['bound']} {item['limit']:g}{unit} at {item['corner']}: "
-                     f"{item['value']:.4g}{unit} reached, with a margin of {item['margin']:.1%}: the greater of "
-                     f"the design margin {item['design_margin']:.1%} and the recorded model error "
-                     f"{item['model_error']:.1%}, plus {item['mismatch']:.1%} for mismatch")
+                     f"{item['value']:.4g}{unit} reached, with a margin of {item['margin']:.1%}: the design margin "
+                     f"{item['design_margin']:.1%}{mismatch}")
     return "\n".join(lines)
 
 

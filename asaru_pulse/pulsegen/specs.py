@@ -407,15 +407,15 @@ SEARCH_COUNT = 3
 
 
 def candidates(case_path, count=SEARCH_COUNT, pairs=SEARCH_PAIRS, size=None):
-    """The model's nearest sizing of each pair of stage counts with no design margin and no recorded model error,
-    only the mismatch term, ranked by the least slack of any bound; the first count that differ."""
+    """The model's nearest sizing of each pair of stage counts with no design margin, only the mismatch term,
+    ranked by the least slack of any bound; the first count that differ."""
     from . import optimise
     from .wiring import load as load_wiring
     size = size or optimise.size
     wiring = load_wiring(validate.WIRING)
     found = []
     for stages, buffers in pairs:
-        result = size(case_path, validate.TABLES, 0.0, wiring=wiring, recorded=None, report=lambda line: None,
+        result = size(case_path, validate.TABLES, 0.0, wiring=wiring, report=lambda line: None,
                       delay_stages=(stages,), buffer_stages=(buffers,))
         least = min(result["margins"].values())
         found.append((-least, stages, buffers, result))

@@ -92,12 +92,12 @@ def names_of(samples):
     return names
 
 
-def deck(title, netlist, corner, samples, stop, seed=1):
+def deck(title, netlist, corner, samples, stop, seed=1, step=validate.STEP, least=2):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SpreadError("PDK_ROOT is not set")
-    if samples < 2:
-        raise SpreadError(f"a spread needs 2 samples or more, got {samples}")
+    if samples < least:
+        raise SpreadError(f"a spread needs {least} samples or more, got {samples}")
     vdd = float(corner["vdd"])
     half = f"{0.5 * vdd:.6g}"
     start_ps = f"{validate.EDGE_START * 1e12:.0f}p"
@@ -130,7 +130,7 @@ def deck(title, netlist, corner, samples, stop, seed=1):
         f"vin in 0 pwl(0 0 {start_ps} 0 {(validate.EDGE_START + validate.EDGE_TIME) * 1e12:.0f}p {{vdd}})",
         "",
         ".control",
-        f"tran 1p {stop_ps} 0 {validate.STEP * 1e12:.0f}p",
+        f"tran 1p {stop_ps} 0 {step * 1e12:.0f}p",
         *measures,
         *echoes,
         ".endc",

@@ -420,6 +420,14 @@ def extraction_config(folder, gds, netlist, config=CONFIG):
 
 def build(name, source, folder):
     """Netlist, layout and extracted netlist of one sizing, each step as the project's own build makes it."""
+    started = time.monotonic()
+    netlist, gds = lay_out(name, source, folder)
+    return extract(folder, gds, netlist), time.monotonic() - started
+
+
+def lay_out(name, source, folder):
+    """The rendered netlist and the layout of one sizing in a fresh folder, with the Magic command line of
+    make layout."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise ValidationError("PDK_ROOT is not set")
@@ -427,8 +435,6 @@ def build(name, source, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    started = time.monotonic()
-
     sizing_path = folder / "sizing.json"
     try:
         text = Path(source).read_text()
@@ -444,14 +450,19 @@ def build(name, source, folder):
             folder, folder / "magic.log", environment)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise ValidationError(f"{folder}: magic wrote no {gds}")
+    return netlist, gds
 
+
+def extract(folder, gds, netlist):
+    """The extracted netlist of a layout, by signoff extract on a copy of the sign-off configuration's cell."""
+    folder = Path(folder)
     config = extraction_config(folder, gds, netlist)
     command(["signoff", "extract", config.as_posix(), CELL, "-j", "1", "--out", (folder / "signoff").as_posix(),
              "--to", (folder / "extracted").as_posix()], folder, folder / "extract.log")
     extracted = folder / "extracted" / f"{CELL}.spice"
     if not extracted.is_file() or extracted.stat().st_size == 0:
         raise ValidationError(f"{folder}: signoff extract wrote no {extracted}")
-    return extracted, time.monotonic() - started
+    return extracted
 
 
 def progress(done, total, label, elapsed):
