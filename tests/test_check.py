@@ -343,3 +343,18 @@ def test_the_energy_deck_is_the_bench_with_its_corner():
     assert ".temp 85" in lines and ".include /x/pulsegen.spice" in lines
     bench = (ROOT / "benches/energy.sp").read_text().splitlines()[1:]
     assert lines[-len(bench):] == bench
+
+
+# the sizing of R27 on the check's own build and runs, against a signoff sim of the same layout
+
+def test_the_checks_extracted_fwhm_of_r27_matches_sign_off(tmp_path):
+    import tomllib
+    case = tomllib.loads((ROOT / "tests/cases/check/large_front_large_driver.toml").read_text())
+    sizing = sizing_module.load(ROOT / case["sizing"])
+    table = validate.read_corners(LIMITS)
+    extracted = check.build(sizing, tmp_path / "layout", "r27:", report=lambda *arguments: None)
+    results = check.pulses(sizing, table, extracted, tmp_path, 2, "r27:", [case["corner"]],
+                           ROOT / "data/characterisation", report=lambda *arguments: None)
+    fwhm = results[(case["corner"], 0.0)]["fwhm"] * 1e12
+    assert fwhm == pytest.approx(case["signoff_fwhm_ps"], rel=case["tolerance_pct"] / 100)
+    assert isinstance(case["returned"], bool) and case["reason"]

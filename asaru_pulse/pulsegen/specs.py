@@ -280,7 +280,7 @@ def one_case(name, case_path, out, jobs):
     """The case's answer, and its sign-off where the tool returns a sizing, with the time that it took."""
     started = time.monotonic()
     folder = Path(out) / name
-    answer, _ = validate.size_case(case_path, folder / "size")
+    answer, _ = validate.size_case(case_path, folder / "size", workers=jobs)
     result = {"case": name, "changed": "; ".join(changed(case_path)), "log": str(answer["log"])}
     if "refused" in answer:
         return keep(folder, {**result, "answer": "refused", "refusal": answer["refused"], "verdict": "-"}), \

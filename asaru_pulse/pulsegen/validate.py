@@ -86,8 +86,9 @@ def spec_cases(folder=SPEC_FOLDER):
     return {f"spec_{path.stem}": path for path in sorted(Path(folder).glob("*.toml"))}
 
 
-def size_case(limits, folder, tool=(sys.executable, "-m", "asaru_pulse")):
-    """The tool's answer to one specification: its sizing, or the refusal that it printed."""
+def size_case(limits, folder, tool=(sys.executable, "-m", "asaru_pulse"), workers=1):
+    """The tool's answer to one specification: its sizing, or the refusal that it printed. workers is the
+    check's ngspice runs at once."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -97,7 +98,7 @@ def size_case(limits, folder, tool=(sys.executable, "-m", "asaru_pulse")):
     log = folder / "size.log"
     environment = {**os.environ, "PYTHONPATH": str(Path.cwd())}
     try:
-        result = subprocess.run([*tool, "size", str(limits), "--out", str(out), "--workers", "1"],
+        result = subprocess.run([*tool, "size", str(limits), "--out", str(out), "--workers", str(workers)],
                                 capture_output=True, text=True, env=environment)
     except FileNotFoundError as error:
         raise ValidationError(f"{tool[0]} not found") from error

@@ -45,17 +45,23 @@ The free sizes are the delay-line nMOS width, the shunt width, the side of the s
 | first buffer nMOS | 0.42 um to 6 um |
 | driver | 4 um to 200 um |
 
-Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.10 by default). On the fwhm and tuning_ratio rows it is at least the model's FWHM error recorded at that corner by `make validate` in `data/model_error.json` (the worst recorded error at a corner that the record does not name), plus three times the FWHM's sigma over mean from mismatch (R18). The tool refuses a `--margin` below the largest recorded error, and where no record exists it says so and takes the design margin alone. The peak row's margin is at least the share by which validation recorded the model reading the peak high at that corner. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97.5 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The bound was 97 % until the validation run of the whole box, where runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V read a swing of 0.971 and its driver's gate reached 0.868 of the supply; no run that the model read at 0.975 or more gave a runt (R19). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um, a NAND or buffer device wider than 2 um takes two fingers at least (section "Resistance" below), and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins.
+Each binding row is a constraint at each of its corners with a margin taken off its bound. The margin is the design margin (`--margin`, 0.03 by default), and on the fwhm row also three times the FWHM's sigma over mean from mismatch. The tuning ratio carries no mismatch term, since the specification holds it at nominal. The model error recorded by `make validate` is no longer a margin (design review R26, which supersedes the margin rule of R18): stacked on the design margin and the mismatch term it refused specifications that a search by simulation signed off. It chooses the check's corners instead. Three further constraints keep the search where validation holds the model. Each stage's load and input slew stay within its stage table at every corner. Every node of the NAND and the buffer reaches 97.5 % of the supply at every corner, because the model reads a runt pulse's peak high (a one-stage buffer behind a 75 um driver gave 58 mV after extraction where it read 130 mV). The bound was 97 % until the validation run of the whole box, where runt_small_buffer at ff_85_1v32 with vctrl at 1.2 V read a swing of 0.971 and its driver's gate reached 0.868 of the supply; no run that the model read at 0.975 or more gave a runt (R19). The capacitor area per micron of shunt is at least that of the smallest validated cell (1 um square behind 0.42 um), because the NAND's table holds its falling input at the dwell level for the whole edge, which a small capacitor behind a wide shunt drains before the NAND has risen. The area row is the objective and is judged on the result. Widths are split into fingers of at most 5 um, a NAND or buffer device wider than 2 um takes two fingers at least (section "Resistance" below), and every finger width is rounded to the nearest 10 nm, because the kit's generator draws a size on an odd 5 nm step 5 nm larger. The search keeps a slack of 0.01 on every row so that the rounding does not undo it, and where the rounded sizing still misses a row by more than 0.001 the widths are rounded up instead. The smallest sizing that holds every row wins.
 
-A specification that no pair holds is refused with exit code 3, and nothing is written over an earlier sizing. The refusal names each bound that the nearest sizing misses, once per row at its worst corner, with the figure that it reached and the margin that it carried, split into the design margin, the recorded model error and the mismatch term. The three constraints above are named by what they stand for, such as "the swing of every NAND and buffer node, at least 97 % of the supply".
+A specification that no pair holds is refused with exit code 3, and nothing is written over an earlier sizing. The refusal names each bound that the nearest sizing misses, once per row at its worst corner, with the figure that it reached and the margin that it carried, split into the design margin and the mismatch term. The three constraints above are named by what they stand for, such as "the swing of every NAND and buffer node, at least 97 % of the supply".
 
 ### Check by simulation
 
-Before it returns a sizing, `size` checks it (R20). The sizing is rendered with the wiring estimate of each node added as a capacitor and its resistance at every device terminal and along every route (`render.render_wired`), and the pulse bench of the document "Model validation" is run at tt_27_1v20 and the four extreme corners with vctrl at 0 V and 1.2 V, ten ngspice runs, `--workers` at once, each in its own folder under `check/roundN/` beside the sizing. A progress line names the round, the corner and the setting of each run. The simulated fwhm, tuning_ratio and peak are held against each row's bound with the mismatch term as the only margin. Where one misses, the model's figure of that row at each corner that missed is corrected by the relative difference of simulation and model, and the optimiser sizes again from scratch with the corrected figures, at most three rounds after the first. The corrections are kept in `sizing.json` under `check`, with each round's model, corrected and simulated figures; they steer the sizing only. A run that fails, a missing or unreadable value and a deck that ngspice rejects stop the command with the deck's path.
+Before it returns a sizing, `size` checks it on its extracted layout (R20, R27). The model-only step ranks the pairs of stage counts that it holds by area, and the check takes them in that order. For a pair, each round sizes by the model with the corrections found so far, lays the sizing out with the Magic command line of `make layout`, extracts it with `signoff extract` as validation does, and simulates the extracted netlist, `--workers` ngspice runs at once, each in its own folder under `check/STAGES_BUFFERS_roundN/` beside the sizing. Progress lines name the round, the pair, the step (layout, extraction, corner, energy, draw) and the time of each.
 
-The check also takes the uncorrected model's FWHM error at each checked corner and setting. A sizing whose worst error there exceeds 25 % less the measured difference between the wiring estimate and extraction (`wiring_fwhm_pct` of `data/model_error.json`, from `make validate`) is refused with fwhm_prediction named (R24). A runt in the check counts as an error of 100 %. `--no-check` returns the model's sizing unsimulated and says so in the sizing.
+| Step | Corners | Runs |
+|---|---|---|
+| pulse | tt_27_1v20, the four extreme corners, and for every pulse row each corner whose corrected slack lies within the recorded model error at that corner of the row's least slack (R28, R31) | the pulse stimulus of the document "Model validation" at both vctrl settings, 1 ps maximum step |
+| energy | for the energy row, each corner within the recorded error of its least slack | the energy bench, both vctrl settings in one deck |
+| draw | once a round meets every nominal row and the guard: the two simulated corners where the FWHM lies nearest its minimum and its maximum | 30 mismatch samples of the extracted netlist, seeds 1 to 30, one ngspice run a sample at vctrl = 0 V with the pulse bench's 5 ps maximum step (R30) |
 
+A sizing is accepted when every simulated row meets its bound with a 1 % margin, the FWHM at every simulated extreme corner also clears three times the larger of the model's mismatch term and the sampled sigma over mean there, and every drawn sample lies inside the FWHM window. A row that misses has the model's figure at each corner where it missed corrected by the relative difference of simulation and model, energy as the pulse rows, and the next round sizes the pair again with the corrected figures and with each drawn corner's sampled sigma where it is the larger, at most three rounds after the first. The corrections are kept in `sizing.json` under `check`, with each round's model, corrected and simulated figures and each draw's range and sigma; they steer the sizing only.
 
+The guard takes the uncorrected model's FWHM error at each simulated corner and setting against the extracted layout, once a round meets every nominal row. Where the worst exceeds the limits file's fwhm_prediction bound less 1 % (24 % on the locked limits) the pair is refused (R24, R29); a limits file without that row has no guard. A pair refused by the guard, one still missing a row after the last round and one that the model no longer holds with its corrections each hand over to the next pair in order of area. Only when every pair is refused does `size` refuse, naming for each pair the guard's figure or the simulated figures that missed. A runt in the check counts as an error of 100 %. A failed layout or extraction, a run that fails, a missing or unreadable value and a deck that ngspice rejects stop the command with the path. `--no-check` returns the model's sizing unsimulated and says so in the sizing.
 
 The validation set spans the box of the bounds table with its corners (the document "Model validation", section "Validation set"). The box that remains searched is that table narrowed by the three constraints: the widest NAND and first buffer, 6 um behind a 200 um driver, lie past the stage tables; the largest driver behind the smallest NAND and first buffer, and a 1.4 um first buffer behind a 150 um driver, read a swing below 97.5 % at some corner; and the shortest line of 2 um delay inverters with the smallest cell reads a swing below it with vctrl at 0 V. Every judged run of a sizing inside that box was within 25 %, the worst 18.7 % in the run of the document "Model validation", section "Results". The large-front cases of design review R27 lie inside it.
 

@@ -102,7 +102,7 @@ Only judged runs enter the FWHM and peak errors and the record. A node that swin
 | `build/validate/nodes.csv` | every node and edge of every run, model and ngspice t50, slew and swing, and out's two crossings, with the t50 of the same edge on the rendered netlist with the wiring estimate and its difference from the extracted layout's |
 | `build/validate/figures.csv` | FWHM, peak and least swing of every run, model and ngspice, with the verdict and the run's window |
 | `build/validate/wiring.csv` | the FWHM of every sizing on the rendered netlist with the wiring estimate, capacitance and resistance, as the size command's check simulates the tool's own, beside the extracted run, and their difference; `report.md` ends with the greatest difference over the set |
-| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, the model error that the optimiser's margin must cover (design review R18), with `wiring_fwhm_pct`, the greatest difference of `wiring.csv` over the tool's own sizings (default and spec_NAME), which the check takes off the fwhm_prediction bound (R24); written only by a run of the whole set at all five corners |
+| `data/model_error.json` | the worst FWHM error magnitude over the set at each of the five corners, with `peak_high_pct` and `wiring_fwhm_pct`, the greatest difference of `wiring.csv` over the tool's own sizings (default and spec_NAME), both kept as measurements; the check chooses its corners with the FWHM error and no longer takes anything off a bound (R26, R24); written only by a run of the whole set at all five corners |
 
 `tests/cases/validation/misses.toml` lists the sizings that miss 25 %, each with `name`, the measured `fwhm_error_pct` and a `reason`. Validation exits non-zero when a sizing misses 25 % and is not listed. It prints each listed miss with its figure now, and each listed miss that came within 25 %, so that the list can be narrowed after a run at every corner.
 
