@@ -233,7 +233,11 @@ def test_judge_lists_unlisted_failures_and_spares_listed_ones():
 @pytest.mark.parametrize("samples, decks", [(300, [(30, seed) for seed in range(1, 11)]), (31, [(30, 1), (1, 2)]),
                                             (2, [(2, 1)])])
 def test_a_draw_is_split_into_decks_of_their_own_seed(samples, decks):
-    assert specs.draw_decks(samples) == decks
+    assert specs.draw_decks(samples, copies=30) == decks
+
+
+def test_a_draw_runs_one_sample_a_deck_by_default():
+    assert specs.draw_decks(300) == [(1, seed) for seed in range(1, 301)]
 
 
 def test_a_draw_of_one_sample_fails():

@@ -228,14 +228,17 @@ def worst_row(report_path, case_path):
 
 # the mismatch draw
 
-DRAW_COPIES = 30
+# one copy a run at the pulse bench's maximum step, as the check draws: a deck of 30 copies shares one time
+# step among all their edges and took 470 s to 860 s
+DRAW_COPIES = 1
+DRAW_STEP = 5e-12
 
 
 def draw(name, netlist, corner, samples, stop, folder, root, seed):
     """FWHM at vctrl = 0 V of this many copies of the case's extracted netlist in one deck, each drawing its own
     mismatch from the deck's seed."""
     deck = spread.deck(f"mismatch draw of {name} at {corner['name']}, seed {seed}", netlist, corner, samples, stop,
-                       seed)
+                       seed, step=DRAW_STEP, least=1)
     job = {"folder": Path(folder), "deck": deck, "samples": samples}
     try:
         return spread.simulate(job, root)
@@ -251,8 +254,7 @@ def extracted(name, signoff_folder="build/signoff"):
 
 
 def draw_decks(samples, copies=DRAW_COPIES):
-    """Copies and seed of each deck of a draw: decks of at most the given copies, seeds 1, 2, ..., since one deck
-    of hundreds of copies shares one time step among all their edges."""
+    """Copies and seed of each deck of a draw: decks of at most the given copies, seeds 1, 2, ..."""
     if samples < 2:
         raise SpecError(f"a draw needs 2 samples or more, got {samples}")
     return [(min(copies, samples - start), index + 1) for index, start in enumerate(range(0, samples, copies))]

@@ -33,7 +33,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `make characterise` (never part of `make`); `python3 -m asaru_pulse characterise --tables mismatch` remakes one table of the first phase | `data/characterisation/*.csv` |
-| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked by ten ngspice runs before it returns (`--workers`, `--no-check` to skip) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
+| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked on its extracted layout before it returns: the pulse at the corners nearest each row's bound, the energy at its own, and 30 mismatch samples at two corners (`--workers`, `--no-check` to skip) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
 | render | `python3 -m asaru_pulse render build/pulsegen/sizing.json`, or a gain-cell sizing, chosen by its `cell` field | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` (or `build/gaincell/gaincell.spice`, `build/gaincell/gaincell.sch`) |
 | window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |

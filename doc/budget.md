@@ -19,6 +19,8 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `python3 -m asaru_pulse size` on the default specification, one core | 399 model evaluations | 19.7 s | |
 | `python3 -m asaru_pulse size --no-check` on the default specification, `taskset -c 6,7`, with a sign-off run on six other cores | 415 model evaluations, no simulation | 9.0 s | 8.7 s |
 | `python3 -m asaru_pulse size --workers 2` on the default specification, the same way | the same search and one round of the check: 10 ngspice runs on the rendered netlist with the wiring estimate, 41.1 s of ngspice time | 31.8 s | 48.4 s |
+| `python3 -m asaru_pulse size --no-check` on the default specification, `taskset -c 6,7`, with the margins of design review R26, while a sign-off run used six other cores | 341 model evaluations in the last of the model-only searches, no simulation | 15.5 s | 15.7 s |
+| `python3 -m asaru_pulse size --workers 2` on the default specification, the same way | the model-only search of every pair, then one round on the extracted layout: layout, extraction, 36 pulse runs at 18 corners, 4 energy runs and 60 draw runs at two corners, accepted in the first round | 7 min 25 s | 858 s |
 | retention bench | 19 corners, two transients each with a 1 us maximum step through holds of 2 ms to 7 ms, and the post script, on the extracted gain cell; `taskset -c 6,7 signoff run signoff/edram.toml --only spec` on a shared machine, with pytest running on other cores | 28 s | 33 s |
 | ook bench | 19 corners, two 9 us transients each with the modulator in `d_cosim`, and the post script, on the extracted layout of the sizing of 5a67213 | 181 s | 335 s |
 | `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
