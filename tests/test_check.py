@@ -326,7 +326,7 @@ def test_a_draw_without_its_value_stops_with_its_deck(tmp_path, monkeypatch):
 def test_a_garbled_energy_run_stops_with_its_deck(tmp_path, monkeypatch):
     def batch(deck, simulator=("ngspice",), error=None):
         return "energy_lo_pj = 3.1\nenergy_pj = 3.1.2\n"
-    monkeypatch.setattr(check, "batch", batch)
+    monkeypatch.setattr(spread, "batch", batch)
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     table = validate.read_corners(LIMITS)
     with pytest.raises(check.CheckError, match=r"ff_85_1v32/run\.sp: unreadable value"):

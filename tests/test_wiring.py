@@ -150,6 +150,11 @@ def test_written_table_loads(tmp_path):
     (lambda document: document["f_per_um"].update(g="wide"), "g: expected a positive number"),
     (lambda document: document.pop("finger_f_per_um"), "no wiring coefficients"),
     (lambda document: document.pop("written_by"), "no wiring coefficients"),
+    (lambda document: document.pop("resistance"), "no resistance coefficients"),
+    (lambda document: document["resistance"].pop("gate_ohm_per_square"), "no resistance coefficients"),
+    (lambda document: document["resistance"].update(gate_ohm_per_square=0.0), "gate_ohm_per_square"),
+    (lambda document: document["resistance"]["rail_ohm_um"].pop("p"), "rail_ohm_um must give"),
+    (lambda document: document["resistance"]["node_ohm_um"].update(n=-1.0), "node_ohm_um.n"),
 ])
 def test_bad_table_fails(change, message, tmp_path):
     document = json.loads(COMMITTED.read_text())
@@ -356,22 +361,6 @@ def test_resistance_of_a_device_by_hand():
     assert series["devices"]["mpa"]["d"] == pytest.approx(600.0 / nand["w"])
     assert series["routes"]["g"] == pytest.approx(wiring.routes(HAND)["g"])
     assert "out" not in series["routes"]
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda document: document.pop("resistance"), "no resistance coefficients"),
-    (lambda document: document["resistance"].pop("gate_ohm_per_square"), "no resistance coefficients"),
-    (lambda document: document["resistance"].update(gate_ohm_per_square=0.0), "gate_ohm_per_square"),
-    (lambda document: document["resistance"]["rail_ohm_um"].pop("p"), "rail_ohm_um must give"),
-    (lambda document: document["resistance"]["node_ohm_um"].update(n=-1.0), "node_ohm_um.n"),
-])
-def test_bad_resistance_table_fails(change, message, tmp_path):
-    document = json.loads(COMMITTED.read_text())
-    change(document)
-    path = tmp_path / "wiring.json"
-    path.write_text(json.dumps(document))
-    with pytest.raises(SimulationError, match=message):
-        wiring.load(path)
 
 
 def test_gate_fit_against_the_poly_sheet():

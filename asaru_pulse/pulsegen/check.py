@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import SizingError
-from ..spice import SimulationError, batch, corner_header, error_lines, figures as read_figures, read_limits
+from ..spice import SimulationError, corner_header, figures as read_figures, read_limits
 from . import model, optimise, spread as spread_module, validate
 
 CORNERS = validate.CORNERS
@@ -98,16 +98,8 @@ def energy_deck(title, netlist, corner, source=ENERGY_DECK):
 
 def run_energy(job, root, simulator=("ngspice",)):
     """Energy per pulse of one corner, the greater of the two vctrl settings, in pJ."""
-    folder = Path(job["folder"])
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    (folder / ".spiceinit").write_text(validate.spiceinit(root))
-    deck.write_text(job["deck"])
     started = time.monotonic()
-    text = batch(deck, simulator, CheckError)
-    errors = error_lines(text)
-    if errors:
-        raise CheckError(f"{deck}: {errors[0]}; see {folder / 'run.log'}")
+    text, deck = spread_module.run_in(job["folder"], job["deck"], root, CheckError, simulator)
     try:
         value = read_figures(text, ["energy_pj"], deck)["energy_pj"]
     except SimulationError as error:

@@ -170,21 +170,26 @@ def sampled_spread(values):
 
 # runs
 
-def simulate(job, root, simulator=("ngspice",)):
-    folder = Path(job["folder"])
+def run_in(folder, deck, root, error, simulator=("ngspice",)):
+    """One batch run of a deck in a fresh folder with the project's .spiceinit: the log's text and the deck's
+    path; an error line of the log raises the given error with the deck's path."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck_path = folder / "run.sp"
-    log = folder / "run.log"
     (folder / ".spiceinit").write_text(validate.spiceinit(root))
-    deck_path.write_text(job["deck"])
-    started = time.monotonic()
-
-    text = batch(deck_path, simulator, SpreadError)
+    deck_path.write_text(deck)
+    text = batch(deck_path, simulator, error)
     errors = error_lines(text)
     if errors:
-        raise SpreadError(f"{deck_path}: {errors[0]}; see {log}")
+        raise error(f"{deck_path}: {errors[0]}; see {folder / 'run.log'}")
+    return text, deck_path
+
+
+def simulate(job, root, simulator=("ngspice",)):
+    started = time.monotonic()
+    text, deck_path = run_in(job["folder"], job["deck"], root, SpreadError, simulator)
     return widths(text, job["samples"], deck_path), time.monotonic() - started
 
 

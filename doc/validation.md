@@ -169,45 +169,17 @@ Both were measured with other work on the machine's remaining cores. A run of ei
 
 `make specs` (never part of `make` or CI) runs `python3 -m asaru_pulse specs` on every case of `tests/cases/specs/`. Each case runs in its own folder `build/specs/NAME/`: `size` with its check sizes it into `size/`, and a returned sizing is rendered, given its bench window and laid out by Magic there. A configuration `build/specs/NAME/NAME.toml` includes the case's limits, names that folder's layout and netlist, carries the fwhm_mismatch row of `signoff/pulsegen.toml` with the case's FWHM window, the four benches, with the pulse bench's window and post script pointed at the case, and no fault, and `signoff run` signs it off into `build/signoff/spec_NAME/`. Since it includes no locked limits file, signoff takes its limits as its own. `--workers` cases run at once, each sign-off with `--jobs` ngspice runs. The report `build/specs/report.md` gives each case's changed rows, the tool's answer, the verdict, the area and the row nearest its bound with its corner, read from the sign-off report.
 
-`--draw NAME ...` draws mismatch samples of returned sizings, 300 by default, at the two corners that set the window: where the sizing's predicted FWHM at vctrl = 0 V is narrowest and widest. The samples come from decks of 30 copies of the extracted netlist that the case's sign-off wrote, each deck with its own seed, and the score is the count of samples inside the case's FWHM window. A single deck of 300 copies was tried first and left after seven minutes, since all copies share one time step.
+`--draw NAME ...` draws mismatch samples of returned sizings, 300 by default, at the two corners that set the window: where the sizing's predicted FWHM at vctrl = 0 V is narrowest and widest. Each sample is one ngspice run of the extracted netlist that the case's sign-off wrote, with its own seed, at the pulse bench's 5 ps maximum step, as the check draws; decks of 30 copies, which the first runs used, share one time step among all their edges and took 470 s to 860 s. The score is the count of samples inside the case's FWHM window.
 
 ### Results of the cases
 
-`python3 -m asaru_pulse specs --workers 3 --jobs 2 --draw high_tuning wide_window` on commit cf9087c, with the sizing of each case checked by simulation, and its draws run again on commit 75cadf9 with `--draw-only` on the extracted layouts, gave the table below. The model's record was that of the validation run above.
+`python3 -m asaru_pulse specs --workers 3 --jobs 2` on commit 2a375ad, with every case sized by `size` with its check on the extracted layout (2 ngspice runs at once) and signed off on its own configuration, gave the answers below (`build/specs/report.md`). Each case was also searched by `python3 -m asaru_pulse specs --search NAME --workers 1 --jobs 2 --out build/search/NAME` on the same code, which signs off the model's three nearest sizings of different stage counts with no design margin, the mismatch term alone. The ratio is the tool's area over the smallest area that the search signed off. The draws ran with `--draw narrow_window high_peak --draw-only --workers 1 --jobs 2`.
 
-| Case | Changed rows | Tool's answer | Verdict | Area | Row nearest its bound | Mismatch draw, 300 samples |
-|---|---|---|---|---|---|---|
-| high_tuning | tuning_ratio at least 2.5 | sized, no row missed in the check | SIGNOFF PASS | 529.0 um2 | fwhm_mismatch, 18.4 % inside | ff_m40_1v32: 300 of 300 inside, 202 ps to 238 ps; ss_85_1v08: 300 of 300, 454 ps to 573 ps |
-| wide_window | fwhm 100 ps to 1000 ps | sized, no row missed in the check | SIGNOFF PASS | 316.2 um2 | fwhm_mismatch, 20.6 % inside | ff_m40_1v32: 300 of 300 inside, 248 ps to 295 ps; ss_85_1v08: 300 of 300, 665 ps to 833 ps |
-| high_peak | peak at least 150 mV | refused by the check: fwhm_prediction, 23.3 % at ss_m40_1v08 with vctrl at 1.2 V against 13.3 % | listed miss | | | |
-| low_peak | peak at least 60 mV | refused by the check: fwhm_prediction, 19.5 % at ss_m40_1v08 with vctrl at 1.2 V | listed miss | | | |
-| narrow_window | fwhm 200 ps to 650 ps | refused by the model: fwhm maximum at ss_85_1v08, tuning_ratio at ff_m40_1v32, peak at ss_85_1v08 | listed miss | | | |
-| narrow_high_peak | fwhm 200 ps to 650 ps, peak at least 140 mV | refused by the model: fwhm maximum at ss_m40_1v08, tuning_ratio at ff_m40_1v32, peak at ss_85_1v08 | refused, with its search | | | |
-| low_energy | energy at most 6 pJ | refused by the model: energy at ff_85_1v32, peak at ss_85_1v08, tuning_ratio, fwhm and the swing bound | refused, with its search | | | |
+SEARCH_TABLE
 
-Each refused case was searched by `python3 -m asaru_pulse specs --search NAME ... --workers 3 --jobs 2`, on the code of commit 3b3e950 for low_energy, narrow_high_peak and narrow_window and of cf9087c for high_peak and low_peak, which takes the model's nearest sizing of each pair of stage counts with no design margin and no recorded error, the mismatch term alone, and lays out and signs off the three nearest on the case's configuration (`build/specs/search.md`). Slack is the share of the bound by which the row nearest its bound clears it, negative where it fails; a corner is named only where the report prints it for that end of the row.
+No case is a listed miss now, and `tests/cases/spec_misses.toml` is empty. At 2e0b400 two of the seven cases were signed off; the tool now signs off six of nine and refuses three, each with a search that signed off no candidate. narrow_window, high_peak and low_peak, listed misses before, are answered: the margins that refused narrow_window are gone, and the check's guard of 13.3 % that refused high_peak and low_peak is now fwhm_prediction's 25 % less 1 % on the extracted layout, where sign-off read their answers at most 23.8 % (high_peak at ff_m40_1v32, the row nearest its bound) and 14.9 %. The two cases of two changed rows split: high_peak_high_tuning was sized in one round, and wide_window_low_energy was refused by the model on energy, which every candidate of its search also failed, with the peak.
 
-| Case | Candidate | Stages, buffers | Area | Verdict | Rows failed | Nearest row | Slack |
-|---|---|---|---|---|---|---|---|
-| low_energy | c1 | 3, 1 | 249.5 um2 | FAIL | energy, 6.10 pJ at ff_85_1v32 | energy | -1.7 % |
-| low_energy | c2 | 5, 1 | 344.0 um2 | FAIL | peak, fwhm_prediction, fwhm_mismatch | peak | -19.8 % |
-| low_energy | c3 | 3, 3 | 302.7 um2 | FAIL | peak, energy | energy | -14.9 % |
-| narrow_high_peak | c1 | 3, 3 | 386.9 um2 | FAIL | fwhm, fwhm_mismatch, at ff_m40_1v32 | fwhm_mismatch | -7.6 % |
-| narrow_high_peak | c2 | 5, 3 | 548.3 um2 | FAIL | tuning_ratio, 1.47 at ff_m40_1v32 | tuning_ratio | -1.7 % |
-| narrow_high_peak | c3 | 5, 1 | 560.4 um2 | FAIL | tuning_ratio, peak, fwhm_mismatch | tuning_ratio | -9.8 % |
-| narrow_window | c1 | 3, 1 | 290.0 um2 | PASS | | fwhm_mismatch | +6.9 % |
-| narrow_window | c2 | 3, 3 | 309.2 um2 | PASS | | fwhm_mismatch | +4.5 % |
-| narrow_window | c3 | 5, 3 | 452.8 um2 | PASS | | fwhm_mismatch | +1.8 % |
-| high_peak | c1 | 3, 3 | 368.8 um2 | PASS | | fwhm_mismatch | +9.4 % |
-| high_peak | c2 | 5, 3 | 513.3 um2 | FAIL | fwhm_mismatch | fwhm_mismatch | -1.0 % |
-| high_peak | c3 | 5, 1 | 429.6 um2 | FAIL | peak, fwhm_mismatch | peak | -4.2 % |
-| low_peak | c1 | 3, 3 | 232.0 um2 | PASS | | peak | +16.9 % |
-| low_peak | c2 | 3, 1 | 222.4 um2 | PASS | | peak | +5.1 % |
-| low_peak | c3 | 5, 1 | 317.7 um2 | FAIL | fwhm_mismatch | fwhm_mismatch | -3.7 % |
-
-For low_energy the search found energy and the peak binding against each other, and for narrow_high_peak the FWHM minimum at ff_m40_1v32 against the tuning ratio; both rows are among those the refusals name, so those refusals stand. For narrow_window, high_peak and low_peak the search signed off sizings that the tool refused, so each is a listed miss of the tool in `tests/cases/spec_misses.toml`, and the case is kept. On narrow_window the refusal comes from the margins: the design margin and the recorded error of 13.6 % to 15.8 % are wider than these sizings need. On high_peak and low_peak it comes from the check's fwhm_prediction guard of 13.3 %, which the candidates met after extraction with fwhm_prediction of at most 10.2 %, 13.1 % and 11.2 %. Both returned sizings were signed off, and no returned sizing failed its own sign-off.
-
-A first draw ran on the rendered netlists, without wiring, and gave pulses about a fifth narrower than the extracted layouts: on high_tuning at ff_m40_1v32 only 210 of 300 samples lay inside the window, from 137 ps, where sign-off's 30 samples on the extracted layout started at 205 ps. The draw was moved to the extracted netlist that the case's sign-off wrote.
+SEARCH_DETAIL
 
 ## Mismatch
 
