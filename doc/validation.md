@@ -173,13 +173,23 @@ Both were measured with other work on the machine's remaining cores. A run of ei
 
 ### Results of the cases
 
-`python3 -m asaru_pulse specs --workers 3 --jobs 2` on commit 2a375ad, with every case sized by `size` with its check on the extracted layout (2 ngspice runs at once) and signed off on its own configuration, gave the answers below (`build/specs/report.md`). Each case was also searched by `python3 -m asaru_pulse specs --search NAME --workers 1 --jobs 2 --out build/search/NAME` on the same code, which signs off the model's three nearest sizings of different stage counts with no design margin, the mismatch term alone. The ratio is the tool's area over the smallest area that the search signed off. The draws ran with `--draw narrow_window high_peak --draw-only --workers 1 --jobs 2`.
+`python3 -m asaru_pulse specs --workers 3 --jobs 2` on commit 2a375ad, with every case sized by `size` with its check on the extracted layout (2 ngspice runs at once) and signed off on its own configuration, gave the answers below (`build/specs/report.md`). Each case was also searched by `python3 -m asaru_pulse specs --search NAME --workers 1 --jobs 2 --out build/search/NAME` on the same code, which signs off the model's three nearest sizings of different stage counts with no design margin, the mismatch term alone. The ratio is the tool's area over the smallest area that the search signed off. The draws ran with `--draw narrow_window high_peak --draw-only --workers 1 --jobs 2`, 1200 runs in 70 minutes on two cores.
 
-SEARCH_TABLE
+| Case | Changed rows | Tool's answer | Verdict | Area | Smallest area the search signed off | Ratio | Mismatch draw, 300 samples |
+|---|---|---|---|---|---|---|---|
+| high_peak | peak at least 150 mV | sized in one round; row nearest its bound fwhm_prediction, 4.9 % inside | SIGNOFF PASS | 422.0 um2 | none: 516.9 um2, 421.9 um2 and 467.9 um2 failed the tuning ratio, the peak and fwhm_mismatch | | ff_m40_1v32: 300 of 300 inside, 198 ps to 250 ps; ss_85_1v08: 300 of 300, 465 ps to 637 ps |
+| high_tuning | tuning_ratio at least 2.5 | sized in one round; tuning_ratio 2.4 % inside | SIGNOFF PASS | 397.7 um2 | none: 322.3 um2 failed fwhm_prediction (39.8 % at ss_m40_1v08), 685.9 um2 and 262.1 um2 the tuning ratio | | |
+| low_peak | peak at least 60 mV | sized in one round; tuning_ratio 14.9 % inside | SIGNOFF PASS | 239.3 um2 | 238.9 um2, the only candidate signed off before the search was stopped for time | 1.00 | |
+| narrow_window | fwhm 200 ps to 650 ps | sized in two rounds, the first missing the FWHM minimum at ff_m40_1v32 (214.5 ps); fwhm_mismatch 6.0 % inside | SIGNOFF PASS | 335.9 um2 | 307.8 um2 (two more candidates failed the tuning ratio) | 1.09 | ff_m40_1v32: 300 of 300 inside, 204 ps to 243 ps against 200 ps; ss_85_1v08: 300 of 300, 414 ps to 543 ps |
+| wide_window | fwhm 100 ps to 1000 ps | sized in one round; fwhm_mismatch 16.3 % inside | SIGNOFF PASS | 284.5 um2 | not searched, for time | | |
+| high_peak_high_tuning | tuning_ratio at least 2.5 and peak at least 150 mV | sized in one round; tuning_ratio 9.7 % inside | SIGNOFF PASS | 531.0 um2 | not searched, for time | | |
+| low_energy | energy at most 6 pJ | refused by the model: a stage's load or input slew past its table at ff_85_1v32 | refused, with its search | | none: 240.2 um2, 294.5 um2 and 305.4 um2 failed the peak, and two of them energy | | |
+| narrow_high_peak | fwhm 200 ps to 650 ps and peak at least 140 mV | refused by the model: peak 143.5 mV at ss_85_1v08 against 144.2 mV with the 3 % margin | refused, with its search | | none: 386.8 um2 met every spec row but failed DRC (nsdm.1), 458.9 um2 and 401.6 um2 failed the tuning ratio | | |
+| wide_window_low_energy | fwhm 100 ps to 1000 ps and energy at most 6 pJ | refused by the model: energy 5.93 pJ at ff_85_1v32 against 5.82 pJ with the 3 % margin | refused, with its search | | none: 238.5 um2, 282.3 um2 and 311.3 um2 failed the peak, and two of them energy | | |
 
 No case is a listed miss now, and `tests/cases/spec_misses.toml` is empty. At 2e0b400 two of the seven cases were signed off; the tool now signs off six of nine and refuses three, each with a search that signed off no candidate. narrow_window, high_peak and low_peak, listed misses before, are answered: the margins that refused narrow_window are gone, and the check's guard of 13.3 % that refused high_peak and low_peak is now fwhm_prediction's 25 % less 1 % on the extracted layout, where sign-off read their answers at most 23.8 % (high_peak at ff_m40_1v32, the row nearest its bound) and 14.9 %. The two cases of two changed rows split: high_peak_high_tuning was sized in one round, and wide_window_low_energy was refused by the model on energy, which every candidate of its search also failed, with the peak.
 
-SEARCH_DETAIL
+Where a search signed off a candidate, the tool's answer is within 9 % of it (narrow_window, 335.9 um2 against 307.8 um2, where the check's second round corrected the model's FWHM minimum at ff_m40_1v32) or equal (low_peak). On high_peak and high_tuning the search signed off no candidate, so the tool's answer has nothing to be held against. narrow_high_peak's nearest candidate, 386.8 um2 with three delay and three buffer stages, met every row of the case and failed only DRC: the GDS holds nsdm shapes in the top cell that fill the 0.36 um gap between the last delay stage's capacitor implant and the NAND's nMOS implant, and that fill lies 0.19 um from the corner of the shunt's implant, against nsdm.1's 0.38 um. The layout procedures draw that gap for a small NAND behind a capacitor that reaches under it; the fault is open and is not on any signed-off layout. The search of low_peak was stopped after its first candidate and those of wide_window and high_peak_high_tuning were not run, to leave the machine to the draws and CI, so their ratios are not measured.
 
 ## Mismatch
 
