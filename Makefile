@@ -17,9 +17,10 @@ MODEL_ERROR := $(wildcard data/model_error.json)
 MODULATOR := build/ook/ook_modulator.so
 
 .PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
-	validate-short validate-mismatch specs ook-step characterise-gaincell characterise-gaincell-check gaincell
+	validate-short validate-mismatch specs ook-step characterise-gaincell characterise-gaincell-check gaincell \
+	verilog-check views-check timing
 
-all: netlist layout ook gaincell array
+all: netlist layout ook gaincell array lef
 
 netlist: build/pulsegen/pulsegen.spice build/pulsegen/pulse_window.spice
 layout: build/gds/pulsegen.gds
@@ -106,6 +107,18 @@ $(CONTROLLER): rtl/row_controller.v
 	cd $(@D) && ngspice vlnggen -- --timing $(CURDIR)/rtl/row_controller.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -s $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
 
+.PHONY: lef
+lef: build/lef/pulsegen.lef build/lef/gaincell.lef build/lef/edram8x8.lef
+
+# the pins follow the configuration's port order
+build/lef/pulsegen.lef: signoff/pulsegen.toml
+build/lef/gaincell.lef build/lef/edram8x8.lef: signoff/edram.toml
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p $(@D) build/magic
+	CELL=$* GDS=$< CONFIG=$(filter signoff/%.toml,$^) LEF=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/magic/$*_lef.log 2>&1 || { tail -20 build/magic/$*_lef.log; exit 1; }
+	test -s $@
+
 # refreshes the model's wiring estimate from the layout just built
 wiring: all
 	signoff extract signoff/pulsegen.toml
@@ -146,7 +159,20 @@ ook-step: all
 	signoff extract signoff/pulsegen.toml
 	$(TOOL) ook-step build/extracted/pulsegen.spice --corner tt_27_1v20 --fine 5p --source --out build/ook-step
 
-test:
+# each behavioural model alone in Icarus at every corner of its timing file
+verilog-check:
+	$(TOOL) verilog-check
+
+# after sign-off: the timing files regenerated from the runs, and the models against ngspice at tt_27_1v20
+views-check:
+	$(TOOL) timing --out build/views --check views
+	$(TOOL) verilog-compare
+
+# writes the timing files of views/ from the last sign-off run of each block
+timing:
+	$(TOOL) timing --out views
+
+test: verilog-check
 	PYTHONPATH=. $(PYTHON) -m pytest -q
 
 signoff: all

@@ -181,6 +181,22 @@ def main(argv=None):
     sense_parser.add_argument("--out", default="build/sense", help="folder of the runs")
     sense_parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
 
+    timing_parser = commands.add_parser("timing", help="timing files of the behavioural Verilog models, from the "
+                                        "last sign-off run of each block")
+    timing_parser.add_argument("--pulsegen", default="build/signoff/pulsegen", help="run folder of the pulse generator")
+    timing_parser.add_argument("--edram", default="build/signoff/edram", help="run folder of the array")
+    timing_parser.add_argument("--out", default="views", help="folder to write the files into")
+    timing_parser.add_argument("--check", metavar="COMMITTED",
+                               help="write into --out and hold the files in this folder to them, such as views")
+
+    commands.add_parser("verilog-check", help="each behavioural model alone in Icarus at every corner: the pulse "
+                        "generator under the ook modulator, the array under the row controller and its x cases")
+
+    compare_parser = commands.add_parser("verilog-compare", help="the models in Icarus against ngspice on the "
+                                         "extracted layouts at tt_27_1v20, from the last sign-off runs")
+    compare_parser.add_argument("--pulsegen", default="build/signoff/pulsegen", help="run folder of the pulse generator")
+    compare_parser.add_argument("--edram", default="build/signoff/edram", help="run folder of the array")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -302,6 +318,26 @@ def main(argv=None):
                 print("asaru_pulse: the sense trip lies outside the band at "
                       + ", ".join(row["corner"] for row in rows if not row["inside"]), file=sys.stderr)
                 return 1
+        elif arguments.command == "timing":
+            from .views import timing
+            runs = {"pulsegen_run": arguments.pulsegen, "edram_run": arguments.edram}
+            if arguments.check:
+                found = timing.check(arguments.check, arguments.out, **runs)
+                for line in found:
+                    print(f"asaru_pulse: {line}", file=sys.stderr)
+                if found:
+                    return 1
+                print(f"{arguments.check}: the timing files match the runs within their printed rounding")
+            else:
+                for path in timing.write(arguments.out, **runs):
+                    print(path)
+        elif arguments.command == "verilog-check":
+            from .views import icarus
+            for line in icarus.check():
+                print(line)
+        elif arguments.command == "verilog-compare":
+            from .views import compare
+            return compare_command(compare, arguments)
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
         elif arguments.command == "spread":
@@ -341,6 +377,19 @@ def size_gaincell(arguments):
               f"{result['margin']:g}; the table gives the cell with the largest capacitor", file=sys.stderr)
         return 1
     print(optimise.write(result, arguments.out or "build/gaincell/sizing.json"))
+    return 0
+
+
+def compare_command(compare, arguments):
+    pulses = compare.pulse_compare(arguments.pulsegen)
+    print(compare.pulse_table(pulses))
+    reads = compare.read_compare(arguments.edram)
+    print(compare.read_table(reads))
+    failed = [row for rows in pulses.values() for row in rows if not row["holds"]]
+    failed += [row for row in reads if not row["holds"]]
+    if failed:
+        print(f"asaru_pulse: {len(failed)} pulses or reads of the models differ from ngspice", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -20,16 +20,19 @@ adrive [data_edge] [in] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 .control
-* out alone is kept, so a long run with a fine step does not hold every node of the extracted netlist
-save v(out)
+* out and in alone are kept, so a long run with a fine step does not hold every node of the extracted netlist;
+* in is written for the comparison with the behavioural model
+save v(out) v(in)
 
 * a 2 ns maximum step over the 9 us frame; each edge of the bridge is a breakpoint, and the error control
 * shortens the step through the pulse that follows
 tran 1n 9u 0 2n
 wrdata ook_out0.txt v(out)
+wrdata ook_in0.txt v(in)
 
 alter vcontrol dc = 1.2
 tran 1n 9u 0 2n
 wrdata ook_out1.txt v(out)
+wrdata ook_in1.txt v(in)
 .endc
 .end

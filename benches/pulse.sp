@@ -21,6 +21,9 @@ meas tran rise_lo when v(out)=half rise=1
 meas tran fall_lo when v(out)=half fall=1
 let width_lo = (fall_lo - rise_lo) * 1e12
 set width0 = "$&width_lo"
+* delay from the middle of the input edge, at 225 ps
+let delay_lo = (rise_lo - 225p) * 1e12
+set delay0 = "$&delay_lo"
 let peak_mv_lo = peak_lo * 1e3
 set peak0 = "$&peak_mv_lo"
 wrdata pulse_out.txt v(out)
@@ -33,6 +36,7 @@ meas tran rise_hi when v(out)=half rise=1
 meas tran fall_hi when v(out)=half fall=1
 let rest_hi = v(out)[length(v(out)) - 1]
 let width_hi = (fall_hi - rise_hi) * 1e12
+let delay_hi = (rise_hi - 225p) * 1e12
 let peak_mv_hi = peak_hi * 1e3
 let rest1_mv = rest_hi * 1e3
 
@@ -41,6 +45,8 @@ let tuning_ratio = width_hi / fwhm0_ps
 let peak_mv = min(peak_mv_hi, $peak0)
 echo "fwhm0_ps = $&fwhm0_ps"
 echo "fwhm1_ps = $&width_hi"
+echo "delay0_ps = $delay0"
+echo "delay1_ps = $&delay_hi"
 echo "tuning_ratio = $&tuning_ratio"
 echo "peak_mv = $&peak_mv"
 echo "rest1_mv = $&rest1_mv"

@@ -221,13 +221,21 @@ proc edram8x8::build {sizing_path periphery_path gds_path} {
             [expr {$bottom + [um 0.3]}]]
     }
 
-    # pre on local interconnect over every precharge gate, out to a metal1 pad at the left
+    # pre on local interconnect over every precharge gate, out to a pad at the left and up to metal3 there
     gaincell::rect locali $pre_left $pre_low [expr {($columns - 1) * $cell_width + $rbl_x}] $pre_high
-    gate_contact [expr {$pre_left + [um 0.1]}] $pre_y
-    gaincell::rect metal1 [expr {$pre_left - [um 0.05]}] [expr {$pre_y - [um 0.145]}] [expr {$pre_left + [um 0.25]}] \
-        [expr {$pre_y + [um 0.145]}]
-    set pre_shape [shape metal1 [expr {$pre_left - [um 0.05]}] [expr {$pre_y - [um 0.145]}] \
-        [expr {$pre_left + [um 0.25]}] [expr {$pre_y + [um 0.145]}]]
+    set pre_x [expr {$pre_left + [um 0.1]}]
+    gate_contact $pre_x $pre_y
+    gaincell::rect metal1 [expr {$pre_left - [um 0.05]}] [expr {$pre_y - [um 0.16]}] [expr {$pre_left + [um 0.25]}] \
+        [expr {$pre_y + [um 0.16]}]
+    gaincell::via1 $pre_x $pre_y
+    gaincell::via2 $pre_x $pre_y
+    # the metal3 runs on over the precharge row for its minimum area (met3.6), and all of it is labelled:
+    # lef write -hide obstructs the bounding box of unlabelled metal3, which would then wall off the word lines' pins
+    set track [um 0.165]
+    gaincell::rect metal3 [expr {$pre_x - [um 0.25]}] [expr {$pre_y - $track}] [expr {$pre_x + [um 0.5]}] \
+        [expr {$pre_y + $track}]
+    set pre_shape [shape metal3 [expr {$pre_x - [um 0.25]}] [expr {$pre_y - $track}] [expr {$pre_x + [um 0.5]}] \
+        [expr {$pre_y + $track}]]
 
     # ports in the schematic's order, and the two probed storage nodes
     set index 0

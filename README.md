@@ -6,12 +6,12 @@ The first block is an impulse-radio pulse generator. A rising edge at `in` reach
 
 ## Set-up
 
-On a machine with ngspice, Verilator and a C++ compiler, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
+On a machine with ngspice, Verilator and a C++ compiler, Icarus Verilog, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
 
     python3 -m pip install jinja2 numpy scipy scikit-rf && make signoff
     python3 -m pip install jinja2 numpy scipy scikit-rf pytest && make test
 
-The first sizes the pulse generator for its default specification, builds its netlist and layout and signs it off. The second runs the tests. `bash .ci/run` does both and runs every configuration.
+The first sizes the pulse generator for its default specification, builds its netlist and layout and signs it off. The second runs the tests, with the behavioural models in Icarus. `bash .ci/run` does both, runs every configuration and then holds the views to the runs it made.
 
 The tool runs from the tree as `PYTHONPATH=. python3 -m asaru_pulse`, never from an installed copy, and it refuses to run when the package it imports lies outside the project root.
 
@@ -23,6 +23,7 @@ The package is arranged by block. The device tables, their characterisation and 
 | `asaru_pulse/pulsegen/` | the pulse generator: model, optimiser, area and wiring estimates, netlist templates, pulse window, validation and the OOK bit count |
 | `asaru_pulse/gaincell/` | the gain cell: its characterisation decks, read scheme, retention model, optimiser and area |
 | `asaru_pulse/array/` | the 8x8 array: netlist and schematic templates, the periphery's sizes, the sense trip check and the pattern bench's post script |
+| `asaru_pulse/views/` | the timing files of the behavioural models, their Icarus runs and their comparison with ngspice |
 
 ## Sign-off
 
@@ -50,8 +51,12 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | build the array | `make array` (part of `make`): `python3 -m asaru_pulse array`, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing rtl/row_controller.v` in `build/array/` | `build/edram8x8/edram8x8.spice`, `build/gds/edram8x8.gds`, `build/array/row_controller.so` |
 | sense trip | `python3 -m asaru_pulse sense-trip` (never part of `make`) | `build/sense/`, the sense inverter's trip at every corner against 0.55 vdd to 0.70 vdd |
 | sign off the gain cell | `signoff run signoff/edram.toml` | `build/signoff/edram/report.json` |
+| LEF | `make lef` (part of `make`, Magic on `layout/lef.tcl`) | `build/lef/pulsegen.lef`, `build/lef/gaincell.lef`, `build/lef/edram8x8.lef`, committed as `views/*.lef` |
+| timing files | `make timing` (`python3 -m asaru_pulse timing`), after both sign-off runs | `views/pulsegen_timing.vh`, `views/edram8x8_timing.vh` |
+| Verilog models | `make verilog-check` (part of `make test`) | `build/verilog/`, each model's testbench at every corner |
+| views check | `make views-check`, after both sign-off runs | `build/views/`, the timing files regenerated and compared with `views/`, and the models against ngspice at tt_27_1v20 |
 
-`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, and the OOK bench in `doc/ook.md`.
+`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, the OOK bench in `doc/ook.md`, and the LEF and Verilog views in `doc/views.md`.
 
 ## Pulse generator ports
 
@@ -77,10 +82,10 @@ The frame is the 8-bit constant FRAME, 01100101, sent most significant bit first
 
 | Bench | Prints |
 |---|---|
-| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V, and rest1_mv, the output at the end of the window; its post script prints fwhm_error_pct, wiring_ff (the wiring it added, 0 on a schematic run) and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/pulsegen/spectrum.py`) |
+| `benches/pulse.sp` | fwhm0_ps, tuning_ratio and peak_mv, with vctrl at 0 V and at 1.2 V, fwhm1_ps, delay0_ps and delay1_ps (from the middle of the input edge to the pulse's half maximum), and rest1_mv, the output at the end of the window; its post script prints fwhm_error_pct, wiring_ff (the wiring it added, 0 on a schematic run) and band_share (through the 3 GHz to 10 GHz filter model of `asaru_pulse/pulsegen/spectrum.py`) |
 | `benches/energy.sp` | energy_pj over one 1 us period holding one pulse, the higher of the two vctrl settings |
 | `benches/idle.sp` | idle_ua, the highest supply current of the four rest states of in and vctrl |
-| `benches/ook.sp` | nothing itself; it writes v(out) over the 8-bit frame at each vctrl setting, and its post script `python3 -m asaru_pulse ook-post` prints bit_errors, the bits whose period does not hold exactly their number of pulses, summed over both vctrl settings |
+| `benches/ook.sp` | nothing itself; it writes v(out) and v(in) over the 8-bit frame at each vctrl setting, and its post script `python3 -m asaru_pulse ook-post` prints bit_errors, the bits whose period does not hold exactly their number of pulses, summed over both vctrl settings |
 | `benches/retention.sp` | nothing itself; it writes sn over the write and hold of each stored level of the gain cell, and its post script `python3 -m asaru_pulse retention-post` prints retention_us and retention_error_pct (`doc/gaincell.md`, section Retention bench) |
 | `benches/pattern.sp` | nothing itself; it writes the array's ports and two labelled storage nodes over two writes, a hold and a read of every row, and its post script `python3 -m asaru_pulse pattern-post` prints errors, worst_margin_mv, one_mv, zero_mv and write_ns |
 

@@ -63,7 +63,7 @@ The least margin is 0.004 vdd (5.5 mV) at ss_m40_1v32, and 0.006 vdd (6.9 mV) at
 
 ## Layout
 
-`layout/edram8x8.tcl` sets `gaincell_procedures_only`, sources `layout/gaincell.tcl` and tiles `gaincell::cell` 8 by 8 at a pitch of 3.43 um in x and 3.77 um in y, with every odd row upside down, as the gain-cell document describes under Layout. The periphery is placed below row 0 and is drawn with the kit's device generators. From the top, it holds the precharge row, a vdd rail with its n-well tap, the pull-up row, the pull-down row and a vss rail with its substrate tap. One n-well covers both pfet rows. Each precharge pfet stands with its drain contacts under its column's `rbl`, which continues on metal2 down to the joined gates of the sense inverter. `q` runs on metal2 from the two drains to the bottom edge. `pre` runs on local interconnect over every precharge gate to a metal1 pad at the left.
+`layout/edram8x8.tcl` sets `gaincell_procedures_only`, sources `layout/gaincell.tcl` and tiles `gaincell::cell` 8 by 8 at a pitch of 3.43 um in x and 3.77 um in y, with every odd row upside down, as the gain-cell document describes under Layout. The periphery is placed below row 0 and is drawn with the kit's device generators. From the top, it holds the precharge row, a vdd rail with its n-well tap, the pull-up row, the pull-down row and a vss rail with its substrate tap. One n-well covers both pfet rows. Each precharge pfet stands with its drain contacts under its column's `rbl`, which continues on metal2 down to the joined gates of the sense inverter. `q` runs on metal2 from the two drains to the bottom edge. `pre` runs on local interconnect over every precharge gate to a pad at the left, where a via stack takes it up to metal3.
 
 The cells' vdd rails are carried on metal1 past the left edge to a vertical metal2 strap, and their vss rails past the right edge to another. The straps also take the periphery's rails.
 
@@ -72,7 +72,7 @@ The cells' vdd rails are carried on metal1 past the left edge to a vertical meta
 | wwl0 to wwl7, rwl0 to rwl7 | metal3 | left end of each row's word line |
 | wbl0 to wbl7, rbl0 to rbl7 | metal2 | on the bit line inside the cell of row 7 |
 | q0 to q7 | metal2 | bottom end of each column's output |
-| pre | metal1 | pad at the left of the precharge row |
+| pre | metal3 | over the via stack on the pad at the left of the precharge row |
 | vdd | metal2 | left strap |
 | vss | metal2 | right strap |
 | xr7c0_sn, xr7c1_sn | metal1 | storage-node bar of the cells at row 7, columns 0 and 1 (labels, not ports) |

@@ -26,6 +26,7 @@ The design review of the plan lists thirteen findings, R1 to R13, the review of 
 | R20 | a sizing right by the model misses after extraction | `asaru_pulse/pulsegen/check.py`: `size` simulates its sizing with the wiring estimate at tt_27_1v20 and the four extreme corners at both vctrl settings, corrects the model where a row misses and sizes again, at most three rounds, and keeps the corrections and each round's figures in `sizing.json`; `tests/test_check.py` covers a round with no miss, unequal differences at two corners in both orders, an overshooting correction, the round limit, a runt, and a missing or garbled run. On the default specification and the four specification cases that the model sizes, the first round missed no row |
 | R21 | fault builds re-size, so the check sizes around a planted fault | every fault build of `signoff/pulsegen.toml` and `signoff/edram.toml` holds the built sizing as old with `make -o`; `tests/test_fault_builds.py` dry-runs each fault build in a patched copy and finds no size run, and a build without `-o` does size; `signoff run signoff/pulsegen.toml` caught all five faults, `driver_quarter` by the peak at 45 mV and `delay_coefficient` by fwhm_prediction at 46 % to 89 % |
 | R24 | the check's corrections steer into sizings that fail fwhm_prediction | the check takes the uncorrected model's FWHM error at each simulated corner and setting against the extracted layout and refuses the pair where it exceeds the limits file's fwhm_prediction bound less 1 %; no wiring allowance is taken off, since the extracted layout is what sign-off judges (`tests/test_check.py`, and R29 for the hand-over) |
+| R25 | generated views are checked where CI has no run to hold them to | `make all` writes the LEF of the three cells (`make lef`), and a `[[rebuilt]]` entry in each configuration holds `views/*.lef` to them. After both sign-off runs `.ci/run` runs `make views-check`, which writes the Verilog timing files again from the runs just made and fails on a value more than half its printed rounding away, a missing corner or function, or a garbled line (`tests/test_views.py`), then holds the models against ngspice at tt_27_1v20 (the document "Views"). The datasheet part is planned for the datasheet step and is not covered yet |
 | R27 | the check on the rendered netlist is blind to the layout | the resistance part: the wiring estimate carries each device's source, drain and gate resistance and each route's, fitted from `signoff extract` (`asaru_pulse/pulsegen/wiring.py`, `tests/test_wiring.py` recovers known coefficients from a miniature extraction and holds the gate coefficient against the poly sheet resistance), and the rendered netlist and the model both use it (`tests/test_check.py`, `tests/test_model.py`). NAND and buffer devices over 2 um are drawn in two fingers at least (`tests/test_optimise.py`). The R27 sizing is `large_front_large_driver` of the validation set, with two more large-front cases; `make validate` on bdd2e10 with its working tree put the rendered netlist with the estimate within 4.4 % of the extracted layout in FWHM and 1.4 % in peak at ff_m40_1v32 and ss_85_1v08 with both settings, and the model within 15.7 % (the document "Model validation", section "Results"). The check lays out and extracts each round's sizing and simulates the extracted netlist (`asaru_pulse/pulsegen/check.py`, `tests/test_check.py`: a failed extraction stops with its path) |
 | R26 | stacked margins refuse specifications that a search signs off | the optimiser's margin is the design margin, 3 % by default, with three times the mismatch term on the fwhm row only; the recorded model error chooses the check's corners and leaves the margins (`tests/test_optimise.py`: the tuning ratio and the peak just past the design margin alone, only the fwhm row takes the spread, a margin below the recorded error is sized) |
 | R28 | the check's five corners miss rows that bind elsewhere | each round simulates tt_27_1v20, the four extreme corners and every corner within the recorded error of each row's least slack, and energy per pulse with the energy bench at its own nearest corners (`tests/test_check.py`: the corner choice with unequal slacks in both orders, the energy deck and its correction); on the default specification the check ran the pulse at 18 corners and energy at 4 (the document "Sizing model and optimiser", section "Results on the default specification") |
