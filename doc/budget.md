@@ -26,6 +26,9 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
 | pattern bench | 19 corners, one 78 us transient each with the row controller in `d_cosim`, and the post script, on the extracted array; `taskset -c 4,5 signoff sim signoff/edram.toml pattern` on a shared machine | 260 s | 258 s |
 | `make array` after `make gaincell` | the array's netlist, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing` of the row controller, on a shared machine | 17.1 s | 17.1 s |
+| `make lef`, forced, `taskset -c 6,7` with a sign-off run on other cores | Magic's `lef write` of the three cells from their built layouts | 1.5 s | 1.5 s |
+| `make verilog-check`, the same way | each model's testbench at every corner: 38 runs of the pulse generator's, 19 of each of the array's two | 2.1 s | 2.0 s |
+| `make views-check`, the same way, after both sign-off runs | the timing files written again and compared, and the two models against ngspice at tt_27_1v20 | 1.1 s | 1.2 s |
 
 The pulse bench holds a 5 ps maximum step, which at ss_85_1v08 on the extracted tool sizing ran one bench in 3.0 s against 11.0 s with the same FWHM, peak and band share within 0.3 %, so the spec part should fall to about a third. The CI run of 2c6ee21 took 730 s for the spec group, against 1610 s for the run of 35020bb with a 1 ps step and without the ook bench. No bench sets `minutes`, so each run has the default time-out of `signoff`. The energy bench holds a 0.2 ns maximum step over its 1 us period, where the error control shortens the step through each pulse. Over the first 10 ns of the period the 0.2 ns limit gave a supply charge within 0.8 % of a run with a 1 ps limit, at tt_27_1v20. The ook bench states a 2 ns maximum step over its 9 us frame, so each vctrl setting holds about 4,900 time points at a corner. A 0.2 ns step gave about 45,000 time points and took 150 s for both settings at tt_27_1v20, against 26 s with 2 ns, in one ngspice run of `asaru_pulse.spice.run_deck` each.
 
