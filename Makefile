@@ -18,7 +18,7 @@ MODULATOR := build/ook/ook_modulator.so
 
 .PHONY: all netlist layout ook test signoff clean characterise characterise-check wiring wiring-cases validate \
 	validate-short validate-mismatch specs ook-step characterise-gaincell characterise-gaincell-check gaincell \
-	verilog-check views-check timing
+	verilog-check views-check timing datasheet datasheet-check
 
 all: netlist layout ook gaincell array lef
 
@@ -119,6 +119,29 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	CELL=$* GDS=$< CONFIG=$(filter signoff/%.toml,$^) LEF=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/magic/$*_lef.log 2>&1 || { tail -20 build/magic/$*_lef.log; exit 1; }
 	test -s $@
 
+# width variants of the pulse generator, each built from its committed sizing into a folder of its own
+VARIANT_SIZINGS := $(wildcard data/variants/*.json)
+VARIANTS := $(basename $(notdir $(VARIANT_SIZINGS)))
+VARIANT_WIDTHS ?= 310 325
+
+.PHONY: variants variants-size
+variants: $(foreach variant,$(VARIANTS),build/variants/$(variant)/pulse.sp build/variants/$(variant)/pulsegen.gds)
+
+build/variants/%/pulse.sp: data/variants/%.json $(LIMITS) $(TABLES) data/wiring.json $(MODEL_ERROR) $(SOURCES) \
+		benches/pulse.sp
+	$(TOOL) variant $< --out $(@D)
+
+build/variants/%/pulsegen.gds: build/variants/%/pulse.sp layout/pulsegen.tcl
+	mkdir -p build/magic
+	SIZING=$(@D)/sizing.json GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pulsegen.tcl \
+		> build/magic/pulsegen_$*.log 2>&1 || { tail -20 build/magic/pulsegen_$*.log; exit 1; }
+	test -s $@
+
+# sizes the variants of VARIANT_WIDTHS with the size command's check and writes their sizings for commit; never
+# part of make or CI, which build the committed sizings
+variants-size:
+	$(TOOL) taps $(LIMITS) --widths $(VARIANT_WIDTHS) --workers $(WORKERS) --out data/variants
+
 # refreshes the model's wiring estimate from the layout just built
 wiring: all
 	signoff extract signoff/pulsegen.toml
@@ -171,6 +194,14 @@ views-check:
 # writes the timing files of views/ from the last sign-off run of each block
 timing:
 	$(TOOL) timing --out views
+
+# the datasheets and their plots from the last sign-off run of each block
+datasheet:
+	$(TOOL) datasheet --out doc/datasheet
+
+# after sign-off: the datasheets written again from the runs, their tables held to the committed ones
+datasheet-check:
+	$(TOOL) datasheet --check doc/datasheet --out build/datasheet
 
 test: verilog-check
 	PYTHONPATH=. $(PYTHON) -m pytest -q

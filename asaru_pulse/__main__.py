@@ -181,6 +181,32 @@ def main(argv=None):
     sense_parser.add_argument("--out", default="build/sense", help="folder of the runs")
     sense_parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
 
+    taps_parser = commands.add_parser("taps", help="width variants of the pulse generator: the band of typical "
+                                      "widths that hold the limits at every corner, and a checked sizing for each "
+                                      "width inside it")
+    taps_parser.add_argument("limits", help="limits file, such as signoff/pulsegen.limits.toml")
+    taps_parser.add_argument("--widths", nargs="+", type=float, required=True, metavar="PS",
+                             help="typical FWHM at vctrl = 0 V and tt_27_1v20 of each variant")
+    taps_parser.add_argument("--out", default="build/variants/sizings", help="folder for the sizings, NAME.json")
+    taps_parser.add_argument("--tolerance", type=float, default=0.05,
+                             help="the typical width row's tolerance, as a fraction")
+    taps_parser.add_argument("--margin", type=float, default=None, help="design margin, as for size")
+    taps_parser.add_argument("--error", default="data/model_error.json", help="as for size")
+    taps_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    taps_parser.add_argument("--wiring", default="data/wiring.json", help="wiring coefficients, or none")
+    taps_parser.add_argument("--no-check", action="store_true", help="model-only sizings, as for size")
+    taps_parser.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1),
+                             help="ngspice runs at once in the check")
+
+    variant_parser = commands.add_parser("variant", help="a width variant's netlist, schematic, window and benches "
+                                         "from its sizing")
+    variant_parser.add_argument("sizing", help="the variant's sizing, such as data/variants/w300.json")
+    variant_parser.add_argument("--out", required=True, help="the variant's folder, such as build/variants/w300")
+    variant_parser.add_argument("--limits", default="signoff/pulsegen.limits.toml", help="limits file")
+    variant_parser.add_argument("--tables", default="data/characterisation", help="characterisation tables")
+    variant_parser.add_argument("--wiring", default="data/wiring.json", help="wiring coefficients")
+    variant_parser.add_argument("--model-error", default="data/model_error.json", help="as for window")
+
     timing_parser = commands.add_parser("timing", help="timing files of the behavioural Verilog models, from the "
                                         "last sign-off run of each block")
     timing_parser.add_argument("--pulsegen", default="build/signoff/pulsegen", help="run folder of the pulse generator")
@@ -196,6 +222,23 @@ def main(argv=None):
                                          "extracted layouts at tt_27_1v20, from the last sign-off runs")
     compare_parser.add_argument("--pulsegen", default="build/signoff/pulsegen", help="run folder of the pulse generator")
     compare_parser.add_argument("--edram", default="build/signoff/edram", help="run folder of the array")
+
+    datasheet_parser = commands.add_parser("datasheet", help="datasheets of the pulse generator and the array, with "
+                                           "their plots, from the last sign-off run of each block")
+    datasheet_parser.add_argument("--pulsegen", default="build/signoff/pulsegen",
+                                  help="run folder of the pulse generator")
+    datasheet_parser.add_argument("--edram", default="build/signoff/edram", help="run folder of the array")
+    datasheet_parser.add_argument("--pulsegen-sizing", default="build/pulsegen/sizing.json",
+                                  help="the pulse generator's sizing, with the netlist rendered beside it")
+    datasheet_parser.add_argument("--gaincell-sizing", default="build/gaincell/sizing.json",
+                                  help="the gain cell's sizing, with the netlist rendered beside it")
+    datasheet_parser.add_argument("--periphery", default="build/edram8x8/periphery.json",
+                                  help="the array's periphery, with the array's netlist beside it")
+    datasheet_parser.add_argument("--gds", default="build/gds", help="folder of the signed-off layouts")
+    datasheet_parser.add_argument("--out", default="doc/datasheet", help="folder to write the datasheets into")
+    datasheet_parser.add_argument("--check", metavar="COMMITTED",
+                                  help="write into --out and hold the tables of the datasheets in this folder to "
+                                  "them, such as doc/datasheet")
 
     arguments = parser.parse_args(argv)
     require_tree()
@@ -318,16 +361,34 @@ def main(argv=None):
                 print("asaru_pulse: the sense trip lies outside the band at "
                       + ", ".join(row["corner"] for row in rows if not row["inside"]), file=sys.stderr)
                 return 1
+        elif arguments.command == "taps":
+            from .pulsegen import taps
+            from .pulsegen.wiring import load as load_wiring
+            given = sys.argv[1:] if argv is None else list(argv)
+            wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
+            found, written, refused = taps.generate(
+                arguments.limits, arguments.widths, arguments.out, arguments.workers, arguments.tables, wiring,
+                None if arguments.error == "none" else arguments.error, arguments.margin, arguments.tolerance,
+                not arguments.no_check, "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given))
+            for path in written:
+                print(path)
+            for line in refused:
+                print(f"asaru_pulse: refused: {line}", file=sys.stderr)
+            if refused:
+                return 3
+        elif arguments.command == "variant":
+            from .pulsegen import taps
+            given = sys.argv[1:] if argv is None else list(argv)
+            for path in taps.build(arguments.sizing, arguments.out, arguments.limits, arguments.tables,
+                                   arguments.wiring, arguments.model_error,
+                                   "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)):
+                print(path)
         elif arguments.command == "timing":
             from .views import timing
             runs = {"pulsegen_run": arguments.pulsegen, "edram_run": arguments.edram}
             if arguments.check:
-                found = timing.check(arguments.check, arguments.out, **runs)
-                for line in found:
-                    print(f"asaru_pulse: {line}", file=sys.stderr)
-                if found:
-                    return 1
-                print(f"{arguments.check}: the timing files match the runs within their printed rounding")
+                return held(timing.check(arguments.check, arguments.out, **runs),
+                            f"{arguments.check}: the timing files match the runs within their printed rounding")
             else:
                 for path in timing.write(arguments.out, **runs):
                     print(path)
@@ -338,6 +399,9 @@ def main(argv=None):
         elif arguments.command == "verilog-compare":
             from .views import compare
             return compare_command(compare, arguments)
+        elif arguments.command == "datasheet":
+            from .views import datasheet
+            return datasheet_command(datasheet, arguments)
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
         elif arguments.command == "spread":
@@ -377,6 +441,31 @@ def size_gaincell(arguments):
               f"{result['margin']:g}; the table gives the cell with the largest capacitor", file=sys.stderr)
         return 1
     print(optimise.write(result, arguments.out or "build/gaincell/sizing.json"))
+    return 0
+
+
+def datasheet_command(datasheet, arguments):
+    paths = {"pulsegen_run": arguments.pulsegen, "edram_run": arguments.edram,
+             "pulsegen_sizing": arguments.pulsegen_sizing, "gaincell_sizing": arguments.gaincell_sizing,
+             "periphery": arguments.periphery, "gds": arguments.gds}
+    if arguments.check:
+        return held(datasheet.check(arguments.check, arguments.out, **paths),
+                    f"{arguments.check}: the datasheets' tables match the runs within their printed rounding")
+    written, failed = datasheet.write(arguments.out, **paths)
+    for path in written:
+        print(path)
+    for line in failed:
+        print(f"asaru_pulse: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def held(differences, agreed):
+    """Exit code of a check of committed files against the ones just written: each difference on stderr."""
+    for line in differences:
+        print(f"asaru_pulse: {line}", file=sys.stderr)
+    if differences:
+        return 1
+    print(agreed)
     return 0
 
 

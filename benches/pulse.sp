@@ -39,6 +39,7 @@ let width_hi = (fall_hi - rise_hi) * 1e12
 let delay_hi = (rise_hi - 225p) * 1e12
 let peak_mv_hi = peak_hi * 1e3
 let rest1_mv = rest_hi * 1e3
+wrdata pulse_out1.txt v(out)
 
 let fwhm0_ps = $width0
 let tuning_ratio = width_hi / fwhm0_ps

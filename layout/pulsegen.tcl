@@ -292,7 +292,23 @@ proc pulsegen::delay_stage {index x_left sizes} {
     rect metal3 [expr {$x - [um 0.165]}] [dict get $level vctrl_line] [expr {$x + [um 0.165]}] [expr {$y + [um 0.165]}]
 
     return [dict create joiner [dict get $inverter joiner] strap [dict get $inverter strap] \
-        right [expr {max([right_contact $cap], $x + [um 0.2])}] vctrl $x]
+        right [expr {max([right_contact $cap], $x + [um 0.2])}] vctrl $x cap $cap]
+}
+
+# the NAND's left edge past the last capacitor: where their n implants overlap by less than the implant
+# spacing, Magic fills the gap between them with an L-shaped patch whose corner comes within nsdm.1 of the
+# shunt's implant, so the NAND keeps a full implant spacing from the capacitor instead
+proc pulsegen::clear_of_cap {x_left cap n_cell} {
+    variable level
+    set implant [um 0.125]
+    set spacing [um 0.38]
+    set reach [expr {[um 0.145] + $implant}]
+    set nand_low [expr {[dict get $level n_top] - [height $n_cell]}]
+    set overlap [expr {[dict get $cap high] - $nand_low + 2 * $implant}]
+    if {$overlap >= $spacing} {
+        return $x_left
+    }
+    return [expr {max($x_left, [right_contact $cap] + 2 * $reach + $spacing)}]
 }
 
 proc pulsegen::nand {x_left n_size p_size} {
@@ -478,6 +494,7 @@ proc pulsegen::build {sizing_path gds_path} {
         set x [expr {[dict get $stage right] + $gap}]
     }
 
+    set x [clear_of_cap $x [dict get $stage cap] [device_cell n [dict get $sizing nand n] top]]
     set gate [nand $x [dict get $sizing nand n] [dict get $sizing nand p]]
     link $strap [dict get $gate b]
     set strap [dict get $gate strap]

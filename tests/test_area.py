@@ -75,9 +75,23 @@ def test_wider_device_gives_larger_estimate(path):
     assert area.bounding_box(widened(path))["area_um2"] > area.bounding_box(HAND)["area_um2"]
 
 
-@pytest.mark.parametrize("path", DEVICES, ids=lambda path: ".".join(map(str, path)))
+# a wider NAND nMOS reaches down past the last capacitor's implant, and the NAND then needs no clearance from it
+@pytest.mark.parametrize("path", [path for path in DEVICES if path != ("nand", "n")],
+                         ids=lambda path: ".".join(map(str, path)))
 def test_no_widening_shrinks_the_estimate(path):
     assert area.bounding_box(widened(path))["area_um2"] >= area.bounding_box(HAND)["area_um2"]
+
+
+def test_the_nand_clears_the_capacitor_only_while_their_implants_overlap_by_less_than_the_spacing():
+    # the hand sizing's NAND nMOS finger of 1.26 um against a 0.84 um shunt finger and the 0.8 um drop of the
+    # capacitor: an implant overlap of 1.26 - 0.84 - 0.8 + 0.25 = -0.13 um, so the NAND keeps 0.38 um from it
+    assert area.cap_clearance(HAND) == pytest.approx(0.32)
+    finger = max(area.finger(HAND["delay"]["n"]), area.finger(HAND["delay"]["shunt"])) + area.CAP_DROP
+    for width, clearance in ((finger + 0.129, 0.32), (finger + 0.131, 0.0)):
+        wider = copy.deepcopy(HAND)
+        wider["nand"]["n"].update(w=round(width, 4), nf=1)
+        assert area.cap_clearance(wider) == pytest.approx(clearance), width
+    assert area.width(widened(("nand", "n"))) == pytest.approx(area.width(HAND) - 0.32)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -8,21 +8,27 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/pulsegen.toml", "signoff/edram.toml")
+CONFIGS = ("signoff/pulsegen.toml", "signoff/edram.toml", "signoff/variants.toml")
 COPIED = ("Makefile", "asaru_pulse", "benches", "data", "layout", "rtl", "signoff", "tests/faults")
 BUILT = ("build/pulsegen/sizing.json", "build/pulsegen/pulsegen.spice", "build/pulsegen/pulse_window.spice",
          "build/gds/pulsegen.gds", "build/gaincell/sizing.json", "build/gaincell/gaincell.spice",
          "build/gaincell/retention_window.spice", "build/gds/gaincell.gds", "build/edram8x8/edram8x8.spice",
          "build/gds/edram8x8.gds", "build/ook/ook_modulator.so", "build/array/row_controller.so")
 SIZE_RUN = "asaru_pulse size"
+TAPS_RUN = "asaru_pulse taps"
 
 
 def fault_builds():
+    """Each fault's build, with the configuration's own vars put in as signoff puts them."""
     entries = []
     for config in CONFIGS:
-        for fault in tomllib.loads((ROOT / config).read_text()).get("fault", []):
+        document = tomllib.loads((ROOT / config).read_text())
+        for fault in document.get("fault", []):
             if "build" in fault:
-                entries.append(pytest.param(fault, id=f"{Path(config).stem}-{fault['name']}"))
+                build = fault["build"]
+                for name, value in document.get("vars", {}).items():
+                    build = build.replace(f"${name}", value)
+                entries.append(pytest.param({**fault, "build": build}, id=f"{Path(config).stem}-{fault['name']}"))
     return entries
 
 
@@ -57,7 +63,7 @@ def test_fault_build_never_sizes_again(tmp_path, fault):
     patched_copy(tmp_path, fault["patch"])
     log = dry_run(tmp_path, fault["build"])
     assert log.strip(), "the build remakes nothing, so the fault never reaches the design"
-    assert SIZE_RUN not in log
+    assert SIZE_RUN not in log and TAPS_RUN not in log
 
 
 def test_a_build_without_the_sizing_held_old_sizes_again(tmp_path):

@@ -20,6 +20,11 @@ ABOVE_P_ROW = 0.25 + 0.58
 # the gds writer grows the psd of the vss tap 0.125 um into psdm, 0.03 um below the rail
 IMPLANT_BELOW = 0.03
 
+# n implant past a diffusion, diffusion past its last contact's centre, and nsdm spacing (nsdm.1)
+IMPLANT = 0.125
+DIFFUSION_PAST_CONTACT = 0.145
+IMPLANT_SPACING = 0.38
+
 
 # the kit draws a half-grid length or finger width 0.005 um longer; the estimate keeps the asked sizes,
 # which keeps it smooth and leaves it at most 0.005 um short a finger
@@ -49,11 +54,23 @@ def stage_pitch(delay):
     return pair(delay) + tail(delay) + GAP
 
 
+def cap_clearance(sizing):
+    """How far the NAND moves right to keep a full implant spacing from the last capacitor, where their n
+    implants overlap by less than that spacing."""
+    delay = sizing["delay"]
+    overlap = finger(sizing["nand"]["n"]) - max(finger(delay["n"]), finger(delay["shunt"])) - CAP_DROP + 2 * IMPLANT
+    if overlap >= IMPLANT_SPACING:
+        return 0.0
+    cap_contact = span(delay["cap"]) + CAP_PAST_SOURCE - pitch(delay["n"])
+    clear = cap_contact + 2 * (DIFFUSION_PAST_CONTACT + IMPLANT) + IMPLANT_SPACING
+    return max(0.0, clear - tail(delay) - GAP)
+
+
 def width(sizing):
     delay = sizing["delay"]
     nand = 2 * pair(sizing["nand"]) + GAP
     buffers = sum(GAP + pair(buffer) for buffer in sizing["buffer"])
-    return (MARGIN + delay["stages"] * stage_pitch(delay) + nand + buffers + DRIVER_PAST_STRAP
+    return (MARGIN + delay["stages"] * stage_pitch(delay) + cap_clearance(sizing) + nand + buffers + DRIVER_PAST_STRAP
             + span(sizing["driver"]) + MARGIN)
 
 

@@ -184,7 +184,7 @@ def chosen_corners(slacks, rows, names, error, always=CORNERS):
 
 def draw_corners(rows, simulated, names):
     """The simulated corners where the FWHM lies nearest its minimum and nearest its maximum, by relative slack."""
-    row = next((row for row in rows if row["figure"] == FWHM), None)
+    row = next((row for row in rows if optimise.windowed(row)), None)
     if row is None:
         return []
     values = dict(zip(names, np.asarray(simulated[FWHM], dtype=float)))
@@ -215,14 +215,14 @@ def acceptance(rows, simulated, spread, draws=None, margin=ACCEPT_MARGIN):
             if row.get("corners") and corner not in row["corners"]:
                 continue
             share = margin
-            if row["figure"] == FWHM and corner in EXTREMES:
+            if optimise.windowed(row) and corner in EXTREMES:
                 sampled = spread_module.sampled_spread(draws[corner]) if corner in draws else 0.0
                 share += model.MISMATCH_SIGMAS * max(spread.get(corner, 0.0), sampled)
             if "min" in row and not value >= row["min"] * (1 + share):
                 missed.append((row["name"], "min", corner, float(value)))
             if "max" in row and not value <= row["max"] * (1 - share):
                 missed.append((row["name"], "max", corner, float(value)))
-        if row["figure"] == FWHM:
+        if optimise.windowed(row):
             for corner, widths in sorted(draws.items()):
                 outside = [float(width) for width in widths
                            if ("min" in row and width < row["min"]) or ("max" in row and width > row["max"])]

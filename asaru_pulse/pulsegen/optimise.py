@@ -46,13 +46,19 @@ CELL_RATIO_MIN = 1.0 / 0.42
 # 130 mV), and every sizing that validation holds within its bounds reaches 97 %
 REACH = "reach"
 REACH_MIN = 0.975
-# the fwhm row carries the spread that mismatch adds; the specification holds the tuning ratio at nominal
+# the fwhm row carries the spread that mismatch adds; the specification holds the tuning ratio at nominal, and
+# a row marked nominal, such as a width variant's typical width, is held at nominal too
 WIDTH_FIGURES = ("pulse.fwhm0_ps",)
 # what each internal constraint stands for, as a refusal names it
 CONSTRAINTS = {TABLE_RANGE: "the load and input slew of every stage within its characterised table",
                REACH: f"the swing of every NAND and buffer node, at least {REACH_MIN:.1%} of the supply",
                CELL_RATIO: "the delay cell's capacitor area per micron of shunt, at least that of the smallest "
                            "validated cell"}
+
+
+def windowed(row):
+    """A FWHM row that holds every mismatch sample, and so carries the spread."""
+    return row["figure"] in WIDTH_FIGURES and not row.get("nominal")
 
 
 def read_rows(limits_path):
@@ -144,7 +150,7 @@ def margins(rows, names, margin, spread=None):
     spread = np.zeros(len(names)) if spread is None else np.asarray(spread, dtype=float)
     table = {}
     for row in rows:
-        if row["figure"] in WIDTH_FIGURES:
+        if windowed(row):
             table[row["name"]] = margin + spread
         else:
             table[row["name"]] = np.full(len(names), margin)
@@ -332,7 +338,7 @@ def bound_detail(key, value, rows, predicted, names, parts, constraints):
     row = next(item for item in rows if item["name"] == name)
     index = names.index(corner)
     design = parts["design"]
-    mismatch = float(parts["mismatch"][index]) if row["figure"] in WIDTH_FIGURES else 0.0
+    mismatch = float(parts["mismatch"][index]) if windowed(row) else 0.0
     return {"row": name, "what": row.get("about", name), "bound": bound, "limit": row[bound], "corner": corner,
             "value": float(predicted[row["figure"]][index]), "unit": row.get("unit", ""), "slack": value,
             "design_margin": design, "mismatch": mismatch, "margin": design + mismatch}

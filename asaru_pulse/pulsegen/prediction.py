@@ -57,7 +57,16 @@ def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_p
     lines = [f"wiring_ff = {farad * 1e15:.6g}",
              f"predicted_fwhm0_ps = {predicted['fwhm0_ps']:.6g}", f"predicted_fwhm1_ps = {predicted['fwhm1_ps']:.6g}",
              f"fwhm_error_pct = {error_pct(predicted, simulated):.6g}"]
+    if "target_fwhm_ps" in sizing:
+        lines.append(f"typical_width_error_pct = {width_error_pct(sizing['target_fwhm_ps'], simulated['fwhm0_ps']):.6g}")
     return "\n".join(lines)
+
+
+def width_error_pct(target, simulated):
+    """A width variant's FWHM at vctrl = 0 V against its typical width, in percent of the typical width."""
+    if isinstance(target, bool) or not isinstance(target, (int, float)) or not target > 0:
+        raise SimulationError(f"the sizing's target_fwhm_ps is {target!r}, not a width")
+    return abs(simulated - target) / target * 100
 
 
 def band_share_line(waveform=None):

@@ -8,8 +8,8 @@ The first block is an impulse-radio pulse generator. A rising edge at `in` reach
 
 On a machine with ngspice, Verilator and a C++ compiler, Icarus Verilog, Magic, netgen, KLayout, tcllib, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH, from the project root:
 
-    python3 -m pip install jinja2 numpy scipy scikit-rf && make signoff
-    python3 -m pip install jinja2 numpy scipy scikit-rf pytest && make test
+    python3 -m pip install jinja2 numpy scipy scikit-rf matplotlib klayout && make signoff
+    python3 -m pip install jinja2 numpy scipy scikit-rf matplotlib klayout pytest && make test
 
 The first sizes the pulse generator for its default specification, builds its netlist and layout and signs it off. The second runs the tests, with the behavioural models in Icarus. `bash .ci/run` does both, runs every configuration and then holds the views to the runs it made.
 
@@ -51,12 +51,17 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | build the array | `make array` (part of `make`): `python3 -m asaru_pulse array`, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing rtl/row_controller.v` in `build/array/` | `build/edram8x8/edram8x8.spice`, `build/gds/edram8x8.gds`, `build/array/row_controller.so` |
 | sense trip | `python3 -m asaru_pulse sense-trip` (never part of `make`) | `build/sense/`, the sense inverter's trip at every corner against 0.55 vdd to 0.70 vdd |
 | sign off the gain cell | `signoff run signoff/edram.toml` | `build/signoff/edram/report.json` |
+| width variants | `python3 -m asaru_pulse taps signoff/pulsegen.limits.toml --widths W1 W2 ...` (`make variants-size` for `VARIANT_WIDTHS`, never part of `make`): the band of typical widths, and a checked sizing for each width inside it | `data/variants/NAME.json`, refused widths with the nearest inside or the rows that missed |
+| build the variants | `make variants` (`python3 -m asaru_pulse variant` and Magic on `layout/pulsegen.tcl` for each committed sizing) | `build/variants/NAME/` |
+| sign off a variant | `signoff run signoff/variants.toml -D variant=NAME` | `build/signoff/variant-NAME/report.json` |
 | LEF | `make lef` (part of `make`, Magic on `layout/lef.tcl`) | `build/lef/pulsegen.lef`, `build/lef/gaincell.lef`, `build/lef/edram8x8.lef`, committed as `views/*.lef` |
 | timing files | `make timing` (`python3 -m asaru_pulse timing`), after both sign-off runs | `views/pulsegen_timing.vh`, `views/edram8x8_timing.vh` |
 | Verilog models | `make verilog-check` (part of `make test`) | `build/verilog/`, each model's testbench at every corner |
 | views check | `make views-check`, after both sign-off runs | `build/views/`, the timing files regenerated and compared with `views/`, and the models against ngspice at tt_27_1v20 |
+| datasheet | `make datasheet` (`python3 -m asaru_pulse datasheet`), after both sign-off runs; `--pulsegen`, `--edram`, `--pulsegen-sizing`, `--gaincell-sizing`, `--periphery` and `--gds` read the runs and build of another tree | `doc/datasheet/pulsegen.md`, `doc/datasheet/edram.md` and their plots, from `report.json`, `spec/values.csv` and `spec/table.md` of each run, its waveforms and logs, the sizings and the layouts; a run whose verdict is not PASS is refused |
+| datasheet check | `make datasheet-check`, after both sign-off runs | `build/datasheet/`, the datasheets and plots written again from the runs and every table compared with `doc/datasheet/` cell by cell, a number within half a unit of its last printed digit |
 
-`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, the OOK bench in `doc/ook.md`, and the LEF and Verilog views in `doc/views.md`.
+`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, the OOK bench in `doc/ook.md`, the width variants in `doc/variants.md`, the LEF and Verilog views in `doc/views.md`, and the datasheets in `doc/datasheet/`.
 
 ## Pulse generator ports
 

@@ -26,6 +26,9 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `make ook` | `ngspice vlnggen` of the modulator, Verilator and g++ on one core | 16 s | 16 s |
 | pattern bench | 19 corners, one 78 us transient each with the row controller in `d_cosim`, and the post script, on the extracted array; `taskset -c 4,5 signoff sim signoff/edram.toml pattern` on a shared machine | 260 s | 258 s |
 | `make array` after `make gaincell` | the array's netlist, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing` of the row controller, on a shared machine | 17.1 s | 17.1 s |
+| `taskset -c 4,5 signoff run signoff/variants.toml -D variant=w325`, with sizing runs on other cores | one width variant: drc, lvs and pex, the pulse bench at 19 corners with 30 samples at tt_27_1v20 and 120 at the four extreme corners, the energy, idle and OOK benches, and the `tap_two_off` fault | about 660 s (spec 623 s, faults 12 s) | |
+| `python3 -m asaru_pulse taps --workers 3` for one width, not part of CI | the model-only search of every pair and two or three rounds of the check on the extracted layout | 10 min to 15 min | |
+| `make datasheet`, after both sign-off runs | both datasheets with their nine plots | 6.2 s | 4.7 s |
 | `make lef`, forced, `taskset -c 6,7` with a sign-off run on other cores | Magic's `lef write` of the three cells from their built layouts | 1.5 s | 1.5 s |
 | `make verilog-check`, the same way | each model's testbench at every corner: 38 runs of the pulse generator's, 19 of each of the array's two | 2.1 s | 2.0 s |
 | `make views-check`, the same way, after both sign-off runs | the timing files written again and compared, and the two models against ngspice at tt_27_1v20 | 1.1 s | 1.2 s |

@@ -65,7 +65,7 @@ The guard takes the uncorrected model's FWHM error at each simulated corner and 
 
 The validation set spans the box of the bounds table with its corners (the document "Model validation", section "Validation set"). The box that remains searched is that table narrowed by the three constraints: the widest NAND and first buffer, 6 um behind a 200 um driver, lie past the stage tables; the largest driver behind the smallest NAND and first buffer, and a 1.4 um first buffer behind a 150 um driver, read a swing below 97.5 % at some corner; and the shortest line of 2 um delay inverters with the smallest cell reads a swing below it with vctrl at 0 V. Every judged run of a sizing inside that box was within 25 %, the worst 18.7 % in the run of the document "Model validation", section "Results". The large-front cases of design review R27 lie inside it.
 
-The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %.
+The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %. Where the NAND's nMOS implant and the last capacitor's overlap by less than the 0.38 um implant spacing, the layout moves the NAND right until the two implants are that far apart, and the estimate adds the same step. Without it Magic filled the diagonal gap between them with a patch whose corner came within nsdm.1 of the shunt's implant. The step is 0.32 um on the hand sizing and on a width variant of 360 ps, and zero on the default sizing.
 
 | Row | Figure | Judged by |
 |---|---|---|
@@ -80,24 +80,24 @@ The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Ove
 
 ## Results on the default specification
 
-`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients and validation record returned three delay stages and three buffer stages in 308.1 um2, accepted in the first round of the check on its extracted layout. The model-only step held 3 stages with 3 buffers at 308.1 um2 and 5 with 3 at 492.7 um2, and held neither pair with one buffer stage. The delay inverters are 0.67 um and 1.28 um, the shunt 0.88 um and the capacitor 1.5 um square, the NAND's nMOS 1.96 um, the buffer's nMOS 1.14 um, 2.7 um and 6.42 um, and the driver 40.59 um in 9 fingers. The model predicted a FWHM of 248 ps at ff_m40_1v32 to 586 ps at ss_85_1v08, a tuning ratio of at least 1.60 and a peak of at least 104 mV. The check simulated the pulse at 18 corners and the energy at four, and its extracted FWHM ran from 221 ps to 538 ps with the uncorrected model within 14.7 % (ss_m40_1v08, vctrl at 1.2 V) against the guard's 24 %. Its draws gave 209 ps to 238 ps at ff_m40_1v32 (sigma over mean 0.034 against the model's 0.028) and 497 ps to 597 ps at ss_85_1v08 (0.048 against 0.040).
+`python3 -m asaru_pulse size signoff/pulsegen.limits.toml` with the committed tables, wiring coefficients and validation record returned three delay stages and three buffer stages in 308.1 um2, accepted in the first round of the check on its extracted layout. The model-only step held 3 stages with 3 buffers at 308.1 um2 and 5 with 3 at 496.5 um2, and held neither pair with one buffer stage. The delay inverters are 0.66 um and 1.27 um, the shunt 0.82 um and the capacitor 1.44 um square, the NAND's nMOS 1.95 um, the buffer's nMOS 1.14 um, 2.7 um and 6.42 um, and the driver 40.59 um in 9 fingers. The model predicted a FWHM of 247 ps at ff_m40_1v32 to 587 ps at ss_85_1v08, a tuning ratio of at least 1.57 and a peak of at least 104 mV. The check simulated the pulse at 18 corners and the energy at four, and its extracted FWHM ran from 220 ps to 538 ps with the uncorrected model within 14.3 % against the guard's 24 %. Its draws gave 206 ps to 236 ps at ff_m40_1v32 (sigma over mean 0.036 against the model's 0.028) and 490 ps to 592 ps at ss_85_1v08 (0.049 against 0.040). The sizing before the layout's implant clearance (section Optimiser) had the same area with a 1.5 um capacitor and a 0.88 um shunt. The clearance changed the estimate of other candidates on the search's path, and so where the search settled.
 
-`signoff run signoff/pulsegen.toml -j 6` on its layout gave SIGNOFF PASS with these figures after extraction, beside those of the sizing of the resistance repair, which the former margins and the check on the rendered netlist returned, and of 2e0b400.
+`signoff run signoff/pulsegen.toml -j 3` on its layout gave SIGNOFF PASS with these figures after extraction, beside those of the sizing of the resistance repair, which the former margins and the check on the rendered netlist returned, and of 2e0b400.
 
 | Row | Tool sizing | Resistance repair | 2e0b400 | Limit |
 |---|---|---|---|---|
-| fwhm | 221 ps (ff_m40_1v32) to 538 ps | 203 ps (ff_m40_1v32) to 439 ps | 193 ps to 461 ps | 150 ps to 700 ps |
-| tuning_ratio | 1.67 (tt_85_1v32) | 1.90 (tt_85_1v32) | 1.98 | at least 1.5 |
+| fwhm | 220 ps (ff_m40_1v32) to 538 ps | 203 ps (ff_m40_1v32) to 439 ps | 193 ps to 461 ps | 150 ps to 700 ps |
+| tuning_ratio | 1.63 (tt_85_1v32) | 1.90 (tt_85_1v32) | 1.98 | at least 1.5 |
 | peak | 117 mV (ss_85_1v08) | 120 mV (ss_85_1v08) | 128 mV | at least 100 mV |
-| energy | 7.65 pJ (ff_85_1v32) | 8.33 pJ (ff_85_1v32) | 9.67 pJ | at most 20 pJ |
+| energy | 7.56 pJ (ff_85_1v32) | 8.33 pJ (ff_85_1v32) | 9.67 pJ | at most 20 pJ |
 | idle_current | 0.029 uA | 0.030 uA | 0.047 uA | at most 2 uA |
 | area | 308.1 um2 | 389.4 um2 | 352.7 um2 | at most 6000 um2 |
-| fwhm_prediction | 8.1 % to 14.8 % (ss_m40_1v08) | 7.3 % to 14.7 % | 11.3 % to 16.5 % | at most 25 % |
-| fwhm_mismatch, 30 samples at each of the four extreme corners | 209 ps (ff_m40_1v32) to 597 ps | 190 ps to 481 ps | 183 ps to 492 ps | 150 ps to 700 ps on every sample |
-| fwhm_spread | 0.040 | 0.036 | 0.032 | at most 0.10 (stretch) |
+| fwhm_prediction | 8.4 % to 14.3 % (ss_m40_1v08) | 7.3 % to 14.7 % | 11.3 % to 16.5 % | at most 25 % |
+| fwhm_mismatch, 30 samples at each of the four extreme corners | 206 ps (ff_m40_1v32) to 592 ps | 190 ps to 481 ps | 183 ps to 492 ps | 150 ps to 700 ps on every sample |
+| fwhm_spread | 0.041 | 0.036 | 0.032 | at most 0.10 (stretch) |
 | band_share | 0.38 to 0.86 | 0.51 to 0.80 | 0.53 to 0.83 | stretch |
 
-The area fell by 20.9 % against the resistance repair's sizing and by 12.6 % against 2e0b400's: with the recorded error out of the margins the delay cell shrank (a 1.5 um capacitor against 2.9 um) and the pulse widened towards the window's maximum. The narrowest sample lies 39 % above the FWHM minimum and the widest 15 % below its maximum. The check's narrowest draw at ff_m40_1v32, 208.82 ps, equals sign-off's sample 23 there. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at up to 61 %, `driver_quarter` by the peak at 39 mV, `shunt_open` by the tuning ratio at 1.19 and `metal_spacing` by DRC.
+The area fell by 20.9 % against the resistance repair's sizing and by 12.6 % against 2e0b400's: with the recorded error out of the margins the delay cell shrank (a 1.44 um capacitor against 2.9 um) and the pulse widened towards the window's maximum. The narrowest sample lies 37 % above the FWHM minimum and the widest 15 % below its maximum. The check's narrowest draw at ff_m40_1v32, 206.15 ps, equals sign-off's sample 28 there. All five planted faults were caught in the same run, `delay_coefficient` by fwhm_prediction at up to 61 %, `driver_quarter` by the peak at 39 mV, `shunt_open` by the tuning ratio at 1.19 and `metal_spacing` by DRC.
 
 On the rendered netlist of the sizing of 2e0b400, 30 copies with their own mismatch at each extreme corner (`python3 -m asaru_pulse spread`) gave a sigma over mean of 0.0404, 0.0298, 0.0213 and 0.0208 at ss_m40_1v08, ss_85_1v08, ff_m40_1v32 and ff_85_1v32, against 0.0420, 0.0325, 0.0230 and 0.0215 from the mismatch term without wiring. On the former sizing's extracted layout the term gives 0.0530, 0.0402, 0.0294 and 0.0274 against 0.0436, 0.0341, 0.0244 and 0.0245 from the 30 samples of its fwhm_mismatch row (`tests/test_model.py`, with the samples in `tests/cases/mismatch/`).
 

@@ -25,12 +25,15 @@ The design review of the plan lists thirteen findings, R1 to R13, the review of 
 | R19 | the model reads a runt as a full pulse | `model.trace` gives the swing of each NAND and buffer node before its trailing edge turns it back, and the optimiser holds every one at 97.5 % of the supply at every corner; `make validate` tabulates the model's and the simulated swing node by node (`build/validate/nodes.csv`) and gives each run a verdict at the driver's gate, failing on a runt read as a pulse (`tests/test_validate.py`, with a runt log and each verdict just either side of its bounds); the set holds the box's corners and runt_small_buffer, and its run on the working tree of this change (the document "Model validation", section "Results") gave 21 runts, every one predicted, and no runt read as a pulse |
 | R20 | a sizing right by the model misses after extraction | `asaru_pulse/pulsegen/check.py`: `size` simulates its sizing with the wiring estimate at tt_27_1v20 and the four extreme corners at both vctrl settings, corrects the model where a row misses and sizes again, at most three rounds, and keeps the corrections and each round's figures in `sizing.json`; `tests/test_check.py` covers a round with no miss, unequal differences at two corners in both orders, an overshooting correction, the round limit, a runt, and a missing or garbled run. On the default specification and the four specification cases that the model sizes, the first round missed no row |
 | R21 | fault builds re-size, so the check sizes around a planted fault | every fault build of `signoff/pulsegen.toml` and `signoff/edram.toml` holds the built sizing as old with `make -o`; `tests/test_fault_builds.py` dry-runs each fault build in a patched copy and finds no size run, and a build without `-o` does size; `signoff run signoff/pulsegen.toml` caught all five faults, `driver_quarter` by the peak at 45 mV and `delay_coefficient` by fwhm_prediction at 46 % to 89 % |
+| R22 | width variants cannot span the locked FWHM window | `python3 -m asaru_pulse taps` derives the band of typical widths from the spread over the corners of the tool's own sizing with the optimiser's margins, prints it and refuses a width outside it with the nearest width inside; the window row is never changed (`tests/test_taps.py`: the band by hand, the binding corner in either order, widths just inside and just past each edge, an empty band). The band and the variants are in the document "Width variants" |
+| R23 | variants run as `-D` runs of the pulse generator's configuration inherit its faults, paths and cost | each variant is a cell of its own name with its own sizing, netlist, layout, window, benches and build folder under `build/variants/NAME/`, signed off from `signoff/variants.toml`, which includes the locked limits, names every file through `$variant` and carries only the `tap_two_off` fault; `signoff/pulsegen.toml` and its faults are unchanged. CI builds the committed variant sizings and signs each off; the costs are in the document "CI budget" |
 | R24 | the check's corrections steer into sizings that fail fwhm_prediction | the check takes the uncorrected model's FWHM error at each simulated corner and setting against the extracted layout and refuses the pair where it exceeds the limits file's fwhm_prediction bound less 1 %; no wiring allowance is taken off, since the extracted layout is what sign-off judges (`tests/test_check.py`, and R29 for the hand-over) |
-| R25 | generated views are checked where CI has no run to hold them to | `make all` writes the LEF of the three cells (`make lef`), and a `[[rebuilt]]` entry in each configuration holds `views/*.lef` to them. After both sign-off runs `.ci/run` runs `make views-check`, which writes the Verilog timing files again from the runs just made and fails on a value more than half its printed rounding away, a missing corner or function, or a garbled line (`tests/test_views.py`), then holds the models against ngspice at tt_27_1v20 (the document "Views"). The datasheet part is planned for the datasheet step and is not covered yet |
+| R25 | generated views are checked where CI has no run to hold them to | `make all` writes the LEF of the three cells (`make lef`), and a `[[rebuilt]]` entry in each configuration holds `views/*.lef` to them. After both sign-off runs `.ci/run` runs `make views-check`, which writes the Verilog timing files again from the runs just made and fails on a value more than half its printed rounding away, a missing corner or function, or a garbled line (`tests/test_views.py`), then holds the models against ngspice at tt_27_1v20 (the document "Views"). It then runs `make datasheet-check`, which writes both datasheets again from the same runs and fails on a table cell more than half its printed rounding away, a row or table found on one side only, or a garbled record (`tests/test_datasheet.py`) |
 | R27 | the check on the rendered netlist is blind to the layout | the resistance part: the wiring estimate carries each device's source, drain and gate resistance and each route's, fitted from `signoff extract` (`asaru_pulse/pulsegen/wiring.py`, `tests/test_wiring.py` recovers known coefficients from a miniature extraction and holds the gate coefficient against the poly sheet resistance), and the rendered netlist and the model both use it (`tests/test_check.py`, `tests/test_model.py`). NAND and buffer devices over 2 um are drawn in two fingers at least (`tests/test_optimise.py`). The R27 sizing is `large_front_large_driver` of the validation set, with two more large-front cases; `make validate` on bdd2e10 with its working tree put the rendered netlist with the estimate within 4.4 % of the extracted layout in FWHM and 1.4 % in peak at ff_m40_1v32 and ss_85_1v08 with both settings, and the model within 15.7 % (the document "Model validation", section "Results"). The check lays out and extracts each round's sizing and simulates the extracted netlist (`asaru_pulse/pulsegen/check.py`, `tests/test_check.py`: a failed extraction stops with its path) |
 | R26 | stacked margins refuse specifications that a search signs off | the optimiser's margin is the design margin, 3 % by default, with three times the mismatch term on the fwhm row only; the recorded model error chooses the check's corners and leaves the margins (`tests/test_optimise.py`: the tuning ratio and the peak just past the design margin alone, only the fwhm row takes the spread, a margin below the recorded error is sized) |
 | R28 | the check's five corners miss rows that bind elsewhere | each round simulates tt_27_1v20, the four extreme corners and every corner within the recorded error of each row's least slack, and energy per pulse with the energy bench at its own nearest corners (`tests/test_check.py`: the corner choice with unequal slacks in both orders, the energy deck and its correction); on the default specification the check ran the pulse at 18 corners and energy at 4 (the document "Sizing model and optimiser", section "Results on the default specification") |
 | R29 | a refusal by the prediction guard ends the search | the guard holds the uncorrected model against the extracted layout within fwhm_prediction less 1 %, and a pair refused by it, still missing a row after the last round or no longer held by the model hands over to the next pair by area (`tests/test_check.py`: the guard at 23.9 % and 24.1 %, the hand-over with unequal areas in both orders) |
 | R30 | mismatch decks in every check round take CI past its budget | the check draws only once a round meets every nominal row and the guard, one ngspice run a sample at 5 ps maximum step; its cost on 2 cores is in the document "CI budget" |
 | R31 | corners and draws chosen by a model that no margin covers | the draw corners come from the simulated FWHM's slack, and every simulated extreme corner holds three times the larger of the model's term and the sampled sigma over mean, which the next round's sizing then carries (`tests/test_check.py`: acceptance just past the 1 % margin, the three-sigma bound, a drawn copy 0.1 ps outside the window, a wide draw sized again) |
+| R32 | a tap one stage off voids the pulse runs | the `tap_two_off` fault draws the delay line two stages short in the netlist and the layout alike, so the NAND takes it at the neighbouring odd tap, and it must fail the typical_width row, whose 5 % tolerance lies far below the step of more than 60 % that the model gives for a tap two stages off (`tests/test_taps.py`); `tests/test_fault_builds.py` dry-runs its build and finds no size or taps run |
 | R33 | the check's cases depend on the layout that the resistance repair changes | the R27 sizing's case `tests/cases/check/large_front_large_driver.toml`: the check's own layout, extraction and run at ff_m40_1v32 with vctrl at 0 V give its FWHM within 2 % of `signoff sim` on the same build (239.68 ps), and the case states that the check does not return that sizing and why (`tests/test_check.py`) |

@@ -189,7 +189,7 @@ Both were measured with other work on the machine's remaining cores. A run of ei
 
 No case is a listed miss now, and `tests/cases/spec_misses.toml` is empty. At 2e0b400 two of the seven cases were signed off; the tool now signs off six of nine and refuses three, each with a search that signed off no candidate. narrow_window, high_peak and low_peak, listed misses before, are answered: the margins that refused narrow_window are gone, and the check's guard of 13.3 % that refused high_peak and low_peak is now fwhm_prediction's 25 % less 1 % on the extracted layout, where sign-off read their answers at most 23.8 % (high_peak at ff_m40_1v32, the row nearest its bound) and 14.9 %. The two cases of two changed rows split: high_peak_high_tuning was sized in one round, and wide_window_low_energy was refused by the model on energy, which every candidate of its search also failed, with the peak.
 
-Where a search signed off a candidate, the tool's answer is within 9 % of it (narrow_window, 335.9 um2 against 307.8 um2, where the check's second round corrected the model's FWHM minimum at ff_m40_1v32) or equal (low_peak). On high_peak and high_tuning the search signed off no candidate, so the tool's answer has nothing to be held against. narrow_high_peak's nearest candidate, 386.8 um2 with three delay and three buffer stages, met every row of the case and failed only DRC: the GDS holds nsdm shapes in the top cell that fill the 0.36 um gap between the last delay stage's capacitor implant and the NAND's nMOS implant, and that fill lies 0.19 um from the corner of the shunt's implant, against nsdm.1's 0.38 um. The layout procedures draw that gap for a small NAND behind a capacitor that reaches under it; the fault is open and is not on any signed-off layout. The search of low_peak was stopped after its first candidate and those of wide_window and high_peak_high_tuning were not run, to leave the machine to the draws and CI, so their ratios are not measured.
+Where a search signed off a candidate, the tool's answer is within 9 % of it (narrow_window, 335.9 um2 against 307.8 um2, where the check's second round corrected the model's FWHM minimum at ff_m40_1v32) or equal (low_peak). On high_peak and high_tuning the search signed off no candidate, so the tool's answer has nothing to be held against. narrow_high_peak's nearest candidate, 386.8 um2 with three delay and three buffer stages, met every row of the case and failed only DRC: the GDS holds nsdm shapes in the top cell that fill the 0.36 um gap between the last delay stage's capacitor implant and the NAND's nMOS implant, and that fill lies 0.19 um from the corner of the shunt's implant, against nsdm.1's 0.38 um. The layout procedures drew that gap for a small NAND behind a capacitor that reaches under it. The layout now keeps the full implant spacing there (the document "Sizing model and optimiser", section "Optimiser"); the candidate was not laid out again. The search of low_peak was stopped after its first candidate and those of wide_window and high_peak_high_tuning were not run, to leave the machine to the draws and CI, so their ratios are not measured.
 
 ## Mismatch
 

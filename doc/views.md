@@ -77,7 +77,7 @@ From `make views-check` on the sign-off runs of both configurations made for thi
 
 | vctrl | Pulses | Rise after in, model | Rise after in, ngspice | Fall after in, model | Fall after in, ngspice | Bound |
 |---|---|---|---|---|---|---|
-| 0 V | bits 1, 2, 5 and 7 in both | 753 ps | 756.9 ps | 1098 ps | 1104.1 ps | 34.7 ps |
-| 1.2 V | bits 1, 2, 5 and 7 in both | 768 ps | 770.6 ps to 772.6 ps | 1436 ps | 1401.5 ps to 1442.5 ps | 63.1 ps to 67.0 ps |
+| 0 V | bits 1, 2, 5 and 7 in both | 754 ps | 757.8 ps | 1098 ps | 1104.5 ps | 34.7 ps |
+| 1.2 V | bits 1, 2, 5 and 7 in both | 768 ps | 773.0 ps to 773.9 ps | 1416 ps | 1387.2 ps to 1422.3 ps | 61.4 ps to 64.9 ps |
 
-All 128 samples of the pattern read alike. The OOK bench's 1.2 V pulses are 631 ps to 670 ps wide, against 668 ps in the pulse bench, whose maximum step is 5 ps against the OOK bench's 2 ns, and the first pulse after the start is the widest.
+All 128 samples of the pattern read alike. The OOK bench's 1.2 V pulses are 614 ps to 649 ps wide, against 648 ps in the pulse bench, whose maximum step is 5 ps against the OOK bench's 2 ns, and the first pulse after the start is the widest.
