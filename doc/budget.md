@@ -7,6 +7,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `.ci/run` on a fresh clone of 2c6ee21 with an empty HOME, `taskset -c 0,1` | install, build, typical characterisation of both blocks, tests, short validation, both sign-off runs | 2074 s | |
 | `.ci/run` on a fresh clone of 83cefad with an empty HOME, `taskset -c 0,1`, with a second CI run and a validation run on other cores | the same steps, with the check of `size` in the build | 1172 s | |
 | `.ci/run` on a fresh clone of 542d89b with an empty HOME, `taskset -c 6,7`, with 300-sample draws on six other cores | the same steps; spec and faults of the pulse generator's sign-off 489 s and 162 s, of the gain cell's 56 s and 49 s | 1214 s | |
+| `.ci/run` on a fresh clone of 161dc65 with an empty HOME, `taskset -c 0,1`, with nothing else running | the same steps with `make variants`, the sign-off of both width variants, `make views-check` and `make datasheet-check`; spec and faults of the pulse generator 476 s and 156 s, of the gain cell 63 s and 58 s, of w310 542 s and 8 s and of w325 541 s and 8 s, 1852 s of benches in all | 2718 s | |
 | spec and faults of `signoff run signoff/pulsegen.toml` in that run | as below, on the sizing of 352.7 um2 | 508 s and 157 s | |
 | spec and faults of `signoff run signoff/edram.toml` in that run | as below | 60 s and 55 s | |
 | spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 5 ps maximum step), the energy, idle and ook benches | 730 s | |
@@ -41,4 +42,4 @@ Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phas
 
 The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
 
-The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
+The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
