@@ -142,6 +142,26 @@ build/variants/%/pulsegen.gds: build/variants/%/pulse.sp layout/pulsegen.tcl
 variants-size:
 	$(TOOL) taps $(LIMITS) --widths $(VARIANT_WIDTHS) --workers $(WORKERS) --out data/variants
 
+# the variant with the native shunt, built from its committed sizing
+.PHONY: nvt nvt-size
+nvt: build/nvt/pulse.sp build/nvt/pulsegen.gds
+build/nvt/pulse.sp: data/shunt/nvt.json $(LIMITS) $(TABLES) data/wiring.json $(MODEL_ERROR) $(SOURCES) benches/pulse.sp
+	$(TOOL) variant $< --out $(@D)
+build/nvt/pulsegen.gds: build/nvt/pulse.sp layout/pulsegen.tcl
+	mkdir -p build/magic
+	SIZING=$(@D)/sizing.json GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pulsegen.tcl \
+		> build/magic/pulsegen_nvt.log 2>&1 || { tail -20 build/magic/pulsegen_nvt.log; exit 1; }
+	test -s $@
+# sizes the native-shunt variant with the size command's check and names it for commit; never part of make or CI
+nvt-size:
+	$(TOOL) size $(LIMITS) --shunt nvt --variant nvt --workers $(WORKERS) --out build/nvt-size/nvt.json
+	mkdir -p data/shunt && cp build/nvt-size/nvt.json data/shunt/nvt.json
+# the shunt study's tables from the sign-off runs of the pulse generator and the native-shunt variant
+.PHONY: study study-check
+study:
+	$(TOOL) shunt-study
+study-check:
+	$(TOOL) shunt-study --out build/study/corners.md --check doc/shunt/corners.md
 # refreshes the model's wiring estimate from the layout just built
 wiring: all
 	signoff extract signoff/pulsegen.toml

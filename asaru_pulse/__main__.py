@@ -1,4 +1,5 @@
 import argparse
+import functools
 import os
 import sys
 from pathlib import Path
@@ -47,6 +48,11 @@ def main(argv=None):
                              help="return the model's sizing without simulating it at the checked corners")
     size_parser.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1),
                              help="ngspice runs at once in the check")
+    size_parser.add_argument("--shunt", choices=("lvt", "nvt"), default="lvt",
+                             help="the delay cell's shunt: nfet_01v8_lvt (default) or the native nfet_03v3_nvt")
+    size_parser.add_argument("--variant", metavar="NAME",
+                             help="name the sizing as a variant of the pulse generator, which make builds in a "
+                             "folder of its own")
 
     error_parser = commands.add_parser("pulse-post", help="post script of the pulse bench: the model's FWHM "
                                        "against the simulated one at the corner of the run, and the band share")
@@ -240,6 +246,17 @@ def main(argv=None):
                                   help="write into --out and hold the tables of the datasheets in this folder to "
                                   "them, such as doc/datasheet")
 
+    study_parser = commands.add_parser("shunt-study", help="per-corner tables of the delay cell's lvt and native nvt "
+                                       "shunts, from the sign-off run of each")
+    study_parser.add_argument("--lvt", default="build/signoff/pulsegen", help="run folder with the nfet_01v8_lvt shunt")
+    study_parser.add_argument("--nvt", default="build/signoff/nvt", help="run folder with the nfet_03v3_nvt shunt")
+    study_parser.add_argument("--lvt-config", default="signoff/pulsegen.toml", help="configuration of the lvt run")
+    study_parser.add_argument("--nvt-config", default="signoff/nvt.toml", help="configuration of the nvt run")
+    study_parser.add_argument("--out", default="doc/shunt/corners.md", help="file to write the tables into")
+    study_parser.add_argument("--check", metavar="COMMITTED",
+                              help="write into --out and hold the tables of this file to them, such as "
+                              "doc/shunt/corners.md")
+
     arguments = parser.parse_args(argv)
     require_tree()
 
@@ -274,13 +291,14 @@ def main(argv=None):
             wiring = None if arguments.wiring == "none" else load_wiring(arguments.wiring)
             recorded = None if arguments.error == "none" else arguments.error
             out = arguments.out or "build/pulsegen/sizing.json"
+            sizer = functools.partial(optimise.size, shunt=arguments.shunt)
             if arguments.no_check:
-                result = optimise.size(arguments.limits, arguments.tables, arguments.margin, wiring=wiring)
+                result = sizer(arguments.limits, arguments.tables, arguments.margin, wiring=wiring)
                 result["check"] = "skipped by --no-check: the sizing was not simulated before it was returned"
             else:
                 result = check.checked_size(arguments.limits, Path(out).parent / "check", arguments.workers,
                                             wiring=wiring, recorded=recorded, margin=arguments.margin,
-                                            tables=arguments.tables)
+                                            tables=arguments.tables, size=sizer)
             print(optimise.table(result))
             print(f"{result['evaluations']} model evaluations in the last round")
             if isinstance(result["check"], dict):
@@ -290,6 +308,10 @@ def main(argv=None):
             if result["failing"]:
                 print(check.refusal(result), file=sys.stderr)
                 return optimise.REFUSED
+            if arguments.variant:
+                given = sys.argv[1:] if argv is None else list(argv)
+                result["sizing"] = {**result["sizing"], "variant": arguments.variant,
+                                    "origin": "PYTHONPATH=. python3 -m asaru_pulse " + " ".join(given)}
             print(optimise.write(result, out))
         elif arguments.command == "wiring":
             from .pulsegen import wiring
@@ -402,6 +424,9 @@ def main(argv=None):
         elif arguments.command == "datasheet":
             from .views import datasheet
             return datasheet_command(datasheet, arguments)
+        elif arguments.command == "shunt-study":
+            from .views import study
+            return shunt_study_command(study, arguments)
         elif arguments.command == "validate":
             return validate_command(arguments, sys.argv[1:] if argv is None else list(argv))
         elif arguments.command == "spread":
@@ -457,6 +482,16 @@ def datasheet_command(datasheet, arguments):
     for line in failed:
         print(f"asaru_pulse: {line}", file=sys.stderr)
     return 1 if failed else 0
+
+
+def shunt_study_command(study, arguments):
+    paths = {"lvt_run": arguments.lvt, "nvt_run": arguments.nvt, "lvt_config": arguments.lvt_config,
+             "nvt_config": arguments.nvt_config}
+    if arguments.check:
+        return held(study.check(arguments.check, arguments.out, **paths),
+                    f"{arguments.check}: the study's tables match the runs within their printed rounding")
+    print(study.write(arguments.out, **paths))
+    return 0
 
 
 def held(differences, agreed):

@@ -10,6 +10,9 @@ GRID = 0.005
 DIFF_EXT = 0.29
 
 DEVICE_TYPES = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+# the delay cell's shunt may be the native 3.3 V nMOS, whose model bins start at L = 0.5 um
+SHUNT_DEVICES = {"lvt": DEVICE_TYPES["n"], "nvt": "sky130_fd_pr__nfet_03v3_nvt"}
+SHUNT_L_MIN = {"lvt": L_MIN, "nvt": 0.5}
 DRIVER_CONNECTIONS = ("follower",)
 
 
@@ -61,6 +64,10 @@ def check(sizing):
         raise SizingError(f"delay.stages: expected an odd count of 3 or more, got {stages!r}")
     for role in ("n", "p", "shunt", "cap"):
         check_device(f"delay.{role}", delay.get(role))
+    kind = shunt_device(delay)
+    if delay["shunt"]["l"] < SHUNT_L_MIN[kind] - 1e-9:
+        raise SizingError(f"delay.shunt: L = {delay['shunt']['l']} um is below the {SHUNT_L_MIN[kind]} um floor "
+                          f"of the {kind} shunt")
     for role in ("n", "p"):
         check_device(f"nand.{role}", sizing["nand"].get(role))
     buffer = sizing["buffer"]
@@ -74,6 +81,15 @@ def check(sizing):
     if driver.get("connection") not in DRIVER_CONNECTIONS:
         raise SizingError(f"driver.connection: expected one of {DRIVER_CONNECTIONS}, got {driver.get('connection')!r}")
     return sizing
+
+
+def shunt_device(delay):
+    """The delay cell's shunt device, lvt unless the sizing names another."""
+    shunt = delay.get("shunt")
+    kind = shunt.get("device", "lvt") if isinstance(shunt, dict) else "lvt"
+    if kind not in SHUNT_DEVICES:
+        raise SizingError(f"delay.shunt.device: expected one of {', '.join(SHUNT_DEVICES)}, got {kind!r}")
+    return kind
 
 
 def load(path):
@@ -108,10 +124,10 @@ def devices(sizing):
     """Flat device list: name, type, drain, gate, source, bulk and geometry."""
     rows = []
 
-    def add(name, kind, drain, gate, source, geometry):
+    def add(name, kind, drain, gate, source, geometry, model=None):
         bulk = "vss" if kind == "n" else "vdd"
-        rows.append({"name": name, "model": DEVICE_TYPES[kind], "d": drain, "g": gate, "s": source, "b": bulk,
-                     **geometry, **diffusion(geometry)})
+        rows.append({"name": name, "model": model or DEVICE_TYPES[kind], "d": drain, "g": gate, "s": source,
+                     "b": bulk, **geometry, **diffusion(geometry)})
 
     delay = sizing["delay"]
     previous = "in"
@@ -119,7 +135,7 @@ def devices(sizing):
         node = f"d{stage}"
         add(f"mdn{stage}", "n", node, previous, "vss", delay["n"])
         add(f"mdp{stage}", "p", node, previous, "vdd", delay["p"])
-        add(f"msh{stage}", "n", node, "vctrl", f"c{stage}", delay["shunt"])
+        add(f"msh{stage}", "n", node, "vctrl", f"c{stage}", delay["shunt"], SHUNT_DEVICES[shunt_device(delay)])
         add(f"mcap{stage}", "n", "vss", f"c{stage}", "vss", delay["cap"])
         previous = node
 

@@ -28,9 +28,9 @@ proc pulsegen::selection_bbox {layer} {
 
 # device cells
 
-proc pulsegen::device_cell {kind size gate} {
+proc pulsegen::device_cell {kind size gate {model lvt}} {
     variable cells
-    set key [list $kind $size $gate]
+    set key [list $kind [dict remove $size device] $gate $model]
     if {[dict exists $cells $key]} {
         return [dict get $cells $key]
     }
@@ -39,14 +39,21 @@ proc pulsegen::device_cell {kind size gate} {
     set finger_width [format %.3f [expr {[dict get $size w] / $fingers}]]
     set length [format %.3f [dict get $size l]]
     set top [expr {$gate eq "top"}]
-    if {$kind eq "n"} {
+    if {$model eq "nvt"} {
+        set generator sky130::sky130_fd_pr__nfet_03v3_nvt
+        set contact mvndc
+        set channel nnfet
+        set diffusion mvndiff
+    } elseif {$kind eq "n"} {
         set generator sky130::sky130_fd_pr__nfet_01v8_lvt
         set contact ndiffc
         set channel nmoslvt
+        set diffusion ndiff
     } else {
         set generator sky130::sky130_fd_pr__pfet_01v8_lvt
         set contact pdiffc
         set channel pmoslvt
+        set diffusion pdiff
     }
 
     # measure the generated cell instead of redoing its arithmetic; it rounds half-grid sizes its own way
@@ -56,6 +63,7 @@ proc pulsegen::device_cell {kind size gate} {
     load $name
     set contacts [selection_bbox $contact]
     set gates [selection_bbox $channel]
+    set diffusions [selection_bbox $diffusion]
     set pads [selection_bbox polycont]
     set well_low 0
     if {$kind eq "p"} {
@@ -77,12 +85,19 @@ proc pulsegen::device_cell {kind size gate} {
     }
     set pad_width [expr {[lindex $pads 2] - [lindex $pads 0] - ($fingers - 1) * $pitch}]
 
-    set cell [dict create name $name kind $kind gate $gate nf $fingers pitch $pitch first $first \
+    set cell [dict create name $name kind $kind model $model gate $gate nf $fingers pitch $pitch first $first \
         low [lindex $gates 1] high [lindex $gates 3] \
+        diffusion_low [lindex $diffusions 1] diffusion_high [lindex $diffusions 3] \
+        reach [expr {$first - [lindex $diffusions 0]}] \
         pad_low [expr {[lindex $pads 1] - [um 0.03]}] pad_high [expr {[lindex $pads 3] + [um 0.03]}] \
         pad_half [expr {$pad_width / 2 + [um 0.06]}] well_low $well_low]
     dict set cells $key $cell
     return $cell
+}
+
+proc pulsegen::shunt_model {delay} {
+    set shunt [dict get $delay shunt]
+    return [expr {[dict exists $shunt device] ? [dict get $shunt device] : "lvt"}]
 }
 
 proc pulsegen::span {cell} {
@@ -256,21 +271,34 @@ proc pulsegen::delay_stage {index x_left sizes} {
     variable level
     variable gap
     set n_cell [device_cell n [dict get $sizes n] top]
-    set shunt_cell [device_cell n [dict get $sizes shunt] top]
+    set shunt_cell [device_cell n [dict get $sizes shunt] top [shunt_model $sizes]]
     set cap_cell [device_cell n [dict get $sizes cap] top]
     set inverter [inverter d$index $x_left $n_cell [device_cell p [dict get $sizes p] bottom]]
     set n [dict get $inverter n]
-    set shunt [place msh$index $shunt_cell [expr {[dict get $inverter right] + $gap}] 0]
+
+    # Magic writes the thick-oxide marker 0.185 um past a 3.3 V shunt's diffusion, and the inverter's diffusion
+    # keeps 0.18 um from the marker (diff/tap.23), 0.005 um more than Magic's own check asks
+    set shunt_gap $gap
+    if {[dict get $shunt_cell model] ne "lvt"} {
+        set shunt_gap [expr {max($gap, [dict get $n_cell reach] + [um 0.365] + [dict get $shunt_cell reach])}]
+    }
+    set shunt [place msh$index $shunt_cell [expr {[dict get $inverter right] + $shunt_gap}] 0 \
+        [dict get $level shunt_top]]
 
     # capacitor under the shunt, right of the inverter's last source strip
-    set cap_top [expr {[dict get $level n_top] - max([height $n_cell], [height $shunt_cell]) - [um 0.8]}]
+    set cap_top [expr {min([dict get $level n_top] - [height $n_cell], [dict get $level shunt_top] \
+        - [height $shunt_cell]) - [um 0.8]}]
     set x_cap [expr {[lindex [contacts_of $n s] end] + [um 0.4]}]
     set cap [place mcap$index $cap_cell $x_cap 0 $cap_top]
     to_rail $cap all
 
-    # shunt drain to the stage output
-    drain_bar [list $shunt] [dict get $level n_drain]
-    horizontal metal2 [dict get $inverter strap] [lindex [contacts_of $shunt d] 0] [dict get $level n_drain]
+    # shunt drain to the stage output, at the shunt's own drain height
+    set y [expr {[dict get $shunt high] - [um 0.21]}]
+    drain_bar [list $shunt] $y
+    horizontal metal2 [dict get $inverter strap] [lindex [contacts_of $shunt d] 0] $y
+    if {$y != [dict get $level n_drain]} {
+        vertical metal2 [dict get $inverter strap] $y [dict get $level n_drain]
+    }
 
     # shunt source down to the capacitor gate
     set sources [contacts_of $shunt s]
@@ -446,18 +474,14 @@ proc pulsegen::build {sizing_path gds_path} {
     set gap [um 0.6]
 
     # row heights from the drawn devices
-    set n_cells [list [device_cell n [dict get $delay n] top] [device_cell n [dict get $delay shunt] top] \
+    set shunt_cell [device_cell n [dict get $delay shunt] top [shunt_model $delay]]
+    set n_cells [list [device_cell n [dict get $delay n] top] $shunt_cell \
         [device_cell n [dict get $delay cap] top] [device_cell n [dict get $sizing nand n] top] \
         [device_cell n $driver_size bottom]]
     set p_cells [list [device_cell p [dict get $delay p] bottom] [device_cell p [dict get $sizing nand p] bottom]]
     foreach stage $buffers {
         lappend n_cells [device_cell n [dict get $stage n] top]
         lappend p_cells [device_cell p [dict get $stage p] bottom]
-    }
-    set n_depth [expr {max([height [lindex $n_cells 0]], [height [lindex $n_cells 1]]) + [um 0.8] \
-        + [height [lindex $n_cells 2]]}]
-    foreach cell $n_cells {
-        set n_depth [expr {max($n_depth, [dict get $cell high] - min([dict get $cell low], [dict get $cell pad_low]))}]
     }
     set p_height 0
     set well_depth [um 0.4]
@@ -466,14 +490,32 @@ proc pulsegen::build {sizing_path gds_path} {
         set well_depth [expr {max($well_depth, [dict get $cell low] - [dict get $cell well_low])}]
     }
 
+    # the thick-oxide marker of a 3.3 V shunt keeps 0.7 um from the n-well (hvi.5), so the shunt hangs below the
+    # n row's top; Magic writes the marker 0.185 um past the diffusion and at least 0.84 um across, and its own
+    # check asks only 0.825 um of the diffusion
+    set row_gap [um 1.2]
+    set shunt_drop 0
+    if {[dict get $shunt_cell model] ne "lvt"} {
+        set across [expr {[dict get $shunt_cell diffusion_high] - [dict get $shunt_cell diffusion_low]}]
+        set marker [expr {max([um 0.185], ([um 0.84] - $across + 1) / 2)}]
+        set shunt_drop [expr {max(0, [dict get $shunt_cell diffusion_high] - [dict get $shunt_cell high] \
+            + $marker + [um 0.7] - ($row_gap - $well_depth))}]
+    }
+    set n_depth [expr {max([height [lindex $n_cells 0]], [height $shunt_cell] + $shunt_drop) + [um 0.8] \
+        + [height [lindex $n_cells 2]]}]
+    foreach cell $n_cells {
+        set n_depth [expr {max($n_depth, [dict get $cell high] - min([dict get $cell low], [dict get $cell pad_low]))}]
+    }
+
     # the 1.2 um channel keeps the n and p gate contacts 0.21 um apart in poly, and its link track
     # clears both drain bars and the shunt's vctrl via stack
     dict set level vss_top [um 0.48]
     dict set level bottom [expr {[dict get $level vss_top] + [um 0.30]}]
     dict set level n_top [expr {[dict get $level bottom] + [um 0.30] + $n_depth}]
     dict set level n_drain [expr {[dict get $level n_top] - [um 0.21]}]
+    dict set level shunt_top [expr {[dict get $level n_top] - $shunt_drop}]
     dict set level channel [expr {[dict get $level n_top] + [um 0.76]}]
-    dict set level p_bottom [expr {[dict get $level n_top] + [um 1.2]}]
+    dict set level p_bottom [expr {[dict get $level n_top] + $row_gap}]
     dict set level p_drain [expr {[dict get $level p_bottom] + [um 0.21]}]
     dict set level vdd_bottom [expr {[dict get $level p_bottom] + $p_height + [um 0.25]}]
     dict set level vctrl_line [um 0.075]

@@ -407,17 +407,19 @@ def committed(typical):
     return devices.load({TYPICAL: typical}, TABLES)
 
 
-@pytest.mark.parametrize("kind, stages, vctrl", [("inverter", 1, 0.0), ("inverter", 2, 0.0), ("delay", 2, 1.2),
-                                                 ("delay", 3, 1.2), ("delay", 3, 0.0)])
-def test_stage_table_against_a_line_of_stages(kind, stages, vctrl, typical, committed, tmp_path):
+@pytest.mark.parametrize("kind, stages, vctrl, shunt", [
+    ("inverter", 1, 0.0, "lvt"), ("inverter", 2, 0.0, "lvt"), ("delay", 2, 1.2, "lvt"), ("delay", 3, 1.2, "lvt"),
+    ("delay", 3, 0.0, "lvt"), ("delay", 3, 1.2, "nvt"), ("delay", 3, 0.0, "nvt")])
+def test_stage_table_against_a_line_of_stages(kind, stages, vctrl, shunt, typical, committed, tmp_path):
     # the tables are made one stage at a time; here a line of stages behind a front stage driven by in's edge
     # is simulated and the model chains the tables over it as it does over the delay line
     vdd = typical["vdd"]
     point = {"n_w_um": 0.6, "shunt_w_um": 0.84, "cap_side_um": 2.5, "load_ff_per_um": 8.0}
-    parts = pc.stage_devices(kind, point)
+    parts = pc.stage_devices(kind, point, shunt)
     extra, load = 1.5, point["load_ff_per_um"] * point["n_w_um"]
     text = ch.deck("line.sp.j2", typical, TEMPLATES, kind=kind, stages=stages, vctrl=vctrl, vdd=vdd, parts=parts,
-                   extra_ff=extra, load_ff=load, half=vdd / 2, n_model=ch.NFET, p_model=ch.PFET)
+                   extra_ff=extra, load_ff=load, half=vdd / 2, n_model=ch.NFET, p_model=ch.PFET,
+                   shunt_model=sizing.SHUNT_DEVICES[shunt])
     simulated = simulate(text, ["t50"], tmp_path)["t50"]
 
     slew, dwell, edge = model.INPUT_SLEW, 0.0, "rise"
@@ -428,7 +430,7 @@ def test_stage_table_against_a_line_of_stages(kind, stages, vctrl, typical, comm
         table = kind if kind == "inverter" else "delay" if index == 0 else "line"
         step, excess, slew, dwell = model.arc(committed, table, edge, vctrl, parts, node, slew, dwell)
     predicted = float((step + excess)[0])
-    print(f"{kind}, {stages} stages behind the front, vctrl {vctrl} V: t50 of the last {predicted * 1e12:.1f} ps "
+    print(f"{kind}, {stages} stages behind the front, {shunt} shunt, vctrl {vctrl} V: t50 of the last {predicted * 1e12:.1f} ps "
           f"from the tables, {simulated * 1e12:.1f} ps simulated")
     assert within(predicted, simulated, 1.2)
 

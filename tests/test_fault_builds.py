@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/pulsegen.toml", "signoff/edram.toml", "signoff/variants.toml")
+CONFIGS = ("signoff/pulsegen.toml", "signoff/edram.toml", "signoff/variants.toml", "signoff/nvt.toml")
 COPIED = ("Makefile", "asaru_pulse", "benches", "data", "layout", "rtl", "signoff", "tests/faults")
 BUILT = ("build/pulsegen/sizing.json", "build/pulsegen/pulsegen.spice", "build/pulsegen/pulse_window.spice",
          "build/gds/pulsegen.gds", "build/gaincell/sizing.json", "build/gaincell/gaincell.spice",

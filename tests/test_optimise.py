@@ -265,3 +265,22 @@ def test_sized_nand_and_buffers_keep_fingers_of_two_microns_or_less(smallest):
     parts = [result["nand"]["n"], result["nand"]["p"]] + [stage[role] for stage in result["buffer"] for role in "np"]
     for part in parts:
         assert part["nf"] == 1 and part["w"] <= optimise.SPLIT_WIDTH or part["nf"] >= 2, part
+
+
+def test_the_native_shunt_is_sized_at_its_least_length_with_a_wider_tuning(smallest, tmp_path):
+    path = limits(tmp_path, "native")
+    native = optimise.size(path, ROOT / "data/characterisation", report=lambda line: None, delay_stages=(3,),
+                           buffer_stages=(3,), shunt="nvt")
+    assert not native["failing"]
+    shunt = native["sizing"]["delay"]["shunt"]
+    assert shunt["device"] == "nvt" and shunt["l"] == sizing.SHUNT_L_MIN["nvt"]
+    assert "device" not in smallest["sizing"]["delay"]["shunt"]
+    ratio = {name: min(values["pulse.tuning_ratio"] for values in result["predicted"].values())
+             for name, result in (("lvt", smallest), ("nvt", native))}
+    assert ratio["nvt"] > ratio["lvt"]
+
+
+def test_an_unknown_shunt_fails(tmp_path):
+    with pytest.raises(SizingError, match="no shunt device 'nokit'"):
+        optimise.size(limits(tmp_path, "unknown_shunt"), ROOT / "data/characterisation", report=lambda line: None,
+                      shunt="nokit")

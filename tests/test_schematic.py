@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -81,7 +82,8 @@ def check(spice_sizing, schematic_sizing, out_dir):
     return lvs(spice, netlist, out_dir), instances(spice), instances(netlist)
 
 
-@pytest.mark.parametrize("sizing", [HAND, CASES / "five_stages.json"], ids=["hand", "five_stages"])
+@pytest.mark.parametrize("sizing", [HAND, CASES / "five_stages.json", ROOT / "tests/cases/area/nvt_shunt.json"],
+                         ids=["hand", "five_stages", "nvt_shunt"])
 def test_schematic_matches_netlist(sizing, tmp_path):
     verdict, spice, schematic = check(sizing, sizing, tmp_path)
     assert verdict == "Circuits match uniquely.", verdict
@@ -94,6 +96,16 @@ def test_schematic_matches_netlist(sizing, tmp_path):
 @pytest.mark.parametrize("case", ["wide_driver.json", "five_stages.json"])
 def test_changed_schematic_fails_lvs(case, tmp_path):
     verdict, _, _ = check(HAND, CASES / case, tmp_path)
+    assert verdict != "Circuits match uniquely.", verdict
+
+
+def test_a_native_shunt_schematic_fails_against_the_lvt_netlist(tmp_path):
+    native = ROOT / "tests/cases/area/nvt_shunt.json"
+    lvt = tmp_path / "lvt.json"
+    document = json.loads(native.read_text())
+    del document["delay"]["shunt"]["device"]
+    lvt.write_text(json.dumps(document))
+    verdict, _, _ = check(lvt, native, tmp_path / "check")
     assert verdict != "Circuits match uniquely.", verdict
 
 

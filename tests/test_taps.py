@@ -143,8 +143,16 @@ def test_the_variant_pulse_bench_reads_its_own_window(tmp_path):
 
 
 def test_a_sizing_without_a_target_is_no_variant(tmp_path):
-    with pytest.raises(taps.TapError, match="not a width variant"):
+    with pytest.raises(taps.TapError, match="not a variant"):
         taps.build(SIZING, tmp_path, LIMITS, "data/characterisation", "data/wiring.json", "data/model_error.json", "")
+
+
+def test_a_named_sizing_with_the_lvt_shunt_and_no_target_is_no_variant(tmp_path):
+    path = tmp_path / "named.json"
+    path.write_text(json.dumps({**json.loads(SIZING.read_text()), "variant": "named"}))
+    with pytest.raises(taps.TapError, match="not a variant"):
+        taps.build(path, tmp_path / "named", LIMITS, "data/characterisation", "data/wiring.json",
+                   "data/model_error.json", "")
 
 
 def test_a_variant_builds_its_netlist_window_and_bench_in_its_folder(tmp_path):

@@ -25,6 +25,15 @@ IMPLANT = 0.125
 DIFFUSION_PAST_CONTACT = 0.145
 IMPLANT_SPACING = 0.38
 
+# Magic writes the thick-oxide marker of a 3.3 V shunt 0.185 um past its diffusion and at least 0.84 um across;
+# the marker keeps 0.18 um from the inverter's diffusion (diff/tap.23) and 0.7 um from the n-well (hvi.5), whose
+# edge lies 0.5 um below the p row
+MARKER_PAST_DIFFUSION = 0.185
+MARKER_WIDTH = 0.84
+MARKER_TO_DIFFUSION = 0.18
+MARKER_TO_WELL = 0.7
+WELL_BELOW_P_ROW = 0.5
+
 
 # the kit draws a half-grid length or finger width 0.005 um longer; the estimate keeps the asked sizes,
 # which keeps it smooth and leaves it at most 0.005 um short a finger
@@ -44,10 +53,33 @@ def pair(stage):
     return max(span(stage["n"]), span(stage["p"]))
 
 
+def thick_shunt(delay):
+    return sizing_module.shunt_device(delay) != "lvt"
+
+
+def shunt_gap(delay):
+    if not thick_shunt(delay):
+        return GAP
+    return max(GAP, 2 * DIFFUSION_PAST_CONTACT + MARKER_PAST_DIFFUSION + MARKER_TO_DIFFUSION)
+
+
+def shunt_drop(delay):
+    """How far a 3.3 V shunt hangs below the n row's top to keep its marker clear of the n-well."""
+    if not thick_shunt(delay):
+        return 0.0
+    marker = max(MARKER_PAST_DIFFUSION, (MARKER_WIDTH - finger(delay["shunt"])) / 2)
+    return max(0.0, marker + MARKER_TO_WELL - (CHANNEL - WELL_BELOW_P_ROW))
+
+
 def tail(delay):
     # the shunt and its vctrl drop or the capacitor, whichever ends later
     return max(span(delay["cap"]) + CAP_PAST_SOURCE - pitch(delay["n"]),
-               GAP + span(delay["shunt"]) + VCTRL_PAST_SHUNT)
+               shunt_gap(delay) + span(delay["shunt"]) + VCTRL_PAST_SHUNT)
+
+
+def shunt_depth(delay):
+    # the inverter's nMOS or the shunt, whichever reaches lower
+    return max(finger(delay["n"]), finger(delay["shunt"]) + shunt_drop(delay))
 
 
 def stage_pitch(delay):
@@ -58,7 +90,7 @@ def cap_clearance(sizing):
     """How far the NAND moves right to keep a full implant spacing from the last capacitor, where their n
     implants overlap by less than that spacing."""
     delay = sizing["delay"]
-    overlap = finger(sizing["nand"]["n"]) - max(finger(delay["n"]), finger(delay["shunt"])) - CAP_DROP + 2 * IMPLANT
+    overlap = finger(sizing["nand"]["n"]) - shunt_depth(delay) - CAP_DROP + 2 * IMPLANT
     if overlap >= IMPLANT_SPACING:
         return 0.0
     cap_contact = span(delay["cap"]) + CAP_PAST_SOURCE - pitch(delay["n"])
@@ -78,7 +110,7 @@ def width(sizing):
 def n_depth(sizing):
     delay = sizing["delay"]
     return max(
-        max(finger(delay["n"]), finger(delay["shunt"])) + CAP_DROP + finger(delay["cap"]),
+        shunt_depth(delay) + CAP_DROP + finger(delay["cap"]),
         finger(sizing["nand"]["n"]),
         finger(sizing["driver"]) + DRIVER_PAD,
         *(finger(buffer["n"]) for buffer in sizing["buffer"]),

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -44,6 +45,44 @@ TEMPLATES = pool.environment(DECKS)
 
 def deck(template, corner, **context):
     return pool.deck(template, corner, TEMPLATES, **context)
+
+
+# delay cell shunt
+
+SHUNT_ON_VDS = 0.05
+
+
+def shunt_geometry(width, kind):
+    return {**pool.geometry(width, sizing.SHUNT_L_MIN[kind]), "device": kind}
+
+
+def shunt_run(corner, kind):
+    """On-resistance with the gate at the high vctrl and a small drain voltage, leakage with the gate low and
+    the whole supply across the capacitor's side, and the gate's and each junction's charge over a step, of
+    the shunt at its least L and every width of the stage tables."""
+    vdd = corner["vdd"]
+    vctrl = CELL_VCTRL[-1]
+    model_name = sizing.SHUNT_DEVICES[kind]
+    plan = [{"index": index, "dut": shunt_geometry(width, kind)} for index, width in enumerate(CELL_SHUNTS)]
+    text = deck("shunt.sp.j2", corner, model=model_name, vdd=vdd, vctrl=vctrl, on_vds=SHUNT_ON_VDS, points=plan,
+                step_start=pool.seconds(pool.STEP_START), step_end=pool.seconds(pool.STEP_END),
+                stop=pool.seconds(pool.CHARGE_STOP), max_step="0.2p")
+    names = [f"{name}_{point['index']}" for point in plan for name in ("r_on", "i_leak", "q_gate", "q_junction")]
+
+    def collect(values):
+        rows = []
+        for point in plan:
+            k, dut = point["index"], point["dut"]
+            # the junction step charges both terminals, so each takes half
+            figures = [("r_on", values[f"r_on_{k}"], "ohm", vctrl, SHUNT_ON_VDS),
+                       ("i_leak", values[f"i_leak_{k}"], "A", 0.0, vdd),
+                       ("c_gate", values[f"q_gate_{k}"] / vctrl * 1e15, "fF", vctrl, 0.0),
+                       ("c_junction", values[f"q_junction_{k}"] / vdd / 2 * 1e15, "fF", 0.0, vdd)]
+            for quantity, value, unit, vgs, vds in figures:
+                rows.append(pool.row(corner, model_name, dut, quantity, value, unit, vgs_v=vgs, vds_v=vds))
+        return rows
+
+    return pool.Run("shunt", corner, model_name, "shunt", text, names, collect)
 
 
 # delay cell capacitor
@@ -108,20 +147,22 @@ def stage_points(stage):
             for n, shunt, side, load in grid]
 
 
-def stage_devices(stage, point):
+def stage_devices(stage, point, shunt="lvt"):
     """The devices of a characterised stage: the pMOS at PARTNER_RATIO times the nMOS, as equation (1)
-    gives it, and a NAND's pMOS at half of that, since its series nMOS pair is twice an inverter's."""
+    gives it, and a NAND's pMOS at half of that, since its series nMOS pair is twice an inverter's. A delay
+    cell's shunt is the given device at its least L."""
     n_width = point["n_w_um"]
     share = 0.5 if stage == "nand" else 1.0
     p_width = round(n_width * pool.PARTNER_RATIO * share / sizing.GRID) * sizing.GRID
     parts = {"n": pool.geometry(n_width, sizing.L_MIN), "p": pool.geometry(max(sizing.W_MIN, p_width), sizing.L_MIN)}
     if stage in ("delay", "line"):
-        parts["shunt"] = pool.geometry(point["shunt_w_um"], sizing.L_MIN)
+        parts["shunt"] = pool.geometry(point["shunt_w_um"], sizing.L_MIN) if shunt == "lvt" else \
+            shunt_geometry(point["shunt_w_um"], shunt)
         parts["cap"] = pool.geometry(point["cap_side_um"], point["cap_side_um"])
     return parts
 
 
-def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
+def stage_run(corner, stage, edge, vctrl, corners, floor=0.0, shunt="lvt"):
     """t50 and output slew of a stage driven by straight ramps, normalised by the stage's own R C so that
     the table holds for other sizes; a falling input ramps down to floor times vdd. A delay stage's falling
     output also gives the level where it dwells. corners holds this corner's device tables from the first
@@ -133,7 +174,7 @@ def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
     copies = []
     plan = []
     for point in stage_points(stage):
-        parts = stage_devices(stage, point)
+        parts = stage_devices(stage, point, shunt)
         extra = point["load_ff_per_um"] * point["n_w_um"] * 1e-15
         load = extra + (float(model.inverter_gate(corners, parts)[0]) if line else 0.0)
         resistance, plain, total = (float(value[0]) for value in
@@ -148,11 +189,12 @@ def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
             plan.append({**point, "x": x, "rc": resistance * total, "ramp": ramp, "index": index})
     stop = STAGE_START + max(item["ramp"] for item in plan) + (24 if line else 12) * max(item["rc"] for item in plan)
     driven = "by an identical stage" if line else "by ramps"
+    behind = "" if shunt == "lvt" else f", {shunt} shunt"
     rising_input = falling != line
-    text = deck("stage.sp.j2", corner, title=f"{stage} stage, {edge} output, vctrl {vctrl} V, driven {driven}",
+    text = deck("stage.sp.j2", corner, title=f"{stage} stage, {edge} output, vctrl {vctrl} V{behind}, driven {driven}",
                 kind=stage, vdd=vdd, vctrl=vctrl, copies=copies, ramp_on="bottom" if edge == "rise" else "top",
                 start=0 if rising_input else vdd, target=vdd if rising_input else floor * vdd,
-                n_model=pool.NFET, p_model=pool.PFET,
+                n_model=pool.NFET, p_model=pool.PFET, shunt_model=sizing.SHUNT_DEVICES[shunt],
                 half=vdd / 2, edge=edge, dwell=dwell, step="1p", stop=pool.seconds(stop), max_step="20p")
     names = [f"{kind}_{item['index']}" for item in plan for kind in ("t50", "slew", *(("dwell",) if dwell else ()))]
 
@@ -169,8 +211,8 @@ def stage_run(corner, stage, edge, vctrl, corners, floor=0.0):
                 rows.append(stage_row(corner, "dwell", values[f"dwell_{item['index']}"] / vdd, conditions))
         return rows
 
-    return pool.Run("stage_delay", corner, stage, f"{edge}-{pool.number(vctrl)}-{pool.number(floor)}", text, names,
-                    collect)
+    return pool.Run(devices.SHUNT_TABLES[shunt], corner, stage, f"{edge}-{pool.number(vctrl)}-{pool.number(floor)}",
+                    text, names, collect)
 
 
 def stage_row(corner, quantity, value, conditions):
@@ -221,10 +263,18 @@ def slew_sigma(fast, slow, slew=MISMATCH_SLOW_RAMP * 0.6):
     return math.sqrt(max(slow ** 2 - fast ** 2, 0.0)) / slew
 
 
-def stage_plan(corners_rows, device_corners):
+def stage_plan(corners_rows, device_corners, shunts=("lvt",)):
     runs = []
     for corner in corners_rows:
         one = device_corners[corner["name"]]
+        for shunt in shunts:
+            if shunt == "lvt":
+                continue
+            for stage, vctrl, edge in [(stage, vctrl, edge) for vctrl in CELL_VCTRL for stage, edge in
+                                       (("delay", "fall"), ("line", "rise"), ("line", "fall"))]:
+                runs.append(stage_run(corner, stage, edge, vctrl, one, shunt=shunt))
+        if "lvt" not in shunts:
+            continue
         for stage, vctrl, edge in [(stage, vctrl, edge) for vctrl in CELL_VCTRL for stage, edge in
                                    (("delay", "fall"), ("line", "rise"), ("line", "fall"))] + [
                 (stage, 0.0, edge) for stage in ("inverter", "nand") for edge in ("rise", "fall")]:
@@ -241,6 +291,7 @@ def plan(corners, hand):
                         for terminal in ("gate", "drain")],
         lambda corner: [pool.off_current_run(corner, device) for device in (pool.NFET, pool.PFET)],
         lambda corner: [driver_run(corner, hand), pool.hvt_run(corner), capacitor_run(corner), mismatch_run(corner)],
+        lambda corner: [shunt_run(corner, kind) for kind in sizing.SHUNT_DEVICES],
     ]
     return [run for kind in kinds for corner in corners for run in kind(corner)]
 
@@ -258,12 +309,20 @@ def characterise(limits=LIMITS, corner_names=None, workers=2, out=OUT, reference
     hand = sizing.load(HAND_SIZING)
     rows = pool.execute([run for run in plan(chosen, hand) if run.table in named], workers, runs, simulator, report)
 
-    if "stage_delay" in named:
-        # the stage tables are normalised by each stage's R C, taken from the device tables just made
-        held = {name: pool.keyed((item for table_name, item in rows if table_name == name), name, TABLES)
-                for name in devices.DEVICE_TABLES if name != "stage_delay"}
+    shunts = [shunt for shunt, name in devices.SHUNT_TABLES.items() if name in named]
+    if shunts:
+        # the stage tables are normalised by each stage's R C, taken from the device tables just made, or for
+        # the native shunt's tables alone from the committed ones
+        held = {}
+        for name in devices.DEVICE_TABLES:
+            if name in devices.SHUNT_TABLES.values():
+                continue
+            if name in named:
+                held[name] = pool.keyed((item for table_name, item in rows if table_name == name), name, TABLES)
+            else:
+                held[name] = pool.read_table(Path(OUT) / f"{name}.csv", name, TABLES)
         device_corners = {corner["name"]: devices.load_tables({corner["name"]: corner}, held) for corner in chosen}
-        rows += pool.execute(stage_plan(chosen, device_corners), workers, runs, simulator, report)
+        rows += pool.execute(stage_plan(chosen, device_corners, shunts), workers, runs, simulator, report)
     if "width_floor" in named:
         rows += [("width_floor", item) for item in pool.floor_rows(chosen)]
     written_tables = {name: columns for name, columns in TABLES.items() if name in named}

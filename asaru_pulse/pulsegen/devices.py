@@ -13,8 +13,12 @@ TABLES = {
     "stage_delay": ["corner", "stage", "edge", "vctrl_v", "n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um",
                     "x", "floor", "quantity", "value", "unit"],
     "mismatch": ["corner", "stage", "edge", "n_w_um", "l_um", "load_ff_per_um", "samples", "quantity", "value", "unit"],
+    "shunt": ["corner", "device", "w_um", "l_um", "nf", "quantity", "vgs_v", "vds_v", "value", "unit"],
 }
-DEVICE_TABLES = (*shared.DEVICE_TABLES, "driver_current", "mismatch", "stage_delay")
+# the delay and line stages again with the native shunt, in the columns of stage_delay
+TABLES["nvt_stage_delay"] = TABLES["stage_delay"]
+SHUNT_TABLES = {"lvt": "stage_delay", "nvt": "nvt_stage_delay"}
+DEVICE_TABLES = (*shared.DEVICE_TABLES, "driver_current", "mismatch", "shunt", "stage_delay", "nvt_stage_delay")
 LOGARITHMIC = {"n_w_um", "shunt_w_um", "cap_side_um", "load_ff_per_um", "x"}
 
 # the inverter whose t50 spread the mismatch table holds, and the gate areas of its devices in um2
@@ -27,6 +31,11 @@ def floored(stage, edge, vctrl):
     """Whether the stage's input can stop short of ground: a delay stage's falling output with vctrl high
     dwells above ground while the capacitor drains into it, and the last one drives the NAND."""
     return stage == "nand" and edge == "rise"
+
+
+def table_stage(stage, shunt="lvt"):
+    """The key of a stage's tables: a delay or line stage behind a shunt other than lvt has tables of its own."""
+    return stage if shunt == "lvt" or stage not in ("delay", "line") else f"{stage}_{shunt}"
 
 
 def stage_axes(stage, edge, vctrl):
@@ -52,20 +61,37 @@ class Corners(shared.Corners):
         self.slew_spread = {edge: make("mismatch", {"edge": edge, "quantity": "slew_sigma"}, ())
                             for edge in ("rise", "fall")}
 
+        self.junction = {}
+        if "shunt" in tables:
+            self.junction = {kind: make("shunt", {"device": model, "quantity": "c_junction"}, ("w_um",))
+                             for kind, model in sizing.SHUNT_DEVICES.items()}
+
         self.stages = {}
         kinds = [("inverter", edge, "0") for edge in ("rise", "fall")] + [("nand", edge, "0") for edge in ("rise", "fall")]
         kinds += [("delay", "fall", vctrl) for vctrl in ("0", "1.2")]
         kinds += [("line", edge, vctrl) for edge in ("rise", "fall") for vctrl in ("0", "1.2")]
-        for stage, edge, vctrl in (kinds if "stage_delay" in tables else ()):
-            axes = stage_axes(stage, edge, float(vctrl))
-            quantities = ("excess", "slew", *(("dwell",) if stage != "nand" and stage != "inverter"
-                                               and edge == "fall" else ()))
-            for quantity in quantities:
-                # a floored input weakens the pMOS drive, and the delay grows as one over it
-                offset = {"excess": pool.DELAY_FACTOR, "slew": 0.0}.get(quantity) if "floor" in axes else None
-                self.stages[stage, edge, float(vctrl), quantity] = make(
-                    "stage_delay", {"stage": stage, "edge": edge, "vctrl_v": vctrl, "quantity": quantity}, axes,
-                    offset)
+        for shunt, name in SHUNT_TABLES.items():
+            for stage, edge, vctrl in (kinds if name in tables else ()):
+                if shunt != "lvt" and stage not in ("delay", "line"):
+                    continue
+                axes = stage_axes(stage, edge, float(vctrl))
+                quantities = ("excess", "slew", *(("dwell",) if stage != "nand" and stage != "inverter"
+                                                   and edge == "fall" else ()))
+                for quantity in quantities:
+                    # a floored input weakens the pMOS drive, and the delay grows as one over it
+                    offset = {"excess": pool.DELAY_FACTOR, "slew": 0.0}.get(quantity) if "floor" in axes else None
+                    self.stages[table_stage(stage, shunt), edge, float(vctrl), quantity] = make(
+                        name, {"stage": stage, "edge": edge, "vctrl_v": vctrl, "quantity": quantity}, axes, offset)
+
+    def shunt_drain(self, device):
+        """Capacitance that the shunt adds to the stage output with vctrl low: the lvt shunt's drain, or the
+        native shunt's junction, per terminal, from the shunt table."""
+        kind = device.get("device", "lvt")
+        if kind == "lvt":
+            return self.drain_capacitance("n", device)
+        if kind not in self.junction:
+            raise pool.CharacterisationError(f"shunt: no junction capacitance of the {kind} shunt")
+        return self.junction[kind](device["w"] / device["nf"]) * device["nf"] * 1e-15
 
     def capacitor(self, device):
         """Gate capacitance of the square MOS capacitor of the delay cell, over a 0 to vdd step."""

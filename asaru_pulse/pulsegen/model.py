@@ -3,7 +3,8 @@ import math
 import numpy as np
 from scipy.stats import chi2
 
-from .devices import MISMATCH_SAMPLES, floored
+from .. import sizing as sizing_module
+from .devices import MISMATCH_SAMPLES, floored, table_stage
 
 VCTRL = (0.0, 1.2)
 DELAY_COEFFICIENT = 0.7
@@ -72,7 +73,7 @@ def stage_rc(corners, stage, edge, vctrl, parts, load, series=0.0):
              + load)
     total = plain
     if stage == "delay":
-        plain = plain + corners.drain_capacitance("n", parts["shunt"])
+        plain = plain + corners.shunt_drain(parts["shunt"])
         total = plain + (corners.capacitor(parts["cap"]) if vctrl > 0 else 0.0)
     return resistance, plain, total
 
@@ -94,14 +95,15 @@ def arc(corners, stage, edge, vctrl, parts, load, slew_in=None, floor=0.0, range
         coordinates += [load / width * 1e15, slew_in / (resistance * plain)]
     if floored(stage, edge, vctrl):
         coordinates.append(floor)
+    key = table_stage(stage, sizing_module.shunt_device(parts)) if stage in ("delay", "line") else stage
     if ranges is not None:
-        ranges.append(corners.beyond(stage, edge, vctrl, *coordinates))
+        ranges.append(corners.beyond(key, edge, vctrl, *coordinates))
 
     # equation (3) with N = 1 for one edge of one stage
     step = DELAY_COEFFICIENT * resistance * total
-    excess = corners.stage(stage, edge, vctrl, "excess", *coordinates) * resistance * total
-    slew = corners.stage(stage, edge, vctrl, "slew", *coordinates) * resistance * total
-    dwell = corners.stage(stage, edge, vctrl, "dwell", *coordinates) if stage in ("delay", "line") and edge == "fall" \
+    excess = corners.stage(key, edge, vctrl, "excess", *coordinates) * resistance * total
+    slew = corners.stage(key, edge, vctrl, "slew", *coordinates) * resistance * total
+    dwell = corners.stage(key, edge, vctrl, "dwell", *coordinates) if stage in ("delay", "line") and edge == "fall" \
         else 0.0
     return step, excess, slew, dwell
 

@@ -94,9 +94,10 @@ def device(width, length, snap=False, split=False):
     return {"w": round(finger * count, 4), "l": round(length, 4), "nf": count}
 
 
-def build(x, stages, buffers, typical, snap=False):
-    """A sizing from the free sizes, with equation (1) for every pMOS and equation (2) for the buffer."""
-    delay_n, shunt, side, nand_n, first_n, driver_w = x
+def build(x, stages, buffers, typical, snap=False, shunt="lvt"):
+    """A sizing from the free sizes, with equation (1) for every pMOS and equation (2) for the buffer, and the
+    given shunt device at its least L."""
+    delay_n, shunt_w, side, nand_n, first_n, driver_w = x
     delay_l = sizing_module.L_MIN
     ratio = model.mobility_ratio(typical, delay_l)
     short_ratio = model.mobility_ratio(typical, sizing_module.L_MIN)
@@ -116,7 +117,7 @@ def build(x, stages, buffers, typical, snap=False):
         "origin": "python3 -m asaru_pulse size",
         "delay": {"stages": stages, "n": device(delay_n, delay_l, snap),
                   "p": device(model.pmos_width(delay_n, ratio, 1.0), delay_l, snap),
-                  "shunt": device(shunt, sizing_module.L_MIN, snap),
+                  "shunt": shunt_part(shunt_w, shunt, snap),
                   "cap": device(side, side, snap)},
         # the series pair of the NAND is twice as wide as the inverter it stands for; its pMOS are in parallel
         "nand": {"n": device(nand_n, sizing_module.L_MIN, snap, split=True),
@@ -124,6 +125,11 @@ def build(x, stages, buffers, typical, snap=False):
         "buffer": buffer,
         "driver": driver,
     }
+
+
+def shunt_part(width, kind, snap=False):
+    part = device(width, sizing_module.SHUNT_L_MIN[kind], snap)
+    return part if kind == "lvt" else {**part, "device": kind}
 
 
 def box_area(sizing):
@@ -228,9 +234,13 @@ def corrected(predicted, names, corrections):
 
 
 def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIONS, report=print,
-         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, corrections=None, sampled=None):
-    """The smallest sizing by the model. sampled gives, at some corners, a sigma over mean of the FWHM that a
-    draw measured; the FWHM row's mismatch margin there takes the larger of it and the model's term."""
+         delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, corrections=None, sampled=None,
+         shunt="lvt"):
+    """The smallest sizing by the model with the given shunt device. sampled gives, at some corners, a sigma
+    over mean of the FWHM that a draw measured; the FWHM row's mismatch margin there takes the larger of it and
+    the model's term."""
+    if shunt not in sizing_module.SHUNT_DEVICES:
+        raise SizingError(f"no shunt device {shunt!r}; the shunts are {', '.join(sizing_module.SHUNT_DEVICES)}")
     rows, skipped = read_rows(limits_path)
     corners = devices.load(read_corners(limits_path), tables)
     names = corners.names
@@ -279,7 +289,7 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
                 key = tuple(np.round(u, 9))
                 if key not in cache:
                     evaluations += 1
-                    candidate = build(_widths(u), stages, buffers, typical)
+                    candidate = build(_widths(u), stages, buffers, typical, shunt=shunt)
                     cache[key] = (box_area(candidate), judge(candidate)[1])
                 return cache[key]
 
@@ -294,7 +304,7 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
 
             # snapping to the grid can undo a little of the kept slack; widths rounded up are tried next
             for snap in (True, "up"):
-                candidate = sizing_module.check(build(x, stages, buffers, typical, snap=snap))
+                candidate = sizing_module.check(build(x, stages, buffers, typical, snap=snap, shunt=shunt))
                 predicted, slacks, more = judge(candidate, everything=True)
                 worst = min(slacks.values())
                 if worst >= -1e-3:

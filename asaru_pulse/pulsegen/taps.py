@@ -209,8 +209,11 @@ def build(sizing_path, folder, limits_path, tables, wiring_path, model_error_pat
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sizing = sizing_module.load(sizing_path)
-    if "target_fwhm_ps" not in sizing or "variant" not in sizing:
-        raise TapError(f"{sizing_path}: not a width variant (no variant name or no target_fwhm_ps)")
+    # a width variant gives its typical width, a shunt variant its shunt device
+    if "variant" not in sizing or ("target_fwhm_ps" not in sizing and
+                                   sizing_module.shunt_device(sizing["delay"]) == "lvt"):
+        raise TapError(f"{sizing_path}: not a variant (no variant name, or neither a target_fwhm_ps nor a shunt "
+                       "other than lvt)")
     target = folder / "sizing.json"
     if Path(sizing_path).resolve() != target.resolve():
         shutil.copyfile(sizing_path, target)

@@ -14,7 +14,7 @@ vin_{{ copy.name }} {{ "r_" if kind == "line" else "a_" }}{{ copy.name }} 0 pwl(
 * front stage, the same as the one measured, into the measured stage's gates and a wiring load
 {{ fet("front_n_" ~ copy.name, "a_" ~ copy.name, "r_" ~ copy.name, "0", "0", n_model, copy.n) }}
 {{ fet("front_p_" ~ copy.name, "a_" ~ copy.name, "r_" ~ copy.name, "vdd", "vdd", p_model, copy.p) }}
-{{ fet("front_shunt_" ~ copy.name, "a_" ~ copy.name, "vctrl", "ca_" ~ copy.name, "0", n_model, copy.shunt) }}
+{{ fet("front_shunt_" ~ copy.name, "a_" ~ copy.name, "vctrl", "ca_" ~ copy.name, "0", shunt_model, copy.shunt) }}
 {{ fet("front_cap_" ~ copy.name, "0", "ca_" ~ copy.name, "0", "0", n_model, copy.cap) }}
 cfront_{{ copy.name }} a_{{ copy.name }} 0 {{ copy.extra_ff | um }}f
 {% endif %}
@@ -30,7 +30,7 @@ cfront_{{ copy.name }} a_{{ copy.name }} 0 {{ copy.extra_ff | um }}f
 {{ fet("p_" ~ copy.name, "y_" ~ copy.name, "a_" ~ copy.name, "vdd", "vdd", p_model, copy.p) }}
 {% endif %}
 {% if kind in ("delay", "line") %}
-{{ fet("shunt_" ~ copy.name, "y_" ~ copy.name, "vctrl", "c_" ~ copy.name, "0", n_model, copy.shunt) }}
+{{ fet("shunt_" ~ copy.name, "y_" ~ copy.name, "vctrl", "c_" ~ copy.name, "0", shunt_model, copy.shunt) }}
 {{ fet("cap_" ~ copy.name, "0", "c_" ~ copy.name, "0", "0", n_model, copy.cap) }}
 {% endif %}
 cload_{{ copy.name }} y_{{ copy.name }} 0 {{ copy.load_ff | um }}f

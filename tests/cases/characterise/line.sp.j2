@@ -13,7 +13,7 @@ vin n0 0 pwl(0 0 100p 0 150p {{ vdd | volts }})
 {{ fet("n" ~ index, output, input, "0", "0", n_model, parts.n) }}
 {{ fet("p" ~ index, output, input, "vdd", "vdd", p_model, parts.p) }}
 {% if kind == "delay" %}
-{{ fet("shunt" ~ index, output, "vctrl", "c" ~ index, "0", n_model, parts.shunt) }}
+{{ fet("shunt" ~ index, output, "vctrl", "c" ~ index, "0", shunt_model | default(n_model), parts.shunt) }}
 {{ fet("cap" ~ index, "0", "c" ~ index, "0", "0", n_model, parts.cap) }}
 {% endif %}
 c{{ index }} {{ output }} 0 {{ (load_ff if index == stages else extra_ff) | um }}f

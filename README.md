@@ -34,7 +34,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `make characterise` (never part of `make`); `python3 -m asaru_pulse characterise --tables mismatch` remakes one table of the first phase | `data/characterisation/*.csv` |
-| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked on its extracted layout before it returns: the pulse at the corners nearest each row's bound, the energy at its own, and 30 mismatch samples at two corners (`--workers`, `--no-check` to skip) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
+| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked on its extracted layout before it returns: the pulse at the corners nearest each row's bound, the energy at its own, and 30 mismatch samples at two corners (`--workers`, `--no-check` to skip, `--shunt nvt` for the native shunt) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
 | render | `python3 -m asaru_pulse render build/pulsegen/sizing.json`, or a gain-cell sizing, chosen by its `cell` field | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` (or `build/gaincell/gaincell.spice`, `build/gaincell/gaincell.sch`) |
 | window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |
@@ -54,6 +54,10 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | width variants | `python3 -m asaru_pulse taps signoff/pulsegen.limits.toml --widths W1 W2 ...` (`make variants-size` for `VARIANT_WIDTHS`, never part of `make`): the band of typical widths, and a checked sizing for each width inside it | `data/variants/NAME.json`, refused widths with the nearest inside or the rows that missed |
 | build the variants | `make variants` (`python3 -m asaru_pulse variant` and Magic on `layout/pulsegen.tcl` for each committed sizing) | `build/variants/NAME/` |
 | sign off a variant | `signoff run signoff/variants.toml -D variant=NAME` | `build/signoff/variant-NAME/report.json` |
+| native-shunt variant | `make nvt-size` (`python3 -m asaru_pulse size signoff/pulsegen.limits.toml --shunt nvt --variant nvt` with its check, never part of `make`) | `data/shunt/nvt.json` |
+| build the native-shunt variant | `make nvt` (`python3 -m asaru_pulse variant` and Magic on `layout/pulsegen.tcl`) | `build/nvt/` |
+| sign off the native-shunt variant | `signoff run signoff/nvt.toml` | `build/signoff/nvt/report.json` |
+| shunt study | `make study` (`python3 -m asaru_pulse shunt-study`), after the sign-off runs of the pulse generator and the native-shunt variant; `make study-check` writes the tables again into `build/study/` and compares them with the committed ones | `doc/shunt/corners.md` |
 | LEF | `make lef` (part of `make`, Magic on `layout/lef.tcl`) | `build/lef/pulsegen.lef`, `build/lef/gaincell.lef`, `build/lef/edram8x8.lef`, committed as `views/*.lef` |
 | timing files | `make timing` (`python3 -m asaru_pulse timing`), after both sign-off runs | `views/pulsegen_timing.vh`, `views/edram8x8_timing.vh` |
 | Verilog models | `make verilog-check` (part of `make test`) | `build/verilog/`, each model's testbench at every corner |
@@ -61,7 +65,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | datasheet | `make datasheet` (`python3 -m asaru_pulse datasheet`), after both sign-off runs; `--pulsegen`, `--edram`, `--pulsegen-sizing`, `--gaincell-sizing`, `--periphery` and `--gds` read the runs and build of another tree | `doc/datasheet/pulsegen.md`, `doc/datasheet/edram.md` and their plots, from `report.json`, `spec/values.csv` and `spec/table.md` of each run, its waveforms and logs, the sizings and the layouts; a run whose verdict is not PASS is refused |
 | datasheet check | `make datasheet-check`, after both sign-off runs | `build/datasheet/`, the datasheets and plots written again from the runs and every table compared with `doc/datasheet/` cell by cell, a number within half a unit of its last printed digit |
 
-`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, the OOK bench in `doc/ook.md`, the width variants in `doc/variants.md`, the LEF and Verilog views in `doc/views.md`, and the datasheets in `doc/datasheet/`.
+`make` runs size, render, window and lay out from the committed tables, and builds the modulator's library from its Verilog source whenever the source is newer. `make SIZING=data/pulsegen-hand.json` builds the hand sizing of `doc/hand-sizing.md` instead. The model and the optimiser are described in `doc/model.md`, the characterisation in `doc/characterisation.md`, the model's validation against ngspice in `doc/validation.md`, the OOK bench in `doc/ook.md`, the width variants in `doc/variants.md`, the study of the native shunt in `doc/shunt.md`, the LEF and Verilog views in `doc/views.md`, and the datasheets in `doc/datasheet/`.
 
 ## Pulse generator ports
 

@@ -28,6 +28,9 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | pattern bench | 19 corners, one 78 us transient each with the row controller in `d_cosim`, and the post script, on the extracted array; `taskset -c 4,5 signoff sim signoff/edram.toml pattern` on a shared machine | 260 s | 258 s |
 | `make array` after `make gaincell` | the array's netlist, Magic on `layout/edram8x8.tcl` and `ngspice vlnggen -- --timing` of the row controller, on a shared machine | 17.1 s | 17.1 s |
 | `taskset -c 4,5 signoff run signoff/variants.toml -D variant=w325`, with sizing runs on other cores | one width variant: drc, lvs and pex, the pulse bench at 19 corners with 30 samples at tt_27_1v20 and 120 at the four extreme corners, the energy, idle and OOK benches, and the `tap_two_off` fault | about 660 s (spec 623 s, faults 12 s) | |
+| `taskset -c 0,1 signoff run signoff/nvt.toml` in a copy of the working tree, with `make test` and a sizing run on other cores | the native-shunt variant: drc, lvs and pex, the pulse bench at 19 corners with 30 samples at tt_27_1v20 and 120 at the four extreme corners, the energy, idle and OOK benches, and the `shunt_lvt` fault | 782 s (spec 706 s, faults 75 s) | |
+| `python3 -m asaru_pulse characterise --tables shunt nvt_stage_delay --workers 4`, not part of CI | both shunts' figures and the native shunt's stage tables at all 19 corners: 38 shunt decks and 114 stage decks, with two sizing runs on the machine | 12.5 min | |
+| `make nvt-size WORKERS=3`, not part of CI | the model-only search of every pair with the native shunt and one round of the check on the extracted layout | 5 min | |
 | `python3 -m asaru_pulse taps --workers 3` for one width, not part of CI | the model-only search of every pair and two or three rounds of the check on the extracted layout | 10 min to 15 min | |
 | `make datasheet`, after both sign-off runs | both datasheets with their nine plots | 6.2 s | 4.7 s |
 | `make lef`, forced, `taskset -c 6,7` with a sign-off run on other cores | Magic's `lef write` of the three cells from their built layouts | 1.5 s | 1.5 s |
@@ -42,4 +45,4 @@ Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phas
 
 The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
 
-The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
+The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. The native-shunt variant costs more than a width variant, since its pulse at vctrl = 1.2 V is up to 1.6 ns long and the pulse bench's window follows it: 782 s on two cores against about 660 s. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.

@@ -20,6 +20,8 @@ The characterisation runs in two phases. The first gives the device tables. Each
 | mismatch | t50_sigma, sigma over mean of an inverter's t50 (nMOS 1 um, pMOS 2 um, L = 0.35 um, 12 fF/um) over 40 copies on a 50 ps input edge, each a sample of the kit's mismatch; slew_sigma, the sigma per second of 20 % to 80 % input slew that 40 more copies on a 1 ns edge add in quadrature | | transient with the kit's `_mm` section, fixed seed |
 | hvt_leakage | off-current of pfet_01v8_hvt against Vds at W = 0.42 um and 4 um, split into a gmin junction term and a channel term per um | A | DC, gmin stated in the deck |
 | width_floor | least W of the model bins that cover L = 0.35 um | um | read from the kit's model files |
+| shunt | r_on, i_leak, c_gate and c_junction of the delay cell's shunt, nfet_01v8_lvt at L = 0.35 um and nfet_03v3_nvt at L = 0.5 um (its least), W = 0.42, 1 and 2.5 um | ohm, A, fF | r_on by DC with the gate at 1.2 V and 50 mV across; i_leak by DC with the gate at 0 V and vdd across, as the capacitor's side is discharged while the stage output is high; c_gate from the charge over a 0 to 1.2 V gate step; c_junction from the charge over a 0 to vdd step of drain and source together, halved, so that no current crosses the channel |
+| nvt_stage_delay | the delay and line tables of stage_delay with the native shunt in every delay cell | | as stage_delay |
 
 W runs over 0.42, 0.7, 1, 2, 4, 6 and 8 um (one width in each width bin of the kit) and L over 0.35, 0.5 and 1.0 um.
 
@@ -34,9 +36,11 @@ The stage tables are characterised at L = 0.35 um, with the pMOS at twice the nM
 
 The front stage of a line carries 3 fF per um of nMOS width beyond the measured stage's gates, about the wiring of a delay node.
 
+The tables of the native shunt (`nvt_stage_delay`) hold the same grid with the shunt at L = 0.5 um, and the model reads them for a sizing whose shunt is `nvt`. With vctrl low such a stage's plain node carries the shunt's `c_junction` from the shunt table in place of the lvt drain capacitance. `--tables shunt nvt_stage_delay` remakes both at every chosen corner and normalises the stage tables by the committed device tables.
+
 ## Values at three corners
 
-From `make characterise WORKERS=7`, which wrote the committed tables. The stage figures are the tables read through the sizing model at the point named.
+From `make characterise WORKERS=7`, which wrote the committed tables, and for the shunt from `characterise --tables shunt nvt_stage_delay --workers 4`. The stage figures are the tables read through the sizing model at the point named.
 
 | Quantity | tt_27_1v20 | ss_85_1v08 | ff_m40_1v32 |
 |---|---|---|---|
@@ -56,6 +60,10 @@ From `make characterise WORKERS=7`, which wrote the committed tables. The stage 
 | inverter t50 sigma over mean, falling and rising output | 0.022 and 0.016 | 0.028 and 0.019 | 0.018 and 0.013 |
 | hvt off-current at 0.42 um and 4 um, Vds = vdd | 1.204 and 1.203 pA | 1.40 and 2.44 pA | 1.34 and 1.32 pA |
 | hvt junction term | 1.205 pA | 1.276 pA | 1.337 pA |
+
+| shunt at W = 1 um, r_on, lvt (L = 0.35 um) and nvt (L = 0.5 um) | 2492 and 2087 ohm | 3387 and 2898 ohm | 1717 and 1359 ohm |
+| shunt at W = 1 um, i_leak with the gate at 0 V and vdd across, lvt and nvt | 1.77 pA and 22.0 uA | 7.40 pA and 16.8 uA | 1.33 pA and 28.0 uA |
+| shunt at W = 1 um, c_gate and c_junction, nvt | 1.67 and 0.76 fF | 1.63 and 0.84 fF | 1.71 and 0.68 fF |
 
 The width floor is 0.42 um for nfet_01v8_lvt and pfet_01v8_lvt at every corner.
 
@@ -84,3 +92,15 @@ Each is a case of `tests/test_characterise.py` at tt_27_1v20.
 | inverter t50 sigma per second of input slew, falling output | 0.0115 from 40 samples on each edge | 0.0117, the same estimate on the 50 ps and the 1 ns edge, taken in quadrature over the 600 ps slew | factor 1.5 |
 | the same, rising output | 0.0099 | 0.0161, a factor of 1.63, beside the rising miss above; a listed miss of the tests | factor 1.5 |
 | hvt junction term | | gmin times Vds, within 5 % at every Vds | 5 % |
+
+The native shunt's figures at W = 1 um and L = 0.5 um are cases of `tests/test_shunt.py`, and its line cases are in `tests/test_characterise.py` beside the lvt ones.
+
+| Quantity | Table | Second method | Tolerance |
+|---|---|---|---|
+| nvt r_on | 2087 ohm | 2260 ohm, the time constant of 200 fF discharged from 50 mV through it | 10 % |
+| nvt i_leak, gate at 0 V, 1.2 V across | 22.0 uA | 20.7 uA, the slope of 50 fF held at vdd and discharged through it between 20 ps and 220 ps | 10 % |
+| nvt c_gate | 1.672 fF | 1.672 fF, admittance at 100 MHz averaged over gate bias 0 to 1.2 V | 10 % |
+| nvt c_junction | 0.765 fF | 0.766 fF, admittance of drain and source together, halved, averaged over bias 0 to vdd | 10 % |
+| delay stage t50 with the nvt shunt, three stages behind the front, vctrl 1.2 V and 0 V | 584.7 and 126.0 ps | 585.1 and 129.4 ps | factor 1.2 |
+
+The native device conducts with its gate at 0 V. At W = 1 um it passes 7.0 uA (ss_m40_1v08) to 39.2 uA (ff_85_1v32) with the supply across it, one to twenty million times the lvt shunt's leakage over the 19 corners, so with vctrl low the capacitor is never hidden. The discharge of the leakage case is timed from 20 ps, because the device's own capacitance takes a share of the capacitor's charge at once, which read 13 % high when timed from zero. At L = 0.5 um the native shunt's on-resistance is 11 % (ff_85_1v32) to 23 % (ss_m40_1v08) below that of the lvt shunt at 0.35 um.

@@ -34,7 +34,7 @@ The model is written over arrays of corners with NumPy, so one evaluation predic
 
 ## Optimiser
 
-The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/pulsegen/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
+The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. The shunt's device is a choice of the size command (`--shunt`): nfet_01v8_lvt by default, or the native nfet_03v3_nvt at its least L of 0.5 um, which the model reads through the native shunt's own stage tables. The study in `doc/shunt.md` compares the two. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/pulsegen/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
 
 | Size | Bound |
 |---|---|
@@ -65,7 +65,7 @@ The guard takes the uncorrected model's FWHM error at each simulated corner and 
 
 The validation set spans the box of the bounds table with its corners (the document "Model validation", section "Validation set"). The box that remains searched is that table narrowed by the three constraints: the widest NAND and first buffer, 6 um behind a 200 um driver, lie past the stage tables; the largest driver behind the smallest NAND and first buffer, and a 1.4 um first buffer behind a 150 um driver, read a swing below 97.5 % at some corner; and the shortest line of 2 um delay inverters with the smallest cell reads a swing below it with vctrl at 0 V. Every judged run of a sizing inside that box was within 25 %, the worst 18.7 % in the run of the document "Model validation", section "Results". The large-front cases of design review R27 lie inside it.
 
-The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %. Where the NAND's nMOS implant and the last capacitor's overlap by less than the 0.38 um implant spacing, the layout moves the NAND right until the two implants are that far apart, and the estimate adds the same step. Without it Magic filled the diagonal gap between them with a patch whose corner came within nsdm.1 of the shunt's implant. The step is 0.32 um on the hand sizing and on a width variant of 360 ps, and zero on the default sizing.
+The area estimate repeats the placement arithmetic of `layout/pulsegen.tcl`. Over the sizings of `tests/cases/area/` and the hand sizing it agrees with the drawn box within 0.02 %. Where the NAND's nMOS implant and the last capacitor's overlap by less than the 0.38 um implant spacing, the layout moves the NAND right until the two implants are that far apart, and the estimate adds the same step. Without it Magic filled the diagonal gap between them with a patch whose corner came within nsdm.1 of the shunt's implant. The step is 0.32 um on the hand sizing and on a width variant of 360 ps, and zero on the default sizing. A native shunt is drawn with the kit's nfet_03v3_nvt generator, and Magic writes its thick-oxide marker 0.185 um past its diffusion and at least 0.84 um across. The marker keeps 0.18 um from the inverter's diffusion (diff/tap.23), so the shunt sits 0.055 um further from the inverter than an lvt shunt, and 0.7 um from the n-well (hvi.5), so it hangs 0.185 um (0.21 um at 0.42 um wide) below the top of the n row, which lowers the capacitor and deepens the row only where the shunt and capacitor set it. Both rules are held as written, a little wider than Magic's own checks. The estimate adds the same steps and agrees with the drawn box within 0.09 % on the six native cases of `tests/cases/area/`.
 
 | Row | Figure | Judged by |
 |---|---|---|
