@@ -48,8 +48,9 @@ def main(argv=None):
                              help="return the model's sizing without simulating it at the checked corners")
     size_parser.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1),
                              help="ngspice runs at once in the check")
-    size_parser.add_argument("--shunt", choices=("lvt", "nvt"), default="lvt",
-                             help="the delay cell's shunt: nfet_01v8_lvt (default) or the native nfet_03v3_nvt")
+    size_parser.add_argument("--shunt", choices=("lvt", "nvt", "any"), default="lvt",
+                             help="the delay cell's shunt: nfet_01v8_lvt (default), the native nfet_03v3_nvt, or "
+                             "any, which sizes with each and checks the smaller first")
     size_parser.add_argument("--variant", metavar="NAME",
                              help="name the sizing as a variant of the pulse generator, which make builds in a "
                              "folder of its own")

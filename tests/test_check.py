@@ -46,18 +46,19 @@ class Script:
         self.models, self.simulations, self.pairs = models, simulations, pairs
         self.draws = draws or (lambda name, count: np.full(count, 400.0))
         self.energy = energies or (lambda name: 9.0)
-        self.given, self.sized, self.refuse = [], [], set(refuse)
+        self.given, self.sized, self.refuse, self.shunts = [], [], set(refuse), []
 
     def size(self, limits, tables, margin, wiring=None, report=None, delay_stages=None, buffer_stages=None,
-             corrections=None, sampled=None):
-        pairs = [{"stages": stages, "buffers": buffers, "area_um2": area, "feasible": True, "least_slack": 0.01}
-                 for stages, buffers, area in self.pairs]
+             corrections=None, sampled=None, shunt="lvt"):
+        pairs = [{"stages": stages, "buffers": buffers, "area_um2": area, "feasible": True, "least_slack": 0.01,
+                  **({"shunt": kind[0]} if kind else {})} for stages, buffers, area, *kind in self.pairs]
         pairs.sort(key=lambda pair: pair["area_um2"])
         if delay_stages is None:
             return {"failing": [], "names": NAMES, "pairs": pairs}
         pair = (delay_stages[0], buffer_stages[0])
         self.given.append(corrections)
         self.sized.append((pair, sampled))
+        self.shunts.append(shunt)
         raw = self.models[min(len(self.given), len(self.models)) - 1]
         values = {figure: series.copy() for figure, series in raw.items()}
         for figure, by_corner in (corrections or {}).items():
@@ -246,6 +247,17 @@ def test_a_pair_refused_by_the_guard_hands_over_to_the_next_by_area(tmp_path, or
     assert [pair for pair, _ in script.sized] == [(3, 3), (5, 1)]
     assert result["failing"] == [] and result["check"]["pair"] == "5 stages, 1 buffers"
     assert "fwhm_prediction" in result["check"]["refused"][0]["why"]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_the_smaller_shunt_is_checked_first_and_hands_over_to_the_other(tmp_path, order):
+    # with every shunt searched, the native one's smaller sizing reads 40 % off and is refused by the guard
+    pairs = ((3, 3, 300.0, "nvt"), (3, 3, 320.0, "lvt")) if order else ((3, 3, 320.0, "lvt"), (3, 3, 300.0, "nvt"))
+    script = Script([modelled(420.0), modelled(310.0)], [(300.0, 2.0, 130.0), (300.0, 2.0, 130.0)], pairs=pairs)
+    result = checked(script, tmp_path)
+    assert script.shunts == ["nvt", "lvt"]
+    assert result["failing"] == [] and result["check"]["pair"] == "3 stages, 3 buffers"
+    assert result["check"]["refused"][0]["pair"] == "3 stages, 3 buffers, nvt shunt"
 
 
 def test_a_pair_that_the_model_refuses_hands_over(tmp_path):

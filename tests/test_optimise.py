@@ -284,3 +284,21 @@ def test_an_unknown_shunt_fails(tmp_path):
     with pytest.raises(SizingError, match="no shunt device 'nokit'"):
         optimise.size(limits(tmp_path, "unknown_shunt"), ROOT / "data/characterisation", report=lambda line: None,
                       shunt="nokit")
+
+
+@pytest.mark.parametrize("tuning, chosen", [(1.5, "lvt"), (2.5, "nvt")])
+def test_any_shunt_takes_the_smaller_sizing(tuning, chosen, tmp_path):
+    # every corner, since the lvt shunt's tuning ratio is least at the high supply
+    text = (ROOT / "signoff/pulsegen.limits.toml").read_text()
+    old = 'figure = "pulse.tuning_ratio"\nmin = 1.5'
+    assert old in text
+    path = tmp_path / "any.limits.toml"
+    path.write_text(text.replace(old, f'figure = "pulse.tuning_ratio"\nmin = {tuning}'))
+    result = optimise.size(path, ROOT / "data/characterisation", report=lambda line: None, delay_stages=(3,),
+                           buffer_stages=(3,), shunt="any")
+    assert not result["failing"]
+    assert sizing.shunt_device(result["sizing"]["delay"]) == chosen
+    assert {pair["shunt"] for pair in result["pairs"]} == {"lvt", "nvt"}
+    areas = {pair["shunt"]: pair["area_um2"] for pair in result["pairs"] if pair["feasible"]}
+    assert min(areas, key=areas.get) == chosen
+    assert result["pairs"][0]["shunt"] == chosen

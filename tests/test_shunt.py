@@ -86,3 +86,12 @@ def test_capacitance_against_admittance_at_100_mhz(quantity, typical, tmp_path):
     table_value = shunt_value(NVT, "1", quantity)
     print(f"{quantity}: {table_value:.3f} fF by charge, {average:.3f} fF by admittance")
     assert table_value == pytest.approx(average, rel=0.1)
+
+
+def test_the_tables_of_one_shunt_predict_as_all_tables_do_and_the_other_shunt_fails_plainly(typical):
+    native = sizing.load(ROOT / "data/shunt/nvt.json")
+    every = model.figures(native, devices.load({TYPICAL: typical}, TABLES)[TYPICAL])
+    own = model.figures(native, devices.load({TYPICAL: typical}, TABLES, shunts=("nvt",))[TYPICAL])
+    assert own == every
+    with pytest.raises(ch.CharacterisationError, match="no table for delay_nvt"):
+        model.figures(native, devices.load({TYPICAL: typical}, TABLES, shunts=("lvt",))[TYPICAL])

@@ -165,3 +165,11 @@ def test_a_variant_builds_its_netlist_window_and_bench_in_its_folder(tmp_path):
     assert {item.name for item in written} == {"sizing.json", "pulsegen.spice", "pulse_window.spice", "pulse.sp"}
     assert f"$ROOT/{folder.as_posix()}/pulse_window.spice" in (folder / "pulse.sp").read_text()
     assert ".subckt pulsegen in vctrl out vdd vss" in (folder / "pulsegen.spice").read_text()
+
+
+def test_the_sign_off_row_holds_the_tolerance_that_sized_every_variant():
+    config = tomllib.loads((ROOT / "signoff/variants.toml").read_text())
+    row = next(row for row in config["spec"] if row["name"] == "typical_width")
+    assert row["max"] == pytest.approx(taps.TOLERANCE * 100)
+    for path in sorted((ROOT / "data/variants").glob("*.json")):
+        assert json.loads(path.read_text())["tolerance_pct"] == pytest.approx(row["max"]), path.name

@@ -306,20 +306,21 @@ def check_pair(pair, setting, simulator):
     """Rounds of layout, extraction, simulation and correction of one pair of stage counts: the accepted
     result and None, or the last result and why the pair was refused."""
     found, sampled, history = {}, {}, []
-    stages, buffers = pair
-    label = f"{stages} stages, {buffers} buffers"
+    stages, buffers, shunt = pair
+    label = f"{stages} stages, {buffers} buffers" + ("" if shunt == "lvt" else f", {shunt} shunt")
+    place = f"{stages}_{buffers}" + ("" if shunt == "lvt" else f"_{shunt}")
     size, names, error, bound, rounds, report = (setting[key] for key in
                                                  ("size", "names", "error", "bound", "rounds", "report"))
     for round_number in range(1, rounds + 2):
         result = size(setting["limits"], setting["tables"], setting["margin"], wiring=setting["wiring"],
                       report=lambda line: None, delay_stages=(stages,), buffer_stages=(buffers,),
-                      corrections=found or None, sampled=sampled or None)
+                      corrections=found or None, sampled=sampled or None, shunt=shunt)
         if result["failing"]:
             return result, {"pair": label, "round": round_number, "why": "the model holds no sizing",
                             "missed": [], "rounds": history}
         sizing = result["sizing"]
         step = f"round {round_number} ({label}):"
-        folder_round = Path(setting["folder"]) / f"{stages}_{buffers}_round{round_number}"
+        folder_round = Path(setting["folder"]) / f"{place}_round{round_number}"
         pulse_corners, energy_corners = chosen_corners(result["margins"], result["rows"], names, error)
         report(f"check {step} layout, extraction, pulse at {', '.join(pulse_corners)}"
                + (f", energy at {', '.join(energy_corners)}" if energy_corners else ""))
@@ -390,7 +391,8 @@ def checked_size(limits_path, folder, workers, wiring=None, recorded=None, margi
     first = size(limits_path, tables, margin, wiring=wiring, report=report)
     names = first["names"]
     bound = prediction_bound(limits_path)
-    pairs = [(pair["stages"], pair["buffers"]) for pair in first["pairs"] if pair["feasible"]]
+    pairs = [(pair["stages"], pair["buffers"], pair.get("shunt", "lvt")) for pair in first["pairs"]
+             if pair["feasible"]]
     if not pairs:
         first["check"] = {"rounds": [], "refused": [], "prediction_bound_pct": bound}
         return first

@@ -113,29 +113,37 @@ class Corners(shared.Corners):
     def beyond(self, stage, edge, vctrl, *coordinates):
         """How far the load and the input slew of an edge lie past the ends of its stage table, as the
         logarithm of their ratio to the last characterised value; zero or less is inside."""
-        table = self.stages[(stage, edge, float(vctrl), "excess")]
+        table = self.stage_table(stage, edge, vctrl, "excess")
         result = np.full(len(self), -np.inf)
         for name, axis, coordinate in zip(table.names, table.axes, coordinates):
             if name in ("load_ff_per_um", "x"):
                 result = np.maximum(result, np.log(np.maximum(np.asarray(coordinate, dtype=float), 1e-30)) - axis[-1])
         return result
 
-    def stage(self, stage, edge, vctrl, quantity, *coordinates):
+    def stage_table(self, stage, edge, vctrl, quantity):
         key = (stage, edge, float(vctrl), quantity)
         if key not in self.stages:
             raise pool.CharacterisationError(f"stage_delay: no table for {stage} {edge} at vctrl = {vctrl} V")
-        return self.stages[key](*coordinates)
+        return self.stages[key]
+
+    def stage(self, stage, edge, vctrl, quantity, *coordinates):
+        return self.stage_table(stage, edge, vctrl, quantity)(*coordinates)
 
 
 @lru_cache(maxsize=4)
-def _tables(folder):
+def _tables(folder, names=DEVICE_TABLES):
     folder = Path(folder)
-    return {name: pool.read_table(folder / f"{name}.csv", name, TABLES) for name in DEVICE_TABLES}
+    return {name: pool.read_table(folder / f"{name}.csv", name, TABLES) for name in names}
 
 
-def load(corners, folder=TABLE_DIR):
-    """Device figures at the given corners of a limits file (name to row), which must all be in the tables."""
-    return Corners(corners, _tables(str(folder)))
+def load(corners, folder=TABLE_DIR, shunts=None):
+    """Device figures at the given corners of a limits file (name to row), which must all be in the tables.
+    shunts names the shunt devices whose delay-cell tables are read, every one by default; the lvt tables are
+    always read, since they hold the inverter and the NAND."""
+    kept = set(SHUNT_TABLES) if shunts is None else {"lvt", *shunts}
+    names = tuple(name for name in DEVICE_TABLES
+                  if name not in SHUNT_TABLES.values() or any(SHUNT_TABLES[kind] == name for kind in kept))
+    return Corners(corners, _tables(str(folder), names))
 
 
 def load_tables(corners, tables):

@@ -1,7 +1,6 @@
 import math
 
 import numpy as np
-from scipy.stats import chi2
 
 from .. import sizing as sizing_module
 from .devices import MISMATCH_SAMPLES, floored, table_stage
@@ -369,6 +368,8 @@ def fwhm_spread(sizing, corners, wiring=None, vctrl=VCTRL[0], shape=None):
 
 def sigma_bound(samples, confidence=SPREAD_CONFIDENCE):
     """Upper confidence bound of a sigma estimated from this many samples, over the estimate."""
+    # scipy.stats takes most of a second to import, which every post script of the pulse bench would pay
+    from scipy.stats import chi2
     if samples < 2:
         raise ValueError(f"a sigma from {samples} sample has no bound")
     return math.sqrt((samples - 1) / chi2.ppf(1 - confidence, samples - 1))

@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import sys
@@ -25,6 +26,8 @@ SPLIT_WIDTH = 2.0
 SNAP = 0.01
 ITERATIONS = 400
 MARGIN = 0.03
+# the shunt choice of the size command that searches every shunt device
+ANY = "any"
 # exit code of the size command when no sizing holds the specification
 REFUSED = 3
 # the search keeps this much slack, so that sizes rounded up to the grid still hold every row
@@ -236,11 +239,13 @@ def corrected(predicted, names, corrections):
 def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIONS, report=print,
          delay_stages=DELAY_STAGES, buffer_stages=BUFFER_STAGES, wiring=None, corrections=None, sampled=None,
          shunt="lvt"):
-    """The smallest sizing by the model with the given shunt device. sampled gives, at some corners, a sigma
-    over mean of the FWHM that a draw measured; the FWHM row's mismatch margin there takes the larger of it and
-    the model's term."""
-    if shunt not in sizing_module.SHUNT_DEVICES:
-        raise SizingError(f"no shunt device {shunt!r}; the shunts are {', '.join(sizing_module.SHUNT_DEVICES)}")
+    """The smallest sizing by the model with the given shunt device, or with "any" the smaller of every shunt's.
+    sampled gives, at some corners, a sigma over mean of the FWHM that a draw measured; the FWHM row's mismatch
+    margin there takes the larger of it and the model's term."""
+    if shunt != ANY and shunt not in sizing_module.SHUNT_DEVICES:
+        raise SizingError(f"no shunt device {shunt!r}; the shunts are {', '.join(sizing_module.SHUNT_DEVICES)}, "
+                          f"or {ANY}")
+    shunts = tuple(sizing_module.SHUNT_DEVICES) if shunt == ANY else (shunt,)
     rows, skipped = read_rows(limits_path)
     corners = devices.load(read_corners(limits_path), tables)
     names = corners.names
@@ -280,43 +285,43 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
             return predicted, slacks, {"raw": raw, "spread": spread, "constraints": inside}
         return predicted, slacks
 
-    for stages in delay_stages:
-        for buffers in buffer_stages:
-            cache = {}
+    for kind, stages, buffers in itertools.product(shunts, delay_stages, buffer_stages):
+        cache = {}
 
-            def evaluate(u):
-                nonlocal evaluations
-                key = tuple(np.round(u, 9))
-                if key not in cache:
-                    evaluations += 1
-                    candidate = build(_widths(u), stages, buffers, typical, shunt=shunt)
-                    cache[key] = (box_area(candidate), judge(candidate)[1])
-                return cache[key]
+        def evaluate(u):
+            nonlocal evaluations
+            key = tuple(np.round(u, 9))
+            if key not in cache:
+                evaluations += 1
+                candidate = build(_widths(u), stages, buffers, typical, shunt=kind)
+                cache[key] = (box_area(candidate), judge(candidate)[1])
+            return cache[key]
 
-            start = _unit(START)
-            # the area row is the objective itself, so it is judged on the result and not steered
-            keys = [key for key in evaluate(start)[1] if key[0] not in area_rows]
-            constraints = [{"type": "ineq", "fun": lambda u: np.array([evaluate(u)[1][key] for key in keys]) - SNAP_GUARD},
-                           {"type": "ineq", "fun": lambda u: np.concatenate([u, 1.0 - u])}]
-            point = minimize(lambda u: evaluate(u)[0] / 100.0, start, method="COBYLA", constraints=constraints,
-                             options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5}).x
-            x = _widths(point)
+        start = _unit(START)
+        # the area row is the objective itself, so it is judged on the result and not steered
+        keys = [key for key in evaluate(start)[1] if key[0] not in area_rows]
+        constraints = [{"type": "ineq", "fun": lambda u: np.array([evaluate(u)[1][key] for key in keys]) - SNAP_GUARD},
+                       {"type": "ineq", "fun": lambda u: np.concatenate([u, 1.0 - u])}]
+        point = minimize(lambda u: evaluate(u)[0] / 100.0, start, method="COBYLA", constraints=constraints,
+                         options={"maxiter": iterations, "rhobeg": 0.1, "tol": 1e-5}).x
+        x = _widths(point)
 
-            # snapping to the grid can undo a little of the kept slack; widths rounded up are tried next
-            for snap in (True, "up"):
-                candidate = sizing_module.check(build(x, stages, buffers, typical, snap=snap, shunt=shunt))
-                predicted, slacks, more = judge(candidate, everything=True)
-                worst = min(slacks.values())
-                if worst >= -1e-3:
-                    break
-            box = area.bounding_box(candidate)["area_um2"]
-            report(f"stages {stages}, buffers {buffers}: area {box:.1f} um2, least slack {worst:+.3f}")
-            feasible = worst >= -1e-3
-            pairs.append({"stages": stages, "buffers": buffers, "area_um2": box, "feasible": feasible,
-                          "least_slack": worst})
-            rank = (not feasible, box if feasible else -worst)
-            if best is None or rank < best[0]:
-                best = (rank, candidate, predicted, slacks, more)
+        # snapping to the grid can undo a little of the kept slack; widths rounded up are tried next
+        for snap in (True, "up"):
+            candidate = sizing_module.check(build(x, stages, buffers, typical, snap=snap, shunt=kind))
+            predicted, slacks, more = judge(candidate, everything=True)
+            worst = min(slacks.values())
+            if worst >= -1e-3:
+                break
+        box = area.bounding_box(candidate)["area_um2"]
+        named = "" if len(shunts) == 1 else f", {kind} shunt"
+        report(f"stages {stages}, buffers {buffers}{named}: area {box:.1f} um2, least slack {worst:+.3f}")
+        feasible = worst >= -1e-3
+        pairs.append({"stages": stages, "buffers": buffers, "shunt": kind, "area_um2": box, "feasible": feasible,
+                      "least_slack": worst})
+        rank = (not feasible, box if feasible else -worst)
+        if best is None or rank < best[0]:
+            best = (rank, candidate, predicted, slacks, more)
 
     _, candidate, predicted, slacks, more = best
     failing = sorted({key[0] for key, value in slacks.items() if value < -1e-3})
@@ -334,7 +339,8 @@ def size(limits_path, tables=devices.TABLE_DIR, margin=None, iterations=ITERATIO
 def ranked(pairs):
     """Pairs of stage counts that the model holds, smallest area first, then those it does not, nearest first."""
     return sorted(pairs, key=lambda pair: (not pair["feasible"], pair["area_um2"] if pair["feasible"]
-                                           else -pair["least_slack"], pair["stages"], pair["buffers"]))
+                                           else -pair["least_slack"], pair["stages"], pair["buffers"],
+                                           pair.get("shunt", "lvt")))
 
 
 def bound_detail(key, value, rows, predicted, names, parts, constraints):

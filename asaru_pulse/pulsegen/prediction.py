@@ -40,8 +40,9 @@ def fwhm_error(sizing_path, limits_path, tables, log=None, corner=None, wiring_p
     table = read_corners(limits_path)
     if corner not in table:
         raise SimulationError(f"corner {corner} is not in {limits_path}")
-    device_corner = devices.load({corner: table[corner]}, tables)[corner]
     sizing = sizing_module.load(sizing_path)
+    shunt = sizing_module.shunt_device(sizing["delay"])
+    device_corner = devices.load({corner: table[corner]}, tables, shunts=(shunt,))[corner]
 
     # the wiring estimate stands for the extracted layout's wiring, so a schematic run is predicted without it
     netlist = simulated_netlist(cells, schematic, "pulsegen")

@@ -4,7 +4,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
 from .. import SizingError, sizing as sizing_module
 from . import area
@@ -458,7 +457,9 @@ def fit_resistance(extracted, sizing):
         raise SimulationError(f"{extracted}: too few terminals to fit the resistance")
     # the route and the terminals part poorly on one layout, so the fit keeps every coefficient at zero or
     # above; only the route may end at zero
-    solution = optimize.nnls(np.array(pairs), np.array(measured))[0]
+    # imported here, since the model's readers of this module, every post script among them, never fit
+    from scipy.optimize import nnls
+    solution = nnls(np.array(pairs), np.array(measured))[0]
     if not np.all(solution[[0, 1, 3]] > 0):
         raise SimulationError(f"{extracted}: the resistance fit left a terminal or gate coefficient at zero")
     fitted = np.array(pairs) @ solution

@@ -42,16 +42,12 @@ def half_maximum(times, volts, first, last):
     start, stop = max(inside[0] - 1, 0), min(inside[-1] + 1, len(times) - 1)
     span_times, span_volts = times[start:stop + 1], volts[start:stop + 1]
     top = int(np.argmax(span_volts))
-    half = span_volts[top] / 2
-    rising = np.flatnonzero((span_volts[:top] <= half) & (span_volts[1:top + 1] > half))
-    falling = np.flatnonzero((span_volts[top:-1] > half) & (span_volts[top + 1:] <= half)) + top
-    if not len(rising) or not len(falling):
+    falls, rises = pattern.crossings(span_times, span_volts, span_volts[top] / 2)
+    rising = [time for time in rises if time <= span_times[top]]
+    falling = [time for time in falls if time >= span_times[top]]
+    if not rising or not falling:
         raise SimulationError(f"the pulse from {first:.4g} s to {last:.4g} s has no half-maximum crossing")
-
-    def cross(index):
-        a, b = span_volts[index], span_volts[index + 1]
-        return span_times[index] + (half - a) / (b - a) * (span_times[index + 1] - span_times[index])
-    return cross(rising[-1]), cross(falling[0])
+    return rising[-1], falling[0]
 
 
 def input_rises(path):

@@ -14,6 +14,8 @@ from ..array import pattern, render as array_render
 from ..gaincell import cell as cell_module, scheme
 from ..pulsegen import spectrum
 from ..spice import SimulationError, figures, read_limits, read_waveform
+from . import timing
+from .timing import areas
 
 COMMAND = "PYTHONPATH=. python3 -m asaru_pulse datasheet"
 TYPICAL = "tt_27_1v20"
@@ -132,13 +134,7 @@ def read_bytes(path):
 # the run and its provenance
 
 def verdict(run):
-    path = Path(run) / "report.json"
-    report = read_json(path, SimulationError)
-    if not isinstance(report, dict) or report.get("verdict") != "PASS":
-        found = report.get("verdict") if isinstance(report, dict) else None
-        raise SimulationError(f"{path}: the run ended {found!r}, not PASS; a datasheet comes only from a "
-                              f"signed-off run")
-    return report
+    return timing.verdict(run, "a datasheet")
 
 
 def provenance(run):
@@ -231,14 +227,6 @@ def held_to_netlist(devices, netlist, path, source):
             and all(math.isclose(found[key], device[key], rel_tol=1e-9) for key in ("w", "l"))
         if not same:
             raise SimulationError(f"{path}: {device['name']} differs from {source}; give the sizing of the run")
-
-
-def areas(report, cells):
-    found = report.get("figures") or {}
-    missing = [cell for cell in cells if not isinstance(found.get(f"{cell}.area_um2"), (int, float))]
-    if missing:
-        raise SimulationError(f"the run's report.json gives no area of {', '.join(missing)}")
-    return {cell: float(found[f"{cell}.area_um2"]) for cell in cells}
 
 
 def read_values(run):

@@ -3,6 +3,7 @@ import math
 import re
 from pathlib import Path
 
+from .. import read_json
 from ..gaincell import scheme
 from ..spice import SimulationError, corners as read_corners, figures
 
@@ -34,24 +35,26 @@ FUNCTION = re.compile(r'^\s*function\s+real\s+([A-Za-z0-9_]+)\s*\(\s*input\s+\[8
 IGNORED = re.compile(r'^\s*(//.*|case\s*\(corner\)|endcase|endfunction)?\s*$')
 
 
-def verdict(run):
+def verdict(run, product="timing"):
+    """The report of a run that ended PASS; what is made from any other run is refused by name."""
     path = Path(run) / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise SimulationError(f"{path}: {error}") from error
-    if report.get("verdict") != "PASS":
-        raise SimulationError(f"{path}: the run ended {report.get('verdict')!r}, not PASS; timing comes only from a "
-                              f"signed-off run")
+    report = read_json(path, SimulationError)
+    if not isinstance(report, dict) or report.get("verdict") != "PASS":
+        found = report.get("verdict") if isinstance(report, dict) else None
+        raise SimulationError(f"{path}: the run ended {found!r}, not PASS; {product} comes only from a signed-off run")
     return report
 
 
-def layout_areas(report, cells):
-    figures_ = report.get("figures") or {}
-    missing = [cell for cell in cells if not isinstance(figures_.get(f"{cell}.area_um2"), (int, float))]
+def areas(report, cells):
+    found = report.get("figures") or {}
+    missing = [cell for cell in cells if not isinstance(found.get(f"{cell}.area_um2"), (int, float))]
     if missing:
-        raise SimulationError(f"the run's report gives no area of {', '.join(missing)}")
-    return ", ".join(f"{cell} {figures_[f'{cell}.area_um2']:.6g} um2" for cell in cells)
+        raise SimulationError(f"the run's report.json gives no area of {', '.join(missing)}")
+    return {cell: float(found[f"{cell}.area_um2"]) for cell in cells}
+
+
+def layout_areas(report, cells):
+    return ", ".join(f"{cell} {area:.6g} um2" for cell, area in areas(report, cells).items())
 
 
 def collect(run, limits, functions):

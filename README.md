@@ -1,6 +1,6 @@
 # asaru-pulse
 
-asaru-pulse sizes the front end of a battery-free UWB vital-sign tag on SKY130. It takes a pulse specification and returns the smallest-area sizing on nfet_01v8_lvt and pfet_01v8_lvt at the 1.2 V rail of the tag's LDO. The sizing drives a rendered SPICE netlist and a Magic layout, and each block is signed off against its locked limits file in `signoff/`.
+asaru-pulse sizes the front end of a battery-free UWB vital-sign tag on SKY130. It takes a pulse specification and returns the smallest-area sizing on nfet_01v8_lvt and pfet_01v8_lvt at the 1.2 V rail of the tag's LDO, or on request with the native nfet_03v3_nvt as the delay cell's shunt (`doc/shunt.md`). The sizing drives a rendered SPICE netlist and a Magic layout, and each block is signed off against its locked limits file in `signoff/`.
 
 The first block is an impulse-radio pulse generator. A rising edge at `in` reaches a NAND directly and through a delay line of inverters, each loaded by a MOS capacitor behind a shunt gated by `vctrl`. The NAND's short low pulse is buffered by a tapered inverter chain onto the gate of an nMOS source follower, which drives the 50 ohm load of the off-chip filter and antenna. The second block is a gain-cell eDRAM frame buffer. Its 2T cell is characterised, sized, rendered, laid out and signed off for retention, as `doc/gaincell.md` describes. Its 8x8 array, with a precharge pfet and a sense inverter on each read bit line, is laid out from the cell's drawing procedure and signed off with the pattern bench, as `doc/array.md` describes.
 
@@ -34,7 +34,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `make characterise` (never part of `make`); `python3 -m asaru_pulse characterise --tables mismatch` remakes one table of the first phase | `data/characterisation/*.csv` |
-| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked on its extracted layout before it returns: the pulse at the corners nearest each row's bound, the energy at its own, and 30 mismatch samples at two corners (`--workers`, `--no-check` to skip, `--shunt nvt` for the native shunt) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
+| size | `python3 -m asaru_pulse size signoff/pulsegen.limits.toml`, checked on its extracted layout before it returns: the pulse at the corners nearest each row's bound, the energy at its own, and 30 mismatch samples at two corners (`--workers`, `--no-check` to skip, `--shunt nvt` for the native shunt, `--shunt any` for the smaller of the two) | `build/pulsegen/sizing.json`, its check runs in `build/pulsegen/check/`, and a table on the terminal; exit code 3 with the bounds to relax when no sizing holds |
 | render | `python3 -m asaru_pulse render build/pulsegen/sizing.json`, or a gain-cell sizing, chosen by its `cell` field | `build/pulsegen/pulsegen.spice`, `build/pulsegen/pulsegen.sch` (or `build/gaincell/gaincell.spice`, `build/gaincell/gaincell.sch`) |
 | window | `python3 -m asaru_pulse window build/pulsegen/sizing.json` | `build/pulsegen/pulse_window.spice`, the pulse bench's stop time for this sizing |
 | lay out | `make layout` (Magic, `layout/pulsegen.tcl`) | `build/gds/pulsegen.gds` |

@@ -8,6 +8,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `.ci/run` on a fresh clone of 83cefad with an empty HOME, `taskset -c 0,1`, with a second CI run and a validation run on other cores | the same steps, with the check of `size` in the build | 1172 s | |
 | `.ci/run` on a fresh clone of 542d89b with an empty HOME, `taskset -c 6,7`, with 300-sample draws on six other cores | the same steps; spec and faults of the pulse generator's sign-off 489 s and 162 s, of the gain cell's 56 s and 49 s | 1214 s | |
 | `.ci/run` on a fresh clone of 161dc65 with an empty HOME, `taskset -c 0,1`, with nothing else running | the same steps with `make variants`, the sign-off of both width variants, `make views-check` and `make datasheet-check`; spec and faults of the pulse generator 476 s and 156 s, of the gain cell 63 s and 58 s, of w310 542 s and 8 s and of w325 541 s and 8 s, 1852 s of benches in all | 2718 s | |
+| `.ci/run` on a fresh clone of 50bd788 with an empty HOME, `taskset -c 0,1`, with nothing else running, stopped in the sign-off runs | install 2 s, `make clean all` 477 s (with the check of `size`), `make variants` 8 s, `make nvt` 3 s, `make characterise-check` 219 s, the gain cell's check 34 s, `make test` 429 s, `make validate-short` 65 s, and the spec group of the pulse generator's sign-off 637 s | 1874 s to that point | |
 | spec and faults of `signoff run signoff/pulsegen.toml` in that run | as below, on the sizing of 352.7 um2 | 508 s and 157 s | |
 | spec and faults of `signoff run signoff/edram.toml` in that run | as below | 60 s and 55 s | |
 | spec of `signoff run signoff/pulsegen.toml` in that run | the pulse bench at 19 corners, 30 samples at tt_27_1v20 and 120 at the four extreme corners (169 runs, two transients each, 5 ps maximum step), the energy, idle and ook benches | 730 s | |
@@ -32,6 +33,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `python3 -m asaru_pulse characterise --tables shunt nvt_stage_delay --workers 4`, not part of CI | both shunts' figures and the native shunt's stage tables at all 19 corners: 38 shunt decks and 114 stage decks, with two sizing runs on the machine | 12.5 min | |
 | `make nvt-size WORKERS=3`, not part of CI | the model-only search of every pair with the native shunt and one round of the check on the extracted layout | 5 min | |
 | `python3 -m asaru_pulse taps --workers 3` for one width, not part of CI | the model-only search of every pair and two or three rounds of the check on the extracted layout | 10 min to 15 min | |
+| `python3 -m asaru_pulse pulse-post` on the run folder of one mismatch sample, `taskset -c 7` | at 50bd788, and with the changes below | 4.1 s, then 2.3 s | |
 | `make datasheet`, after both sign-off runs | both datasheets with their nine plots | 6.2 s | 4.7 s |
 | `make lef`, forced, `taskset -c 6,7` with a sign-off run on other cores | Magic's `lef write` of the three cells from their built layouts | 1.5 s | 1.5 s |
 | `make verilog-check`, the same way | each model's testbench at every corner: 38 runs of the pulse generator's, 19 of each of the array's two | 2.1 s | 2.0 s |
@@ -45,4 +47,4 @@ Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phas
 
 The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
 
-The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. The native-shunt variant costs more than a width variant, since its pulse at vctrl = 1.2 V is up to 1.6 ns long and the pulse bench's window follows it: 782 s on two cores against about 660 s. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
+The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. The native-shunt variant costs more than a width variant, since its pulse at vctrl = 1.2 V is up to 1.6 ns long and the pulse bench's window follows it: 782 s on two cores against about 660 s. The first CI run with it, on 50bd788, was on course for about 65 minutes and was stopped. The pulse bench's post script runs after each of the 169 runs of every configuration that carries the bench, some 700 times in CI with the faults, and it took 4.1 s on one core: 0.7 s to import scipy.stats for one confidence bound, 0.55 s to import scipy.optimize for a fit that the post script never makes, 0.75 s to read the stage tables of both shunts for a sizing that uses one, and 1.1 s for the scikit-rf network of the filter. The first three are now read only where they are used, and the post script takes 2.3 s with the same printed figures, which should save about 600 s of the CI run on two cores. The filter network stays as it is, since the filter is a scikit-rf model by design. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.

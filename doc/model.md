@@ -34,7 +34,7 @@ The model is written over arrays of corners with NumPy, so one evaluation predic
 
 ## Optimiser
 
-The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. The shunt's device is a choice of the size command (`--shunt`): nfet_01v8_lvt by default, or the native nfet_03v3_nvt at its least L of 0.5 um, which the model reads through the native shunt's own stage tables. The study in `doc/shunt.md` compares the two. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/pulsegen/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
+The free sizes are the delay-line nMOS width, the shunt width, the side of the square MOS capacitor, the NAND nMOS width, the first buffer nMOS width and the driver width. Every L is 0.35 um, where the stage tables are characterised. The shunt's device is a choice of the size command (`--shunt`): nfet_01v8_lvt by default, or the native nfet_03v3_nvt at its least L of 0.5 um, which the model reads through the native shunt's own stage tables. With `--shunt any` every pair of stage counts is searched with each shunt, and the check takes the candidates in order of area. The study in `doc/shunt.md` compares the two. Every pMOS follows from equation (1) and every other buffer stage from equation (2). The delay stage count is searched over 3 and 5 and the buffer stage count over 1 and 3. For each pair SciPy's COBYLA minimises the estimated bounding box of `asaru_pulse/pulsegen/area.py` from the hand sizing, in the logarithm of each size within its bound, for at most 400 iterations.
 
 | Size | Bound |
 |---|---|

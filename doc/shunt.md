@@ -47,7 +47,7 @@ The native shunt more than doubles the tuning range. The lvt shunt's ratio falls
 
 ## Default shunt
 
-The tool keeps nfet_01v8_lvt as its default shunt. On the default specification it gives the smaller sizing, which is what the tool is asked for, and its tuning ratio of at least 1.63 already holds the specification's 1.5. The native shunt brings a 3.3 V thick-oxide device and its layers into a block otherwise built of 1.2 V lvt devices. It also makes the narrow pulse depend on a leakage that spans a factor of 5.6 over the corners, and the model reads that pulse less closely (18.0 % against 14.3 % at worst, against a bound of 25 %). A designer who needs a wider tuning range asks for it with `--shunt nvt`.
+The tool keeps nfet_01v8_lvt as its default shunt. On the default specification it gives the smaller sizing, which is what the tool is asked for, and its tuning ratio of at least 1.63 already holds the specification's 1.5. The native shunt brings a 3.3 V thick-oxide device and its layers into a block otherwise built of 1.2 V lvt devices. It also makes the narrow pulse depend on a leakage that spans a factor of 5.6 over the corners, and the model reads that pulse less closely (18.0 % against 14.3 % at worst, against a bound of 25 %). A designer who needs a wider tuning range asks for it with `--shunt nvt`, or with `--shunt any`, which searches each pair of stage counts with each shunt and checks the candidates on their extracted layouts in order of area, so that it returns the native shunt only where its sizing is the smaller one that holds.
 
 The choice depends on the specification. The model-only step of `size --no-check` on the project's specification cases of `tests/cases/specs/`, with each shunt, gave these areas. None of them was checked by simulation or signed off with the native shunt.
 
@@ -67,6 +67,6 @@ Where the tuning ratio binds, the native shunt reaches it with a smaller capacit
 
 ## Open items
 
-- The size command does not choose the shunt itself. Searching both and keeping the smaller, as it does for the stage counts, would return the native shunt where the table above favours it.
+- `--shunt any` was run by its tests only, on the model (`tests/test_optimise.py`, the default limits and the same with a tuning ratio of at least 2.5) and on a scripted check (`tests/test_check.py`). No specification was sized with it on the extracted layout.
 - The wiring estimate still places the native shunt as the lvt one, 0.055 um closer to the inverter and without its drop in the row, which moves its route lengths by less than 0.1 um a stage.
 - The variant has no LEF, Verilog model or datasheet of its own.
