@@ -448,7 +448,8 @@ def keyed(items, table, tables=TABLES):
     return {tuple(item[column] for column in columns): float(item["value"]) for item in items}
 
 
-def read_table(path, table, tables=TABLES):
+def read_table(path, table, tables=TABLES, corners=None):
+    """Rows of a table, key to value; with corners, only the rows of those corners."""
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
@@ -456,6 +457,8 @@ def read_table(path, table, tables=TABLES):
         raise CharacterisationError(f"{path}: {error.strerror}") from error
     reader = csv.reader(lines)
     columns = tables[table]
+    if corners is not None and columns[0] != "corner":
+        raise CharacterisationError(f"{table}: rows are picked by corner, and its first column is {columns[0]}")
     fieldnames = next(reader, None)
     if fieldnames != columns:
         raise CharacterisationError(f"{path}: columns {fieldnames} are not those of {table}")
@@ -464,6 +467,8 @@ def read_table(path, table, tables=TABLES):
     for line, cells in enumerate(reader, start=2):
         if len(cells) != len(columns):
             raise CharacterisationError(f"{path}: row {line} does not have {len(columns)} cells")
+        if corners is not None and cells[0] not in corners:
+            continue
         try:
             value = float(cells[where])
         except ValueError:

@@ -521,3 +521,18 @@ def test_hvt_leakage_is_gmin_times_the_junction_voltage():
     wide = value("hvt_leakage", corner=TYPICAL, w_um="4", quantity="i_off", vds_v="1.2")
     print(f"hvt at 1.2 V: {narrow:.4g} A at 0.42 um, {wide:.4g} A at 4 um, gmin x vds {ch.GMIN * 1.2:.4g} A")
     assert wide == pytest.approx(narrow, rel=0.05)
+
+
+def test_a_table_read_for_some_corners_holds_exactly_their_rows():
+    every = table("capacitance")
+    some = ch.read_table(TABLES / "capacitance.csv", "capacitance", pc.TABLES, {TYPICAL, "ss_85_1v08"})
+    assert some == {key: value for key, value in every.items() if key[0] in (TYPICAL, "ss_85_1v08")}
+    with pytest.raises(ch.CharacterisationError, match="picked by corner"):
+        ch.read_table(TABLES / "capacitance.csv", "capacitance", {"capacitance": ["device", "corner"]}, {TYPICAL})
+
+
+def test_one_corner_read_alone_predicts_as_it_does_among_all(typical):
+    hand = sizing.load(ROOT / pc.HAND_SIZING)
+    alone = devices.load({TYPICAL: typical}, TABLES)[TYPICAL]
+    among = devices.load(corners(ROOT / pc.LIMITS), TABLES)[TYPICAL]
+    assert model.figures(hand, alone) == model.figures(hand, among)

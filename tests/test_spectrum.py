@@ -159,3 +159,15 @@ def test_bad_waveform_fails_with_its_path(name, message):
     with pytest.raises(SimulationError, match=message) as error:
         read_waveform(CASES / name)
     assert str(CASES / name) in str(error.value)
+
+
+@pytest.mark.parametrize("fwhm", [100e-12, 250e-12, 600e-12])
+def test_the_filter_ceiling_leaves_the_share_as_the_whole_grid_gives_it(fwhm):
+    times, volts = gaussian(fwhm)[:2]
+    whole = band_share(times, volts, ceiling_hz=math.inf)
+    assert band_share(times, volts) == pytest.approx(whole, rel=1e-9)
+
+
+def test_the_filter_ceiling_on_an_ngspice_pulse():
+    times, volts = read_waveform(CASES / "gaussian.txt")
+    assert band_share(times, volts) == pytest.approx(band_share(times, volts, ceiling_hz=math.inf), rel=1e-9)

@@ -131,9 +131,9 @@ class Corners(shared.Corners):
 
 
 @lru_cache(maxsize=4)
-def _tables(folder, names=DEVICE_TABLES):
+def _tables(folder, names=DEVICE_TABLES, corners=None):
     folder = Path(folder)
-    return {name: pool.read_table(folder / f"{name}.csv", name, TABLES) for name in names}
+    return {name: pool.read_table(folder / f"{name}.csv", name, TABLES, corners) for name in names}
 
 
 def load(corners, folder=TABLE_DIR, shunts=None):
@@ -143,7 +143,8 @@ def load(corners, folder=TABLE_DIR, shunts=None):
     kept = set(SHUNT_TABLES) if shunts is None else {"lvt", *shunts}
     names = tuple(name for name in DEVICE_TABLES
                   if name not in SHUNT_TABLES.values() or any(SHUNT_TABLES[kind] == name for kind in kept))
-    return Corners(corners, _tables(str(folder), names))
+    # a post script reads one corner, and the other corners' rows would take most of its time
+    return Corners(corners, _tables(str(folder), names, frozenset(corners)))
 
 
 def load_tables(corners, tables):

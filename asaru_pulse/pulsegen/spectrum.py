@@ -13,6 +13,9 @@ HIGH_EDGE_HZ = 10e9
 ORDER = 5
 STEP_S = 0.5e-12
 RESOLUTION_HZ = 10e6
+# above this the filter passes less than 1e-13 of the power (fifth-order skirt from 10 GHz), so its network is
+# taken as open there; it is a fifth of the grid, and the network over the whole grid took a second a run
+FILTER_CEILING_HZ = 200e9
 
 
 def butterworth(order):
@@ -102,12 +105,14 @@ def ideal_band_share(times_s, volts, low_hz=LOW_EDGE_HZ, high_hz=HIGH_EDGE_HZ):
     return _share(frequencies, np.abs(spectrum) ** 2, low_hz, high_hz)
 
 
-def band_share(times_s, volts, low_hz=LOW_EDGE_HZ, high_hz=HIGH_EDGE_HZ):
+def band_share(times_s, volts, low_hz=LOW_EDGE_HZ, high_hz=HIGH_EDGE_HZ, ceiling_hz=FILTER_CEILING_HZ):
     """Energy of the filtered pulse between low_hz and high_hz over its whole energy."""
     times, values = _check(times_s, volts, low_hz, high_hz)
     frequencies, spectrum = _spectrum(times, values)
 
     # the bench measures v(out) across a matched 50 ohm load, so it is the wave incident on the filter and S21 is
     # its voltage transfer into the 50 ohm antenna
-    transfer = filter_network(frequencies).s[:, 1, 0]
+    transfer = np.zeros(frequencies.shape, dtype=complex)
+    below = frequencies <= ceiling_hz
+    transfer[below] = filter_network(frequencies[below]).s[:, 1, 0]
     return _share(frequencies, np.abs(spectrum * transfer) ** 2, low_hz, high_hz)

@@ -67,6 +67,6 @@ Where the tuning ratio binds, the native shunt reaches it with a smaller capacit
 
 ## Open items
 
-- `--shunt any` was run by its tests only, on the model (`tests/test_optimise.py`, the default limits and the same with a tuning ratio of at least 2.5) and on a scripted check (`tests/test_check.py`). No specification was sized with it on the extracted layout.
+- `--shunt any` was run on the extracted layout for one specification only. `size tests/cases/specs/high_tuning.toml --shunt any --workers 3` searched every pair with both shunts, found three stages with three buffers feasible with each (405.2 um2 lvt, 318.2 um2 nvt), checked the native one first and accepted it in its first round with the same draws as the `--shunt nvt` run above, in 5.1 minutes on three cores. Its other paths, where the smaller sizing misses in the check and the next is tried, were run only by the tests, on the model (`tests/test_optimise.py`) and on a scripted check (`tests/test_check.py`).
 - The wiring estimate still places the native shunt as the lvt one, 0.055 um closer to the inverter and without its drop in the row, which moves its route lengths by less than 0.1 um a stage.
 - The variant has no LEF, Verilog model or datasheet of its own.
