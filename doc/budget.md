@@ -35,6 +35,7 @@ CI must finish within 60 minutes on a 2-core machine, and the benches together s
 | `python3 -m asaru_pulse taps --workers 3` for one width, not part of CI | the model-only search of every pair and two or three rounds of the check on the extracted layout | 10 min to 15 min | |
 | `.ci/run` on a fresh clone of caa1167, the same way, stopped in the sign-off runs | `make clean all` 526 s, characterise-check 211 s, the gain cell's check 30 s, `make test` 478 s, validate-short 72 s; sign-off of the pulse generator 660 s (spec 513 s, faults 146 s), of the gain cell 140 s and of w310 584 s | 2532 s to that point | |
 | `.ci/run` on a fresh clone of 8a26609, the same way | install 3 s, `make clean all` 422 s, `make variants` 6 s, `make nvt` 3 s, `make characterise-check WORKERS=1` 422 s, then the gain cell's check 53 s and validate-short 144 s, all on one core while `make test` took 468 s on the other; sign-off of the pulse generator 492 s (spec 396 s, faults 96 s), of the gain cell 155 s (79 s, 75 s), of w310 513 s (505 s, 7 s), of w325 456 s (449 s, 7 s) and of nvt 512 s (475 s, 37 s), 2128 s of sign-off in all; the views, datasheet and study checks 4 s | 3185 s | |
+| `.ci/run` on a fresh clone of 74f64e2, the same way, with `make validate WORKERS=5` on five other cores | install 2 s, `make clean all` 394 s, `make variants` 6 s, `make nvt` 3 s, `make characterise-check WORKERS=2` 156 s, then the gain cell's check 38 s and validate-short 103 s on one core while `make test` took 345 s on the other; sign-off of the pulse generator 466 s (spec 374 s, faults 92 s), of the gain cell 133 s (66 s, 67 s), of w310 441 s (433 s, 7 s), of w325 433 s (426 s, 7 s) and of nvt 513 s (474 s, 38 s), 1986 s of sign-off in all; the views, datasheet and study checks 5 s | 2901 s | |
 | `python3 -m asaru_pulse pulse-post` on the run folder of one mismatch sample, `taskset -c 7` | at 50bd788, at caa1167, and with the filter's ceiling and one corner's rows | 4.1 s, 2.3 s, then 0.7 s | |
 | `make datasheet`, after both sign-off runs | both datasheets with their nine plots | 6.2 s | 4.7 s |
 | `make lef`, forced, `taskset -c 6,7` with a sign-off run on other cores | Magic's `lef write` of the three cells from their built layouts | 1.5 s | 1.5 s |
@@ -49,4 +50,4 @@ Outside CI, `make characterise WORKERS=7`, all 19 corners (456 decks in two phas
 
 The pattern bench runs twice in `signoff run signoff/edram.toml`, once in the spec group and once under the `write_lvt` fault after its build. A whole `taskset -c 0,1,2 signoff run signoff/edram.toml` on 3 cores took 107 s for the spec group (retention and pattern benches) and 104 s for the faults. In the CI run of 2c6ee21 both groups took 245 s together on 2 cores. The pattern bench sets no `minutes`. `python3 -m asaru_pulse sense-trip --workers 2` (19 DC sweeps, not part of CI) took 176 s on 2 cores.
 
-The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. The native-shunt variant costs more than a width variant, since its pulse at vctrl = 1.2 V is up to 1.6 ns long and the pulse bench's window follows it: 782 s on two cores against about 660 s. The first CI run with it, on 50bd788, was on course for about 65 minutes and was stopped. The pulse bench's post script runs after each of the 169 runs of every configuration that carries the bench, some 700 times in CI with the faults, and it took 4.1 s on one core: 0.7 s to import scipy.stats for one confidence bound, 0.55 s to import scipy.optimize for a fit that the post script never makes, 0.75 s to read the stage tables of both shunts for a sizing that uses one, and 1.1 s for the scikit-rf network of the filter. The first three are now read only where they are used, and the post script took 2.3 s with the same printed figures. The CI run of caa1167 then measured the pulse generator's spec group at 513 s against 637 s, and was still on course for about 66 minutes on a slower day of the build machine, so it was stopped too. Two more changes bring the post script to 0.7 s with the same printed figures. The filter's scikit-rf network is built only up to 200 GHz, above which its fifth-order skirt passes less than 1e-13 of the power, and `tests/test_spectrum.py` holds the share to the whole grid's within 1e-9. A post script reads only its own corner's rows of the tables. In the CI run of 8a26609, with both changes, the five sign-off runs took 2128 s and the whole run 3185 s. That run also ran `make test` on one core beside the three other checks on the other, and the typical characterisation, at one worker, took 422 s, past the 5 minutes that its step is given. It runs alone at two workers again (207 s to 219 s in earlier runs), and only the gain cell's check and the short validation run beside the tests, which should add about a minute to the whole run. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
+The benches of both sign-off runs took 1166 s together in the CI run of 2c6ee21, under the 45 minutes of the budget, and the whole run 2074 s of its 60 minutes. With the two width variants the benches of the four sign-off runs took 1852 s in the CI run of 161dc65 and the whole run 2718 s, so a third variant at about 560 s would leave the whole run some 5 minutes under its 60. The native-shunt variant costs more than a width variant, since its pulse at vctrl = 1.2 V is up to 1.6 ns long and the pulse bench's window follows it: 782 s on two cores against about 660 s. The first CI run with it, on 50bd788, was on course for about 65 minutes and was stopped. The pulse bench's post script runs after each of the 169 runs of every configuration that carries the bench, some 700 times in CI with the faults, and it took 4.1 s on one core: 0.7 s to import scipy.stats for one confidence bound, 0.55 s to import scipy.optimize for a fit that the post script never makes, 0.75 s to read the stage tables of both shunts for a sizing that uses one, and 1.1 s for the scikit-rf network of the filter. The first three are now read only where they are used, and the post script took 2.3 s with the same printed figures. The CI run of caa1167 then measured the pulse generator's spec group at 513 s against 637 s, and was still on course for about 66 minutes on a slower day of the build machine, so it was stopped too. Two more changes bring the post script to 0.7 s with the same printed figures. The filter's scikit-rf network is built only up to 200 GHz, above which its fifth-order skirt passes less than 1e-13 of the power, and `tests/test_spectrum.py` holds the share to the whole grid's within 1e-9. A post script reads only its own corner's rows of the tables. In the CI run of 8a26609, with both changes, the five sign-off runs took 2128 s and the whole run 3185 s. That run also ran `make test` on one core beside the three other checks on the other, and the typical characterisation, at one worker, took 422 s, past the 5 minutes that its step is given. It runs alone at two workers again, and only the gain cell's check and the short validation run beside the tests. In the CI run of 74f64e2 the typical characterisation took 156 s, the sign-off runs 1986 s and the whole run 2901 s, on what looks a faster day of the build machine, since the build, the tests and four of the five sign-off runs were quicker than in the run before it. A variant's checked sizing, 10 to 15 minutes on three cores, is the reason CI builds the committed sizings and does not size them. Two runs of `make ook-step` were on other cores of the machine at the same time. `make ook-step` is not part of CI: its two 5 ps runs took about 52 minutes each on one core.
