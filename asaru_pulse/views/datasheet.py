@@ -35,7 +35,8 @@ DPI = 100
 STYLE = {"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "legend.fontsize": 7}
 
 PULSEGEN_PORTS = [
-    ("in", "input", "data edges from the OOK modulator, 1.2 V logic; each rising edge gives one pulse"),
+    ("in", "input", "data edges from the OOK modulator, 1.2 V logic; each rising edge gives one pulse; every figure "
+                    "holds for a 50 ps rise from 0 V to vdd, and a slower rise widens the pulse"),
     ("vctrl", "input", "pulse-width control, 0 V (narrow) to 1.2 V (wide)"),
     ("out", "output", "source of the driver, to the 50 ohm load to ground"),
     ("vdd", "supply", "1.2 V from the LDO"),
@@ -690,8 +691,9 @@ def pulsegen_sheet(run=PULSEGEN_RUN, sizing=PULSEGEN_SIZING, gds=GDS, config=PUL
         "# Pulse generator pulsegen", "", heading_text(source, config), "", PULSEGEN_TEXT, "",
         "## Ports", "", table(["Port", "Direction", "Description"], [list(port) for port in PULSEGEN_PORTS]), "",
         "## Operating conditions", "",
-        "The block runs from the rail of the tag's LDO. The benches hold `vctrl` at 0 V and at 1.2 V at every "
-        "corner and load `out` with 50 ohm to ground.", "",
+        "The block runs from the rail of the tag's LDO. The benches drive `in` with a rising edge of 50 ps from "
+        "0 V to vdd, hold `vctrl` at 0 V and at 1.2 V at every corner and load `out` with 50 ohm to ground. "
+        "Every figure holds for that edge at `in`; a slower edge widens the pulse.", "",
         table(["Condition", "Least", "Typical", "Greatest", "Unit"], condition_rows(setup["corners"])), "",
         *corners_and_rows(setup, spec, "corner or sample", "corners or samples"),
         "### Pulse at each corner", "",

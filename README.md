@@ -71,7 +71,7 @@ The project needs `signoff`, the sign-off command of this machine. `signoff run 
 
 | Port | Direction | Description |
 |---|---|---|
-| in | input | data edges from the OOK modulator, 1.2 V logic; each rising edge gives one pulse |
+| in | input | data edges from the OOK modulator, 1.2 V logic; each rising edge gives one pulse; every figure holds for a 50 ps rise from 0 V to vdd, and a slower rise widens the pulse |
 | vctrl | input | pulse-width control, 0 V (narrow) to 1.2 V (wide) |
 | out | output | source of the driver, to the 50 ohm load to ground |
 | vdd | supply | 1.2 V from the LDO |

@@ -28,7 +28,7 @@ A pin is the rectangle of its label, not the whole net. The gain cell's vdd and 
 | vdd | input | must be 1 |
 | vss | input | must be 0 |
 
-A rising edge of `in` raises `out` after the delay of the selected vctrl setting and corner and lowers it after the FWHM. `out` is x while a supply is wrong or vctrl is neither 0 nor 1 at the edge, and from a rising edge of `in` that comes before the previous pulse has ended, or from a fall of `in` or a change of vctrl before the pulse ends, until the time the pulse would have ended. The delay runs from the middle of the input edge to the pulse's rising half maximum.
+A rising edge of `in` raises `out` after the delay of the selected vctrl setting and corner and lowers it after the FWHM. A rising edge of `in` before the previous pulse has ended, and a fall of `in` or a change of vctrl before the pulse ends, make `out` x until the time the pulse would have ended, and 0 from then. A supply going wrong, and a rising edge of `in` while a supply is wrong or vctrl is neither 0 nor 1, make `out` x with nothing to return it to 0: it stays x, after the supplies are right again, until a later rising edge of `in` with the supplies right and vctrl 0 or 1 gives a pulse. A bench that turns the supply off and on therefore sees x on `out` until the first pulse after it, while the block itself rests at 0 V. A pulse whose rising edge of `in` came before a supply went wrong still rises and falls at its own times. The delay runs from the middle of the input edge to the pulse's rising half maximum.
 
 ## Array model
 
